@@ -1,0 +1,193 @@
+"""Closed-loop figures from the loop bench's waveforms: injection offsets, settling, lock, spur and power."""
+
+import numpy as np
+
+import edges
+from edges import MeasureError
+
+
+def finite(*arrays):
+    values = [np.asarray(array, float) for array in arrays]
+    for value in values:
+        if not np.all(np.isfinite(value)):
+            raise MeasureError("a value is not finite")
+    return values
+
+
+def stage_crossings(time, plus, minus):
+    """Rising crossings of a differential stage (plus above minus)."""
+    time, plus, minus = finite(time, plus, minus)
+    return edges.crossings(time, plus - minus, 0.0, "rise")
+
+
+def injection_offsets(crossings, centres, period):
+    """For each pulse centre, the nearest ring crossing minus the centre, folded into one ring period."""
+    crossings, centres = finite(crossings, centres)
+    return edges.nearest_offsets(crossings, centres, period)
+
+
+def band_search(measure, target, bits=6):
+    """Binary search over the band code for the band nearest target, as the logic does it.
+
+    A higher code is slower. The search keeps the highest code still faster than target, then
+    compares that band with the next one up. measure(code) returns the free-running frequency.
+    Returns the chosen code and every frequency measured, by code.
+    """
+    measured = {}
+
+    def frequency(code):
+        if code not in measured:
+            value = float(measure(code))
+            if not np.isfinite(value) or value <= 0:
+                raise MeasureError(f"band {code}: frequency {value}")
+            measured[code] = value
+        return measured[code]
+
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if frequency(trial) > target:
+            code = trial
+    candidates = [code] + ([code + 1] if code + 1 < (1 << bits) else [])
+    best = min(candidates, key=lambda candidate: abs(frequency(candidate) - target))
+    return best, measured
+
+
+def secant(measure, target, start, second, tolerance, steps=8):
+    """Control voltage at which measure(voltage) equals target, within a relative tolerance."""
+    points = []
+    for voltage in (start, second):
+        value = float(measure(voltage))
+        if not np.isfinite(value):
+            raise MeasureError(f"frequency {value} at {voltage} V")
+        points.append((voltage, value))
+    for _ in range(steps):
+        (v0, f0), (v1, f1) = points[-2], points[-1]
+        if abs(f1 - target) <= tolerance * target:
+            return v1, f1
+        if f1 == f0:
+            raise MeasureError(f"no change of frequency between {v0} and {v1} V")
+        voltage = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
+        value = float(measure(voltage))
+        if not np.isfinite(value):
+            raise MeasureError(f"frequency {value} at {voltage} V")
+        points.append((voltage, value))
+    voltage, value = points[-1]
+    if abs(value - target) <= tolerance * target:
+        return voltage, value
+    raise MeasureError(f"no voltage within {tolerance:g} of {target:g} Hz after {steps} steps")
+
+
+def free_running(crossings, before, count=8):
+    """Straight-line fit to the last count crossings before a time: first crossing time and period."""
+    crossings = finite(crossings)[0]
+    crossings = crossings[crossings < before][-count:]
+    if crossings.size < 3:
+        raise MeasureError(f"{crossings.size} free-running crossings before {before:g} s, too few")
+    slope, intercept = np.polyfit(np.arange(crossings.size), crossings, 1)
+    return intercept, slope
+
+
+def start_offset(crossings, first_centre, centred, before, count=8):
+    """Offset of the free-running ring from the centred point at the first pulse, before it pulls.
+
+    The crossings before time before (the pulse's leading edge) are extended to its centre; the
+    result is the predicted crossing minus the centre minus the centred offset, folded into one
+    ring period.
+    """
+    origin, period = free_running(crossings, before, count)
+    nearest = origin + period * np.round((first_centre - origin) / period)
+    return float(edges.wrap(nearest - first_centre - centred, period)), period
+
+
+def first_edge(crossings, after, centre_delay, centred, fraction, earliest):
+    """Reference edge that puts the free-running ring fraction of a period from the centred point.
+
+    fraction is signed: positive puts the ring's crossing late. Returns the edge time, no earlier
+    than earliest, from the crossings before after.
+    """
+    origin, period = free_running(crossings, after)
+    centre = earliest + centre_delay
+    index = np.ceil((centre + centred + fraction * period - origin) / period)
+    crossing = origin + index * period
+    return float(crossing - centred - fraction * period - centre_delay)
+
+
+def window(values, times, start, stop):
+    times, values = finite(times, values)
+    keep = (times >= start) & (times < stop)
+    return times[keep], values[keep]
+
+
+def settled(centres, offsets, centred, period, release, span, tolerance, least):
+    """Settling test on the injection offsets at the end of the data.
+
+    The last two spans after release must each hold at least least pulses, every offset must lie
+    within a quarter ring period of the centred point, and the two mean offsets must agree within
+    tolerance. Returns the verdict and the end of the later span.
+    """
+    centres, offsets = finite(centres, offsets)
+    if centres.size == 0:
+        return False, None
+    end = centres[-1]
+    if end - 2 * span < release:
+        return False, end
+    _, late = window(offsets, centres, end - span, end + period)
+    _, early = window(offsets, centres, end - 2 * span, end - span)
+    if late.size < least or early.size < least:
+        return False, end
+    early, late = edges.wrap(early - centred, period), edges.wrap(late - centred, period)
+    if np.any(np.abs(np.concatenate([early, late])) >= period / 4):
+        return False, end
+    return bool(abs(late.mean() - early.mean()) < tolerance), end
+
+
+def final_window(centres, offsets, centred, period, start, span, least):
+    """Static offset of the injection point and its steadiness over one window.
+
+    Returns the mean offset from the centred point, the change of a straight-line fit across the
+    window (drift), and the largest distance of any pulse from the centred point, each offset
+    folded into one ring period around the centred point.
+    """
+    times, values = window(offsets, centres, start, start + span)
+    if times.size < least:
+        raise MeasureError(f"{times.size} pulses in the final window, expected at least {least}")
+    error = edges.wrap(values - centred, period)
+    slope = np.polyfit(times - times[0], error, 1)[0]
+    return float(error.mean()), float(slope * span), float(np.max(np.abs(error)))
+
+
+def spur_dbc(time, signal, start, periods, reference, carrier, sidebands):
+    """Largest sideband of signal at carrier +- k reference, k = 1 to sidebands, relative to the carrier.
+
+    The window holds a whole number of reference periods from start, so every line falls on a bin.
+    The signal is resampled on a uniform grid of 1 ps before the transform.
+    """
+    time, signal = finite(time, signal)
+    span = periods / reference
+    if time[0] > start or time[-1] < start + span:
+        raise MeasureError(f"the data do not cover {start:g} to {start + span:g} s")
+    count = int(round(span / 1e-12))
+    grid = start + np.arange(count) * (span / count)
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, signal)))
+    ratio = carrier / reference
+    if abs(ratio - round(ratio)) > 1e-9:
+        raise MeasureError("the carrier is not a harmonic of the reference")
+    centre = int(round(ratio)) * periods
+    lines = [centre + sign * k * periods for k in range(1, sidebands + 1) for sign in (-1, 1)]
+    if min(lines) <= 0 or max(lines) >= spectrum.size:
+        raise MeasureError("a sideband falls outside the spectrum")
+    if spectrum[centre] <= 0:
+        raise MeasureError("no carrier")
+    return float(20 * np.log10(spectrum[lines].max() / spectrum[centre]))
+
+
+def mean_power(time, current, start, stop, supply):
+    """Supply power from the current drawn out of the supply, averaged over [start, stop]."""
+    time, current = finite(time, current)
+    if stop <= start or time[0] > start or time[-1] < stop:
+        raise MeasureError(f"the data do not cover {start:g} to {stop:g} s")
+    grid = np.concatenate([[start], time[(time > start) & (time < stop)], [stop]])
+    values = np.interp(grid, time, current)
+    charge = np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2
+    return float(supply * charge / (stop - start))

@@ -1,0 +1,243 @@
+import unittest
+
+import numpy as np
+
+from tests.context import CASES
+import edges
+import loopmeas
+
+RING = 1.2e9
+PERIOD = 1 / RING
+
+
+def bessel(order, argument):
+    angle = np.linspace(0, np.pi, 20001)
+    return np.trapezoid(np.cos(order * angle - argument * np.sin(angle)), angle) / np.pi
+
+
+class Crossings(unittest.TestCase):
+    def test_differential_stage_rises_where_plus_passes_minus(self):
+        time = np.linspace(0, 5e-9, 50001)
+        plus = 1.2 + 0.3 * np.sin(2 * np.pi * RING * (time - 100e-12))
+        minus = 1.2 - 0.3 * np.sin(2 * np.pi * RING * (time - 100e-12))
+        rises = loopmeas.stage_crossings(time, plus, minus)
+        self.assertAlmostEqual(rises[0] * 1e12, 100, delta=0.1)
+        swapped = loopmeas.stage_crossings(time, minus, plus)
+        self.assertAlmostEqual((swapped[0] - rises[0]) * 1e12, PERIOD / 2 * 1e12, delta=0.1)
+
+    def test_offsets_keep_their_sign(self):
+        centres = np.arange(1, 6) * 5e-9
+        late = loopmeas.injection_offsets(centres + 30e-12, centres, PERIOD)
+        early = loopmeas.injection_offsets(centres - 50e-12 + 3 * PERIOD, centres, PERIOD)
+        self.assertTrue(np.allclose(late * 1e12, 30))
+        self.assertTrue(np.allclose(early * 1e12, -50))
+
+    def test_garbled_waveform_fails(self):
+        time = np.linspace(0, 1e-9, 11)
+        with self.assertRaises(edges.MeasureError):
+            loopmeas.stage_crossings(time, np.full(11, np.nan), np.zeros(11))
+
+
+class BandSearch(unittest.TestCase):
+    @staticmethod
+    def bank(code):
+        return 1.7e9 / (1 + 0.0441 * code)
+
+    def test_picks_the_nearest_band(self):
+        target = 1.2e9
+        codes = np.arange(64)
+        expected = int(codes[np.argmin(np.abs(self.bank(codes) - target))])
+        chosen, measured = loopmeas.band_search(self.bank, target)
+        self.assertEqual(chosen, expected)
+        self.assertLessEqual(len(measured), 8)
+
+    def test_nearer_band_below_and_above(self):
+        # targets just past either side of the midpoint between bands 20 and 21
+        middle = (self.bank(20) + self.bank(21)) / 2
+        self.assertEqual(loopmeas.band_search(self.bank, middle + 1e6)[0], 20)
+        self.assertEqual(loopmeas.band_search(self.bank, middle - 1e6)[0], 21)
+
+    def test_ends_of_the_bank(self):
+        self.assertEqual(loopmeas.band_search(self.bank, 2.0e9)[0], 0)
+        self.assertEqual(loopmeas.band_search(self.bank, 0.3e9)[0], 63)
+
+    def test_failed_measurement_fails(self):
+        with self.assertRaises(edges.MeasureError):
+            loopmeas.band_search(lambda code: float("nan"), 1.2e9)
+
+
+class Secant(unittest.TestCase):
+    @staticmethod
+    def ring(voltage):
+        return 1.25e9 * (1 - 0.4 * (voltage - 0.9) - 0.05 * (voltage - 0.9) ** 2)
+
+    def test_finds_the_voltage(self):
+        voltage, frequency = loopmeas.secant(self.ring, 1.2e9, 0.9, 0.95, 1e-5)
+        self.assertAlmostEqual(frequency / 1.2e9, 1, delta=1e-5)
+        self.assertAlmostEqual(voltage, 0.9 + 0.0997, delta=2e-3)
+
+    def test_flat_response_fails(self):
+        with self.assertRaises(edges.MeasureError):
+            loopmeas.secant(lambda voltage: 1.0e9, 1.2e9, 0.9, 0.95, 1e-5)
+
+    def test_too_few_steps_fail(self):
+        with self.assertRaises(edges.MeasureError):
+            loopmeas.secant(lambda voltage: 1e9 * np.exp(-3 * voltage), 1.2e9, 1.5, 1.4, 1e-9, steps=1)
+
+
+class StartPhase(unittest.TestCase):
+    def setUp(self):
+        self.period = 1 / 1.21e9
+        self.crossings = 0.37e-9 + np.arange(40) * self.period
+
+    def test_start_offset_of_a_late_ring(self):
+        centre = 20e-9
+        nearest = self.crossings[np.argmin(np.abs(self.crossings - centre))]
+        offset, period = loopmeas.start_offset(self.crossings, centre, 15e-12, centre - 150e-12)
+        self.assertAlmostEqual(period * 1e12, self.period * 1e12, places=3)
+        expected = edges.wrap(nearest - centre - 15e-12, self.period)
+        self.assertAlmostEqual(offset * 1e12, float(expected) * 1e12, places=3)
+
+    def test_first_edge_places_the_ring(self):
+        for fraction in (0.42, -0.42):
+            edge = loopmeas.first_edge(self.crossings, 30e-9, 160e-12, 15e-12, fraction, 12e-9)
+            self.assertGreaterEqual(edge, 12e-9)
+            self.assertLess(edge, 12e-9 + self.period)
+            centre = edge + 160e-12
+            offset, _ = loopmeas.start_offset(self.crossings, centre, 15e-12, centre)
+            self.assertAlmostEqual(offset / self.period, fraction, places=6)
+
+    def test_too_few_crossings_fail(self):
+        with self.assertRaises(edges.MeasureError):
+            loopmeas.start_offset(self.crossings[:2], 20e-9, 0.0, 20e-9)
+
+
+class Settling(unittest.TestCase):
+    def setUp(self):
+        self.centres = np.arange(1, 601) * 5e-9
+        self.arguments = dict(centred=20e-12, period=PERIOD, release=200e-9, span=200e-9,
+                              tolerance=1e-12, least=36)
+
+    def offsets(self, tau):
+        return 20e-12 + 60e-12 * np.exp(-self.centres / tau)
+
+    def test_fast_decay_settles_and_slow_does_not(self):
+        self.assertTrue(loopmeas.settled(self.centres, self.offsets(150e-9), **self.arguments)[0])
+        self.assertFalse(loopmeas.settled(self.centres, self.offsets(3e-6), **self.arguments)[0])
+
+    def test_slipping_ring_is_not_settled(self):
+        offsets = 20e-12 + np.full(self.centres.size, PERIOD / 3)
+        self.assertFalse(loopmeas.settled(self.centres, offsets, **self.arguments)[0])
+
+    def test_too_soon_after_release(self):
+        early = self.centres < 500e-9
+        verdict, end = loopmeas.settled(self.centres[early], self.offsets(50e-9)[early], **self.arguments)
+        self.assertFalse(verdict)
+        self.assertAlmostEqual(end * 1e9, 495, places=6)
+
+    def test_missing_pulses_are_not_settled(self):
+        keep = (self.centres < 2.7e-6) | (self.centres > 2.9e-6)
+        verdict, _ = loopmeas.settled(self.centres[keep], self.offsets(150e-9)[keep], **self.arguments)
+        self.assertFalse(verdict)
+
+    def test_garbled_offsets_fail(self):
+        offsets = self.offsets(150e-9)
+        offsets[-3] = np.nan
+        with self.assertRaises(edges.MeasureError):
+            loopmeas.settled(self.centres, offsets, **self.arguments)
+
+
+class FinalWindow(unittest.TestCase):
+    def test_static_error_drift_and_worst(self):
+        centres = np.arange(1, 101) * 5e-9
+        offsets = 20e-12 - 12e-12 + 3e-12 * (centres - 100e-9) / 200e-9
+        offsets[39] += 5e-12
+        error, drift, worst = loopmeas.final_window(centres, offsets, 20e-12, PERIOD, 100e-9, 200e-9, 36)
+        self.assertAlmostEqual(error * 1e12, -12 + 3 * 97.5 / 200 + 5 / 40, delta=0.01)
+        self.assertAlmostEqual(drift * 1e12, 3, delta=0.3)
+        self.assertAlmostEqual(worst * 1e12, 12, delta=0.2)
+
+    def test_worst_in_either_order(self):
+        centres = np.arange(40) * 5e-9
+        offsets = np.zeros(40)
+        offsets[3], offsets[30] = 9e-12, -15e-12
+        first = loopmeas.final_window(centres, offsets, 0.0, PERIOD, 0.0, 200e-9, 36)[2]
+        second = loopmeas.final_window(centres, offsets[::-1], 0.0, PERIOD, 0.0, 200e-9, 36)[2]
+        self.assertAlmostEqual(first * 1e12, 15)
+        self.assertAlmostEqual(second * 1e12, 15)
+
+    def test_offsets_fold_around_a_centred_point_near_half_a_period(self):
+        centres = np.arange(40) * 5e-9
+        centred = -0.45 * PERIOD
+        offsets = edges.wrap(centred + np.where(np.arange(40) % 2, 0.08, -0.08) * PERIOD + 4e-12, PERIOD)
+        error, _, worst = loopmeas.final_window(centres, offsets, centred, PERIOD, 0.0, 200e-9, 36)
+        self.assertAlmostEqual(error * 1e12, 4, delta=0.01)
+        self.assertAlmostEqual(worst / PERIOD, 0.08 + 4e-12 / PERIOD, delta=1e-6)
+
+    def test_empty_window_fails(self):
+        with self.assertRaises(edges.MeasureError):
+            loopmeas.final_window(np.arange(10) * 5e-9, np.zeros(10), 0.0, PERIOD, 1e-6, 200e-9, 36)
+
+
+class Spur(unittest.TestCase):
+    def setUp(self):
+        self.time = np.sort(np.concatenate([np.linspace(0, 210e-9, 150001), np.linspace(3e-9, 208e-9, 70001)]))
+
+    def modulated(self, *tones):
+        phase = 2 * np.pi * 1.2e9 * self.time
+        for frequency, depth in tones:
+            phase = phase + depth * np.sin(2 * np.pi * frequency * self.time)
+        return 0.9 + 0.9 * np.sin(phase)
+
+    def measure(self, signal):
+        return loopmeas.spur_dbc(self.time, signal, 5e-9, 20, 100e6, 1.2e9, 11)
+
+    def test_phase_modulation_sideband(self):
+        depth = 0.02
+        expected = 20 * np.log10(bessel(1, depth) / bessel(0, depth))
+        self.assertAlmostEqual(self.measure(self.modulated((200e6, depth))), expected, delta=0.05)
+        self.assertAlmostEqual(expected, -40.0, delta=0.01)
+
+    def test_largest_sideband_in_either_order(self):
+        one = self.measure(self.modulated((100e6, 0.01), (300e6, 0.04)))
+        other = self.measure(self.modulated((100e6, 0.04), (300e6, 0.01)))
+        expected = 20 * np.log10(0.02)
+        self.assertAlmostEqual(one, expected, delta=0.1)
+        self.assertAlmostEqual(other, expected, delta=0.1)
+
+    def test_clean_carrier_is_far_down(self):
+        self.assertLess(self.measure(self.modulated()), -80)
+
+    def test_short_data_fail(self):
+        with self.assertRaises(edges.MeasureError):
+            loopmeas.spur_dbc(self.time, self.modulated(), 50e-9, 20, 100e6, 1.2e9, 11)
+
+
+class Power(unittest.TestCase):
+    def test_mean_of_a_square_current(self):
+        time = np.sort(np.concatenate([np.linspace(0, 100e-9, 2001), np.linspace(10e-9, 20e-9, 977)]))
+        current = np.where((time % 10e-9) < 2.5e-9, 5e-3, 1e-3)
+        self.assertAlmostEqual(loopmeas.mean_power(time, current, 10e-9, 90e-9, 1.8) * 1e3, 3.6, delta=0.02)
+
+    def test_data_must_cover_the_window(self):
+        time = np.linspace(0, 10e-9, 101)
+        with self.assertRaises(edges.MeasureError):
+            loopmeas.mean_power(time, np.ones(101), 5e-9, 20e-9, 1.8)
+
+
+class Files(unittest.TestCase):
+    def test_loop_waveforms_read(self):
+        time, signals = edges.load(CASES / "loop_segment.txt", ["ring_p", "ring_n", "pulse", "slip"])
+        rises = loopmeas.stage_crossings(time, signals["ring_p"], signals["ring_n"])
+        centres, widths = edges.pulse_centres(time, signals["pulse"], 0.9)
+        offsets = loopmeas.injection_offsets(rises, centres, PERIOD)
+        self.assertAlmostEqual(widths[0] * 1e12, 300, delta=1)
+        self.assertTrue(np.allclose(offsets * 1e12, -40, atol=0.5))
+
+    def test_garbled_waveforms_fail(self):
+        with self.assertRaises(edges.MeasureError):
+            edges.load(CASES / "loop_garbled.txt", ["ring_p", "ring_n", "pulse", "slip"])
+
+
+if __name__ == "__main__":
+    unittest.main()
