@@ -3,7 +3,8 @@
 Figures, for each run:
   locked          1 when the settling test held before 5 us and the final window is steady: every
                   pulse within a quarter ring period of the centred point, a drift below 2 ps across
-                  the window, and slip low throughout; 0 otherwise.
+                  the window, and slip low throughout; 0 otherwise. A run whose ring has slipped 20
+                  cycles after release is ended there as not locked.
   start_error_ps  distance of the free-running ring from the centred point at the first pulse, from
                   the crossings before that pulse extended to its centre.
   phase_error_ps  distance of the mean injection offset (ring stage C rising crossing minus pulse
@@ -31,7 +32,10 @@ import ngspice
 from edges import MeasureError
 
 REFERENCE = 100e6
-RUNS = {1200: dict(ratio=3, n=6, code=3), 600: dict(ratio=0, n=3, code=0)}
+SETTINGS = {1200: dict(ratio=3, n=6, code=3), 1000: dict(ratio=2, n=5, code=2),
+            800: dict(ratio=1, n=4, code=1), 600: dict(ratio=0, n=3, code=0)}
+# the sign-off runs 1200 and 600 MHz; `make ratios` sets LOOP_RUNS=800,1000 for the other two
+RUNS = {run: SETTINGS[run] for run in map(int, os.environ.get("LOOP_RUNS", "1200,600").split(","))}
 STRENGTH = 4
 
 STEPS_PER_CYCLE = 50
@@ -52,6 +56,8 @@ TOLERANCE = 1e-12
 DRIFT = 2e-12
 SECANT_TOLERANCE = 2e-5
 SIDEBANDS = 11
+# a run that has slipped this often after release cannot settle; it ends there, not locked
+SLIP_LIMIT = 20
 
 LOG = None
 
@@ -95,10 +101,18 @@ def clock_load():
             "vload vdd_load 0 {vdd}"]
 
 
-def start_kick(prefix=""):
-    # a balanced differential ring sits at its unstable point after the operating point, so stage C
-    # starts from a forced imbalance
-    return [f".ic v({prefix}ring_p)={{0.75*vdd}} v({prefix}ring_n)={{0.55*vdd}}"]
+def start_kick(run, prefix=""):
+    """A balanced differential ring sits at its unstable point after the operating point, so stage C
+    starts from a forced imbalance.
+
+    The imbalance leaves the divider's counted clock low (clk_ring for even N, clk_ring_b for odd N):
+    with that clock held high the divider's dynamic stages have no operating point, and ngspice falls
+    back to a transient operating point that does not finish.
+    """
+    high, low = "{0.55*vdd}", "{0.75*vdd}"
+    if SETTINGS[run]["n"] % 2:
+        high, low = low, high
+    return [f".ic v({prefix}ring_p)={high} v({prefix}ring_n)={low}"]
 
 
 def ring_blocks():
@@ -123,7 +137,7 @@ def simulate(title, body, where, name, minutes=10):
 
 def free_frequency(run, band, where, name, vctrl=None):
     """Free-running frequency of ring, outbuf and bias, at vmid or at a given vctrl."""
-    body = ring_blocks() + controls(run, band) + clock_load() + start_kick()
+    body = ring_blocks() + controls(run, band) + clock_load() + start_kick(run)
     body += ["vpulse pulse 0 0", "vpulse_b pulse_b 0 {vdd}"]
     body += ["vtie vctrl vmid 0"] if vctrl is None else [f"vctrl vctrl 0 {vctrl:.6f}"]
     body += [".control", f"tran {step(run):.4g} {FREE_STOP:g} 0 {step(run):.4g}",
@@ -136,14 +150,13 @@ def free_frequency(run, band, where, name, vctrl=None):
 def centred_offset(run, band, vctrl, where):
     """Offset of stage C's rising crossing from the pulse centre under injection, ring free-running at target."""
     first = 10e-9
-    body = ring_blocks() + controls(run, band) + clock_load() + start_kick() + reference(first)
+    body = ring_blocks() + controls(run, band) + clock_load() + start_kick(run) + reference(first)
     body += [f"vctrl vctrl 0 {vctrl:.6f}",
              "xpulsegen vdd 0 ref_in pulse pulse_b pulse_rise ref_clk ref_pd ref_pd_b pulsegen",
-             "xdivider vdd 0 clk_ring clk_ring_b pulse_rise ratio1 ratio0 div_sync div_out div_out_b slip divider",
-             "* wire estimates as in the top, next-stage inputs as estimates",
+             "* wire estimates as in the top, next-stage inputs as estimates; the divider is left out, since",
+             "* its inputs are in the clock line estimates and it has no operating point at ff_cold",
              "cpulse pulse 0 15f", "cpulse_b pulse_b 0 15f", "cpulse_rise pulse_rise 0 12f",
              "cref_pd ref_pd 0 15f", "cref_pd_b ref_pd_b 0 15f", "cref_clk ref_clk 0 5f",
-             "cdiv_out div_out 0 15f", "cdiv_out_b div_out_b 0 15f", "cslip slip 0 5f",
              ".control", f"tran {step(run):.4g} {CENTRED_STOP:g} 0 {step(run):.4g}",
              "wrdata centred.txt v(ring_p) v(ring_n) v(pulse)", ".endc"]
     simulate("centred injection point", body, where, "centred")
@@ -178,7 +191,7 @@ def loop_deck(run, band, first_edge, preset_edge, plan, stop):
             "+ ratio1 ratio0 ipd_code1 ipd_code0 pd_en preset div_sync clk_en clk_out ref_clk div_out slip ilcm",
             "* logic inputs, estimates",
             "cref_clk ref_clk 0 5f", "cdiv_out div_out 0 5f", "cslip slip 0 5f"]
-    body += controls(run, band, preset_edge) + reference(first_edge) + clock_load() + start_kick("xilcm.")
+    body += controls(run, band, preset_edge) + reference(first_edge) + clock_load() + start_kick(run, "xilcm.")
     body += [".control", f"save {FINAL}"]
     if plan is None:
         body += [f"tran {step(run):.4g} {stop:g} 0 {step(run):.4g}", f"wrdata prerun.txt {PROBES}"]
@@ -245,10 +258,12 @@ def check(folder):
     _, centres, offsets = offsets_of(time, signals, period)
     if state["phase"] == "settling":
         ready, _ = loopmeas.settled(centres, offsets, state["centred"], period, state["release"], SPAN, TOLERANCE, LEAST)
+        slipped = loopmeas.slips(centres, edges.wrap(offsets - state["centred"], period), period, state["release"])
         if ready:
             state.update(phase="final", settled=now, final_start=now)
             next_stop = now + SPAN + 2 / REFERENCE
-        elif now >= LIMIT:
+        elif now >= LIMIT or slipped >= SLIP_LIMIT:
+            state["slips"] = slipped
             state.update(phase="done", settled=None, final_start=now - SPAN)
             next_stop = now
         else:
@@ -324,7 +339,8 @@ def run_loop(run):
     locked = state["settled"] is not None and abs(drift) < DRIFT and worst < period / 4 and not slipped
     log(f"{run}: first edge {first_edge * 1e9:.3f} ns, release {release * 1e9:.1f} ns, settled "
         f"{state['settled'] and state['settled'] * 1e9} ns, drift {drift * 1e12:.2f} ps, worst {worst * 1e12:.1f} ps, "
-        f"slip {slipped}, vctrl {signals['vctrl'][keep].mean():.4f} V")
+        f"slip {slipped}, cycle slips at the end of settling {state.get('slips', 0)}, "
+        f"vctrl {signals['vctrl'][keep].mean():.4f} V")
     figures = dict(locked=int(locked), start_error_ps=abs(start) * 1e12, phase_error_ps=abs(error) * 1e12)
     if run == 1200:
         figures["spur_dbc"] = loopmeas.spur_dbc(time, signals["clk_out"], begin, 20, REFERENCE, target, SIDEBANDS)

@@ -142,6 +142,19 @@ def settled(centres, offsets, centred, period, release, span, tolerance, least):
     return bool(abs(late.mean() - early.mean()) < tolerance), end
 
 
+def slips(centres, offsets, period, after):
+    """Cycle slips after a time: jumps of the folded injection offset by more than half a ring period.
+
+    A locked ring moves its offset by far less than a period from one pulse to the next, so each such
+    jump is a lost or gained ring cycle.
+    """
+    centres, offsets = finite(centres, offsets)
+    if centres.size != offsets.size:
+        raise MeasureError("pulse centres and offsets differ in number")
+    chosen = offsets[centres >= after]
+    return int(np.count_nonzero(np.abs(np.diff(chosen)) > period / 2))
+
+
 def final_window(centres, offsets, centred, period, start, span, least):
     """Static offset of the injection point and its steadiness over one window.
 

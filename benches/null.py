@@ -46,22 +46,43 @@ def crossing_offset(time, pulse, level, differential, ring_period, start, stop):
 
 
 def input_skew(time, reference, divided, level, period, start, stop):
-    """Mean lag of each rising edge of divided after the rising edge of reference before it, less a quarter period.
+    """Mean lag of the divided crossings in the window after the reference crossings of the same direction, less a quarter period.
 
-    Zero means the two inputs of the detector are exactly in quadrature.
+    Rising and falling crossings are averaged apart and then weighted equally, so a duty error of
+    either input shows at half its size, as it does in the XOR's average. Pass true minus complement
+    with level 0 to use the crossings of a pair. Zero means the two inputs are exactly in quadrature.
     """
-    references = crossings(time, reference, level, "rise")
-    divideds = crossings(time, divided, level, "rise")
-    divideds = divideds[(divideds >= start) & (divideds <= stop)]
-    if references.size == 0 or divideds.size == 0:
-        raise MeasureError("no rising edges on the detector inputs in the window")
-    before = np.searchsorted(references, divideds) - 1
-    if np.any(before < 0):
-        raise MeasureError("a divided edge comes before the first reference edge")
-    lags = divideds - references[before]
-    if np.ptp(lags) > period / 4:
-        raise MeasureError(f"the input lag wanders over {np.ptp(lags) * 1e12:.1f} ps")
+    lags = []
+    for direction in ("rise", "fall"):
+        references = crossings(time, reference, level, direction)
+        divideds = crossings(time, divided, level, direction)
+        divideds = divideds[(divideds >= start) & (divideds <= stop)]
+        if references.size == 0 or divideds.size == 0:
+            raise MeasureError(f"no {direction} crossings on the detector inputs in the window")
+        before = np.searchsorted(references, divideds) - 1
+        if np.any(before < 0):
+            raise MeasureError("a divided crossing comes before the first reference crossing")
+        lag = divideds - references[before]
+        if np.ptp(lag) > period / 4:
+            raise MeasureError(f"the input lag wanders over {np.ptp(lag) * 1e12:.1f} ps")
+        lags.append(np.mean(lag))
     return float(np.mean(lags) - period / 4)
+
+
+def delay_after(time, signal, level, marks, start, stop):
+    """Mean time from the latest mark to each crossing of level in the window, rising and falling weighted equally."""
+    marks = np.sort(np.asarray(marks, float))
+    delays = []
+    for direction in ("rise", "fall"):
+        found = crossings(time, signal, level, direction)
+        found = found[(found >= start) & (found <= stop)]
+        if found.size == 0:
+            raise MeasureError(f"no {direction} crossing in the window")
+        before = np.searchsorted(marks, found) - 1
+        if np.any(before < 0):
+            raise MeasureError("a crossing comes before the first mark")
+        delays.append(np.mean(found - marks[before]))
+    return float(np.mean(delays))
 
 
 def null_offset(offset, current, slope):

@@ -39,15 +39,15 @@ xmby2 qq enb t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xmcp a vk pp vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for a low drop, long for a high output resistance
 xmcq o2 vk qq vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches mcp
 xmkp vk pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 6 ua, keeps vk stiff against the cells' edges
-xmbp pp nbias_pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bleed, keeps the idle cascode on
-xmbq qq nbias_pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches mbp
+xmbp pp nbias_pd vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=10 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ bleed keeps the idle cascode on, long for matching
+xmbq qq nbias_pd vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=10 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ matches mbp
 xmk1 vk vk vx vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode replica at about the same current density
 xmk2 vx vk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ in triode, sets the cells' drains about 0.25 v up
 
 * output mirror
 xmra a g vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ area for about 0.8 % matching, saturated at 1.4 v out and 1.71 v supply
 xmrb o2 g vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches mra
-xcai a ipd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pf to the output, holds the ripple on a near that on ipd
+xcai a ipd sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pf to the output, holds the ripple on a near that on ipd and damps the equaliser
 
 * output switch
 * while disabled the output half of the mirror and the q current are turned into a, so
@@ -86,7 +86,7 @@ xmnd2m pd1 nd2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.
 * back into a current into o, so that the fast path needs no standing error
 xmpd1i vi pd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of mpd1m for the integrator
 xmnd1i vi nd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of mnd1m for the integrator
-xmci vss vi vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 0.3 pf, integrates over a few tens of ns
+xmci vss vi vss vss sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 1.2 pf, keeps the trim well below the fast path so the loop settles without ringing
 xmi1 ni vi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, keeps the integral slow against the fast path
 xmi2 ni ni vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode
 xmi3 o ni vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ adds the integral into o

@@ -147,6 +147,37 @@ class Settling(unittest.TestCase):
             loopmeas.settled(self.centres, offsets, **self.arguments)
 
 
+class Slips(unittest.TestCase):
+    def setUp(self):
+        self.centres = np.arange(1, 401) * 5e-9
+
+    def drifting(self, rate):
+        return edges.wrap(rate * self.centres, PERIOD)
+
+    def test_counts_whole_cycles_either_way(self):
+        # 2.5 ps a pulse for 400 pulses is 1000 ps, one slip at 1.2 GHz; 5 ps a pulse is two
+        for sign in (1, -1):
+            self.assertEqual(loopmeas.slips(self.centres, self.drifting(sign * 0.5e-3), PERIOD, 0.0), 1)
+            self.assertEqual(loopmeas.slips(self.centres, self.drifting(sign * 1e-3), PERIOD, 0.0), 2)
+
+    def test_locked_ring_with_ripple_does_not_slip(self):
+        offsets = 0.4 * PERIOD * np.sin(2 * np.pi * self.centres / 40e-9)
+        self.assertEqual(loopmeas.slips(self.centres, offsets, PERIOD, 0.0), 0)
+
+    def test_only_after_the_given_time(self):
+        offsets = self.drifting(1e-3)
+        self.assertEqual(loopmeas.slips(self.centres, offsets, PERIOD, 1.0e-6), 1)
+        self.assertEqual(loopmeas.slips(self.centres, offsets, PERIOD, 1.3e-6), 0)
+
+    def test_garbled_or_unequal_input_fails(self):
+        offsets = self.drifting(1e-3)
+        offsets[10] = np.nan
+        with self.assertRaises(edges.MeasureError):
+            loopmeas.slips(self.centres, offsets, PERIOD, 0.0)
+        with self.assertRaises(edges.MeasureError):
+            loopmeas.slips(self.centres[:-1], self.drifting(1e-3), PERIOD, 0.0)
+
+
 class FinalWindow(unittest.TestCase):
     def test_static_error_drift_and_worst(self):
         centres = np.arange(1, 101) * 5e-9

@@ -100,6 +100,48 @@ class Skews(unittest.TestCase):
         with self.assertRaises(edges.MeasureError):
             null.input_skew(time, reference, np.zeros_like(time), 0.9, 10e-9, 10e-9, 48e-9)
 
+    def test_duty_error_counts_half(self):
+        # divided rises in quadrature but falls 80 ps late: the XOR average moves by 40 ps
+        time = np.arange(0, 50e-9, 2e-12)
+        reference = 1.8 * (((time - 1e-9) % 10e-9) < 5e-9)
+        divided = 1.8 * (((time - 3.5e-9) % 10e-9) < 5.08e-9)
+        value = null.input_skew(time, reference, divided, 0.9, 10e-9, 10e-9, 48e-9)
+        self.assertAlmostEqual(value * 1e12, 40, delta=3)
+
+    def test_pair_crossings(self):
+        # a complement 60 ps late moves the pair's crossings by 30 ps, so divided looks 30 ps early
+        time = np.arange(0, 50e-9, 2e-12)
+        reference = self.edge(time, 1e-9) - self.edge(time, 1e-9 + 60e-12, invert=True)
+        divided = self.edge(time, 3.5e-9) - self.edge(time, 3.5e-9, invert=True)
+        value = null.input_skew(time, reference, divided, 0.0, 10e-9, 10e-9, 48e-9)
+        self.assertAlmostEqual(value * 1e12, -30, delta=3)
+
+    @staticmethod
+    def edge(time, first, invert=False):
+        phase = (time - first) % 10e-9
+        ramp = np.clip(phase / 100e-12, 0, 1) - np.clip((phase - 5e-9) / 100e-12, 0, 1)
+        return 1.8 * (1 - ramp if invert else ramp)
+
+
+class Delays(unittest.TestCase):
+    def setUp(self):
+        self.time = np.arange(0, 40e-9, 2e-12)
+        self.marks = 1e-9 + 5e-9 * np.arange(8)
+        # rising 300 ps after the marks at 1, 11, 21 ns and falling 340 ps after those at 6, 16, 26 ns
+        self.signal = 1.8 * (((self.time - 1.3e-9) % 10e-9) < 5.04e-9)
+
+    def test_rise_and_fall_weighted_equally(self):
+        value = null.delay_after(self.time, self.signal, 0.9, self.marks, 10e-9, 38e-9)
+        self.assertAlmostEqual(value * 1e12, 320, delta=3)
+
+    def test_marks_after_the_crossings_fail(self):
+        with self.assertRaises(edges.MeasureError):
+            null.delay_after(self.time, self.signal, 0.9, self.marks + 30e-9, 10e-9, 38e-9)
+
+    def test_no_crossing_in_the_window_fails(self):
+        with self.assertRaises(edges.MeasureError):
+            null.delay_after(self.time, np.zeros_like(self.time), 0.9, self.marks, 10e-9, 38e-9)
+
 
 class Nulls(unittest.TestCase):
     def test_positive_current_puts_the_null_later(self):
