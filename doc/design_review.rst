@@ -31,7 +31,7 @@ First review
      - The spur budget used the narrowest lock range. At ±3 % a 15 ps offset gives −33.8 dBc, and the Vctrl ripple adds about −49 dBc.
      - serious
      - The nominal lock range is held at 2.2 to 2.8 % by mirroring the injector's unit from the ring's tail. The systematic offset is budgeted at 10 ps with the ripple added.
-     - injection bench, lock_range_pct at every corner (row lock_range); loop bench spur_dbc (row reference_spur).
+     - injection bench, lock_range_pct at every corner (row lock_range); loop bench spur_dbc (row reference_spur). The binding 2 % holds at every corner, the 2.2 to 2.8 % window does not (tt 2.56/3.00 %, ss_hot 5.69/4.25 %), and the spur misses −35 dBc at tt; both stand on the pending list.
    * - R4
      - A 5-bit bank steps 6.3 % near 1.2 GHz, so a ratio change could start 6 % off, outside the ±5 % acquisition range.
      - serious

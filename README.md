@@ -15,23 +15,24 @@ Every analog block is a hand-written ngspice subcircuit on the SKY130 kit in cir
 
 ## Results
 
-Figures come from the schematic (no layout is extracted yet) and from `signoff sim signoff/ilcm.toml BENCH --corner CORNER` runs of the benches named below; the sign-off run in CI repeats them all. The model, the logic and the flow are not built, so their rows (jitter, tracking bandwidth, phase margin, ratio settling, model agreement, logic and flow) have no figure yet.
+Figures come from the schematic (no layout is extracted yet), from the sign-off run `.ci/run` of 2026-12-20 on a clean clone (`signoff run signoff/ilcm.toml`, SIGNOFF OPEN), unless a row says otherwise. The model, the logic and the flow are not built, so their rows (jitter, tracking bandwidth, phase margin, ratio settling, model agreement, logic and flow) have no figure yet.
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
 | band_coverage (outputs not reached) | 0 | 0 | 0 | 0 | ring |
-| band_overlap | ≥ 20 % | 93.9 % | 92.3 % | 95.7 % | ring |
-| lock_range (narrower side, strength 4) | ≥ 2 % | 2.56 % | 4.25 % | 2.25 % | injection |
-| centred_offset (project row) | ≤ 25 ps | 11.6 ps | 16.5 ps | 22.4 ps | injection |
+| band_overlap (least pair) | ≥ 20 % | 93.9 % | 92.3 % | 95.7 % | ring |
+| largest band step (architecture budget, not a row) | 3 % near 1.2 GHz | 2.79 % | 3.29 % | 2.43 % | ring |
+| lock_range (narrower side, strength 4) | ≥ 2 % | 2.75 % | 4.25 % | 2.25 % | injection |
+| centred_offset (project row) | ≤ 25 ps | 12.0 ps | 14.9 ps | 22.4 ps | injection |
 | lock_typical | locked | 1200 and 600 MHz locked | | | loop |
-| lock | locked | both locked | 1200 MHz not locked | no figure | loop |
-| lock_start_error | ≥ 200 ps | 347 / 693 ps | 413 / 707 ps | no figure | loop |
-| static_phase_error (1200 / 600 MHz) | ≤ 50 ps | 39.1 / 14.6 ps | 71 (not locked) / 7.0 ps | no figure | loop |
-| reference_spur | ≤ −35 dBc | −30.8 dBc | −3.9 dBc (not locked) | no figure | loop |
+| lock | locked | both locked | 1200 MHz not locked, 600 MHz locked | no figure | loop |
+| lock_start_error (1200 / 600 MHz) | ≥ 200 ps | 347 / 693 ps | 413 / 707 ps | no figure | loop |
+| static_phase_error (1200 / 600 MHz) | ≤ 50 ps | 39.1 / 14.6 ps | 71.5 (not locked) / 7.1 ps | no figure | loop |
+| reference_spur | ≤ −35 dBc | −30.8 dBc | −6.1 dBc (not locked) | no figure | loop |
 | power at 1200 MHz | ≤ 12 mW (8 stretch) | 6.75 mW | | | loop |
-| static_phase_error_mismatch | ≤ 80 ps, 20 seeds | 22.5 ps; seeds 1 to 3: 40.9, 4.3, 20.2 ps | 6.8 ps | 21.1 ps | detector |
+| static_phase_error_mismatch | ≤ 80 ps, 20 seeds | 3.1 to 40.8 ps | | | detector |
 
-The ss_hot loop figures come from a run with an earlier divider whose odd-ratio feedback was later withdrawn (doc/failures.rst, Divider); the tt loop figures and the ff_cold injection figures come from the committed circuits, and the other ring, injection and detector figures from the block versions of the same day, before the last outbuf and divider changes. At ss_hot the fastest band reaches 1200 MHz only at Vctrl 0.48 V, so the run, preset at vmid, cannot lock. At ff_cold the closed-loop deck finds no operating point within 10 minutes. Every unmet row and every part not built is on signoff/pending with its figure and reason.
+At ss_hot the fastest band reaches 1200 MHz only at Vctrl 0.48 V, so the run, preset at vmid, cannot lock. At ff_cold the closed-loop deck finds no operating point (the divider's dynamic stages) within 10 minutes, so the loop has no figure there. The detector bench runs on the 20 seeds at tt only in the sign-off; outside it, `signoff sim` runs gave 6.8 ps at ss_hot and 21.1 ps at ff_cold with the block versions of the same day. Every unmet row and every part not built is on signoff/pending with its figure and reason. The CI run took 38 minutes of wall time and 285 minutes of CPU on 8 cores.
 
 doc/lock_1200.png shows the typical 1200 MHz lock transient (Vctrl and the offset of the injection point from the centred point), made by `make plots` from the loop bench at tt.
 
