@@ -1,151 +1,403 @@
 #!/usr/bin/env python3
-"""Injection bench: lock range of the ring at 1.2 GHz and its centred injection point at 1200 and 600 MHz.
-
-Lock range: after 60 ns of settling, the ring's phase at each pulse centre, less six cycles a pulse,
-must stay within half a cycle for 120 ns (a slip moves it a whole cycle). Each side's edge is the
-largest offset of the pulses' sixth harmonic from the free-running frequency that still locks, found
-by bisection to 0.0625 %, in percent of the free-running frequency.
-
-Centred offset: stage C's rising crossing minus the pulse centre, wrapped to half a ring period, with
-injection on at strength 4 and the ring tuned to free-run at exactly N x 200 MHz, measured by the loop
-bench's own method (band search, Vctrl secant and centred run). centred_offset_ps is the larger
-magnitude of the two ratios.
-"""
-
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks
 import edges
 import lockrange
-import loop
 import loopmeas
 import ngspice
+from blocks import EDGE, RATIOS
+from edges import MeasureError
 
-TARGET = 1.2e9
-RATIO = 6
-STRENGTH = 4
-STEPS_PER_CYCLE = 50
-SETTLE = 60e-9
-WINDOW = 120e-9
-OUTER = 0.08
-HALVINGS = 7
-CENTRED_RUNS = (1200, 600)
+LOCK_OUTPUT = 1200
+CENTRED_OUTPUTS = (1200, 600)
+NOMINAL = 4
+ACQUISITION = 7
+ACQUISITION_RANGE = 0.05
+
+# band search at vmid as the logic does it; a band further than COARSE from the target is read
+# after a short settle, since only its side of the target matters
+COARSE = 0.05
+QUICK_SETTLE = 3e-9
+QUICK_CYCLES = 3
+
+# locked offsets at these detunings give the Adler prediction of both edges
+ADLER_POINTS = (0.016, -0.016)
+ADLER_PAIRS = 2
+RESOLUTION = 0.002
+FARTHEST = 0.06
+
+# the ring is trimmed near the output, and the pulses are then set exactly to its frequency over N
+TRIM = 2e-3
+TRIM_STEPS = 4
+
+# every trial starts from the free-running ring with its first pulse on the centred point, from
+# which a ring that can lock pulls in without a slip, so slips count from the second pulse on; a
+# trial still undecided where a fresh start's run ended (40 ns of settling, 80 ns of window) has
+# not locked
+FREE = 10e-9
+SHORT_SETTLE = 5e-9
+SETTLE = 40e-9
+WINDOW = 80e-9
+SPREAD = 6e-12
+PAIRS = 3
+CHECK = 2
+CENTRED_MOST = 15
 
 
-def circuit(band, vctrl, reference_frequency, stop):
-    """The deck's body. With no reference frequency, pulse and pulse_b are held at their idle levels.
+class Ring:
+    """One session of bias, pulsegen, ring and outbuf at one output, with the loads of the absent
+    blocks, started fresh at a band and Vctrl. The reference is idle until start() and can then be
+    retuned between pulses without a phase step."""
 
-    The free-running runs leave pulsegen out: idle, it only holds those two levels, and it holds most
-    of the deck's devices.
+    def __init__(self, output, band, vctrl, where):
+        self.output, self.n, self.where, self.vctrl = output, RATIOS[output]["n"], Path(where), vctrl
+        self.supply = blocks.vdd()
+        body = blocks.supply_source() + blocks.blocks(["bias", "pulsegen", "ring", "outbuf"]) + blocks.tile_load()
+        body += blocks.controls(output, band=band, strength=NOMINAL)
+        body += [f"vctrl vctrl 0 {vctrl:.6f}"] + blocks.reference(1.0) + blocks.kick(self.n % 2)
+        body += [".save v(ring_p) v(ring_n) v(pulse)"]
+        self.session = ngspice.Session(blocks.deck(f"injection at {output} MHz", body), where, "injection")
+        self.tick = blocks.step(output)
+        self.session.command(f"stop when time > {blocks.PRE_RUN:.4e}",
+                             f"tran {self.tick:.4e} {blocks.LIMIT:.4e} 0 {self.tick:.4e}")
+        self.now = blocks.PRE_RUN
+        self.rises = self.centres = None
+
+    def close(self):
+        self.session.close()
+
+    def run_to(self, stop):
+        self.session.command("delete all", f"stop when time > {stop:.6e}", "resume")
+        self.now = stop
+
+    def read(self):
+        self.session.command("wrdata run.txt v(ring_p) v(ring_n) v(pulse)")
+        time, signals = edges.load(self.where / "run.txt", ["p", "n", "pulse"])
+        self.rises = loopmeas.stage_crossings(time, signals["p"], signals["n"])
+        if np.any(signals["pulse"] > self.supply / 2):
+            self.centres, _ = edges.pulse_centres(time, signals["pulse"], self.supply / 2)
+        return self.rises
+
+    def free_running(self):
+        """Free-running frequency over the last few nanoseconds before now."""
+        return blocks.ring_frequency(self.read(), self.now - blocks.TRIM_MEASURE)
+
+    def trim(self, gain):
+        """Vctrl moved by secant steps until the ring free-runs within TRIM of the output, since
+        the bank's plates and pulsegen's load leave it off the band search's reading."""
+        target = self.output * 1e6
+        points = []
+        for step in range(TRIM_STEPS + 1):
+            natural = self.free_running()
+            points.append((self.vctrl, natural))
+            if abs(natural - target) <= TRIM * target:
+                return natural
+            if step == TRIM_STEPS:
+                break
+            if len(points) > 1 and points[-1][1] != points[-2][1]:
+                gain = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+            self.vctrl += (target - natural) / gain
+            self.session.command(f"alter vctrl dc = {self.vctrl:.6f}")
+            self.run_to(self.now + blocks.TRIM_SETTLE + blocks.TRIM_MEASURE)
+        raise MeasureError(f"the ring free-runs at {natural / 1e6:.2f} MHz after {TRIM_STEPS} steps of Vctrl")
+
+    def start(self, frequency):
+        """First reference edge placed so that the first pulse finds the ring near its centred point."""
+        first = loopmeas.first_edge(self.rises, self.now, blocks.PULSE_GUESS + EDGE / 2, 0.0, blocks.CENTRED_FRACTION,
+                                    self.now + 1e-9)
+        self.reference = (first, 1 / frequency)
+        self.alter()
+        return first
+
+    def alter(self):
+        first, period = self.reference
+        self.session.command(f"alter @vref[pulse] = [ 0 {self.supply} {first:.12g} {EDGE:g} {EDGE:g} "
+                             f"{period / 2 - EDGE:.12g} {period:.12g} ]")
+
+    def low_phase(self):
+        """Run to just after the reference's next falling edge, where it can be changed."""
+        first, period = self.reference
+        fall = first + np.floor((self.now - first) / period) * period + period / 2
+        if fall + 2 * EDGE <= self.now:
+            fall += period
+        self.run_to(fall + 2 * EDGE)
+        return fall
+
+    def retune(self, frequency):
+        """New reference frequency from the next rising edge on, without a phase step: the low
+        phase in which it changes takes half the new period."""
+        fall = self.low_phase()
+        self.reference = (fall + 1 / (2 * frequency), 1 / frequency)
+        self.alter()
+        return self.reference[0]
+
+    def settle_offset(self, after, pairs=PAIRS):
+        """Run until the offsets of the pulses after a time settle within SPREAD over the last
+        pairs of pulses, and return the settled offset (s) as the centred run measures it."""
+        period = 1 / (self.output * 1e6)
+        pulse_period = self.reference[1] / 2
+        stop = max(self.now, after) + (2 * pairs + 1) * pulse_period
+        while True:
+            self.run_to(stop)
+            self.read()
+            offsets = loopmeas.injection_offsets(self.rises, self.centres, period)
+            chosen = self.centres > after
+            tail = self.centres[chosen][-2 * pairs] - pulse_period / 2 if chosen.sum() >= 2 * pairs else after
+            try:
+                return loopmeas.centred(self.centres[chosen], offsets[chosen], period, tail, SPREAD, pairs)
+            except MeasureError:
+                if stop - after >= CENTRED_MOST * self.reference[1]:
+                    raise
+            stop += CHECK * pulse_period
+
+    def trial(self, frequency, offset, delay):
+        """A trial from a free-running ring: the reference stops, the ring runs free for FREE, and
+        the reference restarts at the trial's frequency with its first pulse offset (s) from the
+        ring's crossing. Decided as early as the phase track allows; returns the decision, its
+        time and the settled offset of a lock."""
+        self.low_phase()
+        self.session.command(f"alter @vref[pulse] = [ 0 {self.supply} 1 {EDGE:g} {EDGE:g} 1 2 ]")
+        self.run_to(self.now + FREE)
+        self.read()
+        start = loopmeas.first_edge(self.rises, self.now, delay, offset, 0.0, self.now + 1e-9)
+        self.reference = (start, 1 / frequency)
+        self.alter()
+        pulse_period = self.reference[1] / 2
+        end = start + SETTLE + WINDOW
+        stop = start + SHORT_SETTLE + (2 * PAIRS + 1) * pulse_period
+        while True:
+            self.run_to(min(stop, end + pulse_period))
+            self.read()
+            pulses = self.centres[self.centres > start]
+            result = lockrange.verdict(self.rises, pulses, self.n, start + SHORT_SETTLE, end,
+                                       SPREAD * self.output * 1e6, PAIRS)
+            if result == "locked":
+                offsets = loopmeas.injection_offsets(self.rises, pulses, 1 / (self.output * 1e6))
+                settled = float(edges.wrap(offsets[-2 * PAIRS:] - offsets[-1], 1 / (self.output * 1e6)).mean()
+                                + offsets[-1])
+                return True, self.now - start, settled
+            if result == "unlocked":
+                return False, self.now - start, None
+            if self.now > end:
+                raise MeasureError(f"no decision {self.now - start:.3g} s into the trial")
+            stop += CHECK * pulse_period
+
+
+def band_search(where):
+    """Bands for both outputs at vmid, as the logic's binary search picks them, and the ring's
+    gain at 1200 MHz, in one session of bias, ring and outbuf with injection idle.
+
+    The search for 600 MHz starts from the band that a period linear in the code predicts from
+    the 1200 MHz search. A higher code is slower, so the logic's search ends on the highest code
+    still faster than the target wherever that code and the next one bracket it; only those are
+    measured, and the nearer of them is taken as the logic takes it.
     """
-    if reference_frequency is None:
-        source = "vpulse pulse 0 0\nvpulse_b pulse_b 0 {vdd}"
-    else:
-        period = 1 / reference_frequency
-        source = ("xpulse vdd 0 ref_in pulse pulse_b pulse_rise ref_clk ref_pd ref_pd_b pulsegen\n"
-                  "* reference through 50 ohm with 100 ps edges\n"
-                  "rsource source ref_in 50\n"
-                  f"vref source 0 pulse(0 {{vdd}} 1n 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})")
-    bands = "\n".join(f"vband{bit} band{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in reversed(range(6)))
-    strengths = "\n".join(f"vstrength{bit} strength{bit} 0 {{vdd*{(STRENGTH >> bit) & 1}}}" for bit in reversed(range(3)))
-    step = 1 / (STEPS_PER_CYCLE * TARGET)
-    return f"""
-vdd vdd 0 {{vdd}}
-xbias vdd 0 vdd nbias_ring nbias_inj nbias_pd vmid bias
-xring vdd 0 vctrl band5 band4 band3 band2 band1 band0 strength2 strength1 strength0 inj_en pulse pulse_b nbias_ring nbias_inj outp outn ring
-xbuf vdd 0 outp outn vdd clk_ring clk_ring_b clk_out outbuf
-xtile clk_out 0 0 vdd vdd tile sky130_fd_sc_hd__clkbuf_16
-cwire clk_out 0 20f
+    tick = blocks.step(LOCK_OUTPUT)
+    supply = blocks.vdd()
+    body = blocks.supply_source() + blocks.blocks(["bias", "ring", "outbuf"]) + blocks.tile_load()
+    body += blocks.controls(LOCK_OUTPUT, band=0, strength=NOMINAL, inj_en=0)
+    body += ["vctrl vctrl 0 {vdd/2}", "* injection idle", "vpulse pulse 0 0", "vpulse_b pulse_b 0 {vdd}"]
+    body += blocks.kick(False) + [".save v(ring_p) v(ring_n) v(vmid)"]
+    with ngspice.Session(blocks.deck("band search", body), where, "bands") as session:
+        session.command("op")
+        vmid = session.value("v(vmid)")
+        clock = {"now": 0.0}
 
-{source}
+        def measure(settle, cycles, changes, target):
+            begin = clock["now"] + settle
+            stop = begin + (cycles + 1.5) / target
+            resume = f"tran {tick:.4e} {blocks.LIMIT:.4e} 0 {tick:.4e}" if clock["now"] == 0 else "resume"
+            session.command(*changes, "delete all", f"stop when time > {stop:.6e}", resume)
+            while True:
+                session.command("wrdata bands.txt v(ring_p) v(ring_n)")
+                rises = blocks.ring_crossings(Path(where) / "bands.txt")
+                count = np.count_nonzero(rises >= begin)
+                if count > cycles:
+                    break
+                stop += (cycles + 1 - count) * 1.5 / target
+                session.command("delete all", f"stop when time > {stop:.6e}", "resume")
+            clock["now"] = stop
+            return blocks.ring_frequency(rises, begin)
 
-vctrl vctrl 0 {vctrl:.4f}
-{bands}
-{strengths}
-vinj inj_en 0 {{vdd}}
+        def switch(code):
+            return [f"alter vband{bit} dc = {supply * level}" for bit, level in zip(range(5, -1, -1), blocks.bits(code, 6))]
 
-* unequal start, so that the ring leaves its balanced operating point
-.ic v(outp)=1.5 v(outn)=1.0
-.save v(outp) v(outn) v(pulse)
-.control
-tran {step:.4e} {stop:.4e} 0 {step:.4e}
-wrdata run.txt v(outp) v(outn) v(pulse)
-.endc
-"""
+        measured = {}
+
+        def band(code, target):
+            if code not in measured:
+                changes = switch(code) + ([f"alter vctrl dc = {vmid:.6f}"] if clock["now"] == 0 else [])
+                frequency = measure(QUICK_SETTLE, QUICK_CYCLES, changes, target)
+                if abs(frequency - target) < COARSE * target:
+                    frequency = measure(blocks.SEARCH_SETTLE - QUICK_SETTLE, blocks.SEARCH_CYCLES, [], target)
+                measured[code] = frequency
+            return measured[code]
+
+        target = LOCK_OUTPUT * 1e6
+        chosen, _ = loopmeas.band_search(lambda code: band(code, target), target)
+        bands = {LOCK_OUTPUT: chosen}
+
+        codes = np.array(sorted(measured))
+        slope, intercept = np.polyfit(codes, [1 / measured[code] for code in codes], 1)
+        for output in CENTRED_OUTPUTS:
+            if output in bands:
+                continue
+            target = output * 1e6
+            code = int(np.clip(np.floor((1 / target - intercept) / slope), 0, 62))
+            for _ in range(64):
+                if band(code, target) <= target and code > 0:
+                    code -= 1
+                elif band(code + 1, target) > target and code < 62:
+                    code += 1
+                else:
+                    break
+            bands[output] = min((code, code + 1), key=lambda candidate: abs(band(candidate, target) - target))
+
+        points = []
+        for voltage in (vmid, vmid + blocks.TUNE_STEP * np.sign(measured[bands[LOCK_OUTPUT]] - LOCK_OUTPUT * 1e6)):
+            changes = [f"alter vctrl dc = {voltage:.6f}", f"alter vinj_en dc = {supply}"] + switch(bands[LOCK_OUTPUT])
+            points.append((voltage, measure(blocks.TUNE_SETTLE, blocks.TUNE_CYCLES, changes, LOCK_OUTPUT * 1e6)))
+    log(f"band search: {session.used:.0f} CPU seconds, bands {bands}")
+    (v0, f0), (v1, f1) = points
+    gain = (f1 - f0) / (v1 - v0)
+    if not gain < 0:
+        raise MeasureError(f"band {bands[LOCK_OUTPUT]}: the ring does not slow as Vctrl rises ({gain / 1e6:.0f} MHz/V)")
+    return dict(vmid=vmid, bands=bands, gain=gain, frequencies=measured)
 
 
-def simulate(where, band, vctrl, reference_frequency, stop):
-    text = circuit(band, vctrl, reference_frequency, stop)
-    ngspice.run(ngspice.deck(f"injection at {ngspice.corner()[0]}", text, [ngspice.standard_cells()]), where)
-    return edges.load(Path(where) / "run.txt", ["outp", "outn", "pulse"])
+def log(text):
+    print(text, file=sys.stderr, flush=True)
 
 
-def free_running(where, band, vctrl, stop=40e-9, start=15e-9):
-    time, signals = simulate(where, band, vctrl, None, stop)
-    return edges.frequency(time, signals["outp"] - signals["outn"], 0.0, start=start)
+def measure(output, search, base):
+    """Centred offset at one output, and at 1200 MHz the lock range, in one pulsegen session
+    started fresh at the output's band and vmid."""
+    where = base / f"at{output}"
+    band = search["bands"][output]
+    ring = Ring(output, band, search["vmid"], where)
+    try:
+        natural = ring.trim(search["gain"] * output / LOCK_OUTPUT)
+        first = ring.start(natural / (2 * ring.n))
+        centred = ring.settle_offset(first)
+        delay = ring.centres[0] - first
+        log(f"{output} MHz: band {band}, Vctrl {ring.vctrl:.4f} V, free-running at {natural / 1e6:.3f} MHz, "
+            f"centred offset {centred * 1e12:.2f} ps")
+        found = dict(band=band, vctrl=ring.vctrl, natural=natural, centred=centred)
+        if output == LOCK_OUTPUT:
+            found.update(lock_range(ring, natural, centred, delay))
+    finally:
+        ring.close()
+        log(f"{output} MHz: {ring.session.used:.0f} CPU seconds in the pulsegen session")
+    return found
 
 
-def centred(base, run):
-    """Band and Vctrl that put the ring at exactly N x 200 MHz, and the centred offset there."""
-    where = base / f"centred{run}"
-    target = loop.SETTINGS[run]["n"] * 2 * loop.REFERENCE
-    band, _ = loopmeas.band_search(lambda code: loop.free_frequency(run, code, where / "band", f"band{code}"), target)
-    start = loop.vdd() / 2
-    vctrl, _ = loopmeas.secant(lambda voltage: loop.free_frequency(run, band, where / "secant", f"v{voltage:.5f}", voltage),
-                               target, start, start + 0.05, loop.SECANT_TOLERANCE)
-    offset, _ = loop.centred_offset(run, band, vctrl, where / "centred")
-    return band, vctrl, offset
+class Side:
+    """Adler's law on one side of the range, from the locked point nearest its edge."""
+
+    def __init__(self, detuning, offset, centred, period):
+        self.centred, self.period = centred, period
+        self.update(detuning, offset)
+
+    def update(self, detuning, offset):
+        shift = edges.wrap(offset - self.centred, self.period)
+        self.edge = detuning / abs(np.sin(2 * np.pi * shift / self.period))
+
+
+def lock_range(ring, natural, centred, delay):
+    """Both edges at strength 4 and the strength-7 trials, in the session of the centred run."""
+    period = 1 / natural
+    offsets = []
+    for detuning in ADLER_POINTS:
+        start = ring.retune(natural * (1 + detuning) / (2 * ring.n))
+        offsets.append(ring.settle_offset(start, ADLER_PAIRS))
+        log(f"locked offset {offsets[-1] * 1e12:+.2f} ps at {100 * detuning:+.2f} %")
+    down, up = lockrange.adler_edges(ADLER_POINTS, [2 * np.pi * offset / period for offset in offsets],
+                                     2 * np.pi * centred / period)
+    log(f"Adler prediction: {100 * down:+.3f} % and {100 * up:+.3f} %")
+    sides = {np.sign(detuning): Side(detuning, offset, centred, period) for detuning, offset in zip(ADLER_POINTS, offsets)}
+
+    trials = ring.where / "trials.log"
+    strength = {"now": NOMINAL}
+
+    def trial(detuning, code=NOMINAL):
+        if code != strength["now"]:
+            ring.session.command(*[f"alter vstrength{bit} dc = {ring.supply * ((code >> bit) & 1)}" for bit in range(3)])
+            strength["now"] = code
+        result, span, settled = ring.trial(natural * (1 + detuning) / (2 * ring.n), centred, delay)
+        if result and code == NOMINAL:
+            sides[np.sign(detuning)].update(detuning, settled)
+        verdict = "locked" if result else "not locked"
+        with open(trials, "a") as file:
+            file.write(f"strength {code} offset {detuning:+.5f} {verdict} after {span * 1e9:.1f} ns\n")
+        log(f"strength {code}, offset {100 * detuning:+.3f} %: {verdict} after {span * 1e9:.1f} ns")
+        return result
+
+    def extend(inside):
+        return sides[np.sign(inside)].edge + np.sign(inside) * RESOLUTION / 2
+
+    lower, _ = lockrange.confirm(trial, min(ADLER_POINTS), down, RESOLUTION, -FARTHEST, extend)
+    upper, _ = lockrange.confirm(trial, max(ADLER_POINTS), up, RESOLUTION, FARTHEST, extend)
+    acquired = [trial(sign * ACQUISITION_RANGE, ACQUISITION) for sign in (1, -1)]
+    return dict(upper=upper, lower=lower, prediction=(down, up), acquired=acquired)
 
 
 def main():
     ngspice.corner()
     base = ngspice.folder("injection")
-    stop = SETTLE + WINDOW + 4 / TARGET * RATIO
+    search = band_search(base / "bands")
+    with ThreadPoolExecutor(max_workers=ngspice.workers()) as pool:
+        found = dict(zip(CENTRED_OUTPUTS, pool.map(lambda output: measure(output, search, base), CENTRED_OUTPUTS)))
+    report(found)
+    log(f"CPU seconds of the sessions: {sum(used for _, used in ngspice.USAGE):.0f}")
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        found = dict(zip(CENTRED_RUNS, pool.map(lambda run: centred(base, run), CENTRED_RUNS)))
-    band, vctrl, _ = found[1200]
-    natural = free_running(base / "natural", band, vctrl, stop=stop, start=SETTLE)
 
-    def trial(offset, name):
-        time, signals = simulate(base / name, band, vctrl, natural * (1 + offset) / (2 * RATIO), stop)
-        crossings = edges.crossings(time, signals["outp"] - signals["outn"], 0.0, "rise")
-        centres, _ = edges.pulse_centres(time, signals["pulse"], float(os.environ["SIGNOFF_VDD"]) / 2)
-        result, excursion = lockrange.locked(crossings, centres, RATIO, SETTLE, WINDOW)
-        with open(base / "trials.log", "a") as log:
-            log.write(f"{name} offset {offset:+.5f} locked {result} excursion {excursion:.3f} cycles\n")
-        return result
+def report(found):
+    """Figures, all from transistors (schematic).
 
-    def side(sign, label):
-        count = iter(range(HALVINGS + 1))
-        inside, _ = lockrange.edge(lambda offset: trial(offset, f"{label}_{next(count)}"), 0.0, sign * OUTER, HALVINGS)
-        return inside
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        up, down = pool.map(side, (1, -1), ("up", "down"))
-    narrower, up, down = lockrange.lock_range(up, down)
-
+    lock_range_up_pct and lock_range_down_pct: the largest offset of the pulses' sixth harmonic
+    from the ring's free-running frequency, in percent of it, at which a trial at strength 4
+    locked, with a trial that did not lock at most lock_range_resolution_pct further out.
+    lock_range_pct is the narrower side and lock_range_wider_pct the wider. A trial starts from
+    the free-running ring, and it is locked when the ring's phase at the pulses, less six cycles a
+    pulse, stays within half a cycle from the second pulse on and settles (three pulse pairs
+    within 6 ps) within 120 ns. adler_up_pct and adler_down_pct are the edges that Adler's law
+    predicts from the locked offsets at 1.6 % either side. acquisition_locks_5pct is 1 when
+    trials at strength 7 and 5 % either side lock. centred_offset_ps is the larger magnitude of
+    the centred offsets at 1200 and 600 MHz: the output stage's rising crossing less the pulse
+    centre, settled, with the ring trimmed to within 0.2 % of the output and the pulses exactly at
+    its free-running frequency over N.
+    """
+    lock = found[LOCK_OUTPUT]
+    narrower, up, down = lockrange.lock_range(lock["upper"], lock["lower"])
     print(f"lock_range_pct = {100 * narrower:.3f}")
+    print(f"lock_range_wider_pct = {100 * max(up, down):.3f}")
     print(f"lock_range_up_pct = {100 * up:.3f}")
     print(f"lock_range_down_pct = {100 * down:.3f}")
-    print(f"free_running_mhz = {natural / 1e6:.2f}")
-    print(f"band_1200 = {band}")
-    print(f"vctrl_1200_v = {vctrl:.3f}")
+    print(f"lock_range_resolution_pct = {100 * RESOLUTION:.3f}")
+    print(f"adler_up_pct = {100 * lock['prediction'][1]:.3f}")
+    print(f"adler_down_pct = {-100 * lock['prediction'][0]:.3f}")
+    print(f"acquisition_locks_5pct = {int(all(lock['acquired']))}")
+    print(f"free_running_mhz = {lock['natural'] / 1e6:.3f}")
+    print(f"band_1200 = {lock['band']}")
+    print(f"vctrl_1200_v = {lock['vctrl']:.4f}")
 
-    offsets = {run: found[run][2] for run in CENTRED_RUNS}
-    print(f"centred_offset_ps = {lockrange.largest_magnitude(list(offsets.values())) * 1e12:.2f}")
-    for run in CENTRED_RUNS:
-        print(f"centred_{run}_ps = {offsets[run] * 1e12:.2f}")
-    print(f"band_600 = {found[600][0]}")
-    print(f"vctrl_600_v = {found[600][1]:.4f}")
+    offsets = [found[output]["centred"] for output in CENTRED_OUTPUTS]
+    print(f"centred_offset_ps = {lockrange.largest_magnitude(offsets) * 1e12:.2f}")
+    for output in CENTRED_OUTPUTS:
+        print(f"centred_{output}_ps = {found[output]['centred'] * 1e12:.2f}")
+    print(f"band_600 = {found[600]['band']}")
+    print(f"vctrl_600_v = {found[600]['vctrl']:.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except edges.MeasureError as error:
+    except MeasureError as error:
         print(f"injection bench failed: {error}", file=sys.stderr)
         sys.exit(1)

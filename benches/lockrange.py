@@ -1,4 +1,4 @@
-"""Injection lock: the lock decision on one run, and the search for a lock edge."""
+"""Injection lock: the decision on one trial, the Adler prediction of the edges and their search."""
 
 import numpy as np
 
@@ -27,39 +27,104 @@ def phase_track(crossings, pulses, ratio):
     return phase - ratio * np.arange(pulses.size)
 
 
-def locked(crossings, pulses, ratio, settle, window, bound=0.5):
-    """Whether the phase against the pulses stays within bound (cycles) over the window after settle.
+def pair_means(track):
+    """Means of successive pairs of track values, since the rising- and falling-edge pulses land a
+    few picoseconds apart; an odd last value is dropped."""
+    track = np.asarray(track, float)
+    pairs = track.size // 2
+    return track[:2 * pairs].reshape(pairs, 2).mean(axis=1)
 
-    A cycle slip moves the phase by a whole cycle, so it always breaks a bound of half a cycle.
-    Returns the decision and the phase's excursion (cycles) over the window.
+
+def verdict(crossings, pulses, ratio, settle, end, spread, least=3, bound=0.5):
+    """Early decision of one trial from its phase track so far: 'locked', 'unlocked' or None.
+
+    Pulses from settle on count. Unlocked as soon as the track's excursion reaches bound (cycles),
+    as a slip does. Locked once the last least pair means agree within spread (cycles), a fixed
+    point of the pulse map, which a slipping ring never reaches. A track with neither by end is
+    unlocked, since a ring that lingers near the edge of its range without settling has no fixed
+    point there.
     """
     pulses = np.asarray(pulses, float)
-    chosen = (pulses >= settle) & (pulses <= settle + window)
-    if chosen.sum() < 4:
-        raise MeasureError(f"{chosen.sum()} pulses in the window, too few for a lock decision")
-    if pulses.max() < settle + 0.9 * window:
-        raise MeasureError("the run ends before the window does")
-    track = phase_track(crossings, pulses[chosen], ratio)
-    excursion = float(track.max() - track.min())
-    return excursion < bound, excursion
+    crossings = np.asarray(crossings, float)
+    if crossings.size < 2:
+        raise MeasureError("the oscillator needs two or more rising crossings")
+    chosen = pulses[(pulses >= settle) & (pulses <= crossings[-1])]
+    if chosen.size < 2:
+        return None
+    track = phase_track(crossings, chosen, ratio)
+    if track.max() - track.min() >= bound:
+        return "unlocked"
+    means = pair_means(track)
+    if means.size >= least and np.ptp(means[-least:]) < spread:
+        return "locked"
+    if crossings[-1] >= end:
+        return "unlocked"
+    return None
 
 
-def edge(trial, inside, outside, steps):
-    """Bisection for the lock edge between offset inside, known to lock, and offset outside.
+def adler_edges(detunings, phases, centre):
+    """Both lock edges predicted by Adler's law, sin(theta) = d / L, on each side by itself.
 
-    trial(offset) runs one case and says whether it locked. Lock is taken to hold on one side of a
-    single edge, so the outer end is tried only when every trial locked, and fails if it locks too.
-    Returns the last offset that locked and the first that did not, after steps halvings.
+    detunings holds one positive and one negative detuning (fractions of the free-running
+    frequency), phases the locked phases there and centre the phase at zero detuning (radians of
+    the oscillator). The two phases must lie on opposite sides of the centre, within a quarter
+    cycle. Returns the lower and the upper edge.
     """
-    unlocked_seen = False
-    for _ in range(steps):
-        middle = (inside + outside) / 2
-        if trial(middle):
-            inside = middle
+    detunings, phases = np.asarray(detunings, float), np.asarray(phases, float)
+    if detunings.shape != (2,) or phases.shape != (2,):
+        raise MeasureError("one locked point on each side is needed")
+    if not (np.all(np.isfinite(detunings)) and np.all(np.isfinite(phases)) and np.isfinite(centre)):
+        raise MeasureError("a locked point is not finite")
+    if not detunings.min() < 0 < detunings.max():
+        raise MeasureError(f"detunings {detunings} do not lie either side of zero")
+    sines = np.sin(np.angle(np.exp(1j * (phases - centre))))
+    if np.sign(sines[0]) == np.sign(sines[1]) or np.any(np.abs(sines) < 0.05):
+        raise MeasureError(f"the locked phases do not move apart from the centre (sines {sines})")
+    edges = detunings / np.abs(sines)
+    return float(edges.min()), float(edges.max())
+
+
+def confirm(trial, locked, predicted, resolution, farthest, extend=None):
+    """Edge on one side, confirmed by trials: the largest offset that locked and the smallest that
+    did not, within resolution of each other.
+
+    locked is an offset already known to lock, predicted the expected edge (same sign). The first
+    trials lie half a resolution either side of the prediction; where one of them fails the
+    bracket is narrowed inwards from the failure, or widened outwards up to farthest (to
+    extend(inside) where that lies a resolution or more beyond the last lock), by a resolution and
+    then twice as much each time, and halved once both ends are known.
+    """
+    sign = np.sign(predicted)
+    if sign == 0 or np.sign(locked) not in (0, sign) or abs(locked) >= abs(predicted):
+        raise MeasureError(f"the known lock at {locked} does not lie inside the predicted edge {predicted}")
+    inside, outside, step = locked, None, resolution
+    for offset in (predicted - sign * resolution / 2, predicted + sign * resolution / 2):
+        if abs(offset) <= abs(inside) or (outside is not None and abs(offset) >= abs(outside)):
+            continue
+        if trial(offset):
+            inside = offset
         else:
-            outside, unlocked_seen = middle, True
-    if not unlocked_seen and trial(outside):
-        raise MeasureError(f"still locked at {outside}, the outer end of the search")
+            outside = offset
+    narrowing = inside == locked
+    while outside is None or abs(outside - inside) > resolution * (1 + 1e-9):
+        if outside is None:
+            offset = inside + sign * step
+            step *= 2
+            if extend is not None:
+                guess = extend(inside)
+                if np.isfinite(guess) and resolution <= sign * (guess - inside) and abs(guess) <= abs(farthest):
+                    offset = guess
+            if abs(offset) > abs(farthest):
+                raise MeasureError(f"still locked at {inside}, beyond which the search stops")
+        elif narrowing and abs(outside - inside) > 2 * step:
+            offset = outside - sign * step
+            step *= 2
+        else:
+            offset = (inside + outside) / 2
+        if trial(offset):
+            inside, narrowing = offset, False
+        else:
+            outside = offset
     return inside, outside
 
 

@@ -1,371 +1,317 @@
-"""Closed-loop bench: the analog top locked at 1200 and 600 MHz from preset codes and voltages.
-
-Figures, for each run:
-  locked          1 when the settling test held before 5 us and the final window is steady: every
-                  pulse within a quarter ring period of the centred point, a drift below 2 ps across
-                  the window, and slip low throughout; 0 otherwise. A run whose ring has slipped 20
-                  cycles after release is ended there as not locked.
-  start_error_ps  distance of the free-running ring from the centred point at the first pulse, from
-                  the crossings before that pulse extended to its centre.
-  phase_error_ps  distance of the mean injection offset (ring stage C rising crossing minus pulse
-                  centre) over the final window from the centred offset, the offset that the same
-                  ring shows under injection when it free-runs at exactly N x 200 MHz.
-  spur_dbc        (1200 MHz) largest line of clk_out at k x 100 MHz from the carrier, k = 1 to 11,
-                  over the final window of 20 reference periods, relative to the carrier.
-  power_mw        (1200 MHz) mean current of the IP's own supply over the final window, times vdd;
-                  the clkbuf_16 load and the bench's sources have supplies of their own.
-"""
+#!/usr/bin/env python3
+"""Closed loop at 1200 and 600 MHz in the specification's two-run form, or on transistors alone (LOOP_FULL=1)."""
 
 import json
 import os
-import re
 import sys
-from time import monotonic
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks
 import edges
 import loopmeas
 import ngspice
+from blocks import EDGE, REFERENCE, RATIOS
 from edges import MeasureError
 
-REFERENCE = 100e6
-SETTINGS = {1200: dict(ratio=3, n=6, code=3), 1000: dict(ratio=2, n=5, code=2),
-            800: dict(ratio=1, n=4, code=1), 600: dict(ratio=0, n=3, code=0)}
-# the sign-off runs 1200 and 600 MHz; `make ratios` sets LOOP_RUNS=800,1000 for the other two
-RUNS = {run: SETTINGS[run] for run in map(int, os.environ.get("LOOP_RUNS", "1200,600").split(","))}
-STRENGTH = 4
-
-STEPS_PER_CYCLE = 50
-SOURCE_OHMS = 50
-EDGE = 100e-12
-SETTLE_START = 8e-9
-FREE_STOP = 30e-9
-CENTRED_STOP = 160e-9
-CENTRED_FROM = 100e-9
-FIRST_EDGE = 20e-9
+RUNS = [int(run) for run in os.environ.get("LOOP_RUNS", "1200,600").split(",")]
+# runs that start on the side that injection must pull against the drift
+ADVERSE = {1200: True, 1000: False, 800: True, 600: False}
 START_FRACTION = 0.42
-LOCK_TIME = 200e-9
-SPAN = 20 / REFERENCE
+STANDIN = blocks.ROOT / "model" / "behavioural" / "oscillator.sp"
+
+FIRST = 10e-9
+RELEASE = 100e-9
+SPAN = 10 / REFERENCE
 SEGMENT = 10 / REFERENCE
 LEAST = int(0.9 * 2 * REFERENCE * SPAN)
-LIMIT = 5e-6
+LIMIT = blocks.LIMIT
 TOLERANCE = 1e-12
-DRIFT = 2e-12
-SECANT_TOLERANCE = 2e-5
-SIDEBANDS = 11
-# a run that has slipped this often after release cannot settle; it ends there, not locked
 SLIP_LIMIT = 20
+# the centred run and run 2 trim the ring's frequency in their own decks, so the ring deck's
+# Vctrl search need not chase its own noise of about 1e-4
+TUNE_TOLERANCE = 5e-4
+# the detector's inputs must be resolved: a coarser step leaves their edges to chance and the
+# run hunts by tens of picoseconds
+SETTLE_STEP = 20e-12
+
+FULL = os.environ.get("LOOP_FULL") == "1"
+FULL_RELEASE = 200e-9
+DRIFT = 2e-12
+
+PERIODS = 10
+WINDOW = (2, 10)
+NOISE = 2e-12
+COUNT_TOLERANCE = 1e-3
+SIDEBANDS = 11
 
 LOG = None
 
 
-def log(*words):
-    print(*words, file=LOG, flush=True)
+def log(text):
+    if LOG is not None:
+        print(text, file=LOG, flush=True)
 
 
-def level(bit):
-    return "{vdd}" if bit else "0"
-
-
-def bits(value, count):
-    return [(value >> k) & 1 for k in reversed(range(count))]
-
-
-def controls(run, band, preset_edge=None):
-    """Sources for the digital controls, held at preset levels; preset and pd_en switch at preset_edge."""
-    setting = RUNS[run]
-    lines = [f"ven en 0 {{vdd}}", "vinj_en inj_en 0 {vdd}", "vclk_en clk_en 0 {vdd}", "vdiv_sync div_sync 0 {vdd}"]
-    lines += [f"vband{5 - k} band{5 - k} 0 {level(bit)}" for k, bit in enumerate(bits(band, 6))]
-    lines += [f"vstrength{2 - k} strength{2 - k} 0 {level(bit)}" for k, bit in enumerate(bits(STRENGTH, 3))]
-    lines += [f"vratio{1 - k} ratio{1 - k} 0 {level(bit)}" for k, bit in enumerate(bits(setting["ratio"], 2))]
-    lines += [f"vipd_code{1 - k} ipd_code{1 - k} 0 {level(bit)}" for k, bit in enumerate(bits(setting["code"], 2))]
-    if preset_edge is not None:
-        lines += [f"vpreset preset 0 pwl(0 {{vdd}} {preset_edge:.6g} {{vdd}} {preset_edge + EDGE:.6g} 0)",
-                  f"vpd_en pd_en 0 pwl(0 0 {preset_edge:.6g} 0 {preset_edge + EDGE:.6g} {{vdd}})"]
-    return lines
-
-
-def reference(first_edge):
-    return [f"vref ref_source 0 pulse(0 {{vdd}} {first_edge:.12g} {EDGE:g} {EDGE:g} {1 / (2 * REFERENCE) - EDGE:g} "
-            f"{1 / REFERENCE:g})", f"rref ref_source ref_in {SOURCE_OHMS}"]
-
-
-def clock_load():
-    return ["xclock_load clk_out 0 0 vdd_load vdd_load tile_clock sky130_fd_sc_hd__clkbuf_16",
-            "cclk_out clk_out 0 20f",
-            "* tile clock net behind the buffer, estimate",
-            "ctile_clock tile_clock 0 50f",
-            "vload vdd_load 0 {vdd}"]
-
-
-def start_kick(run, prefix=""):
-    """A balanced differential ring sits at its unstable point after the operating point, so stage C
-    starts from a forced imbalance.
-
-    The imbalance leaves the divider's counted clock low (clk_ring for even N, clk_ring_b for odd N):
-    with that clock held high the divider's dynamic stages have no operating point, and ngspice falls
-    back to a transient operating point that does not finish.
-    """
-    high, low = "{0.55*vdd}", "{0.75*vdd}"
-    if SETTINGS[run]["n"] % 2:
-        high, low = low, high
-    return [f".ic v({prefix}ring_p)={high} v({prefix}ring_n)={low}"]
-
-
-def ring_blocks():
-    return ["vip vdd 0 {vdd}",
-            "xbias vdd 0 en nbias_ring nbias_inj nbias_pd vmid bias",
-            "xring vdd 0 vctrl band5 band4 band3 band2 band1 band0 strength2 strength1 strength0 inj_en pulse pulse_b",
-            "+ nbias_ring nbias_inj ring_p ring_n ring",
-            "xoutbuf vdd 0 ring_p ring_n clk_en clk_ring clk_ring_b clk_out outbuf",
-            "* wire estimates as in the top, divider inputs included",
-            "cring_p ring_p 0 3f", "cring_n ring_n 0 3f", "cclk_ring clk_ring 0 12f", "cclk_ring_b clk_ring_b 0 12f",
-            "cvctrl vctrl 0 15f"]
-
-
-def step(run):
-    return 1 / (run * 1e6 * STEPS_PER_CYCLE)
-
-
-def simulate(title, body, where, name, minutes=10):
-    text = ngspice.deck(title, "\n".join(body), [ngspice.ROOT / "circuits" / "ilcm.sp", ngspice.standard_cells()])
-    return ngspice.run(text, where, name, minutes)
-
-
-def free_frequency(run, band, where, name, vctrl=None):
-    """Free-running frequency of ring, outbuf and bias, at vmid or at a given vctrl."""
-    body = ring_blocks() + controls(run, band) + clock_load() + start_kick(run)
-    body += ["vpulse pulse 0 0", "vpulse_b pulse_b 0 {vdd}"]
-    body += ["vtie vctrl vmid 0"] if vctrl is None else [f"vctrl vctrl 0 {vctrl:.6f}"]
-    body += [".control", f"tran {step(run):.4g} {FREE_STOP:g} 0 {step(run):.4g}",
-             f"wrdata {name}.txt v(ring_p) v(ring_n)", ".endc"]
-    simulate(f"free-running ring, band {band}", body, where, name)
-    time, signals = edges.load(Path(where) / f"{name}.txt", ["p", "n"])
-    return edges.frequency(time, signals["p"] - signals["n"], 0.0, SETTLE_START)
-
-
-def centred_offset(run, band, vctrl, where):
-    """Offset of stage C's rising crossing from the pulse centre under injection, ring free-running at target."""
-    first = 10e-9
-    body = ring_blocks() + controls(run, band) + clock_load() + start_kick(run) + reference(first)
-    body += [f"vctrl vctrl 0 {vctrl:.6f}",
-             "xpulsegen vdd 0 ref_in pulse pulse_b pulse_rise ref_clk ref_pd ref_pd_b pulsegen",
-             "* wire estimates as in the top, next-stage inputs as estimates; the divider is left out, since",
-             "* its inputs are in the clock line estimates and it has no operating point at ff_cold",
-             "cpulse pulse 0 15f", "cpulse_b pulse_b 0 15f", "cpulse_rise pulse_rise 0 12f",
-             "cref_pd ref_pd 0 15f", "cref_pd_b ref_pd_b 0 15f", "cref_clk ref_clk 0 5f",
-             ".control", f"tran {step(run):.4g} {CENTRED_STOP:g} 0 {step(run):.4g}",
-             "wrdata centred.txt v(ring_p) v(ring_n) v(pulse)", ".endc"]
-    simulate("centred injection point", body, where, "centred")
-    time, signals = edges.load(Path(where) / "centred.txt", ["p", "n", "pulse"])
-    crossings = loopmeas.stage_crossings(time, signals["p"], signals["n"])
-    centres, _ = edges.pulse_centres(time, signals["pulse"], vdd() / 2)
-    period = 1 / (run * 1e6)
-    offsets = loopmeas.injection_offsets(crossings, centres, period)
-    late = offsets[centres > CENTRED_FROM]
-    if late.size < 10:
-        raise MeasureError(f"{late.size} pulses after {CENTRED_FROM:g} s in the centred run")
-    spread = edges.wrap(late - late[0], period)
-    if np.ptp(spread) > 10e-12:
-        raise MeasureError(f"the ring did not settle under injection at {vctrl:.4f} V: offsets {late * 1e12} ps")
-    return float(edges.wrap(late[0] + spread.mean(), period)), float(centres[0] - first)
-
-
-def vdd():
-    try:
-        return float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise MeasureError("SIGNOFF_VDD is not set: run the bench through signoff") from None
-
-
-PROBES = "v(xilcm.ring_p) v(xilcm.ring_n) v(xilcm.pulse) v(slip)"
-FINAL = PROBES + " v(clk_out) i(vip) v(xilcm.vctrl)"
-
-
-def loop_deck(run, band, first_edge, preset_edge, plan, stop):
-    body = ["vip vdd 0 {vdd}",
-            "xilcm vdd 0 ref_in en band5 band4 band3 band2 band1 band0 strength2 strength1 strength0 inj_en",
-            "+ ratio1 ratio0 ipd_code1 ipd_code0 pd_en preset div_sync clk_en clk_out ref_clk div_out slip ilcm",
-            "* logic inputs, estimates",
-            "cref_clk ref_clk 0 5f", "cdiv_out div_out 0 5f", "cslip slip 0 5f"]
-    body += controls(run, band, preset_edge) + reference(first_edge) + clock_load() + start_kick(run, "xilcm.")
-    body += [".control", f"save {FINAL}"]
-    if plan is None:
-        body += [f"tran {step(run):.4g} {stop:g} 0 {step(run):.4g}", f"wrdata prerun.txt {PROBES}"]
-    else:
-        script = Path(__file__).resolve()
-        body += ["set done = 0", "let segment = 0",
-                 f"stop when time > {plan['first_stop']:.6g}",
-                 f"tran {step(run):.4g} {stop:g} 0 {step(run):.4g}",
-                 "set runplot = $curplot",
-                 f"while segment < {plan['segments']}",
-                 "let segment = segment + 1",
-                 f"wrdata segment.txt {PROBES}",
-                 "shell rm -f verdict.raw",
-                 f"shell {sys.executable} {script} verdict .",
-                 "load verdict.raw",
-                 "set done = $&done",
-                 "set nextstop = $&nextstop",
-                 "destroy $curplot",
-                 "setplot $runplot",
-                 "if $done = 1",
-                 "break",
-                 "end",
-                 "delete all",
-                 "stop when time > $nextstop",
-                 "resume",
-                 "end",
-                 f"wrdata final.txt {FINAL}",
-                 "rusage all"]
-    body += [".endc"]
-    return body
-
-
-def write_verdict(folder, done, next_stop):
-    (Path(folder) / "verdict.raw").write_text(
-        "Title: verdict\nDate: none\nPlotname: verdict\nFlags: real\nNo. Variables: 2\nNo. Points: 1\n"
-        f"Variables:\n\t0\tdone\tnotype\n\t1\tnextstop\ttime\nValues:\n0\t{int(done)}\n\t{next_stop:.9e}\n")
-
-
-def offsets_of(time, signals, period):
-    crossings = loopmeas.stage_crossings(time, signals["ring_p"], signals["ring_n"])
-    centres, _ = edges.pulse_centres(time, signals["pulse"], vdd() / 2)
-    return crossings, centres, loopmeas.injection_offsets(crossings, centres, period)
-
-
-def verdict(folder):
-    """One settling check between segments; called by ngspice, answers through verdict.raw.
-
-    A check that fails ends the run at once and leaves its reason in verdict.error.
-    """
-    folder = Path(folder)
-    try:
-        check(folder)
-    except Exception as error:
-        (folder / "verdict.error").write_text(f"{type(error).__name__}: {error}\n")
-        write_verdict(folder, True, 0.0)
-        raise
-
-
-def check(folder):
-    state = json.loads((folder / "plan.json").read_text())
-    time, signals = edges.load(folder / "segment.txt", ["ring_p", "ring_n", "pulse", "slip"])
-    now = float(time[-1])
-    period = state["period"]
-    _, centres, offsets = offsets_of(time, signals, period)
-    if state["phase"] == "settling":
-        ready, _ = loopmeas.settled(centres, offsets, state["centred"], period, state["release"], SPAN, TOLERANCE, LEAST)
-        slipped = loopmeas.slips(centres, edges.wrap(offsets - state["centred"], period), period, state["release"])
-        if ready:
-            state.update(phase="final", settled=now, final_start=now)
-            next_stop = now + SPAN + 2 / REFERENCE
-        elif now >= LIMIT or slipped >= SLIP_LIMIT:
-            state["slips"] = slipped
-            state.update(phase="done", settled=None, final_start=now - SPAN)
-            next_stop = now
-        else:
-            next_stop = min(now + state["segment"], LIMIT + 1e-9)
-    elif now >= state["final_start"] + SPAN:
-        state["phase"] = "done"
-        next_stop = now
-    else:
-        next_stop = state["final_start"] + SPAN + 2 / REFERENCE
-    (folder / "plan.json").write_text(json.dumps(state))
-    print(f"check at {now * 1e9:.1f} ns: {state['phase']}")
-    write_verdict(folder, state["phase"] == "done", next_stop)
-
-
-def run_loop(run):
-    """One closed-loop run from preset codes; returns its figures."""
-    setting = RUNS[run]
-    target = setting["n"] * 2 * REFERENCE
-    where = ngspice.folder(f"loop{run}")
+def settling(output, tuned, centre, where):
+    """Run 1: the behavioural oscillator with transistor bias, detector and filter, checked every
+    ten reference periods until the settling test holds."""
+    target = output * 1e6
     period = 1 / target
+    gain, curvature = blocks.fit(tuned)
+    drift = tuned["measured"][tuned["band"]] - target
+    vtarget = standin_target(tuned["vmid"], drift, gain, curvature)
+    side = 1 if ADVERSE[output] else -1
+    start = side * np.sign(drift) * START_FRACTION
+    div, pd = centre["div_out"], centre["ref_pd"]
+    parameters = (f"ftarget={target:.6e} vtarget={vtarget:.6f} gain={gain:.6e} curvature={curvature:.6e} "
+                  f"lock={centre['lock']:.6e} fref={REFERENCE:.6e} first={FIRST:.6e} pd_delay={pd['delay']:.6e} "
+                  f"pd_high={pd['high']:.6e} div_delay={div['delay']:.6e} div_high={div['high']:.6e} "
+                  f"edge={0.5 * (pd['edge'] + div['edge']):.6e}")
+    body = blocks.supply_source() + blocks.blocks(["bias", "detector", "filter"])
+    body += ["* ring, outbuf, divider and pulse timing: behavioural stand-in fitted at this corner",
+             f"xoscillator vdd 0 vctrl ref_pd ref_pd_b div_out div_out_b phase oscillator {parameters}"]
+    body += blocks.controls(output, band=tuned["band"], strength=blocks.STRENGTH, pd_en=[(0, 0), (RELEASE, 1)],
+                            preset=[(0, 1), (RELEASE, 0)])
+    detector_nodes = [f"xdetector.{net}" for net in blocks.inner_nets("detector")]
+    body += [f".ic v(phase)={start:.6f}", ".save v(phase) v(vctrl) " + " ".join(f"v({node})" for node in detector_nodes)]
+    log(f"{output} MHz run 1: start {-start * period * 1e12:+.0f} ps from the centred point "
+        f"({'against' if ADVERSE[output] else 'with'} the drift of {drift / 1e6:+.2f} MHz at vmid)")
+    pulses = FIRST + centre["pulse_delay"] + np.arange(int(LIMIT * 2 * REFERENCE) + 4) / (2 * REFERENCE)
+    state = None
+    phases = []
+    with ngspice.Session(blocks.deck(f"settling at {output} MHz, behavioural oscillator", body, [STANDIN]), where,
+                         "settling") as session:
+        now = RELEASE + 2 * SPAN
+        session.command(f"stop when time > {now:.6e}", f"tran {SETTLE_STEP:.4e} {LIMIT + SEGMENT:.4e} 0 {SETTLE_STEP:.4e}")
+        while True:
+            now = session.value("time[length(time)-1]")
+            fresh = pulses[len(phases):][pulses[len(phases):] <= now]
+            found = session.measures([f"meas tran phase{k} find v(phase) at={time:.12g}"
+                                      for k, time in enumerate(fresh, len(phases))])
+            phases += [found[f"phase{k}"] for k in range(len(phases), len(phases) + fresh.size)]
+            vctrl = session.measures([f"meas tran vctrl_mean avg v(vctrl) from={now - SPAN:.12g} to={now:.12g}"])["vctrl_mean"]
+            centres = pulses[:len(phases)]
+            offsets = -loopmeas.fold(np.array(phases)) * period
+            ready, _ = loopmeas.settled(centres, offsets, 0.0, period, RELEASE, SPAN, TOLERANCE, LEAST)
+            slipped = loopmeas.slips(centres, offsets, period, RELEASE)
+            error = float(np.mean(offsets[centres >= now - SPAN]))
+            log(f"{output} MHz run 1 check at {now * 1e9:.0f} ns: offset {error * 1e12:+.2f} ps, "
+                f"vctrl {vctrl:.4f} V, {slipped} slips after release, {'settled' if ready else 'settling'}")
+            if ready or now >= LIMIT or slipped >= SLIP_LIMIT:
+                detector = {node: session.value(f"v({node})[length(time)-1]") for node in detector_nodes}
+                state = dict(settled=bool(ready), time=float(now), vctrl=vctrl, detector=detector, offset=error,
+                             slips=slipped, start=abs(start) * period, vtarget=vtarget, gain=gain, curvature=curvature)
+                break
+            session.command("delete all", f"stop when time > {now + SEGMENT:.6e}", "resume")
+        session.command("wrdata settling.txt v(phase) v(vctrl)")
+    return state
 
-    # band search at vmid
-    band, measured = loopmeas.band_search(lambda code: free_frequency(run, code, where / "band", f"band{code}"), target)
-    log(f"{run}: band {band}, measured", {code: round(value / 1e6, 2) for code, value in sorted(measured.items())})
 
-    # centred injection point at exactly the target
-    start = vdd() / 2
-    vctrl, found = loopmeas.secant(lambda voltage: free_frequency(run, band, where / "secant", f"v{voltage:.5f}", voltage),
-                                   target, start, start + 0.05, SECANT_TOLERANCE)
-    centred, centre_delay = centred_offset(run, band, vctrl, where / "centred")
-    log(f"{run}: free-running at {found / 1e6:.4f} MHz with vctrl {vctrl:.4f} V; centred offset "
-        f"{centred * 1e12:.2f} ps; pulse centre {centre_delay * 1e12:.1f} ps after the reference edge")
+def standin_target(vmid, drift, gain, curvature):
+    """The stand-in's Vctrl for the target, placed so that it runs drift off the target at vmid."""
+    if curvature == 0:
+        return vmid - drift / gain
+    roots = np.roots([curvature, gain, -drift])
+    roots = roots[np.isreal(roots)].real
+    if roots.size == 0:
+        raise MeasureError(f"the ring's fit never reaches a drift of {drift / 1e6:.2f} MHz")
+    return float(vmid - roots[np.argmin(np.abs(roots - drift / gain))])
 
-    # first edge from the free-running ring of the loop deck itself; the ring starts on the side
-    # towards which it drifts, so that it is pulled in without a slip
-    sign = 1.0 if measured[band] > target else -1.0
-    simulate("loop pre-run", loop_deck(run, band, 1e-6, 2e-6, None, FIRST_EDGE + 8e-9), where / "prerun", "prerun")
-    time, signals = edges.load(where / "prerun" / "prerun.txt", ["ring_p", "ring_n", "pulse", "slip"])
-    crossings = loopmeas.stage_crossings(time, signals["ring_p"], signals["ring_n"])
-    first_edge = loopmeas.first_edge(crossings, time[-1], centre_delay, centred, sign * START_FRACTION, FIRST_EDGE)
 
-    # closed loop in segments until settled, then one final window
-    release = first_edge + LOCK_TIME
-    main = where / "main"
-    main.mkdir(parents=True, exist_ok=True)
-    plan = dict(phase="settling", period=period, centred=centred, release=release, segment=SEGMENT,
-                first_stop=release + 2 * SPAN, segments=int((LIMIT - release) / SEGMENT) + 6)
-    (main / "plan.json").write_text(json.dumps(plan))
-    stop = LIMIT + 2 * SPAN
-    began = monotonic()
-    report = simulate(f"closed loop at {run} MHz", loop_deck(run, band, first_edge, release, plan, stop), main, "loop",
-                      minutes=60)
-    elapsed = monotonic() - began
-    if (main / "verdict.error").exists():
-        raise MeasureError(f"{run}: settling check failed: {(main / 'verdict.error').read_text().strip()}")
-    state = json.loads((main / "plan.json").read_text())
-    if state["phase"] != "done":
-        raise MeasureError(f"{run}: the run ended before its final window ({state['phase']})")
-    usage = dict(re.findall(r"(?m)^(Accepted timepoints|Rejected timepoints|Transient analysis time) = ([\d.eE+-]+)", report))
-    points = int(usage.get("Accepted timepoints", 0))
-    if points:
-        log(f"{run}: {points} time points, {usage.get('Rejected timepoints')} rejected, transient analysis "
-            f"{float(usage['Transient analysis time']):.1f} s, {1e3 * float(usage['Transient analysis time']) / points:.2f} ms "
-            f"a point; {elapsed:.1f} s in all with the settling checks")
+def transistors(output, tuned, centre, state, where):
+    """Run 2: the whole top on transistors for ten reference periods, started in lock."""
+    probes = "v(xilcm.ring_p) v(xilcm.ring_n) v(xilcm.pulse) v(slip) v(div_out) v(clk_out) i(vip) v(xilcm.vctrl)"
+    gain, curvature = state["gain"], state["curvature"]
+    change = state["vctrl"] - state["vtarget"]
+    frequency = output * 1e6 + gain * change + curvature * change ** 2
+    first = blocks.start_in_lock(output, tuned["band"], state["vctrl"], state["offset"], centre,
+                                 PERIODS / REFERENCE + EDGE, where, probes, name="transistors",
+                                 trim=(frequency, gain), detector=state["detector"],
+                                 log=lambda text: log(f"{output} MHz run 2: {text}"))
+    names = ["ring_p", "ring_n", "pulse", "slip", "div_out", "clk_out", "current", "vctrl"]
+    time, signals = edges.load(where / "transistors.txt", names)
+    return judge(output, time, signals, first, centre, tuned, blocks.vdd())
 
-    time, signals = edges.load(main / "final.txt", ["ring_p", "ring_n", "pulse", "slip", "clk_out", "current", "vctrl"])
-    crossings, centres, offsets = offsets_of(time, signals, period)
-    start, _ = loopmeas.start_offset(crossings, centres[0], centred, centres[0] - 0.5 * period)
-    begin = state["final_start"]
-    error, drift, worst = loopmeas.final_window(centres, offsets, centred, period, begin, SPAN, LEAST)
-    keep = (time >= begin) & (time <= begin + SPAN)
-    slipped = bool(np.any(signals["slip"][keep] > vdd() / 2))
-    locked = state["settled"] is not None and abs(drift) < DRIFT and worst < period / 4 and not slipped
-    log(f"{run}: first edge {first_edge * 1e9:.3f} ns, release {release * 1e9:.1f} ns, settled "
-        f"{state['settled'] and state['settled'] * 1e9} ns, drift {drift * 1e12:.2f} ps, worst {worst * 1e12:.1f} ps, "
-        f"slip {slipped}, cycle slips at the end of settling {state.get('slips', 0)}, "
-        f"vctrl {signals['vctrl'][keep].mean():.4f} V")
-    figures = dict(locked=int(locked), start_error_ps=abs(start) * 1e12, phase_error_ps=abs(error) * 1e12)
-    if run == 1200:
-        figures["spur_dbc"] = loopmeas.spur_dbc(time, signals["clk_out"], begin, 20, REFERENCE, target, SIDEBANDS)
-        figures["power_mw"] = loopmeas.mean_power(time, -signals["current"], begin, begin + SPAN, vdd()) * 1e3
+
+def judge(output, time, signals, first, centre, tuned, supply):
+    """Figures of run 2 from its waveforms."""
+    target = output * 1e6
+    period = 1 / target
+    begin, end = first + WINDOW[0] / REFERENCE, first + WINDOW[1] / REFERENCE
+    rises = loopmeas.stage_crossings(time, signals["ring_p"], signals["ring_n"])
+    centres, _ = edges.pulse_centres(time, signals["pulse"], supply / 2)
+    offsets = loopmeas.injection_offsets(rises, centres, period)
+    window = loopmeas.final_window(centres, offsets, centre["centred"], period, begin, end - begin,
+                                   int(0.9 * 2 * (end - begin) * REFERENCE))
+    count = loopmeas.divided_count(time, signals["div_out"], signals["slip"], supply, begin, end, REFERENCE,
+                                   COUNT_TOLERANCE)
+    count["slip"] = count["slip"] or bool(np.any(signals["slip"][time >= begin] > supply / 2))
+    count["right"] = count["right"] and not count["slip"]
+    sign = loopmeas.correction(centres, offsets, centre["centred"], period, first, REFERENCE, range(*WINDOW), NOISE)
+    figures = dict(error=window[0], drift=window[1], worst=window[2], count=count, sign=sign)
+    if output == 1200:
+        figures["spur"] = loopmeas.spur_dbc(time, signals["clk_out"], begin, WINDOW[1] - WINDOW[0], REFERENCE, target, SIDEBANDS)
+        figures["power"] = loopmeas.mean_power(time, -signals["current"], begin, end, supply)
     return figures
+
+
+def full(output, tuned, centre, where):
+    """The whole top on transistors from preset codes, Vctrl at vmid and the ring 0.42 of a period
+    from the centred point on the side of its drift, until the settling test holds, then one more
+    span as the final window (make loop-full)."""
+    target = output * 1e6
+    period = 1 / target
+    tick = blocks.step(output)
+    supply = blocks.vdd()
+    drift = tuned["points"][0][1] - target
+    fraction = -np.sign(drift) * START_FRACTION
+    body = blocks.supply_source() + blocks.top() + blocks.tile_load()
+    body += blocks.controls(output, band=tuned["band"], strength=blocks.STRENGTH, pd_en=None, preset=None)
+    body += ["vpd_en pd_en 0 pwl(0 0 1 0)", "vpreset preset 0 pwl(0 {vdd} 1 {vdd})",
+             "vref ref_source 0 pwl(0 0 1 0)", f"rref ref_source ref_in {blocks.SOURCE_OHMS}"]
+    levels = blocks.kick_levels(RATIOS[output]["n"] % 2, "xilcm.")
+    body += ["* ring kick", *blocks.holds(levels)]
+    probes = "v(xilcm.ring_p) v(xilcm.ring_n) v(xilcm.pulse) v(slip) v(clk_out) i(vip) v(xilcm.vctrl)"
+    body += [f".save {probes}"]
+    names = ["ring_p", "ring_n", "pulse", "slip", "clk_out", "current", "vctrl"]
+    with ngspice.Session(blocks.deck(f"closed loop at {output} MHz from preset, transistors", body), where, "full") as session:
+        session.command(blocks.OPERATING_POINT, "stop when time > 1e-12", f"tran {tick:.4e} {LIMIT + 3 * SPAN:.4e} 0 {tick:.4e}")
+        session.command(*blocks.release(levels), "delete all", f"stop when time > {blocks.PRE_RUN:.4e}", "resume")
+        session.command("wrdata free.txt v(xilcm.ring_p) v(xilcm.ring_n)")
+        first = loopmeas.first_edge(blocks.ring_crossings(where / "free.txt"), blocks.PRE_RUN, centre["pulse_delay"] + EDGE / 2,
+                                    centre["centred"], fraction, blocks.PRE_RUN + 1e-9)
+        release = first + FULL_RELEASE
+        source = blocks.reference_pwl(first, LIMIT + 3 * SPAN, f"{supply}")
+        session.command(f"alter @vref[pwl] = [ {source[4:-1]} ]",
+                        f"alter @vpd_en[pwl] = [ 0 0 {release:.12g} 0 {release + EDGE:.12g} {supply} 1 {supply} ]",
+                        f"alter @vpreset[pwl] = [ 0 {supply} {release:.12g} {supply} {release + EDGE:.12g} 0 1 0 ]",
+                        "delete all", f"stop when time > {release + 2 * SPAN:.6e}", "resume")
+        settled = None
+        while True:
+            session.command(f"wrdata full.txt {probes}")
+            time, signals = edges.load(where / "full.txt", names)
+            now = float(time[-1])
+            rises = loopmeas.stage_crossings(time, signals["ring_p"], signals["ring_n"])
+            centres, _ = edges.pulse_centres(time, signals["pulse"], supply / 2)
+            offsets = loopmeas.injection_offsets(rises, centres, period)
+            if settled is None:
+                ready, _ = loopmeas.settled(centres, offsets, centre["centred"], period, release, SPAN, TOLERANCE, LEAST)
+                slipped = loopmeas.slips(centres, edges.wrap(offsets - centre["centred"], period), period, release)
+                late = edges.wrap(offsets[centres >= now - SPAN] - centre["centred"], period)
+                log(f"{output} MHz full check at {now * 1e9:.0f} ns: offset {np.mean(late) * 1e12:+.2f} ps, "
+                    f"{slipped} slips after release, {'settled' if ready else 'settling'}")
+                if ready:
+                    settled = now
+                elif now >= LIMIT or slipped >= SLIP_LIMIT:
+                    break
+                stop = now + (SPAN + EDGE if ready else SEGMENT)
+                session.command("delete all", f"stop when time > {stop:.6e}", "resume")
+                continue
+            break
+    start, _ = loopmeas.start_offset(rises, centres[0], centre["centred"], centres[0] - 0.5 * period)
+    figures = dict(start=abs(start), settled=settled is not None)
+    if settled is not None:
+        error, drift, worst = loopmeas.final_window(centres, offsets, centre["centred"], period, settled, SPAN,
+                                                    int(0.9 * 2 * REFERENCE * SPAN))
+        keep = (time >= settled) & (time <= settled + SPAN)
+        figures.update(error=error, drift=drift, worst=worst, slip=bool(np.any(signals["slip"][keep] > supply / 2)))
+        if output == 1200:
+            figures["spur"] = loopmeas.spur_dbc(time, signals["clk_out"], settled, int(round(SPAN * REFERENCE)),
+                                                REFERENCE, target, SIDEBANDS)
+            figures["power"] = loopmeas.mean_power(time, -signals["current"], settled, settled + SPAN, supply)
+    return figures
+
+
+def measure(output):
+    base = ngspice.folder(f"loop{output}")
+    tuned = blocks.tuning(output, base / "tuning", TUNE_TOLERANCE)
+    log(f"{output} MHz blocks: band {tuned['band']} at vmid {tuned['vmid']:.4f} V "
+        f"({tuned['measured'][tuned['band']] / 1e6:.2f} MHz); free-running at {tuned['frequency'] / 1e6:.4f} MHz "
+        f"with vctrl {tuned['vctrl']:.4f} V; gain {blocks.fit(tuned)[0] / 1e6:.0f} MHz/V")
+    centre = blocks.centring(output, tuned, base / "centring", trim=True)
+    log(f"{output} MHz blocks: the centred run's ring free-ran at {centre['free_running'] / 1e6:.3f} MHz, Vctrl "
+        f"trimmed to {centre['vctrl']:.4f} V")
+    log(f"{output} MHz blocks: centred offset {centre['centred'] * 1e12:.2f} ps, pull {centre['pull']:.3f} of the "
+        f"error a pulse (lock range {centre['lock'] / 1e6:.1f} MHz), pulse centre {centre['pulse_delay'] * 1e12:.1f} ps "
+        f"and width {centre['pulse_width'] * 1e12:.1f} ps, ref_pd {centre['ref_pd']['delay'] * 1e12:.1f} ps, "
+        f"div_out {centre['div_out']['delay'] * 1e12:.1f} ps after the reference edge")
+    if FULL:
+        result = dict(tuned=tuned, centre=centre, full=full(output, tuned, centre, base / "full"))
+        (base / "result.json").write_text(json.dumps(result, indent=1, default=float))
+        return result
+    state = settling(output, tuned, centre, base / "settling")
+    log(f"{output} MHz run 1: {'settled' if state['settled'] else 'not settled'} at {state['time'] * 1e9:.0f} ns, "
+        f"offset {state['offset'] * 1e12:+.2f} ps, vctrl {state['vctrl']:.4f} V, detector integrator "
+        f"{state['detector'][blocks.DETECTOR_STATE]:.4f} V")
+    result = dict(tuned=tuned, centre=centre, state=state)
+    (base / "result.json").write_text(json.dumps(result, indent=1, default=float))
+    if state["settled"]:
+        result["run2"] = transistors(output, tuned, centre, state, base / "transistors")
+        run2 = result["run2"]
+        log(f"{output} MHz run 2: offset {run2['error'] * 1e12:+.2f} ps, drift {run2['drift'] * 1e12:+.2f} ps, "
+            f"worst {run2['worst'] * 1e12:.1f} ps; div_out {run2['count']['frequency'] / 1e6:.4f} MHz, slip "
+            f"{'high' if run2['count']['slip'] else 'low'}; offset moving at most {run2['sign']['largest'] * 1e12:.2f} and "
+            f"last {run2['sign']['last'] * 1e12:.2f} ps a period ({'right' if run2['sign']['right'] else 'wrong'} sign)")
+    (base / "result.json").write_text(json.dumps(result, indent=1, default=float))
+    return result
+
+
+def figures(output, result):
+    if "full" in result:
+        return full_figures(output, result["full"])
+    state, run2 = result["state"], result.get("run2")
+    locked = loopmeas.locked(state["settled"], run2 and run2["count"]["right"], run2 and run2["sign"]["right"],
+                             run2 and run2["worst"], 1 / (output * 1e6))
+    values = dict(locked=int(locked), start_error_ps=state["start"] * 1e12,
+                  phase_error_ps=loopmeas.unless_unlocked(locked, run2 and abs(run2["error"]) * 1e12))
+    if output == 1200:
+        values["spur_dbc"] = loopmeas.unless_unlocked(locked, run2 and run2["spur"])
+        values["power_mw"] = loopmeas.unless_unlocked(locked, run2 and run2["power"] * 1e3)
+    return values
+
+
+def full_figures(output, run):
+    """Figures of the full transistor settling: lock needs the settling test, a steady final window
+    and slip low throughout it."""
+    steady = run["settled"] and abs(run["drift"]) < DRIFT and not run["slip"]
+    locked = loopmeas.locked(steady, True, True, run.get("worst"), 1 / (output * 1e6))
+    values = dict(locked=int(locked), start_error_ps=run["start"] * 1e12,
+                  phase_error_ps=loopmeas.unless_unlocked(locked, run.get("error") and abs(run["error"]) * 1e12))
+    if output == 1200:
+        values["spur_dbc"] = loopmeas.unless_unlocked(locked, run.get("spur"))
+        values["power_mw"] = loopmeas.unless_unlocked(locked, run.get("power") and run["power"] * 1e3)
+    return values
 
 
 def main():
     global LOG
+    blocks.vdd()
+    ngspice.corner()
     LOG = open(Path(os.environ.get("SIGNOFF_DIR", ".")) / "loop.log", "w")
-    failed = []
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {run: pool.submit(run_loop, run) for run in RUNS}
-        results = {}
-        for run, future in futures.items():
-            try:
-                results[run] = future.result()
-            except MeasureError as error:
-                failed.append(f"{run} MHz: {error}")
-    for run in RUNS:
-        for name, value in results.get(run, {}).items():
+    with ThreadPoolExecutor(max_workers=ngspice.workers()) as pool:
+        futures = {output: pool.submit(measure, output) for output in RUNS}
+    failed, results = [], {}
+    for output, future in futures.items():
+        try:
+            results[output] = figures(output, future.result())
+        except MeasureError as error:
+            failed.append(f"{output} MHz: {error}")
+    for output in RUNS:
+        for name, value in results.get(output, {}).items():
             print(f"{name} = {value:.6g}")
-    for run in RUNS:
-        for name, value in results.get(run, {}).items():
-            print(f"{name}_{run} = {value:.6g}")
+            print(f"{name}_{output} = {value:.6g}")
+    for output, values in results.items():
+        log(f"{output} MHz: locked {values['locked']} (run 1 settling, run 2 count and sign); start error "
+            f"{values['start_error_ps']:.0f} ps (run 1); phase error {values['phase_error_ps']:.2f} ps (run 2)"
+            + (f"; spur {values['spur_dbc']:.1f} dBc, power {values['power_mw']:.2f} mW (run 2)" if output == 1200 else ""))
+    base = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    for where, seconds in sorted(ngspice.USAGE):
+        log(f"cpu {Path(where).resolve().relative_to(base)}: {seconds:.1f} s")
+    log(f"cpu of every ngspice session: {sum(seconds for _, seconds in ngspice.USAGE) / 60:.2f} min")
     for message in failed:
         log(message)
         print(message, file=sys.stderr)
@@ -373,7 +319,8 @@ def main():
 
 
 if __name__ == "__main__":
-    if len(sys.argv) == 3 and sys.argv[1] == "verdict":
-        verdict(sys.argv[2])
-    else:
+    try:
         sys.exit(main())
+    except MeasureError as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -26,6 +26,23 @@ def injection_offsets(crossings, centres, period):
     return edges.nearest_offsets(crossings, centres, period)
 
 
+def centred(centres, offsets, period, after, spread, least=2):
+    """Centred offset: the steady injection offset after a time, of a ring free-running at target.
+
+    Rising- and falling-edge pulses land a few picoseconds apart, so offsets are taken in pairs.
+    Fails when fewer than least pairs follow or the pair means spread by more than spread.
+    """
+    centres, offsets = finite(centres, offsets)
+    late = offsets[centres > after]
+    pairs = late.size // 2
+    if pairs < least:
+        raise MeasureError(f"{pairs} pulse pairs after {after:g} s in the centred run, expected {least}")
+    folded = edges.wrap(late[:2 * pairs] - late[0], period).reshape(pairs, 2).mean(axis=1)
+    if np.ptp(folded) > spread:
+        raise MeasureError(f"the ring did not settle under injection: pair offsets spread {np.ptp(folded) * 1e12:.1f} ps")
+    return float(edges.wrap(late[0] + folded.mean(), period))
+
+
 def band_search(measure, target, bits=6):
     """Binary search over the band code for the band nearest target, as the logic does it.
 
@@ -204,3 +221,107 @@ def mean_power(time, current, start, stop, supply):
     values = np.interp(grid, time, current)
     charge = np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2
     return float(supply * charge / (stop - start))
+
+
+def fold(phase):
+    """A phase in cycles folded into [-0.5, 0.5)."""
+    phase = finite(phase)[0]
+    return phase - np.floor(phase + 0.5)
+
+
+def pull_fraction(errors, period, floor=2e-12):
+    """Share of the error that one pulse removes, from successive offsets of a ring at its target.
+
+    Adler's step e' = e - g T/(2 pi) sin(2 pi e / T) is fitted for g over the pairs whose first
+    offset is above floor.
+    """
+    errors = finite(errors)[0]
+    now, after = errors[:-1], errors[1:]
+    keep = np.abs(now) > floor
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"{np.count_nonzero(keep)} pulses with an error above {floor:g} s, too few to fit the pull")
+    x = period / (2 * np.pi) * np.sin(2 * np.pi * now[keep] / period)
+    y = now[keep] - after[keep]
+    pull = float(np.sum(x * y) / np.sum(x * x))
+    if not 0 < pull < 2:
+        raise MeasureError(f"a pulse removes {pull:.3f} of the error, outside 0 to 2")
+    return pull
+
+
+def path_timing(time, signal, supply, reference_edge, frequency, after):
+    """Delay of a clock's rising edge after the reference's, folded into one reference period, its
+    high time and its 20 to 80 % rise, averaged over the edges after a time."""
+    time, signal = finite(time, signal)
+    rises = edges.crossings(time, signal, supply / 2, "rise")
+    falls = edges.crossings(time, signal, supply / 2, "fall")
+    rises = rises[rises > after]
+    if rises.size < 2:
+        raise MeasureError(f"{rises.size} rising edges after {after:g} s, too few for a delay")
+    period = 1 / frequency
+    delay = (rises - reference_edge) % period
+    if np.ptp(delay) > period / 2:
+        raise MeasureError("the clock's delay wraps across a reference period")
+    following = falls[np.searchsorted(falls, rises[0]):]
+    count = min(rises.size, following.size)
+    if count == 0:
+        raise MeasureError("no falling edge after the rising ones")
+    low = edges.crossings(time, signal, 0.2 * supply, "rise")
+    high = edges.crossings(time, signal, 0.8 * supply, "rise")
+    starts = low[np.searchsorted(low, rises) - 1]
+    ends = high[np.minimum(np.searchsorted(high, rises), high.size - 1)]
+    return dict(delay=float(delay.mean()), high=float(np.mean(following[:count] - rises[:count])),
+                edge=float(np.mean(ends - starts)))
+
+
+def divided_count(time, divided, slip, supply, start, stop, reference, tolerance):
+    """Right count: div_out at the reference frequency within tolerance, and slip low, over [start, stop]."""
+    time, divided, slip = finite(time, divided, slip)
+    rises = edges.crossings(time, divided, supply / 2, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    keep = (time >= start) & (time <= stop)
+    if rises.size < 3 or not np.any(keep):
+        raise MeasureError(f"{rises.size} div_out edges from {start:g} to {stop:g} s, too few to count")
+    frequency = float((rises.size - 1) / (rises[-1] - rises[0]))
+    high = bool(np.any(slip[keep] > supply / 2))
+    return dict(frequency=frequency, slip=high, right=abs(frequency / reference - 1) < tolerance and not high)
+
+
+def correction(centres, offsets, centred, period, first, frequency, periods, noise):
+    """Sign of the loop's correction from the injection offsets of a run started near lock.
+
+    The offsets (from the centred point) are averaged over each reference period in periods,
+    counted from first. A loop of the right sign brings the offset to rest: its last change a
+    period is under 0.8 of the largest one in the window, or none exceeds noise. One of the wrong
+    sign moves it away ever faster, so that its last change is the largest.
+    """
+    centres, offsets = finite(centres, offsets)
+    periods = list(periods)
+    if len(periods) < 4:
+        raise MeasureError(f"{len(periods)} periods, at least 4 are needed to judge the correction")
+    means = []
+    for index in periods:
+        keep = (centres >= first + index / frequency) & (centres < first + (index + 1) / frequency)
+        if np.count_nonzero(keep) < 2:
+            raise MeasureError(f"reference period {index} holds {np.count_nonzero(keep)} pulses")
+        means.append(float(np.mean(edges.wrap(offsets[keep] - centred, period))))
+    rates = np.diff(means)
+    largest, last = float(np.max(np.abs(rates))), float(abs(rates[-1]))
+    right = largest <= noise or last < 0.8 * largest
+    return dict(largest=largest, last=last, means=means, right=bool(right))
+
+
+def locked(settled, count, sign, worst, period):
+    """Lock needs run 1 settled, and in run 2 the right count, the right sign and every pulse of the
+    steady window within a quarter ring period of the centred point."""
+    if worst is not None and not np.isfinite(worst):
+        raise MeasureError("the worst offset is not finite")
+    return bool(settled) and bool(count) and bool(sign) and worst is not None and worst < period / 4
+
+
+def unless_unlocked(locked, value):
+    """A figure of a locked run, or nan when the run did not lock."""
+    if not locked:
+        return float("nan")
+    if value is None or not np.isfinite(value):
+        raise MeasureError(f"a locked run has no figure ({value})")
+    return float(value)

@@ -1,131 +1,202 @@
 #!/usr/bin/env python3
-"""Ring bench: every band at both ends of Vctrl, free-running, loaded by outbuf."""
-
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks
 import edges
 import ngspice
 import tuning
 
-VCTRL = (0.4, 1.4)
 BANDS = 64
+GROUP = 8
 TARGETS = (600e6, 800e6, 1000e6, 1200e6)
-STEPS_PER_CYCLE = 50
-SETTLE_CYCLES = 10
-MEASURE_CYCLES = 8
-FASTEST = 2.5e9
-SLOWEST_FIRST = 1e9
+VCTRL_LOW, VCTRL_HIGH = 0.4, 1.4
+VMID_TOLERANCE = 0.03
+NEAR_1200 = 0.10
+STEPS_PER_CYCLE = 25
+PUSH_STEPS_PER_CYCLE = 40
+MARGIN = 1.03
+LONG = 1e-6
 
-CIRCUIT = """
-vdd vdd 0 {vdd}
-vring vdd_ring 0 {vdd}
-xbias vdd 0 vdd nbias_ring nbias_inj nbias_pd vmid bias
-xring vdd_ring 0 vctrl band5 band4 band3 band2 band1 band0 strength2 strength1 strength0 inj_en pulse pulse_b nbias_ring nbias_inj outp outn ring
-xbuf vdd 0 outp outn vdd clk_ring clk_ring_b clk_out outbuf
-xtile clk_out 0 0 vdd vdd tile sky130_fd_sc_hd__clkbuf_16
-cwire clk_out 0 20f
+# periods waited after a step before one whole cycle is measured. vctrl rises through each band,
+# and a slower ring settles within about a cycle; the fall back to 0.4 V with the next band takes
+# one more. a group starts from its operating point, and the bias line then takes about 20 ns to
+# recover from the ring's start, so a group's first band waits before it is measured
+SETTLE = 0.8
+BAND_SETTLE = 1.8
+START_TIME = 5e-9
+PUSH_SETTLE = 3
+PUSH_MEASURE_CYCLES = 3
+PUSH_STEP = 0.01
+KV_STEP = 0.025
 
-* controls
-.param vc=0.4 b5=0 b4=0 b3=0 b2=0 b1=0 b0=0
-vctrl vctrl 0 {vc}
-vband5 band5 0 {vdd*b5}
-vband4 band4 0 {vdd*b4}
-vband3 band3 0 {vdd*b3}
-vband2 band2 0 {vdd*b2}
-vband1 band1 0 {vdd*b1}
-vband0 band0 0 {vdd*b0}
-
-* injection off
-vstrength2 strength2 0 0
-vstrength1 strength1 0 0
-vstrength0 strength0 0 0
-vinj inj_en 0 0
-vpulse pulse 0 0
-vpulse_b pulse_b 0 {vdd}
-
-* unequal start, so that the ring leaves its balanced operating point
-.ic v(outp)=1.5 v(outn)=1.0
-.save v(outp) v(outn) i(vring)
-"""
+# the first group has no band before it, so its step suits 3.5 GHz
+FIRST_STEP = 1 / (3.5e9 * STEPS_PER_CYCLE)
 
 
-def name(vctrl, band):
-    return f"band_{vctrl:.1f}_{band:02d}.txt"
+def deck():
+    body = ["vip vdd 0 dc {vdd}", "vring vdd_ring 0 dc {vdd}"]
+    body += blocks.blocks(["bias", "ring", "outbuf"], supplies={"ring": "vdd_ring"}) + blocks.tile_load()
+    body += [line for line in blocks.controls(strength=0, inj_en=0) if not line.startswith("vband")]
+    body += [f"vband{bit} band{bit} 0 dc 0" for bit in range(6)]
+    body += ["* injection idle", "vpulse pulse 0 0", "vpulse_b pulse_b 0 {vdd}"]
+    body += [f"vctrl vctrl 0 dc {VCTRL_LOW}"]
+    body += blocks.kick(False)
+    return ngspice.deck(f"ring bands at {ngspice.corner()[0]}", "\n".join(body), [blocks.TOP, ngspice.standard_cells()])
 
 
-def control():
-    """One transient a band, fastest first, each sized from the period of the band before it.
+class Transient:
+    """One transient that stops wherever the bench changes a control and runs on until the ring
+    has given the crossings that a segment needs."""
 
-    Band 0 runs with the step of the fastest corner and long enough for the slowest.
+    def __init__(self, session, where, name, step):
+        self.session, self.where, self.name, self.step = session, where, name, step
+        self.now, self.started = 0.0, False
+        self.crossing = self.period = None
+
+    def run_to(self, time):
+        self.session.command("delete all", f"stop when time > {time:.6e}")
+        if self.started:
+            self.session.command("resume")
+        else:
+            self.session.command(f"tran {self.step:.4e} {LONG:.4e} 0 {self.step:.4e}")
+            self.started = True
+        self.session.command(f"wrdata {self.name} v(ring_p) v(ring_n) i(vring)")
+        time_points, signals = edges.load(self.where / self.name, ["p", "n", "supply"])
+        self.now = float(time_points[-1])
+        if self.now < time:
+            raise edges.MeasureError(f"the transient stopped at {self.now:.4e} s, before {time:.4e} s")
+        return time_points, signals
+
+    def segment(self, settle, cycles, period, earliest=0.0):
+        """Run from now until cycles whole cycles of the ring have passed, counted from its first
+        rising crossing at least settle periods after now (and after earliest); returns their
+        frequency and the data of that window."""
+        start = max(self.now + settle * period, earliest)
+        if self.crossing is None:
+            target = start + (cycles + 1.1) * period * MARGIN
+        else:
+            first = self.crossing + np.ceil((start - self.crossing) / period) * period
+            target = first + (cycles + 0.1) * period * MARGIN
+        for _ in range(20):
+            time_points, signals = self.run_to(target)
+            crossings = edges.crossings(time_points, signals["p"] - signals["n"], 0.0, "rise")
+            after = crossings[crossings > start]
+            if after.size >= cycles + 1:
+                first, last = after[0], after[cycles]
+                window = (time_points >= first) & (time_points <= last)
+                self.crossing, self.period = float(crossings[-1]), float(crossings[-1] - crossings[-2])
+                return cycles / (last - first), {key: value[window] for key, value in signals.items()}
+            seen = float(np.max(np.diff(crossings[-3:]))) if crossings.size >= 3 else period
+            target = self.now + (cycles + 1 - after.size + 0.1) * seen * MARGIN
+        raise edges.MeasureError(f"the ring gave too few crossings after {start:.4e} s")
+
+
+def set_band(session, band):
+    for bit in range(6):
+        session.command(f"alter vband{bit} dc = {((band >> bit) & 1) * blocks.vdd():.4f}")
+
+
+def run_group(session, where, bands, vmid, periods):
+    """The bands of one group in one transient, each with vctrl at 0.4 V, vmid and 1.4 V. Returns,
+    for each band, its three frequencies (same order) and its supply current, common mode and swing
+    at vmid."""
+    levels = (VCTRL_LOW, vmid, VCTRL_HIGH)
+    step = FIRST_STEP if periods is None else periods[0] / STEPS_PER_CYCLE
+    guess = periods or [1 / 2e9, 1 / 1.6e9, 1 / 1.2e9]
+    transient = Transient(session, where, f"group_{bands[0]:02d}.txt", step)
+    results = {}
+    for index, band in enumerate(bands):
+        set_band(session, band)
+        found = []
+        for level in range(3):
+            session.command(f"alter vctrl dc = {levels[level]:.5f}")
+            earliest = START_TIME if index == 0 and level == 0 else 0.0
+            settle = BAND_SETTLE if level == 0 else SETTLE
+            frequency, window = transient.segment(settle, 1, guess[level], earliest)
+            found.append((frequency, window))
+            guess[level] = 1 / frequency
+        supply, plus, minus = found[1][1]["supply"], found[1][1]["p"], found[1][1]["n"]
+        results[band] = ([frequency for frequency, _ in found],
+                         dict(current=float(-np.mean(supply)), common_mode=float(np.mean(plus + minus) / 2),
+                              swing=float(min(np.ptp(plus), np.ptp(minus)))))
+        print(f"band {band:2d}: " + " ".join(f"{frequency / 1e6:7.1f}" for frequency, _ in found) + " MHz",
+              file=sys.stderr, flush=True)
+    session.command("destroy all")
+    return results, guess
+
+
+def run_pushing(session, where, band, vmid, frequency):
+    """The band near 1.2 GHz at vmid through supply steps of +-10 mV that move vctrl with them, as the
+    filter does, then vctrl steps of +-25 mV at the nominal supply.
+
+    Returns the frequencies of the segments: nominal, vdd up, vdd down, vctrl up, vctrl down.
     """
-    cycles = SETTLE_CYCLES + MEASURE_CYCLES
-    lines = [".control"]
-    for vctrl in VCTRL:
-        lines += [f"let tmax = {1 / FASTEST / STEPS_PER_CYCLE:.4e}", f"let tstop = {1.2 * cycles / SLOWEST_FIRST:.4e}"]
-        for band in range(BANDS):
-            lines.append(f"alterparam vc = {vctrl}")
-            lines += [f"alterparam b{bit} = {(band >> bit) & 1}" for bit in range(6)]
-            lines += ["reset",
-                      "tran $&tmax $&tstop 0 $&tmax",
-                      f"wrdata {name(vctrl, band)} v(outp) v(outn) i(vring)",
-                      "let difference = v(outp) - v(outn)",
-                      f"meas tran first when difference=0 rise={SETTLE_CYCLES}",
-                      f"meas tran last when difference=0 rise={SETTLE_CYCLES + MEASURE_CYCLES}",
-                      f"let tmax = (last - first) / {MEASURE_CYCLES * STEPS_PER_CYCLE}",
-                      f"let tstop = {1.2 * cycles / MEASURE_CYCLES} * (last - first)",
-                      "destroy all"]
-    lines.append(".endc")
-    return "\n".join(lines)
-
-
-def band_figures(path, vdd):
-    """Frequency over the last whole cycles of a run, with common mode, swing and ring power."""
-    time, signals = edges.load(path, ["outp", "outn", "supply"])
-    crossings = edges.crossings(time, signals["outp"] - signals["outn"], 0.0, "rise")
-    if crossings.size < SETTLE_CYCLES + MEASURE_CYCLES:
-        raise edges.MeasureError(f"{path}: {crossings.size} cycles, the ring did not run")
-    start, end = crossings[SETTLE_CYCLES - 1], crossings[-1]
-    window = (time >= start) & (time <= end)
-    outp, outn = signals["outp"][window], signals["outn"][window]
-    return {"frequency": (crossings.size - SETTLE_CYCLES) / (end - start),
-            "common_mode": float(np.mean(outp + outn) / 2),
-            "swing": float(min(np.ptp(outp), np.ptp(outn))),
-            "power": float(-np.mean(signals["supply"][window]) * vdd)}
+    supply = blocks.vdd()
+    set_band(session, band)
+    session.command(f"alter vctrl dc = {vmid:.5f}")
+    transient = Transient(session, where, "pushing.txt", 1 / (frequency * PUSH_STEPS_PER_CYCLE))
+    period = 1 / frequency
+    found = [transient.segment(0, PUSH_MEASURE_CYCLES, period, START_TIME)[0]]
+    for rise, shift in [(PUSH_STEP, PUSH_STEP), (-PUSH_STEP, -PUSH_STEP), (0.0, KV_STEP), (0.0, -KV_STEP)]:
+        session.command(f"alter vip dc = {supply + rise:.5f}", f"alter vring dc = {supply + rise:.5f}",
+                        f"alter vctrl dc = {vmid + shift:.5f}")
+        found.append(transient.segment(PUSH_SETTLE, PUSH_MEASURE_CYCLES, period)[0])
+    session.command("destroy all")
+    return found
 
 
 def main():
-    corner, _, _ = ngspice.corner()
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    ngspice.corner()
     where = ngspice.folder("ring")
-    text = ngspice.deck(f"ring bands at {corner}", CIRCUIT + control(), [ngspice.standard_cells()])
-    ngspice.run(text, where, minutes=40)
+    with ngspice.Session(deck(), where, "bands") as session:
+        session.command("op")
+        vmid = session.value("v(vmid)")
+        session.command("destroy all")
+        if not 0.4 * blocks.vdd() < vmid < 0.6 * blocks.vdd():
+            raise edges.MeasureError(f"vmid is {vmid:.3f} V, far from half the supply")
+        results, periods = {}, None
+        for first in range(0, BANDS, GROUP):
+            found, periods = run_group(session, where, list(range(first, first + GROUP)), vmid, periods)
+            results.update(found)
+        low, middle, high = (np.array([results[band][0][level] for band in range(BANDS)]) for level in range(3))
+        nearest = int(np.argmin(np.abs(middle - 1.2e9)))
+        nominal, up, down, faster, slower = run_pushing(session, where, nearest, vmid, middle[nearest])
 
-    runs = {(vctrl, band): band_figures(where / name(vctrl, band), vdd) for vctrl in VCTRL for band in range(BANDS)}
-    frequency = {vctrl: np.array([runs[vctrl, band]["frequency"] for band in range(BANDS)]) for vctrl in VCTRL}
-    table = np.column_stack([np.arange(BANDS), frequency[VCTRL[0]], frequency[VCTRL[1]]])
+    table = np.column_stack([np.arange(BANDS), low, high])
     np.savetxt(where / "bands.txt", table, fmt=["%d", "%.6e", "%.6e"], header="band  f(vctrl 0.4)  f(vctrl 1.4)")
+    np.savetxt(where / "vmid.txt", np.column_stack([np.arange(BANDS), middle]), fmt=["%d", "%.6e"],
+               header=f"band  f(vctrl {vmid:.4f})")
     low, high = tuning.load(where / "bands.txt")
 
-    # An output counts as covered when it lies between a band's frequencies at the two ends of Vctrl.
-    # Overlap: the frequency range two adjacent bands share, in percent of the smaller band's span.
-    # Step: the change between adjacent bands at one Vctrl, in percent of the lower frequency.
     print(f"uncovered_outputs = {len(tuning.uncovered(low, high, TARGETS))}")
     for overlap in tuning.overlaps_pct(low, high):
         print(f"overlap_pct = {overlap:.2f}")
-    print(f"step_max_pct = {tuning.steps_pct(low, high).max():.3f}")
+    print(f"uncovered_vmid_outputs = {len(tuning.unreached(middle, TARGETS, VMID_TOLERANCE))}")
+    steps = np.concatenate([tuning.steps_pct(low, high).ravel(), tuning.steps_pct(middle, middle)[0]])
+    print(f"step_max_pct = {steps.max():.3f}")
+    print(f"step_1200_pct = {tuning.step_near(middle, 1.2e9, NEAR_1200):.3f}")
 
+    pushing = 100 * (up - down) / 2 / nominal
+    print(f"pushing_pct = {abs(pushing):.4f}")
+    print(f"pushing_signed_pct = {pushing:.4f}")
+    print(f"kv_1200_mhz_per_v = {(faster - slower) / (2 * KV_STEP) / 1e6:.1f}")
+    print(f"band_1200 = {nearest}")
+    print(f"f_1200_vmid_mhz = {nominal / 1e6:.2f}")
+
+    figures = [results[band][1] for band in range(BANDS)]
+    print(f"vmid_v = {vmid:.4f}")
+    print(f"f_slowest_vmid_mhz = {middle.min() / 1e6:.1f}")
+    print(f"f_fastest_vmid_mhz = {middle.max() / 1e6:.1f}")
     print(f"f_low_mhz = {min(low.min(), high.min()) / 1e6:.1f}")
     print(f"f_high_mhz = {max(low.max(), high.max()) / 1e6:.1f}")
-    print(f"common_mode_min_v = {min(run['common_mode'] for run in runs.values()):.3f}")
-    print(f"common_mode_max_v = {max(run['common_mode'] for run in runs.values()):.3f}")
-    print(f"swing_min_v = {min(run['swing'] for run in runs.values()):.3f}")
-    nearest = min(runs.values(), key=lambda run: abs(run["frequency"] - 1.2e9))
-    print(f"ring_power_mw = {nearest['power'] * 1e3:.3f}")
+    print(f"common_mode_min_v = {min(figure['common_mode'] for figure in figures):.3f}")
+    print(f"common_mode_max_v = {max(figure['common_mode'] for figure in figures):.3f}")
+    print(f"swing_min_v = {min(figure['swing'] for figure in figures):.3f}")
+    print(f"ring_power_mw = {figures[nearest]['current'] * blocks.vdd() * 1e3:.3f}")
 
 
 if __name__ == "__main__":

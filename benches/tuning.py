@@ -60,3 +60,25 @@ def steps_pct(low_vctrl, high_vctrl):
     low_vctrl, high_vctrl = check(low_vctrl, high_vctrl)
     rows = np.vstack([low_vctrl, high_vctrl])
     return 100 * np.abs(np.diff(rows, axis=1)) / np.minimum(rows[:, :-1], rows[:, 1:])
+
+
+def unreached(frequencies, targets, tolerance):
+    """Targets that no band comes within tolerance of (a fraction of the target), at one Vctrl."""
+    frequencies = np.asarray(frequencies, float)
+    if frequencies.ndim != 1 or frequencies.size == 0:
+        raise MeasureError("no band frequencies")
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise MeasureError("a frequency is zero, negative or not finite")
+    return [target for target in targets if not np.any(np.abs(frequencies - target) <= tolerance * target)]
+
+
+def step_near(frequencies, target, window):
+    """Largest step (percent of the lower frequency) between adjacent bands at one Vctrl where either
+    band lies within window (a fraction) of target."""
+    frequencies = np.asarray(frequencies, float)
+    steps = steps_pct(frequencies, frequencies)[0]
+    near = np.abs(frequencies - target) <= window * target
+    chosen = near[:-1] | near[1:]
+    if not np.any(chosen):
+        raise MeasureError(f"no band within {100 * window:g} % of {target / 1e6:g} MHz")
+    return float(steps[chosen].max())

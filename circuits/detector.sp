@@ -1,5 +1,5 @@
 .subckt detector vdd vss ref_pd ref_pd_b div div_b pd_en ipd_code1 ipd_code0 nbias_pd ipd
-.param unit_w=1.2
+.param unit_w=2
 
 * gilbert cell, reference on the lower pair
 xm1a u1a ref_pd t1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, light load on the inputs
@@ -45,8 +45,8 @@ xmk1 vk vk vx vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=8
 xmk2 vx vk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ in triode, sets the cells' drains about 0.25 v up
 
 * output mirror
-xmra a g vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ area for about 0.8 % matching, saturated at 1.4 v out and 1.71 v supply
-xmrb o2 g vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches mra
+xmra a g vdd vdd sky130_fd_pr__pfet_01v8 w=16.7 l=5 ad=4.843 as=4.843 pd=34.0 ps=34.0 $ area for about 0.6 % matching, saturated at 1.4 v out and 1.71 v supply; scaled with the dac so that g stays near 0.5 v
+xmrb o2 g vdd vdd sky130_fd_pr__pfet_01v8 w=16.7 l=5 ad=4.843 as=4.843 pd=34.0 ps=34.0 $ matches mra
 xcai a ipd sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pf to the output, holds the ripple on a near that on ipd and damps the equaliser
 
 * output switch
@@ -86,7 +86,7 @@ xmnd2m pd1 nd2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.
 * back into a current into o, so that the fast path needs no standing error
 xmpd1i vi pd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of mpd1m for the integrator
 xmnd1i vi nd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of mnd1m for the integrator
-xmci vss vi vss vss sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 1.2 pf, keeps the trim well below the fast path so the loop settles without ringing
+xci vi vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ about 1.2 pf, keeps the trim well below the fast path
 xmi1 ni vi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, keeps the integral slow against the fast path
 xmi2 ni ni vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode
 xmi3 o ni vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ adds the integral into o
@@ -96,7 +96,7 @@ xrp o vr vss sky130_fd_pr__res_high_po w=0.35 l=6 $ about 6 kohm, the equaliser'
 xmvr1 vr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 4 ua
 xmvr2 vr vr vr2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference below the follower's input level
 xmvr3 vr2 vr2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference below the follower's input level
-xmf vdd o g vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follower, keeps the pole at g above the loop
-xmfs g nbias_pd vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 15 ua
+xmf vdd o g vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ follower, keeps the pole at g above the loop
+xmfs g nbias_pd vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ about 30 ua, for the larger mirror gate
 
 .ends detector

@@ -2,13 +2,13 @@
 + ratio1 ratio0 ipd_code1 ipd_code0 pd_en preset div_sync clk_en clk_out ref_clk div_out slip
 
 xbias vdd vss en nbias_ring nbias_inj nbias_pd vmid bias
-xpulsegen vdd vss ref_in pulse pulse_b pulse_rise ref_clk ref_pd ref_pd_b pulsegen
+xpulsegen vdd vss ref_in pulse pulse_b pulse_rise ref_clk ref_pd ref_pd_b nbias_inj pulsegen
 xring vdd vss vctrl band5 band4 band3 band2 band1 band0 strength2 strength1 strength0 inj_en pulse pulse_b
 + nbias_ring nbias_inj ring_p ring_n ring
 xoutbuf vdd vss ring_p ring_n clk_en clk_ring clk_ring_b clk_out outbuf
 xdivider vdd vss clk_ring clk_ring_b pulse_rise ratio1 ratio0 div_sync div_out div_out_b slip divider
 xdetector vdd vss ref_pd ref_pd_b div_out div_out_b pd_en ipd_code1 ipd_code0 nbias_pd ipd detector
-xfilter ipd vctrl vmid preset vss filter
+xfilter ipd vctrl vmid preset vdd vss filter
 
 * inter-block wiring at about 0.15 ff/um
 cpulse pulse vss 15f $ wire estimate: pulsegen to both injectors, 100 um
@@ -26,6 +26,6 @@ cipd ipd vss 5f $ wire estimate: detector to filter, 30 um
 cvctrl vctrl vss 15f $ wire estimate: filter to ring, 100 um
 cvmid vmid vss 10f $ wire estimate: bias to filter, 70 um
 cnbias_ring nbias_ring vss 20f $ wire estimate: bias to ring, 130 um
-cnbias_inj nbias_inj vss 20f $ wire estimate: bias to ring, 130 um
+cnbias_inj nbias_inj vss 20f $ wire estimate: bias to pulsegen, 130 um
 cnbias_pd nbias_pd vss 20f $ wire estimate: bias to detector, 130 um
 .ends ilcm

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had the requirements and the plan and nothing else. Each finding below is a failing case that they worked through by hand. The fix is part of the architecture that the circuits implement. A second reading of the plan found five more cases (S1 to S5), which were checked against the design as built.
+The plan was reviewed before any circuit was drawn, by reviewers who had the requirements and the plan and nothing else. Each finding below is a failing case that they worked through by hand. The fix is part of the architecture that the circuits implement. A second reading of the plan found five more cases (S1 to S5), which were checked against the design as built. The first transistor loop was then read as built, with block runs and a whole sign-off run (L1 to L12), and the plan's changes that followed were read once more (P1 to P5).
 
-The last column says what covers each case now. "Waits" means that the part which covers it (the real-number model, the logic or its bench) is not built yet, and the case stands on signoff/pending until it is.
+The last column says what covers each case now. Figures in it come from the sign-off run named in the README. A case whose cover is not built yet, or whose row is still missed, stands on signoff/pending.
 
 First review
 ------------

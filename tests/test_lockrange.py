@@ -37,53 +37,7 @@ class Phase(unittest.TestCase):
         self.assertLess(slow[-1] - slow[0], 0)
 
 
-class Decision(unittest.TestCase):
-    def test_harmonic_locks(self):
-        self.assertTrue(lockrange.locked(crossings(RING, 320e-9), pulses(320e-9), 6, 100e-9, 200e-9)[0])
-
-    def test_offset_of_either_sign_does_not_lock(self):
-        for error in (1.005, 0.995):
-            result, excursion = lockrange.locked(crossings(RING * error, 320e-9), pulses(320e-9), 6, 100e-9, 200e-9)
-            self.assertFalse(result)
-            self.assertAlmostEqual(excursion, 0.005 * RING * 200e-9, delta=0.1)
-
-    def test_slip_in_the_window_breaks_lock(self):
-        self.assertFalse(lockrange.locked(crossings(RING, 320e-9, slip_at=200e-9), pulses(320e-9), 6, 100e-9, 200e-9)[0])
-
-    def test_slip_while_settling_is_allowed(self):
-        self.assertTrue(lockrange.locked(crossings(RING, 320e-9, slip_at=50e-9), pulses(320e-9), 6, 100e-9, 200e-9)[0])
-
-    def test_bounded_wobble_is_locked(self):
-        base = crossings(RING, 320e-9)
-        wobble = base + 0.2 / RING * np.sin(2 * np.pi * 7e6 * base)
-        self.assertTrue(lockrange.locked(wobble, pulses(320e-9), 6, 100e-9, 200e-9)[0])
-
-
-class Search(unittest.TestCase):
-    def test_upper_edge(self):
-        inside, outside = lockrange.edge(lambda offset: offset < 0.0237, 0.0, 0.06, 10)
-        self.assertLessEqual(inside, 0.0237)
-        self.assertGreater(outside, 0.0237)
-        self.assertAlmostEqual(outside - inside, 0.06 / 1024)
-
-    def test_lower_edge(self):
-        inside, outside = lockrange.edge(lambda offset: offset > -0.0191, 0.0, -0.06, 10)
-        self.assertGreaterEqual(inside, -0.0191)
-        self.assertLess(outside, -0.0191)
-
-    def test_outer_end_is_tried_only_without_a_failure(self):
-        tried = []
-        lockrange.edge(lambda offset: tried.append(offset) or offset < 0.0237, 0.0, 0.06, 6)
-        self.assertNotIn(0.06, tried)
-        self.assertEqual(len(tried), 6)
-        tried.clear()
-        lockrange.edge(lambda offset: tried.append(offset) or offset < 0.0599, 0.0, 0.06, 6)
-        self.assertEqual(tried[-1], 0.06)
-
-    def test_outer_end_that_locks_fails(self):
-        with self.assertRaises(edges.MeasureError):
-            lockrange.edge(lambda offset: True, 0.0, 0.06, 4)
-
+class Sides(unittest.TestCase):
     def test_narrower_side_in_either_order(self):
         self.assertEqual(lockrange.lock_range(0.025, -0.021), (0.021, 0.025, 0.021))
         self.assertEqual(lockrange.lock_range(0.021, -0.025), (0.021, 0.021, 0.025))
@@ -91,6 +45,143 @@ class Search(unittest.TestCase):
     def test_edges_on_one_side_fail(self):
         with self.assertRaises(edges.MeasureError):
             lockrange.lock_range(0.025, 0.01)
+
+
+class Verdict(unittest.TestCase):
+    SPREAD = 6e-12 * RING
+
+    def verdict(self, error, stop, end=1e-6, slip_at=None):
+        return lockrange.verdict(crossings(RING * error, stop, slip_at), pulses(stop), 6, 20e-9, end, self.SPREAD)
+
+    def test_settled_track_locks_early(self):
+        self.assertEqual(self.verdict(1.0, 60e-9), "locked")
+
+    def test_spread_decides_convergence(self):
+        # two pair intervals of 10 ns: 4 ps and 8 ps of drift against 6 ps
+        self.assertEqual(self.verdict(1 + 2e-4, 60e-9), "locked")
+        self.assertIsNone(self.verdict(1 + 4e-4, 60e-9))
+        self.assertIsNone(self.verdict(1 - 4e-4, 60e-9))
+
+    def test_slip_after_settle_fails_at_once(self):
+        self.assertEqual(self.verdict(1.0, 80e-9, slip_at=50e-9), "unlocked")
+
+    def test_slip_while_settling_is_allowed(self):
+        self.assertEqual(self.verdict(1.0, 80e-9, slip_at=10e-9), "locked")
+
+    def test_drift_of_either_sign_fails(self):
+        self.assertEqual(self.verdict(1.005, 120e-9), "unlocked")
+        self.assertEqual(self.verdict(0.995, 120e-9), "unlocked")
+
+    def test_unsettled_track_fails_at_the_end(self):
+        self.assertIsNone(self.verdict(1 + 4e-4, 120e-9, end=200e-9))
+        self.assertEqual(self.verdict(1 + 4e-4, 120e-9, end=100e-9), "unlocked")
+        self.assertEqual(self.verdict(1.0, 120e-9, end=100e-9), "locked")
+
+    def test_too_little_data_is_undecided(self):
+        self.assertIsNone(self.verdict(1.0, 24e-9))
+
+    def test_no_crossings_fail(self):
+        with self.assertRaises(edges.MeasureError):
+            lockrange.verdict([1e-9], pulses(60e-9), 6, 20e-9, 1e-6, self.SPREAD)
+
+
+class Adler(unittest.TestCase):
+    def phases(self, down, up, centre, sense=1):
+        return [centre + sense * np.arcsin(0.012 / up), centre - sense * np.arcsin(0.012 / -down)]
+
+    def test_each_side_by_itself(self):
+        down, up = lockrange.adler_edges([0.012, -0.012], self.phases(-0.024, 0.034, 0.3), 0.3)
+        self.assertAlmostEqual(down, -0.024, places=9)
+        self.assertAlmostEqual(up, 0.034, places=9)
+
+    def test_unequal_sides_in_either_order(self):
+        down, up = lockrange.adler_edges([-0.012, 0.012], self.phases(-0.034, 0.024, -2.0)[::-1], -2.0)
+        self.assertAlmostEqual(down, -0.034, places=9)
+        self.assertAlmostEqual(up, 0.024, places=9)
+
+    def test_phase_sense_and_wrap_do_not_matter(self):
+        down, up = lockrange.adler_edges([0.012, -0.012], self.phases(-0.024, 0.034, 3.1, -1), 3.1)
+        self.assertAlmostEqual(down, -0.024, places=9)
+        self.assertAlmostEqual(up, 0.034, places=9)
+
+    def test_phases_on_one_side_fail(self):
+        with self.assertRaises(edges.MeasureError):
+            lockrange.adler_edges([0.012, -0.012], [0.5, 0.4], 0.3)
+
+    def test_wrong_points_fail(self):
+        with self.assertRaises(edges.MeasureError):
+            lockrange.adler_edges([0.012], [0.5], 0.3)
+        with self.assertRaises(edges.MeasureError):
+            lockrange.adler_edges([0.012, 0.010], [0.5, 0.1], 0.3)
+        with self.assertRaises(edges.MeasureError):
+            lockrange.adler_edges([0.012, -0.012], [0.5, float("nan")], 0.3)
+
+
+class Confirm(unittest.TestCase):
+    def run_search(self, edge, predicted, locked=0.012):
+        tried = []
+        found = lockrange.confirm(lambda offset: tried.append(offset) or abs(offset) < abs(edge), locked, predicted,
+                                  0.002, 0.06 if predicted > 0 else -0.06)
+        return found, tried
+
+    def test_good_prediction_takes_two_trials(self):
+        (inside, outside), tried = self.run_search(0.0237, 0.0240)
+        self.assertEqual(len(tried), 2)
+        self.assertAlmostEqual(inside, 0.0230)
+        self.assertAlmostEqual(outside, 0.0250)
+
+    def test_prediction_too_wide_is_narrowed_from_the_failure(self):
+        (inside, outside), tried = self.run_search(0.0237, 0.0300)
+        self.assertTrue(np.allclose(tried, [0.029, 0.027, 0.023, 0.025]))
+        self.assertAlmostEqual(inside, 0.023)
+        self.assertAlmostEqual(outside, 0.025)
+
+    def test_narrowing_ends_at_the_known_lock(self):
+        (inside, outside), tried = self.run_search(0.0125, 0.0300)
+        self.assertLess(inside, 0.0125)
+        self.assertGreater(outside, 0.0125)
+        self.assertLessEqual(outside - inside, 0.002 + 1e-12)
+
+    def test_prediction_too_narrow_is_widened(self):
+        (inside, outside), tried = self.run_search(0.0237, 0.0180)
+        self.assertAlmostEqual(inside, 0.0230)
+        self.assertAlmostEqual(outside, 0.0250)
+
+    def test_widening_follows_a_new_prediction(self):
+        tried = []
+        found = lockrange.confirm(lambda offset: tried.append(offset) or offset < 0.0237, 0.012, 0.018, 0.002, 0.06,
+                                  extend=lambda inside: 0.0245)
+        self.assertTrue(np.allclose(tried[:3], [0.017, 0.019, 0.0245]))
+        self.assertLessEqual(found[0], 0.0237)
+        self.assertGreater(found[1], 0.0237)
+
+    def test_prediction_short_of_a_resolution_is_not_used(self):
+        tried = []
+        lockrange.confirm(lambda offset: tried.append(offset) or offset < 0.0237, 0.012, 0.018, 0.002, 0.06,
+                          extend=lambda inside: inside + 0.0005)
+        self.assertAlmostEqual(tried[2], 0.021)
+
+    def test_prediction_beyond_the_search_is_not_used(self):
+        tried = []
+        lockrange.confirm(lambda offset: tried.append(offset) or offset < 0.0237, 0.012, 0.018, 0.002, 0.06,
+                          extend=lambda inside: 1.0)
+        self.assertAlmostEqual(tried[2], 0.021)
+
+    def test_lower_edge(self):
+        (inside, outside), _ = self.run_search(-0.0191, -0.0200, locked=-0.012)
+        self.assertGreater(inside, -0.0191)
+        self.assertLess(outside, -0.0191)
+        self.assertAlmostEqual(inside - outside, 0.002)
+
+    def test_known_lock_outside_the_prediction_fails(self):
+        with self.assertRaises(edges.MeasureError):
+            self.run_search(0.0237, 0.0100)
+        with self.assertRaises(edges.MeasureError):
+            self.run_search(-0.0237, -0.0240, locked=0.012)
+
+    def test_lock_without_end_fails(self):
+        with self.assertRaises(edges.MeasureError):
+            lockrange.confirm(lambda offset: True, 0.012, 0.024, 0.002, 0.06)
 
 
 class Centred(unittest.TestCase):
@@ -109,17 +200,10 @@ class Centred(unittest.TestCase):
 
 
 class BadInput(unittest.TestCase):
-    def test_too_few_pulses_in_the_window(self):
+    def test_pulse_before_the_oscillation(self):
+        early = np.concatenate([[0.05e-9], pulses(120e-9)])
         with self.assertRaises(edges.MeasureError):
-            lockrange.locked(crossings(RING, 320e-9), pulses(320e-9)[:3], 6, 0.0, 200e-9)
-
-    def test_run_shorter_than_the_window(self):
-        with self.assertRaises(edges.MeasureError):
-            lockrange.locked(crossings(RING, 200e-9), pulses(200e-9), 6, 100e-9, 200e-9)
-
-    def test_pulse_outside_the_oscillation(self):
-        with self.assertRaises(edges.MeasureError):
-            lockrange.locked(crossings(RING, 150e-9), pulses(320e-9), 6, 100e-9, 200e-9)
+            lockrange.verdict(crossings(RING, 120e-9), early, 6, 0.0, 1e-6, 0.01)
 
     def test_crossings_out_of_order(self):
         with self.assertRaises(edges.MeasureError):

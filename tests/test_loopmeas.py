@@ -270,5 +270,148 @@ class Files(unittest.TestCase):
             edges.load(CASES / "loop_garbled.txt", ["ring_p", "ring_n", "pulse", "slip"])
 
 
+class Drift(unittest.TestCase):
+    def test_three_picoseconds_of_drift_is_not_settled(self):
+        centres = np.arange(1, 601) * 5e-9
+        offsets = 20e-12 + 3e-12 * centres / 200e-9
+        verdict, _ = loopmeas.settled(centres, offsets, 20e-12, PERIOD, 200e-9, 200e-9, 1e-12, 36)
+        self.assertFalse(verdict)
+        still = np.full(centres.size, 23e-12)
+        self.assertTrue(loopmeas.settled(centres, still, 20e-12, PERIOD, 200e-9, 200e-9, 1e-12, 36)[0])
+
+
+class Centred(unittest.TestCase):
+    def test_steady_tail_and_its_fold(self):
+        centres = np.arange(20) * 5e-9
+        offsets = edges.wrap(0.49 * PERIOD + 150e-12 * 0.5 ** np.arange(20) + np.where(np.arange(20) % 2, 0.3e-12, -0.3e-12),
+                             PERIOD)
+        centred = loopmeas.centred(centres, offsets, PERIOD, 60e-9, 2e-12, 4)
+        alternating = edges.wrap(20e-12 + np.where(np.arange(20) % 2, 4e-12, -4e-12), PERIOD)
+        self.assertAlmostEqual(loopmeas.centred(centres, alternating, PERIOD, 60e-9, 2e-12, 4) * 1e12, 20, delta=0.01)
+        self.assertAlmostEqual(edges.wrap(centred - 0.49 * PERIOD, PERIOD) * 1e12, 0, delta=0.1)
+
+    def test_unsettled_or_short_tail_fails(self):
+        centres = np.arange(20) * 5e-9
+        with self.assertRaises(edges.MeasureError):
+            loopmeas.centred(centres, 30e-12 * np.arange(20) / 20, PERIOD, 60e-9, 2e-12, 4)
+        with self.assertRaises(edges.MeasureError):
+            loopmeas.centred(centres, np.zeros(20), PERIOD, 70e-9, 2e-12, 4)
+
+
+class Pull(unittest.TestCase):
+    def track(self, pull, start):
+        errors = [start]
+        for _ in range(12):
+            errors.append(errors[-1] - pull * PERIOD / (2 * np.pi) * np.sin(2 * np.pi * errors[-1] / PERIOD))
+        return np.array(errors)
+
+    def test_adler_steps_give_their_pull_either_side(self):
+        for start in (0.3 * PERIOD, -0.2 * PERIOD):
+            self.assertAlmostEqual(loopmeas.pull_fraction(self.track(0.45, start), PERIOD), 0.45, delta=1e-6)
+        self.assertAlmostEqual(loopmeas.pull_fraction(self.track(0.9, 0.1 * PERIOD), PERIOD), 0.9, delta=1e-6)
+
+    def test_pushing_or_settled_track_fails(self):
+        with self.assertRaises(edges.MeasureError):
+            loopmeas.pull_fraction(self.track(-0.3, 0.1 * PERIOD), PERIOD)
+        with self.assertRaises(edges.MeasureError):
+            loopmeas.pull_fraction(np.full(10, 1e-13), PERIOD)
+
+    def test_fold(self):
+        self.assertTrue(np.allclose(loopmeas.fold([0.2, 0.7, -0.6, 3.1]), [0.2, -0.3, 0.4, 0.1]))
+
+
+class Timing(unittest.TestCase):
+    def clock(self, delay, high, rise=60e-12):
+        time = np.linspace(0, 60e-9, 60001)
+        phase = (time - 10e-9 - delay + 5e-9) % 10e-9 - 5e-9
+        ramp = np.clip(phase / (rise / 0.6) + 0.5, 0, 1)
+        fall = np.clip((phase - high) / (rise / 0.6) + 0.5, 0, 1)
+        return time, 1.8 * np.where(phase < high / 2, ramp, 1 - fall)
+
+    def test_delay_high_time_and_rise(self):
+        time, signal = self.clock(2.6e-9, 4.8e-9)
+        found = loopmeas.path_timing(time, signal, 1.8, 10e-9, 100e6, 20e-9)
+        self.assertAlmostEqual(found["delay"] * 1e12, 2600, delta=1)
+        self.assertAlmostEqual(found["high"] * 1e12, 4800, delta=2)
+        self.assertAlmostEqual(found["edge"] * 1e12, 60, delta=2)
+
+    def test_no_edges_fail(self):
+        time = np.linspace(0, 60e-9, 6001)
+        with self.assertRaises(edges.MeasureError):
+            loopmeas.path_timing(time, np.zeros(6001), 1.8, 10e-9, 100e6, 20e-9)
+
+
+class Count(unittest.TestCase):
+    def setUp(self):
+        self.time = np.linspace(0, 110e-9, 110001)
+        self.low = np.zeros(self.time.size)
+
+    def divided(self, frequency):
+        return 1.8 * ((self.time * frequency) % 1 < 0.5)
+
+    def test_right_count_with_slip_low(self):
+        found = loopmeas.divided_count(self.time, self.divided(100e6), self.low, 1.8, 20e-9, 100e-9, 100e6, 1e-3)
+        self.assertAlmostEqual(found["frequency"] / 1e6, 100, delta=0.01)
+        self.assertTrue(found["right"])
+
+    def test_slip_flag_high_or_wrong_rate_is_wrong(self):
+        slip = np.where(self.time > 60e-9, 1.8, 0.0)
+        self.assertFalse(loopmeas.divided_count(self.time, self.divided(100e6), slip, 1.8, 20e-9, 100e-9, 100e6, 1e-3)["right"])
+        self.assertFalse(loopmeas.divided_count(self.time, self.divided(120e6), self.low, 1.8, 20e-9, 100e-9, 100e6, 1e-3)["right"])
+
+    def test_empty_window_fails(self):
+        with self.assertRaises(edges.MeasureError):
+            loopmeas.divided_count(self.time, self.low, self.low, 1.8, 20e-9, 100e-9, 100e6, 1e-3)
+
+
+class Correction(unittest.TestCase):
+    def track(self, shape):
+        centres = 10e-9 + 0.7e-9 + np.arange(20) * 5e-9
+        return centres, 5e-12 + shape(centres - 10e-9)
+
+    def judge(self, centres, offsets):
+        return loopmeas.correction(centres, offsets, 5e-12, PERIOD, 10e-9, 100e6, range(2, 10), 0.5e-12)
+
+    def test_approach_is_right_and_departure_wrong_either_way(self):
+        for sign in (1, -1):
+            approach = self.judge(*self.track(lambda t: sign * 40e-12 * np.exp(-t / 30e-9)))
+            self.assertTrue(approach["right"])
+            self.assertAlmostEqual(approach["largest"] * 1e12, 40 * (np.exp(-2 / 3) - np.exp(-1)), delta=1)
+            departure = self.judge(*self.track(lambda t: sign * 2e-12 * np.exp(t / 30e-9)))
+            self.assertFalse(departure["right"])
+            self.assertAlmostEqual(departure["last"], departure["largest"])
+
+    def test_start_transient_that_comes_to_rest_is_right(self):
+        self.assertTrue(self.judge(*self.track(lambda t: -60e-12 * np.exp(-((t - 40e-9) / 30e-9) ** 2)))["right"])
+
+    def test_still_track_is_right(self):
+        self.assertTrue(self.judge(*self.track(lambda t: 0 * t))["right"])
+
+    def test_short_or_garbled_track_fails(self):
+        centres, offsets = self.track(lambda t: 0 * t)
+        with self.assertRaises(edges.MeasureError):
+            loopmeas.correction(centres, offsets, 5e-12, PERIOD, 10e-9, 100e6, range(2, 5), 0.5e-12)
+        offsets[7] = np.nan
+        with self.assertRaises(edges.MeasureError):
+            self.judge(centres, offsets)
+        with self.assertRaises(edges.MeasureError):
+            self.judge(centres[:8], offsets[:8])
+
+
+class Lock(unittest.TestCase):
+    def test_every_condition_counts(self):
+        self.assertTrue(loopmeas.locked(True, True, True, 20e-12, PERIOD))
+        for case in ((False, True, True, 20e-12), (True, False, True, 20e-12), (True, True, False, 20e-12),
+                     (True, True, True, 0.3 * PERIOD), (True, None, None, None)):
+            with self.subTest(case):
+                self.assertFalse(loopmeas.locked(*case, PERIOD))
+
+    def test_unlocked_figures_are_nan(self):
+        self.assertTrue(np.isnan(loopmeas.unless_unlocked(False, 12.0)))
+        self.assertEqual(loopmeas.unless_unlocked(True, 12.0), 12.0)
+        with self.assertRaises(edges.MeasureError):
+            loopmeas.unless_unlocked(True, None)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -3,6 +3,8 @@ import tempfile
 import unittest
 from unittest import mock
 
+import numpy as np
+
 from tests.context import CASES
 import ngspice
 from edges import MeasureError
@@ -29,9 +31,50 @@ class Runs(unittest.TestCase):
         with tempfile.TemporaryDirectory() as where, self.assertRaises(MeasureError):
             ngspice.run(deck, where)
 
+    def test_session_stops_alters_and_resumes(self):
+        deck = "* rc\nvin a 0 pulse(0 1 0 1p 1p 1 2)\nr1 a b 1k\nc1 b 0 1p\n"
+        with tempfile.TemporaryDirectory() as where, ngspice.Session(deck, where) as session:
+            session.command("stop when time > 1n", "tran 10p 4n")
+            self.assertAlmostEqual(session.value("v(b)[length(v(b))-1]"), 1 - np.exp(-1), delta=0.01)
+            session.command("delete all", "alter @vin[pulse] = [ 0 -1 0 1p 1p 1 2 ]", "resume")
+            self.assertAlmostEqual(session.value("v(b)[length(v(b))-1]"), -1 + (2 - np.exp(-1)) * np.exp(-3),
+                                   delta=0.01)
+
+    def test_session_failure_raises(self):
+        deck = "* broken\nx1 a 0 nosuchcell\nv1 a 0 1\n"
+        with tempfile.TemporaryDirectory() as where, self.assertRaises(MeasureError):
+            with ngspice.Session(deck, where) as session:
+                session.command("tran 1p 10p")
+        deck = "* rc\nvin a 0 1\nr1 a b 1k\nc1 b 0 1p\n"
+        with tempfile.TemporaryDirectory() as where, ngspice.Session(deck, where) as session:
+            with self.assertRaises(MeasureError):
+                session.value("v(nosuchnode)")
+
     def test_needs_signoff_corner(self):
         with mock.patch.dict(os.environ, {}, clear=True), self.assertRaises(MeasureError):
             ngspice.corner()
+
+
+class Workers(unittest.TestCase):
+    def test_one_unless_set(self):
+        import os
+        from unittest import mock
+        import ngspice
+        with mock.patch.dict(os.environ, {}, clear=False):
+            os.environ.pop("ILCM_BENCH_WORKERS", None)
+            self.assertEqual(ngspice.workers(), 1)
+        with mock.patch.dict(os.environ, {"ILCM_BENCH_WORKERS": "2"}):
+            self.assertEqual(ngspice.workers(), 2)
+
+    def test_garbled_fails(self):
+        import os
+        from unittest import mock
+        import ngspice
+        from edges import MeasureError
+        for text in ("0", "two", "-1", ""):
+            with mock.patch.dict(os.environ, {"ILCM_BENCH_WORKERS": text}):
+                with self.assertRaises(MeasureError):
+                    ngspice.workers()
 
 
 if __name__ == "__main__":

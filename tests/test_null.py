@@ -46,37 +46,6 @@ class Averages(unittest.TestCase):
             null.period_average(self.time, current, 10e-9, 40e-9, 2)
 
 
-class Offsets(unittest.TestCase):
-    def signals(self, shift):
-        time = np.arange(0, 30e-9, 2e-12)
-        centres = 1.15e-9 + 5e-9 * np.arange(6)
-        distance = np.min(np.abs(time[:, None] - centres[None, :]), axis=1)
-        pulse = 1.8 * np.clip((170e-12 - distance) / 40e-12, 0, 1)
-        ring = 0.4 * np.sin(2 * np.pi * 1.2e9 * (time - 1.15e-9 - shift))
-        return time, pulse, ring
-
-    def test_late_crossing_is_positive(self):
-        time, pulse, ring = self.signals(30e-12)
-        value = null.crossing_offset(time, pulse, 0.9, ring, 1 / 1.2e9, 3e-9, 28e-9)
-        self.assertAlmostEqual(value * 1e12, 30, delta=0.5)
-
-    def test_early_crossing_is_negative(self):
-        time, pulse, ring = self.signals(-45e-12)
-        value = null.crossing_offset(time, pulse, 0.9, ring, 1 / 1.2e9, 3e-9, 28e-9)
-        self.assertAlmostEqual(value * 1e12, -45, delta=0.5)
-
-    def test_no_pulse_in_the_window_fails(self):
-        time, pulse, ring = self.signals(0.0)
-        with self.assertRaises(edges.MeasureError):
-            null.crossing_offset(time, pulse, 0.9, ring, 1 / 1.2e9, 27.5e-9, 28e-9)
-
-    def test_stand_in_off_frequency_fails(self):
-        time, pulse, _ = self.signals(0.0)
-        ring = 0.4 * np.sin(2 * np.pi * 1.3e9 * (time - 1.15e-9))
-        with self.assertRaises(edges.MeasureError):
-            null.crossing_offset(time, pulse, 0.9, ring, 1 / 1.2e9, 3e-9, 28e-9)
-
-
 class Skews(unittest.TestCase):
     def inputs(self, lag):
         time = np.arange(0, 50e-9, 5e-12)
@@ -185,6 +154,134 @@ class Worst(unittest.TestCase):
         with self.assertRaises(edges.MeasureError):
             null.worst({"a": 1.0, "b": None})
 
+
+class Bands(unittest.TestCase):
+    @staticmethod
+    def ring(code):
+        # 1/f rises 2.5 % of band 0's period a code: band 0 at 1725 MHz, band 16 near 1232 MHz
+        return 1725e6 / (1 + 0.025 * code)
+
+    def test_one_band_uses_the_ratio(self):
+        self.assertEqual(null.next_band({12: self.ring(12)}, self.ring(17), 64), 17)
+
+    def test_two_bands_set_the_slope_in_either_order(self):
+        measured = {4: self.ring(4), 30: self.ring(30)}
+        self.assertEqual(null.next_band(measured, self.ring(21), 64), 21)
+        self.assertEqual(null.next_band(dict(reversed(list(measured.items()))), self.ring(21), 64), 21)
+
+    def test_a_wrong_ratio_is_overruled_by_a_second_band(self):
+        measured = {10: self.ring(10), 14: self.ring(14)}
+        self.assertEqual(null.next_band(measured, self.ring(25), 64, ratio=0.05), 25)
+
+    def test_code_is_clipped_to_the_bank(self):
+        self.assertEqual(null.next_band({12: self.ring(12)}, 400e6, 64), 63)
+        self.assertEqual(null.next_band({12: self.ring(12)}, 3e9, 64), 0)
+
+    def test_bands_faster_with_the_code_fail(self):
+        with self.assertRaises(edges.MeasureError):
+            null.next_band({4: 1.2e9, 8: 1.3e9}, 1.25e9, 64)
+
+    def test_missing_or_garbled_frequency_fails(self):
+        for measured in ({}, {3: float("nan")}, {3: -1e9}, {3: None}):
+            with self.subTest(measured), self.assertRaises(edges.MeasureError):
+                null.next_band(measured, 1.2e9, 64)
+
+
+class Crossings(unittest.TestCase):
+    def test_identical_runs_match(self):
+        run = 0.4e-9 + 833e-12 * np.arange(30)
+        self.assertLess(null.crossing_match(run, run.copy(), 2e-9), 1e-15)
+
+    def test_a_shifted_run_shows_its_shift(self):
+        run = 0.4e-9 + 833e-12 * np.arange(30)
+        self.assertAlmostEqual(null.crossing_match(run + 3e-12, run, 2e-9) * 1e12, 3, places=6)
+        self.assertAlmostEqual(null.crossing_match(run, run + 3e-12, 2e-9) * 1e12, 3, places=6)
+
+    def test_no_crossing_before_the_time_fails(self):
+        with self.assertRaises(edges.MeasureError):
+            null.crossing_match(np.array([3e-9, 4e-9]), np.array([3e-9]), 2e-9)
+
+
+class Edges(unittest.TestCase):
+    @staticmethod
+    def clock(rise, fall):
+        time = np.arange(0, 40e-9, 1e-12)
+        phase = (time - 1e-9) % 10e-9
+        up = np.clip(phase / rise, 0, 1)
+        down = np.clip((phase - 5e-9) / fall, 0, 1)
+        return time, 1.8 * np.where(phase < 5e-9, up, 1 - down)
+
+    def test_rise_and_fall_weighted_equally(self):
+        # 10 to 90 % of a linear ramp is 0.8 of it: 80 and 120 ps ramps give 64 and 96 ps
+        time, signal = self.clock(80e-12, 120e-12)
+        self.assertAlmostEqual(null.edge_time(time, signal, 0.18, 1.62, 5e-9, 35e-9) * 1e12, 80, delta=0.5)
+        time, signal = self.clock(120e-12, 80e-12)
+        self.assertAlmostEqual(null.edge_time(time, signal, 0.18, 1.62, 5e-9, 35e-9) * 1e12, 80, delta=0.5)
+
+    def test_a_slower_clock_reads_slower(self):
+        time, signal = self.clock(200e-12, 200e-12)
+        self.assertAlmostEqual(null.edge_time(time, signal, 0.18, 1.62, 5e-9, 35e-9) * 1e12, 160, delta=0.5)
+
+    def test_levels_swapped_or_no_edge_fail(self):
+        time, signal = self.clock(80e-12, 80e-12)
+        with self.assertRaises(edges.MeasureError):
+            null.edge_time(time, signal, 1.62, 0.18, 5e-9, 35e-9)
+        with self.assertRaises(edges.MeasureError):
+            null.edge_time(time, np.full_like(time, 0.9), 0.18, 1.62, 5e-9, 35e-9)
+
+
+class Triggered(unittest.TestCase):
+    ring = 833e-12
+
+    def edges(self, to_clock, to_output):
+        sources = 0.1e-9 + self.ring * np.arange(30)
+        clocks = sources + to_clock
+        found = clocks[[7, 13, 19]] + to_output
+        return found, clocks, sources
+
+    def test_delay_through_the_clock(self):
+        found, clocks, sources = self.edges(260e-12, 340e-12)
+        self.assertAlmostEqual(null.triggered_delay(found, clocks, sources) * 1e12, 600, delta=0.01)
+
+    def test_delay_longer_than_a_ring_period(self):
+        # the latest source edge before each output would give 1000 - 833 ps
+        found, clocks, sources = self.edges(450e-12, 550e-12)
+        self.assertAlmostEqual(null.triggered_delay(found, clocks, sources) * 1e12, 1000, delta=0.01)
+
+    def test_a_late_clock_reads_late(self):
+        early = null.triggered_delay(*self.edges(200e-12, 300e-12))
+        late = null.triggered_delay(*self.edges(400e-12, 300e-12))
+        self.assertAlmostEqual((late - early) * 1e12, 200, delta=0.01)
+
+    def test_missing_or_early_edges_fail(self):
+        found, clocks, sources = self.edges(260e-12, 340e-12)
+        for arguments in ((found, clocks[:0], sources), (found[:0], clocks, sources), (found, clocks, sources[:0]),
+                          (found, clocks[10:], sources), (found, clocks, sources[10:]),
+                          (np.append(found, np.nan), clocks, sources)):
+            with self.subTest(arguments), self.assertRaises(edges.MeasureError):
+                null.triggered_delay(*arguments)
+
+
+
+class Periods(unittest.TestCase):
+    reference = 0.3e-9 + 833e-12 * np.arange(20)
+
+    def test_a_faster_run_reads_negative(self):
+        run = 0.3e-9 + 831.334e-12 * np.arange(20)
+        self.assertAlmostEqual(null.period_match(run, self.reference, 6) * 1e6, -2000, delta=1)
+        self.assertAlmostEqual(null.period_match(self.reference, run, 6) * 1e6, 2004, delta=1)
+
+    def test_only_the_last_cycles_count(self):
+        run = self.reference.copy()
+        run[:10] += 5e-12 * np.arange(10)
+        run[10:] += 45e-12
+        self.assertAlmostEqual(null.period_match(run, self.reference, 6), 0, places=9)
+
+    def test_too_few_or_garbled_crossings_fail(self):
+        for run, reference in ((self.reference[:5], self.reference), (self.reference, self.reference[:10]),
+                               (np.append(self.reference[:10], np.nan), self.reference)):
+            with self.subTest(run.size), self.assertRaises(edges.MeasureError):
+                null.period_match(run, reference, 6)
 
 if __name__ == "__main__":
     unittest.main()

@@ -77,3 +77,33 @@ class BadInput(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Vmid(unittest.TestCase):
+    def test_outputs_within_three_percent(self):
+        vmid = [1.25e9, 1.18e9, 1.03e9, 0.85e9, 0.61e9]
+        self.assertEqual(tuning.unreached(vmid, TARGETS, 0.03), [800e6])
+
+    def test_tolerance_is_a_fraction_of_the_target(self):
+        self.assertEqual(tuning.unreached([1.235e9], [1.2e9], 0.03), [])
+        self.assertEqual(tuning.unreached([1.237e9], [1.2e9], 0.03), [1.2e9])
+        self.assertEqual(tuning.unreached([0.582e9], [0.6e9], 0.03), [])
+        self.assertEqual(tuning.unreached([0.58e9], [0.6e9], 0.03), [0.6e9])
+
+    def test_step_near_the_target_only(self):
+        falling = [1.40e9, 1.30e9, 1.24e9, 1.20e9, 1.17e9, 1.10e9, 0.90e9, 0.80e9]
+        self.assertAlmostEqual(tuning.step_near(falling, 1.2e9, 0.10), 100 * 0.2 / 0.9)
+        self.assertAlmostEqual(tuning.step_near(falling[:6], 1.2e9, 0.10), 100 * 0.1 / 1.3)
+        self.assertAlmostEqual(tuning.step_near(falling[::-1], 1.2e9, 0.10), 100 * 0.2 / 0.9)
+
+    def test_no_band_near_the_target_fails(self):
+        with self.assertRaises(edges.MeasureError):
+            tuning.step_near([2.0e9, 1.8e9, 1.6e9], 1.2e9, 0.10)
+
+    def test_garbled_frequencies_fail(self):
+        with self.assertRaises(edges.MeasureError):
+            tuning.unreached([1.2e9, float("nan")], TARGETS, 0.03)
+        with self.assertRaises(edges.MeasureError):
+            tuning.unreached([], TARGETS, 0.03)
+        with self.assertRaises(edges.MeasureError):
+            tuning.step_near([1.2e9, 0.0], 1.2e9, 0.10)

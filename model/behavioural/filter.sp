@@ -1,10 +1,10 @@
-.subckt filter ipd vctrl vmid preset vss
+.subckt filter ipd vctrl vmid preset vdd vss
 .param c1=1p rz=1k r3=20k c3=0.4p gon=2m
 
 C1 ipd zero {c1}
-Rz zero vss {rz}
+Rz zero vdd {rz}
 R3 ipd vctrl {r3}
-C3 vctrl vss {c3}
+C3 vctrl vdd {c3}
 
 * preset switches, smooth in the gate voltage to keep the step size sane
 Bclose close vss V=0.5+0.5*tanh((v(preset,vss)-0.9)/0.05)

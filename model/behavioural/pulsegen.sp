@@ -1,4 +1,4 @@
-.subckt pulsegen vdd vss ref_in pulse pulse_b pulse_rise ref_clk ref_pd ref_pd_b
+.subckt pulsegen vdd vss ref_in pulse pulse_b pulse_rise ref_clk ref_pd ref_pd_b nbias_inj
 .param tau=71p tau_xor=20p replica=534p idd=278u
 
 .func soft(x) {0.5+0.5*tanh((x-0.5)/0.1)}

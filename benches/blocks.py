@@ -1,0 +1,623 @@
+"""Deck lines shared by every bench: the top's blocks and wires, the loads of absent blocks, the
+tile load, the reference and the digital controls.
+
+Block instances and wire estimates are read from the subcircuit ilcm in circuits/ilcm.sp, so that a
+bench holding some of the blocks gets exactly the top's lines for them.
+"""
+
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+import edges
+import loopmeas
+import ngspice
+from edges import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP = ROOT / "circuits" / "ilcm.sp"
+
+REFERENCE = 100e6
+SOURCE_OHMS = 50
+EDGE = 100e-12
+
+# ratio and detector codes of each output, in MHz
+RATIOS = {1200: dict(ratio=3, n=6, code=3), 1000: dict(ratio=2, n=5, code=2),
+          800: dict(ratio=1, n=4, code=1), 600: dict(ratio=0, n=3, code=0)}
+
+# input loads of blocks that a bench leaves out, in fF, estimates from their input gates
+ABSENT_LOADS = {
+    "divider": {"clk_ring": 4, "clk_ring_b": 4, "pulse_rise": 2},
+    "detector": {"div_out": 5, "div_out_b": 5, "ref_pd": 5, "ref_pd_b": 5},
+    "ring": {"pulse": 12, "pulse_b": 12, "vctrl": 110},
+    "logic": {"ref_clk": 5, "slip": 5, "div_out": 5},
+}
+
+STRENGTH = 4
+STEPS_PER_CYCLE = 40
+LIMIT = 5e-6
+
+# after a band switch the ring's period drifts with a time constant near 6 ns
+SEARCH_SETTLE = 8e-9
+SEARCH_CYCLES = 5
+TUNE_SETTLE = 2e-9
+TUNE_CYCLES = 10
+TUNE_STEP = 0.02
+TUNE_TOLERANCE = 1e-4
+
+# the ring settles from its start for about 20 ns, and every deck that is tuned, centred or
+# started in lock leaves it that long before the first pulse
+PRE_RUN = 20e-9
+PULSE_GUESS = 730e-12
+
+# run 2 carries run 1's free-running frequency, not its Vctrl: at the same Vctrl the ring in the
+# whole top ran 2 MHz faster at 600 MHz (tt) than the fit of the ring deck that run 1 uses
+TRIM_MEASURE = 8e-9
+TRIM_SETTLE = 4e-9
+TRIM_MOST = 0.12
+TRIM_STEPS = 2
+TRIM_MEASURE_AGAIN = 7e-9
+CENTRED_FRACTION = 0.12
+CENTRED_PERIODS = {1200: 5, 1000: 5, 800: 7, 600: 7}
+CENTRED_TAIL = 3
+CENTRED_SPREAD = 6e-12
+CENTRED_MOST = 15
+
+# at ff_cold neither gmin nor source stepping finds the whole top's operating point, and
+# ngspice's default fallback, a transient of 10 us, did not end in 16 minutes; 10 ns of it does.
+# That transient drops .ic, so the states that a run starts from are held by the bench's own
+# transconductors (holds, release). It is only a fallback: started from zero it leaves the
+# detector's working-point integrator far from its level and divider nodes at tens of volts.
+OPERATING_POINT = "optran 1 1 1 1n 10n 0"
+HOLD_SIEMENS = 1
+
+# the detector's working-point integrator (1.2 pF) settles over microseconds, so run 2 starts it
+# from run 1's level, as it does the filter, and with it every inner node of the detector, which the
+# transient operating point leaves unsettled
+DETECTOR_STATE = "xdetector.vi"
+
+CONTROLS = (("en", 1), ("band", 6), ("strength", 3), ("inj_en", 1), ("ratio", 2), ("ipd_code", 2),
+            ("pd_en", 1), ("preset", 1), ("div_sync", 1), ("clk_en", 1))
+
+
+class Instance:
+    def __init__(self, name, nodes, cell):
+        self.name, self.nodes, self.cell = name, nodes, cell
+
+    def line(self, nets):
+        """The top's instance line with its nets renamed; continuation lines are joined."""
+        return " ".join([self.name] + [nets.get(node, node) for node in self.nodes] + [self.cell])
+
+
+class Wire:
+    def __init__(self, name, net, ground, value, note):
+        self.name, self.net, self.ground, self.value, self.note = name, net, ground, value, note
+
+    def line(self, nets):
+        text = f"{self.name} {nets.get(self.net, self.net)} {nets.get(self.ground, self.ground)} {self.value}"
+        return f"{text} $ {self.note}" if self.note else text
+
+
+def logical_lines(text):
+    """Lines of a SPICE file with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        stripped = raw.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise MeasureError("a continuation line opens the file")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def parse(path=TOP):
+    """The subcircuit ilcm: its ports, its block instances by cell name and its wire capacitors."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    ports, instances, wires, inside = None, {}, [], False
+    for line in logical_lines(text):
+        words = line.split("$")[0].split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == "ilcm":
+            ports, inside = words[2:], True
+        elif keyword == ".ends" and inside:
+            break
+        elif inside and keyword.startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            if len(nodes) < 2 or nodes[-1] in instances:
+                raise MeasureError(f"{path}: unreadable or repeated block line: {line}")
+            instances[nodes[-1]] = Instance(words[0], nodes[:-1], nodes[-1])
+        elif inside and keyword.startswith("c"):
+            if len(words) != 4:
+                raise MeasureError(f"{path}: unreadable wire line: {line}")
+            note = line.split("$", 1)[1].strip() if "$" in line else ""
+            wires.append(Wire(words[0], words[1], words[2], words[3], note))
+        elif inside:
+            raise MeasureError(f"{path}: unexpected line in ilcm: {line}")
+    if ports is None or not inside:
+        raise MeasureError(f"{path}: no subcircuit ilcm")
+    if not instances:
+        raise MeasureError(f"{path}: ilcm holds no blocks")
+    return ports, instances, wires
+
+
+def inner_nets(cell):
+    """Nets of a block's subcircuit that are not its ports, from circuits/CELL.sp."""
+    path = ROOT / "circuits" / f"{cell}.sp"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    ports, nets, inside = None, set(), False
+    for line in logical_lines(text):
+        words = line.split("$")[0].split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            ports, inside = set(words[2:]), True
+        elif keyword == ".ends" and inside:
+            break
+        elif inside and keyword[0] in "xmcr":
+            nodes = [word for word in words[1:] if "=" not in word]
+            nets.update(nodes[:-1] if keyword[0] == "x" else nodes[:2])
+    if ports is None:
+        raise MeasureError(f"{path}: no subcircuit {cell}")
+    return sorted(nets - ports)
+
+
+def blocks(cells, ground="0", supplies=None, path=TOP):
+    """Instance lines of the named blocks, in the top's order, with the top's wire estimates on
+    every net that they touch and the estimated loads of the absent blocks on those nets.
+
+    vss becomes ground; supplies maps a cell to its own vdd net (a bench that measures one block's
+    current). The logic is never in the top, so its loads are always added.
+    """
+    ports, instances, wires = parse(path)
+    unknown = set(cells) - set(instances)
+    if unknown:
+        raise MeasureError(f"no block {', '.join(sorted(unknown))} in {path}")
+    supplies = supplies or {}
+    chosen = [instance for cell, instance in instances.items() if cell in cells]
+    lines = []
+    for instance in chosen:
+        lines.append(instance.line({"vss": ground, "vdd": supplies.get(instance.cell, "vdd")}))
+    touched = {node for instance in chosen for node in instance.nodes} - {"vdd", "vss"}
+    estimates = [wire.line({"vss": ground}) for wire in wires if wire.net in touched]
+    if estimates:
+        lines += ["* wires of the top"] + estimates
+    loads = []
+    for cell, table in ABSENT_LOADS.items():
+        if cell in cells:
+            continue
+        for net, femtofarads in table.items():
+            if net in touched:
+                loads.append(f"c{cell}_{net} {net} {ground} {femtofarads}f")
+    if loads:
+        lines += ["* inputs of absent blocks, estimates"] + loads
+    return lines
+
+
+def top(name="xilcm", ground="0", logic=True, path=TOP):
+    """The whole top as one instance, its ports on nets of the same names, with the logic's loads."""
+    ports, _, _ = parse(path)
+    lines = [" ".join([name] + [ground if port == "vss" else port for port in ports] + ["ilcm"])]
+    if logic:
+        lines += ["* logic inputs, estimates"]
+        lines += [f"clogic_{net} {net} {ground} {value}f" for net, value in ABSENT_LOADS["logic"].items()
+                  if net in ports]
+    return lines
+
+
+def supply_source(net="vdd", name="vip"):
+    return [f"{name} {net} 0 {{vdd}}"]
+
+
+def tile_load(net="clk_out", supply_net="vdd_tile"):
+    """One clkbuf_16 of the tile on its own supply, with 20 fF of wire before it and 50 fF after."""
+    return [f"vtile {supply_net} 0 {{vdd}}",
+            f"xtile {net} 0 0 {supply_net} {supply_net} tile_clock sky130_fd_sc_hd__clkbuf_16",
+            "* tile clock wiring, estimates",
+            f"ctile_in {net} 0 20f",
+            "ctile_clock tile_clock 0 50f"]
+
+
+def reference_edges(first_edge, stop, frequency=REFERENCE, step_time=None, step=0.0):
+    """Times of the reference's rising and falling edges up to stop; edges after step_time move by step."""
+    half = 0.5 / frequency
+    count = int(np.ceil((stop - first_edge) / half)) + 1
+    times = first_edge + half * np.arange(max(count, 1))
+    if step_time is not None:
+        times = np.where(times >= step_time, times + step, times)
+    return times
+
+
+def reference_pwl(first_edge, stop, level="{vdd}", frequency=REFERENCE, step_time=None, step=0.0):
+    """The reference as a PWL over [0, stop] with 100 ps edges, rising first at first_edge; edges
+    from step_time on move by step (positive: later)."""
+    if abs(step) >= 0.5 / frequency - 2 * EDGE:
+        raise MeasureError(f"a phase step of {step:g} s does not fit half a reference period")
+    points = ["0 0"]
+    for index, time in enumerate(reference_edges(first_edge, stop, frequency, step_time, step)):
+        low, high = ("0", level) if index % 2 == 0 else (level, "0")
+        points += [f"{time:.12g} {low}", f"{time + EDGE:.12g} {high}"]
+    return f"pwl({' '.join(points)})"
+
+
+def reference(first_edge, frequency=REFERENCE, node="ref_in", stop=None, step_time=None, step=0.0):
+    """The reference through 50 ohm with 100 ps edges, rising first at first_edge.
+
+    With step_time, every edge from then on is moved by step (positive: later), as a PWL over [0, stop].
+    """
+    lines = [f"rref ref_source {node} {SOURCE_OHMS}"]
+    if step_time is None:
+        return [f"vref ref_source 0 pulse(0 {{vdd}} {first_edge:.12g} {EDGE:g} {EDGE:g} "
+                f"{0.5 / frequency - EDGE:.12g} {1 / frequency:.12g})"] + lines
+    if stop is None:
+        raise MeasureError("a reference with a phase step needs a stop time")
+    return [f"vref ref_source 0 {reference_pwl(first_edge, stop, '{vdd}', frequency, step_time, step)}"] + lines
+
+
+def bits(value, count):
+    if not 0 <= value < 1 << count:
+        raise MeasureError(f"code {value} does not fit {count} bits")
+    return [(value >> bit) & 1 for bit in reversed(range(count))]
+
+
+def source(net, setting):
+    """A control source: a level (0 or 1), or a list of (time, level) switching with 100 ps edges."""
+    if isinstance(setting, (list, tuple)):
+        points, level = [], setting[0][1] if setting and setting[0][0] <= 0 else 0
+        points.append(f"0 {{vdd*{level}}}")
+        for time, new in setting:
+            if time <= 0:
+                continue
+            points += [f"{time:.12g} {{vdd*{level}}}", f"{time + EDGE:.12g} {{vdd*{new}}}"]
+            level = new
+        return f"v{net} {net} 0 pwl({' '.join(points)})"
+    if setting not in (0, 1):
+        raise MeasureError(f"{net}: level {setting} is neither 0 nor 1")
+    return f"v{net} {net} 0 {{vdd*{setting}}}"
+
+
+def controls(output=None, band=0, strength=4, **levels):
+    """Sources of the digital controls, held at preset levels unless a level is a list of switchings.
+
+    output sets ratio and ipd_code from RATIOS; any control can be given by name (inj_en=0,
+    preset=[(0, 1), (200e-9, 0)]), or None to leave its source to the bench. Multi-bit codes take
+    integers. Defaults: enabled, injecting, detector on, preset released, divider restart armed,
+    output enabled.
+    """
+    values = dict(en=1, band=band, strength=strength, inj_en=1, ratio=0, ipd_code=0, pd_en=1, preset=0,
+                  div_sync=1, clk_en=1)
+    if output is not None:
+        if output not in RATIOS:
+            raise MeasureError(f"no ratio for {output} MHz")
+        values.update(ratio=RATIOS[output]["ratio"], ipd_code=RATIOS[output]["code"])
+    unknown = set(levels) - set(values)
+    if unknown:
+        raise MeasureError(f"no control {', '.join(sorted(unknown))}")
+    values.update(levels)
+    lines = []
+    for name, width in CONTROLS:
+        if values[name] is None:
+            continue
+        if width == 1:
+            lines.append(source(name, values[name]))
+        else:
+            for bit, level in zip(reversed(range(width)), bits(values[name], width)):
+                lines.append(source(f"{name}{bit}", level))
+    return lines
+
+
+def kick_levels(odd, prefix=""):
+    """Initial imbalance of the ring's last stage, so that it leaves its balanced operating point.
+
+    The side is chosen so that the divider's counted clock (clk_ring_b for odd N) starts low: with it
+    high the divider's dynamic stages have no operating point.
+    """
+    high, low = "{0.55*vdd}", "{0.75*vdd}"
+    if odd:
+        high, low = low, high
+    return {f"{prefix}ring_p": high, f"{prefix}ring_n": low}
+
+
+def kick(odd, prefix=""):
+    return [".ic " + " ".join(f"v({node})={level}" for node, level in kick_levels(odd, prefix).items())]
+
+
+def hold_name(node):
+    return re.sub(r"\W", "_", node)
+
+
+def holds(levels):
+    """Transconductors that hold each node at its level through the operating point, until release."""
+    lines = []
+    for node, level in levels.items():
+        name = hold_name(node)
+        lines += [f"vhold_{name} hold_{name} 0 {level}", f"ghold_{name} 0 {node} hold_{name} {node} {HOLD_SIEMENS}"]
+    return lines
+
+
+def release(nodes):
+    return [f"alter @ghold_{hold_name(node)}[gain] = 0" for node in nodes]
+
+
+def vdd():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDD is not set: run the bench through signoff") from None
+
+
+def step(output, per_cycle=STEPS_PER_CYCLE):
+    return 1 / (output * 1e6 * per_cycle)
+
+
+def deck(title, body, includes=()):
+    return ngspice.deck(title, "\n".join(body), [TOP, ngspice.standard_cells(), *includes])
+
+
+def ring_frequency(rises, begin):
+    rises = rises[rises >= begin]
+    if rises.size < 3:
+        raise MeasureError(f"{rises.size} ring crossings in a trial, too few for a frequency")
+    return (rises.size - 1) / (rises[-1] - rises[0])
+
+
+def ring_crossings(path, prefix=""):
+    time, signals = edges.load(path, ["p", "n"])
+    return loopmeas.stage_crossings(time, signals["p"], signals["n"])
+
+
+def tuning(output, where, tolerance=TUNE_TOLERANCE):
+    """Band search at vmid, as the logic does it, and the Vctrl for exactly N x 200 MHz, in one
+    continuous transient of ring, outbuf and bias: each trial switches band or Vctrl and resumes."""
+    target = output * 1e6
+    tick = step(output)
+    supply = vdd()
+    body = supply_source() + blocks(["bias", "ring", "outbuf"]) + tile_load()
+    body += controls(output, band=0, strength=STRENGTH, inj_en=0)
+    body += ["vctrl vctrl 0 {vdd/2}", "* injection idle", "vpulse pulse 0 0", "vpulse_b pulse_b 0 {vdd}"]
+    body += kick(RATIOS[output]["n"] % 2) + [".save v(ring_p) v(ring_n) v(vmid)"]
+    with ngspice.Session(deck(f"ring at {output} MHz", body), where, "tuning") as session:
+        session.command("op")
+        vmid = session.value("v(vmid)")
+        clock = {"now": 0.0}
+
+        def trial(settle, cycles, changes, fresh=False):
+            """Switch, settle, then run until cycles whole ring cycles lie in the window."""
+            if fresh:
+                clock["now"] = 0.0
+            begin = clock["now"] + settle
+            stop = begin + cycles / target
+            resume = f"tran {tick:.4e} {LIMIT:.4e} 0 {tick:.4e}" if clock["now"] == 0 else "resume"
+            session.command(*changes, "delete all", f"stop when time > {stop:.6e}", resume)
+            while True:
+                session.command("wrdata trial.txt v(ring_p) v(ring_n)")
+                rises = ring_crossings(where / "trial.txt")
+                count = np.count_nonzero(rises >= begin)
+                if count > cycles:
+                    break
+                stop += (cycles + 1 - count) * 1.5 / target
+                session.command("delete all", f"stop when time > {stop:.6e}", "resume")
+            clock["now"] = stop
+            return ring_frequency(rises, begin)
+
+        def band(code):
+            changes = [f"alter vband{bit} dc = {supply * level}" for bit, level in zip(range(5, -1, -1), bits(code, 6))]
+            if clock["now"] == 0:
+                changes.append(f"alter vctrl dc = {vmid:.6f}")
+            return trial(SEARCH_SETTLE, SEARCH_CYCLES, changes)
+
+        chosen, measured = loopmeas.band_search(band, target)
+        points = []
+
+        # the bank's off plates keep the state that a switch left them in, so the chosen band is
+        # tuned from a fresh start, as the centred and closed-loop decks start
+        def tune(voltage):
+            changes = [f"alter vctrl dc = {voltage:.6f}", f"alter vinj_en dc = {supply}"]
+            if not points:
+                changes += [f"alter vband{bit} dc = {supply * level}"
+                            for bit, level in zip(range(5, -1, -1), bits(chosen, 6))]
+            frequency = trial(PRE_RUN if not points else TUNE_SETTLE, TUNE_CYCLES, changes, fresh=not points)
+            points.append((voltage, frequency))
+            return frequency
+
+        second = vmid + TUNE_STEP * np.sign(measured[chosen] - target)
+        vctrl, frequency = loopmeas.secant(tune, target, vmid, second, tolerance)
+    return dict(band=chosen, measured=measured, vmid=vmid, vctrl=vctrl, frequency=frequency, points=points)
+
+
+def centring(output, tuned, where, trim=False):
+    """Ring, outbuf, pulsegen, divider and bias with the ring free-running at the target: the
+    centred offset, the pull of one pulse, and the timing of pulse, ref_pd and div_out.
+
+    With trim, Vctrl is first moved by one secant step so that the ring free-runs at the target in
+    this deck, and not only in the ring deck of tuning.
+    """
+    target = output * 1e6
+    period = 1 / target
+    tick = step(output)
+    supply = vdd()
+    body = supply_source() + blocks(["bias", "pulsegen", "ring", "outbuf", "divider"]) + tile_load()
+    body += controls(output, band=tuned["band"], strength=STRENGTH)
+    body += [f"vctrl vctrl 0 {tuned['vctrl']:.6f}"] + reference(1.0)
+    ring = kick_levels(RATIOS[output]["n"] % 2)
+    body += ["* ring kick", *holds(ring), ".save v(ring_p) v(ring_n) v(pulse) v(ref_pd) v(div_out)"]
+    free = PRE_RUN
+    vctrl = tuned["vctrl"]
+    with ngspice.Session(deck(f"centred injection at {output} MHz", body), where, "centring") as session:
+        session.command(OPERATING_POINT, "stop when time > 1e-12", f"tran {tick:.4e} {LIMIT:.4e} 0 {tick:.4e}")
+        session.command(*release(ring), "delete all", f"stop when time > {PRE_RUN:.4e}", "resume")
+        session.command("wrdata free.txt v(ring_p) v(ring_n)")
+        measured = ring_frequency(ring_crossings(where / "free.txt"), PRE_RUN - TRIM_MEASURE)
+
+        # this deck's ring runs off the ring deck's fit by a few tenths of a percent, which would
+        # move the centred point by tens of picoseconds at 600 MHz
+        if trim:
+            vctrl += (target - measured) / fit(tuned)[0]
+            if abs(vctrl - tuned["vctrl"]) > TRIM_MOST:
+                raise MeasureError(f"the centred run's ring free-runs at {measured / 1e6:.2f} MHz, "
+                                   f"{vctrl - tuned['vctrl']:+.3f} V from the target")
+            free += TRIM_SETTLE
+            session.command(f"alter vctrl dc = {vctrl:.6f}", "delete all", f"stop when time > {free:.4e}", "resume")
+            session.command("wrdata free.txt v(ring_p) v(ring_n)")
+        first = loopmeas.first_edge(ring_crossings(where / "free.txt"), free, PULSE_GUESS + EDGE / 2, 0.0, CENTRED_FRACTION,
+                                    free + 1e-9)
+        stop = first + CENTRED_PERIODS[output] / REFERENCE + EDGE
+        session.command(f"alter @vref[pulse] = [ 0 {supply} {first:.12g} {EDGE:g} {EDGE:g} {0.5 / REFERENCE - EDGE:.12g} "
+                        f"{1 / REFERENCE:.12g} ]", "delete all", f"stop when time > {stop:.6e}", "resume")
+
+        # a ring still pulling in gets two more periods at a time, up to CENTRED_MOST
+        while True:
+            session.command("wrdata centred.txt v(ring_p) v(ring_n) v(pulse) v(ref_pd) v(div_out)")
+            time, signals = edges.load(where / "centred.txt", ["p", "n", "pulse", "ref_pd", "div_out"])
+            rises = loopmeas.stage_crossings(time, signals["p"], signals["n"])
+            centres, widths = edges.pulse_centres(time, signals["pulse"], supply / 2)
+            offsets = loopmeas.injection_offsets(rises, centres, period)
+            tail = centres[-2 * CENTRED_TAIL] - period / 2
+            try:
+                centred = loopmeas.centred(centres, offsets, period, tail, CENTRED_SPREAD, CENTRED_TAIL)
+                break
+            except MeasureError:
+                if stop - first >= CENTRED_MOST / REFERENCE:
+                    raise
+            stop += 2 / REFERENCE
+            session.command("delete all", f"stop when time > {stop:.6e}", "resume")
+    errors = edges.wrap(offsets - centred, period)
+    pull = loopmeas.pull_fraction(errors[centres < tail], period)
+    reference_edge = first + EDGE / 2
+    timing = loopmeas.path_timing(time, signals["ref_pd"], supply, reference_edge, REFERENCE, tail)
+    divided = loopmeas.path_timing(time, signals["div_out"], supply, reference_edge, REFERENCE, tail)
+    return dict(first=first, vctrl=vctrl, free_running=measured, centred=centred, start=float(errors[0]), pull=pull,
+                lock=pull * 2 * REFERENCE / (2 * np.pi), pulse_delay=float(centres[0] - reference_edge),
+                pulse_width=float(np.mean(widths)), ref_pd=timing, div_out=divided)
+
+
+def fit(tuned):
+    """Free-running error against Vctrl about the tuned point: gain and curvature.
+
+    The curvature is kept only while the fit falls with Vctrl over the points and 0.1 V beyond
+    them; a quadratic through points a few millivolts apart can turn over just outside them, and
+    a loop run on it would then run away.
+    """
+    voltages, frequencies = np.array(tuned["points"]).T
+    target = tuned["frequency"]
+    offsets = voltages - tuned["vctrl"]
+    gain, _ = np.polyfit(offsets, frequencies - target, 1)
+    curvature = 0.0
+    if np.unique(np.round(voltages, 4)).size >= 3:
+        quadratic = np.polyfit(offsets, frequencies - target, 2)
+        ends = np.array([offsets.min() - 0.1, offsets.max() + 0.1])
+        if np.all(2 * quadratic[0] * ends + quadratic[1] < 0):
+            curvature, gain = quadratic[0], quadratic[1]
+    if gain >= 0:
+        raise MeasureError(f"the ring's frequency rises with Vctrl ({gain / 1e6:.1f} MHz/V)")
+    return float(gain), float(curvature)
+
+
+def divider_state(output, where):
+    """The divider's inner nodes with both clocks low, from an operating point of the divider alone
+    at the corner.
+
+    A dynamic stage whose clock is high has no DC solution. The divider now has a DC state of its
+    own: at ff_cold these nodesets (and the same levels by .ic) make the operating point of a deck
+    started with clk_ring_b high (N = 6) hang in gmin stepping, where the deck alone finds it.
+    """
+    body = supply_source() + ["xdivider vdd 0 clk_ring clk_ring_b pulse_rise ratio1 ratio0 div_sync div_out div_out_b "
+                              "slip divider", "vclk clk_ring 0 0", "vclk_b clk_ring_b 0 0", "vpulse_rise pulse_rise 0 0"]
+    body += [line for line in controls(output) if line.split()[1] in ("ratio1", "ratio0", "div_sync")]
+    with ngspice.Session(deck(f"divider state at {output} MHz", body), where, "divider") as session:
+        text = session.command("op", "print all")
+    levels = dict(re.findall(r"(?m)^(xdivider\.\w+) = ([-+]?\d[\d.eE+-]*)", text))
+    if not levels:
+        raise MeasureError(f"the divider's operating point printed no inner node; see {Path(where) / 'divider.log'}")
+    return {name.split(".", 1)[1]: float(value) for name, value in levels.items()}
+
+
+def nodesets(state, prefix):
+    return [f".nodeset v({prefix}xdivider.{node})={value:.6g}" for node, value in sorted(state.items())]
+
+
+def trim_step(points, frequency, gain):
+    """Next Vctrl for frequency from the (Vctrl, frequency) points so far: a secant step through
+    the last two, or a step with the fitted gain while there is one point or their slope is not
+    within a factor of 3 of it."""
+    if not points:
+        raise MeasureError("no free-running frequency to trim from")
+    if len(points) > 1:
+        (v0, f0), (v1, f1) = points[-2:]
+        slope = (f1 - f0) / (v1 - v0) if v1 != v0 else 0.0
+        if 0 < slope / gain < 3:
+            gain = slope
+    voltage, measured = points[-1]
+    return voltage + (frequency - measured) / gain
+
+
+def start_in_lock(output, band, vctrl, offset, centre, duration, where, probes, step_after=None, shift=0.0,
+                  name="locked", enable_after=1 / REFERENCE, trim=None, detector=None, log=None):
+    """The whole top on transistors started in lock, run in a session for duration after its first
+    reference edge.
+
+    The filter starts at vctrl (C1 and C3 charged), and the detector's nodes at the levels in
+    detector when given, all held through the operating point and the pre-run, and the first pulse finds the
+    ring offset seconds from the centred point (centre from centring). With trim (frequency, gain in Hz/V) the held Vctrl is first moved by one secant
+    step so that the ring free-runs at that frequency in this deck. The divider restarts on the
+    first rising-edge pulse, and pd_en rises enable_after the first edge, so that the detector never
+    sees the divider's free count.
+    With step_after, the reference's edges from that long after the first edge move by shift
+    (positive: later). Writes the probes to NAME.txt in where and returns the first edge's time.
+    """
+    tick = step(output)
+    supply = vdd()
+    where = Path(where)
+    body = supply_source() + top() + tile_load()
+    body += controls(output, band=band, strength=STRENGTH, pd_en=None)
+    body += ["vpd_en pd_en 0 pwl(0 0 1 0)", "vref ref_source 0 pwl(0 0 1 0)", f"rref ref_source ref_in {SOURCE_OHMS}"]
+    ring = kick_levels(RATIOS[output]["n"] % 2, "xilcm.")
+    filter_nodes = {"xilcm.vctrl": f"{vctrl:.6f}", "xilcm.ipd": f"{vctrl:.6f}"}
+    loop_state = dict(filter_nodes)
+    for node, level in (detector or {}).items():
+        loop_state[f"xilcm.{node}"] = f"{level:.6f}"
+    body += ["* ring kick and loop state", *holds({**ring, **loop_state}), f".save {probes}"]
+    with ngspice.Session(deck(f"closed loop at {output} MHz started in lock, transistors", body), where, name) as session:
+        session.command(OPERATING_POINT, "stop when time > 1e-12", f"tran {tick:.4e} {LIMIT:.4e} 0 {tick:.4e}")
+        session.command(*release(ring), "delete all", f"stop when time > {PRE_RUN:.4e}", "resume")
+        free = PRE_RUN
+        if trim is not None:
+            frequency, gain = trim
+            points, held, window = [], vctrl, TRIM_MEASURE
+
+            # secant steps on the held Vctrl, the first with the fitted gain
+            for _ in range(TRIM_STEPS):
+                session.command("wrdata free.txt v(xilcm.ring_p) v(xilcm.ring_n)")
+                points.append((held, ring_frequency(ring_crossings(where / "free.txt"), free - window)))
+                held = trim_step(points, frequency, gain)
+                if abs(held - vctrl) > TRIM_MOST:
+                    raise MeasureError(f"the ring free-runs at {points[-1][1] / 1e6:.2f} MHz with Vctrl "
+                                       f"{points[-1][0]:.4f} V, {held - vctrl:+.3f} V from {frequency / 1e6:.2f} MHz")
+                window = TRIM_MEASURE_AGAIN
+                free += TUNE_SETTLE + (window if len(points) < TRIM_STEPS else 0)
+                session.command(*[f"alter vhold_{hold_name(node)} dc = {held:.6f}" for node in filter_nodes],
+                                "delete all", f"stop when time > {free:.4e}", "resume")
+            if log is not None:
+                log("free-running at " + ", ".join(f"{f / 1e6:.3f} MHz with Vctrl {v:.4f} V" for v, f in points)
+                    + f"; held at {held:.4f} V for {frequency / 1e6:.3f} MHz")
+        session.command(*release(loop_state), "wrdata free.txt v(xilcm.ring_p) v(xilcm.ring_n)")
+        first = loopmeas.first_edge(ring_crossings(where / "free.txt"), free, centre["pulse_delay"] + EDGE / 2,
+                                    centre["centred"], offset * output * 1e6, free + 1e-9)
+        stop = first + duration
+        step_time = None if step_after is None else first + step_after
+        source = reference_pwl(first, stop + 1e-9, f"{supply}", REFERENCE, step_time, shift)
+        session.command(f"alter @vref[pwl] = [ {source[4:-1]} ]",
+                        f"alter @vpd_en[pwl] = [ 0 0 {first + enable_after:.12g} 0 {first + enable_after + EDGE:.12g} "
+                        f"{supply} 1 {supply} ]", "delete all", f"stop when time > {stop:.6e}", "resume")
+        session.command(f"wrdata {name}.txt {probes}", "rusage all")
+    return first

@@ -1,0 +1,2 @@
+.subckt ring vdd vss vctrl outp outn
+.ends ring

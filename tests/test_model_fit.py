@@ -1,0 +1,199 @@
+import math
+import unittest
+
+import numpy as np
+
+from tests.context import CASES, ROOT
+import sys
+sys.path.insert(0, str(ROOT / "model"))
+import fit
+from edges import MeasureError
+
+
+class Bank(unittest.TestCase):
+    def test_period_is_linear_between_measured_bands(self):
+        table = fit.bank_table({0: 2e9, 63: 0.5e9})
+        self.assertAlmostEqual(fit.bank_frequency(table, 21), 1e9, delta=1)
+        self.assertAlmostEqual(fit.bank_frequency(table, 0), 2e9, delta=1)
+
+    def test_table_without_the_last_band_fails(self):
+        with self.assertRaises(MeasureError):
+            fit.bank_table({0: 2e9, 40: 0.8e9})
+
+    def test_faster_higher_band_fails(self):
+        with self.assertRaises(MeasureError):
+            fit.bank_table({0: 2e9, 30: 1.0e9, 31: 1.1e9, 63: 0.5e9})
+
+    def test_search_brackets_the_target(self):
+        table = fit.bank_table({0: 2e9, 63: 0.5e9})
+        code = fit.band_search(lambda code: fit.bank_frequency(table, code), 1.2e9)
+        frequency = fit.bank_frequency(table, code)
+        neighbours = [fit.bank_frequency(table, code + step) for step in (-1, 1)]
+        self.assertTrue(all(abs(frequency - 1.2e9) <= abs(other - 1.2e9) for other in neighbours))
+
+
+class Tuning(unittest.TestCase):
+    def test_cubic_is_recovered(self):
+        law = (-0.4, 0.2, 0.1)
+        voltages = np.array([0.4, 0.65, 0.85, 0.95, 1.15, 1.4])
+        ratios = fit.tuning_ratio(law, voltages, 0.9)
+        found = fit.tuning_law(voltages, ratios, 0.9)
+        self.assertTrue(np.allclose(found, law, atol=1e-9))
+
+    def test_two_points_fail(self):
+        with self.assertRaises(MeasureError):
+            fit.tuning_law([0.8, 1.0], [1.04, 0.96], 0.9)
+
+
+class Injection(unittest.TestCase):
+    def track(self, pull, centre, drift, start, pulses=6):
+        offsets = [start]
+        for _ in range(pulses - 1):
+            offsets.append(centre + float(fit.after_pulse(offsets[-1] - centre + drift, pull)))
+        return drift, np.array(offsets)
+
+    def test_small_pull_follows_adler(self):
+        pull, drift = 0.02, 0.001
+        theta = fit.steady_offset(pull, drift)
+        self.assertAlmostEqual(math.sin(2 * math.pi * theta), 2 * math.pi * drift / pull, delta=0.01)
+        self.assertGreater(theta, 0)
+        self.assertAlmostEqual(fit.steady_offset(pull, -drift), -theta, places=9)
+
+    def test_drift_beyond_the_pull_is_not_held(self):
+        self.assertTrue(math.isnan(fit.steady_offset(0.1, 0.05)))
+
+    def test_map_is_recovered(self):
+        for pull in (0.4, 0.9, 2.2):
+            tracks = [self.track(pull, 0.02, 0.03, -0.05), self.track(pull, 0.02, -0.03, 0.08)]
+            found = fit.fit_map(tracks)
+            self.assertAlmostEqual(found["pull"], pull, delta=1e-3 * pull)
+            self.assertAlmostEqual(found["centre"], 0.02, delta=1e-4)
+
+    def test_swapped_detuning_is_not_fitted(self):
+        tracks = [self.track(0.5, 0.0, 0.03, -0.05), self.track(0.5, 0.0, -0.03, 0.08)]
+        swapped = [(-drift, offsets) for drift, offsets in tracks]
+        try:
+            found = fit.fit_map(swapped)
+        except MeasureError:
+            return
+        self.assertGreater(abs(found["pull"] - 0.5), 0.1)
+
+    def test_one_sided_or_short_tracks_fail(self):
+        with self.assertRaises(MeasureError):
+            fit.fit_map([self.track(0.5, 0.0, 0.03, -0.05), self.track(0.5, 0.0, 0.01, 0.08)])
+        with self.assertRaises(MeasureError):
+            fit.fit_map([self.track(0.5, 0.0, 0.03, -0.05, 2), self.track(0.5, 0.0, -0.03, 0.08, 2)])
+
+    def test_garbled_track_fails(self):
+        drift, offsets = self.track(0.5, 0.0, 0.03, -0.05)
+        offsets[2] = float("nan")
+        with self.assertRaises(MeasureError):
+            fit.fit_map([(drift, offsets), self.track(0.5, 0.0, -0.03, 0.08)])
+
+    def test_pull_in_and_strength_changes_are_left_out(self):
+        plan = [(4, -0.01, 0), (4, 0.01, 0), (4, -0.01, 0), (7, 0.03, 0), (7, -0.03, 0), (7, 0.03, 0)]
+        wild = np.array([0.3, -0.2, 0.4, -0.1, 0.25])
+        tracks = [wild, self.track(0.8, 0.01, 0.06, -0.05)[1], self.track(0.8, 0.01, -0.06, 0.05)[1], wild,
+                  self.track(1.6, 0.01, -0.18, 0.03)[1], self.track(1.6, 0.01, 0.18, -0.02)[1]]
+        found = fit.pulls(plan, dict(tracks=tracks, n=6))
+        self.assertAlmostEqual(found[4]["pull"], 0.8, delta=1e-3)
+        self.assertAlmostEqual(found[7]["pull"], 1.6, delta=2e-3)
+
+    def test_offset_is_read_after_the_pulse(self):
+        period = 1 / 600e6
+        centre = 20 * period
+        crossings = np.arange(40) * period
+        crossings[crossings > centre + 0.2e-9] += 50e-12
+        nearest = fit.loopmeas.injection_offsets(crossings, [centre], period)
+        after = fit.offsets_after(crossings, [centre], period)
+        self.assertAlmostEqual(nearest[0] * 1e12, 0.0, places=3)
+        self.assertAlmostEqual(after[0] * 1e12, 50.0, places=3)
+
+    def test_lock_fraction(self):
+        self.assertAlmostEqual(fit.lock_fraction(math.pi * 0.025 * 12, 1200), 0.025)
+
+    def test_lock_fractions_pass_through_the_measured_outputs(self):
+        found = fit.lock_fractions({600: 0.02, 1200: 0.025}, 300e-12)
+        self.assertAlmostEqual(found[600], 0.02)
+        self.assertAlmostEqual(found[1200], 0.025)
+        self.assertTrue(0.02 < found[800] < found[1000] < 0.025)
+        swapped = fit.lock_fractions({1200: 0.025, 600: 0.02}, 300e-12)
+        self.assertAlmostEqual(swapped[800], found[800])
+
+    def test_harmonic_law_alone_when_the_rest_is_flat(self):
+        share = fit.harmonic_share(300e-12, 600) / fit.harmonic_share(300e-12, 1200)
+        found = fit.lock_fractions({600: 0.025 * share, 1200: 0.025}, 300e-12)
+        self.assertAlmostEqual(found[600] / found[1200], 1.1843, places=3)
+
+
+class Filter(unittest.TestCase):
+    def test_values_are_recovered(self):
+        c1, rz, r3, c3 = 1.1e-12, 900.0, 42e3, 0.3e-12
+        frequency = np.logspace(4, 9, 26)
+        s = 2j * np.pi * frequency
+        first = 1 / (s * c1) + rz
+        third = r3 + 1 / (s * c3)
+        impedance = first * third / (first + third)
+        transfer = (1 / (s * c3)) / third
+        found = fit.filter_values(frequency, impedance, transfer)
+        for name, value in dict(c1=c1, rz=rz, r3=r3, c3=c3).items():
+            self.assertAlmostEqual(found[name] / value, 1, delta=0.02, msg=name)
+
+    def test_too_few_points_fail(self):
+        with self.assertRaises(MeasureError):
+            fit.filter_values([1e6, 1e7], [1, 1], [1, 1])
+
+
+class Parameters(unittest.TestCase):
+    def test_committed_sets_read(self):
+        for corner in ("tt", "ss_hot", "ff_cold"):
+            values = fit.read_parameters(CASES / f"model_{corner}.params")
+            self.assertGreater(values["c1"], 0)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(MeasureError):
+            fit.read_parameters(CASES / "no_such.params")
+
+    def test_garbled_file_fails(self):
+        with self.assertRaises(MeasureError):
+            fit.read_parameters(CASES / "model_garbled.params")
+
+    def test_missing_name_fails(self):
+        with self.assertRaises(MeasureError):
+            fit.read_parameters(CASES / "model_missing.params")
+
+
+class Segments(unittest.TestCase):
+    def test_frequency_of_each_segment(self):
+        first = np.arange(0, 10e-9, 1e-9)
+        second = 10e-9 + np.arange(0, 10e-9, 0.8e-9)
+        found = fit.segment_frequencies(np.concatenate([first, second]), [0.0, 10e-9], 20e-9)
+        self.assertAlmostEqual(found[0] / 1e9, 1.0)
+        self.assertAlmostEqual(found[1] / 1.25e9, 1.0)
+
+    def test_settling_cycles_are_dropped(self):
+        rises = np.concatenate([[0.3e-9, 0.9e-9], 1.5e-9 + np.arange(8) * 1e-9])
+        self.assertAlmostEqual(fit.segment_frequencies(rises, [0.0], 10e-9)[0] / 1e9, 1.0)
+
+    def test_short_segment_fails(self):
+        with self.assertRaises(MeasureError):
+            fit.segment_frequencies(np.arange(0, 3e-9, 1e-9), [0.0], 3e-9)
+
+    def test_reference_changes_frequency_at_the_segment_end(self):
+        slow, fast = 1247.42e6 * 0.99 / 12, 1247.42e6 * 1.01 / 12
+        first_end = 4e-9 + 3 / (2 * slow)
+        _, times = fit.reference_pwl([(slow, first_end), (fast, first_end + 3 / (2 * fast))], 4e-9)
+        spacing = np.diff(times)
+        self.assertEqual(len(times), 6)
+        self.assertTrue(np.allclose(spacing[:3], 0.5 / slow) and np.allclose(spacing[3:], 0.5 / fast))
+
+    def test_offsets_of_each_segment(self):
+        centres = np.arange(1, 9) * 5e-9
+        offsets = np.array([1, 2, 3, 4, 10, 20, 30, 40]) * 1e-12
+        found = fit.segment_offsets(centres, offsets, [(0, 21e-9), (21e-9, 45e-9)])
+        self.assertTrue(np.allclose(found[0], np.array([1, 2, 3, 4]) * 1e-12))
+        self.assertTrue(np.allclose(found[1], np.array([10, 20, 30, 40]) * 1e-12))
+
+    def test_short_segment_of_pulses_fails(self):
+        with self.assertRaises(MeasureError):
+            fit.segment_offsets(np.arange(1, 4) * 5e-9, np.zeros(3), [(0, 6e-9), (6e-9, 16e-9)])

@@ -1,0 +1,75 @@
+import shutil
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+from tests.context import CASES, ROOT
+
+sys.path.insert(0, str(ROOT / "tools"))
+import results
+
+FOLDER = CASES / "results"
+
+
+def table_lines():
+    values, netlists = results.read_values(FOLDER / "values.csv")
+    table = results.read_table(FOLDER / "table.md")
+    return results.lines_of(values, netlists, table, results.specs([FOLDER / "ilcm.toml"]), "test run")
+
+
+class Table(unittest.TestCase):
+    def test_rows_and_corners(self):
+        lines = table_lines()
+        lock = next(line for line in lines if line.startswith("| lock |"))
+        self.assertEqual(lock, "| lock | at least 1 | 1 | 0 to 1 |  | schematic | missed on the schematic |")
+
+    def test_nan_stays_nan(self):
+        error = next(line for line in table_lines() if line.startswith("| static_phase_error |"))
+        self.assertIn("| 39.2 | nan |", error)
+        self.assertIn("not measured", error)
+
+    def test_model_rows_name_the_model(self):
+        jitter = next(line for line in table_lines() if line.startswith("| jitter |"))
+        self.assertIn("| model |", jitter)
+
+    def test_range_in_either_order(self):
+        self.assertEqual(results.shown([3.0, 1.0, 2.0]), "1 to 3 (3)")
+        self.assertEqual(results.shown([1.0, 3.0]), "1 to 3")
+        self.assertEqual(results.shown([float("nan"), 2.0]), "2, nan")
+
+
+class Inputs(unittest.TestCase):
+    def test_garbled_value_fails(self):
+        with self.assertRaises(results.ResultsError):
+            results.read_values(FOLDER / "values_garbled.csv")
+
+    def test_garbled_table_fails(self):
+        with self.assertRaises(results.ResultsError):
+            results.read_table(FOLDER / "table_garbled.md")
+
+    def test_missing_files_fail(self):
+        with self.assertRaises(results.ResultsError):
+            results.read_values(FOLDER / "none.csv")
+        with self.assertRaises(results.ResultsError):
+            results.read_table(FOLDER / "none.md")
+
+    def test_unknown_row_fails(self):
+        values, netlists = results.read_values(FOLDER / "values.csv")
+        table = results.read_table(FOLDER / "table.md")
+        with self.assertRaises(results.ResultsError):
+            results.lines_of(values, netlists, table, {}, "test run")
+
+    def test_readme_markers(self):
+        with tempfile.TemporaryDirectory() as folder:
+            readme = Path(folder) / "README.md"
+            readme.write_text(f"intro\n{results.BEGIN}\nold\n{results.END}\nafter\n")
+            results.replace(readme, ["new"])
+            self.assertEqual(readme.read_text(), f"intro\n{results.BEGIN}\nnew\n{results.END}\nafter\n")
+            readme.write_text("no markers\n")
+            with self.assertRaises(results.ResultsError):
+                results.replace(readme, ["new"])
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,3 @@
+| Row | Limit |
+|---|---|
+| the loop locks | at least 1 |
