@@ -31,22 +31,22 @@ First review
      - The spur budget used the narrowest lock range. At ±3 % a 15 ps offset gives −33.8 dBc, and the Vctrl ripple adds about −49 dBc.
      - serious
      - The nominal lock range is held at 2.2 to 2.8 % by mirroring the injector's unit from the ring's tail. The systematic offset is budgeted at 10 ps with the ripple added.
-     - injection bench, lock_range_pct at every corner (row lock_range); loop bench spur_dbc (row reference_spur). The binding 2 % holds at every corner, the 2.2 to 2.8 % window does not (tt 2.56/3.00 %, ss_hot 5.69/4.25 %), and the spur misses −35 dBc at tt; both stand on the pending list.
+     - injection bench, lock_range_pct at every corner (row lock_range); loop bench spur_dbc (row reference_spur). The binding 2 % holds at every corner (2.52, 3.36 and 2.35 % on the narrower side), the 2.2 to 2.8 % window does not (wider side 3.02, 3.59 and 3.10 %), and the spur misses −35 dBc at every corner (−33.1, −29.0, −32.2 dBc); both stand on the pending list.
    * - R4
      - A 5-bit bank steps 6.3 % near 1.2 GHz, so a ratio change could start 6 % off, outside the ±5 % acquisition range.
      - serious
      - A 6-bit bank with steps of at most 3 % near 1.2 GHz, a table of both bracketing bands with their residuals, and a re-search of every entry after loss of lock.
-     - ring bench step_max_pct. The ratio-change cases wait for the model and the logic.
+     - ring bench step near 1.2 GHz (project row band_step_1200, pending at 3.7 to 5.5 %); model bench settle_error_ps for all 12 changes and after a ±10 % drift (row ratio_settling); logic bench cases of every ratio change and of a change after a 10 % drift.
    * - R5
      - dt/dV grows as 1/f_out, so a fixed detector current puts the unity-gain frequency at 2.0 MHz at 600 MHz and 1.15 MHz at 1.2 GHz, and the corner spread takes both ends out of 0.5 to 3 MHz.
      - serious
      - The detector current is set per ratio by ipd_code, in proportion to f_out.
-     - detector DAC built. Bandwidth and margin at every ratio and corner wait for the model.
+     - model bench bandwidth_mhz and phase_margin_deg at every ratio and corner (rows tracking_bandwidth, phase_margin).
    * - R6
      - A 100 MHz div_out sampled on a 100 MHz ref_clk shows only the beat, so the band search loses the sign of the error.
      - serious
      - The band search and the reference watchdog count in a div_out domain, read through a Gray-coded synchronised count.
-     - waits for the logic.
+     - logic bench band-search cases with the ring 2.5 % fast and 2.5 % slow (row logic_bench); a planted binary count across the crossing is caught by the same bench (fault logic_binary_count).
    * - R7
      - With a plain PMOS mirror the output at 0.4 to 1.4 V against a diode near 1 V gives about 2.5 % current error, about 31 ps of null offset.
      - serious
@@ -66,12 +66,12 @@ First review
      - With strength at 0 or injection lost, the detector and filter form a type-2 loop with about −13 ° of margin.
      - moderate
      - The logic opens the loop (pd_en low, Vctrl held) on loss of lock and while strength is below code 2.
-     - waits for the logic.
+     - logic bench cases: strength written to 0 in lock, and loss of lock (row logic_bench).
    * - R11
      - A slip moves div_out by one ring period, inside the sampling margin, and a stopped reference also stops ref_clk, so lock stays asserted.
      - moderate
      - The divider flags any count other than its restart count at a rising-edge pulse. A watchdog in the div_out domain sees a stopped reference.
-     - slip flag built and checked in the divider bench. The watchdog waits for the logic.
+     - divider deck, slip flag low on clean checks and raised on a planted slip at every corner (project rows divider_slip_clean, divider_slip_flagged; fault divider_slip_state); logic bench cases of a slip and of a reference stopped for 1 us (row logic_bench).
 
 Second review
 -------------
@@ -88,13 +88,13 @@ Second review
    * - S1
      - pulse fires on both reference edges. Routed logic launches div_sync a nanosecond or more after the rising edge, so the restart can catch the falling-edge pulse and put div_out half a reference period off, where the detector's slope is reversed.
      - serious
-     - pulsegen gives pulse_rise, a pulse on rising reference edges only, which the divider uses for its restart and slip check. The logic will launch div_sync on the falling ref_clk edge with a constrained delay.
-     - pulse_rise built; the divider bench restarts the count from it with the ring early and late by 0.22 of a period (restart_n6_early_ps, restart_n6_late_ps, restart_n3_late_ps). The div_sync timing waits for the logic and its flow.
+     - pulsegen gives pulse_rise, a pulse on rising reference edges only, which the divider uses for its restart and slip check. The logic launches div_sync from the falling ref_clk edge.
+     - divider deck, restart with the ring a quarter period early and late at N = 6 and 5 (project rows divider_restart_*); logic bench acquisition cases (row logic_bench). The constrained delay of div_sync waits for the flow and stands on the pending list.
    * - S2
      - The Vctrl span budget omitted supply drift. Calibrated at one temperature and supply extreme and run at the other, the ring needs 15.9 % of correction, beyond the ±12 % span.
      - serious
-     - |K_v| is raised to about 620 MHz/V near 1.2 GHz (0.52 of the frequency a volt, against the plan's 290 MHz/V). The tuned load stops conducting near Vctrl 1.2 V, so the span from vmid is +27 % and −13 % at tt: the upward side covers the case, the downward side (slower ring) falls short of 15.9 % by about 3 %. This stays open.
-     - ring bench tuning. A model case calibrated at one extreme and run at the other waits for the model.
+     - The magnitude of K_v is raised to about 620 MHz/V near 1.2 GHz (0.52 of the frequency a volt, against the plan's 290 MHz/V). The tuned load stops conducting near Vctrl 1.2 V, so the span from vmid is +27 % and −13 % at tt: the upward side covers the case, the downward side (slower ring) falls short of 15.9 % by about 3 %. This stays open.
+     - ring bench tuning (K_v now −730 to −970 MHz/V); model bench settling after a ±10 % drift (row ratio_settling). A model case calibrated at one corner and run at the other is not built and stands on the pending list.
    * - S3
      - A single injected stage is pulled least at its voltage peak, 30 ° from the nearest crossing. A fixed replica delay then aligns only one ratio (69 ps left at 1.2 GHz against 139 ps at 600 MHz).
      - serious
@@ -103,12 +103,123 @@ Second review
    * - S4
      - A re-search after loss of lock runs the free ring up to 1.2 GHz while the tile is set for 600 MHz, and clk_out follows the ring.
      - serious
-     - outbuf gates clk_out with a glitch-free enable, clk_en. The sequencer will hold it low from loss of lock or start-up until the selected ratio is reacquired.
-     - outbuf bench shortest_high_ps and shortest_low_ps while clk_en toggles at every phase: 411 and 421 ps at 1200 MHz at tt, no runt. At ff_cold the bench's enable measurement finds no edges, so the case is not yet a row; it stands on the pending list. The sequencer control and its logic bench case wait for the logic.
+     - outbuf gates clk_out with a glitch-free enable, clk_en. The sequencer holds it low from loss of lock or start-up until the selected ratio is reacquired.
+     - outbuf deck, shortest pulse at clk_out while clk_en switches at 12 phases each way, at every corner (project row outbuf_runt); logic bench case of clk_en through a reacquisition (row logic_bench).
    * - S5
      - A stopped reference stops ref_clk, so the watchdog's synchronised count never reaches the lock detector. Lock stays asserted while Vctrl drifts to its rail.
      - serious
-     - The watchdog in the div_out domain will clear lock and pd_en and set the sticky flag asynchronously, with release synchronised to ref_clk.
-     - waits for the logic.
+     - The watchdog in the div_out domain clears lock and pd_en and sets the sticky flag asynchronously, with release synchronised to ref_clk.
+     - logic bench case of a reference stopped for 1 us, with the outputs checked while it is still stopped (row logic_bench).
+
+First loop
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A run that never locked still printed a phase error, spur and power. A ring slipping steadily folds its offsets over a period and averages to about 0 ps, so the phase error row read as met where lock failed.
+     - serious
+     - A run that does not lock prints its phase error, spur and power as nan, which the sign-off counts as not measured.
+     - tests of the loop's measurement code on a synthetic slipping track (tests/test_loopmeas.py, tests/test_loop.py); loop bench at every corner.
+   * - L2
+     - The detector's null was measured from the pulse centre, not from the centred injection point, which lies 12 to 22 ps from it.
+     - serious
+     - The detector bench finds the centred point of the real ring under injection at its own corner and seed, and measures the null from it.
+     - detector bench at every corner (project row detector_null_corners) and on 20 seeds (row static_phase_error_mismatch): 4.35, 2.97 and 5.29 ps at tt, ss_hot and ff_cold, 5.5 to 44.8 ps over the seeds. Measured from the real centred point, the first replica path showed its lag (46 to 63 ps), which the replica was then changed to follow.
+   * - L3
+     - At ss_hot no band reached 1200 MHz at vmid, and at ff_cold the slowest band was 631 MHz at vmid, so the band search at vmid could not find a preset.
+     - serious
+     - A faster pair (L = 0.15 um), 600 uA tails and a lighter bank put every output within reach at vmid: the fastest band runs at 1827 MHz at tt and 1475 MHz at ss_hot at vmid and the slowest at 549 MHz at ff_cold.
+     - ring bench, outputs not reached at vmid (project row vmid_coverage) at every corner. The band step near 1.2 GHz (4.9, 5.5 and 3.7 % at tt, ss_hot and ff_cold) is over the 3 % budget (project row band_step_1200, pending): 63 equal steps cannot cover the range that vmid needs at every corner, and a seventh bank bit changes the band port.
+   * - L4
+     - The lock range at strength 4 spread from 2.25 % to 4.97 % over the corners, because the pulse width (220 to 420 ps) and the ring's node charge did not track.
+     - serious
+     - The pulse delay line is starved from the injector's bias, so the width tracks the ring: 288 to 307 ps at every corner (project row pulse_width). The injector is weighted about 3 to 1 between b_p and outn.
+     - pulsegen deck (row pulse_width); injection bench lock_range_pct (row lock_range) and the wider side (project row lock_range_wide, pending: 3.59 % at ss_hot).
+   * - L5
+     - The PMOS loads are referred to vdd while C1, Rz and C3 returned Vctrl to vss, so a supply step moved the free-running ring at 0.96 % per 10 mV.
+     - serious
+     - C1, Rz and C3 return to vdd, so Vctrl follows the supply as the loads do.
+     - ring bench supply pushing with Vctrl moving with the supply (project row supply_pushing, at most 1.0 % per 10 mV): 0.41, 0.86 and 0.35 % per 10 mV at tt, ss_hot and ff_cold; model bench 20 mV supply step with a 1 ns edge (project row supply_step_lock).
+   * - L6
+     - The sign-off took 285 CPU minutes on 8 cores and failed under load, where benches passed their time limits.
+     - serious
+     - The loop runs in the specification's two-run form at every corner, the other benches were made lean, benches hold no wall-clock limits of their own, and .ci/run prints the CPU minutes of each bench sampled from the running processes.
+     - .ci/run's CPU table: 221 CPU minutes on a clean clone, against the 150 that CI must fit; the injection and loop benches take 62 and 58, and the overrun stands on the pending list.
+   * - L7
+     - The ring and injection benches were lighter than the top: no ring-node wires, no divider or tile loads, bare pulse wires.
+     - serious
+     - benches/blocks.py reads the block instances and wire estimates from circuits/ilcm.sp and adds the estimated loads of absent blocks from one table, and every scripted bench builds its decks from it.
+     - tests/test_blocks.py; ring, injection, detector, loop, model and agreement benches.
+   * - L8
+     - The lock decision, the centred point and the band frequency had no tests.
+     - serious
+     - They are in the measurement modules, with tests of a settled track, a slipping track, a 3 ps drift, the slip flag high and an empty window.
+     - tests/test_loopmeas.py, tests/test_loop.py, tests/test_blocks.py.
+   * - L9
+     - Documents named checks that no row judged (slip flag, restart offsets, outbuf's shortest pulse, band step), and the tables came from different runs.
+     - moderate
+     - Each is a project row: divider_slip_clean, divider_slip_flagged, the four divider_restart rows, outbuf_runt, outbuf_duty, outbuf_skew, band_step_1200. The README, this table and signoff/pending take their figures from one sign-off run.
+     - sign-off.
+   * - L10
+     - The loop run always started on the side that injection pulls in without a slip.
+     - moderate
+     - The 1200 MHz run starts on the adverse side, against the drift.
+     - loop bench, run 1 at every corner.
+   * - L11
+     - Both-edge injection turns a reference duty or level error into alternating pulse offsets.
+     - serious for the product, no row
+     - The datasheet will state the reference's limits from a sweep: 100 ps of spacing error per 1 % of duty at every corner, and 0.07 to 0.09 % of duty per 100 mV of high level.
+     - `make pulsegen-sweep`, recorded in doc/pulsegen_sweep.rst.
+   * - L12
+     - The ripple pole sat at 11 MHz, the detector DAC gave 4.5 to 9 uA, and the trim capacitor was an NMOS gate on its C-V knee.
+     - moderate
+     - The ripple pole is near 20 MHz, the DAC gives 7.8 to 15.3 uA at tt, the trim capacitor is a cap_mim_m3_1, and C1 was doubled after the model showed 3.8 to 4.3 MHz of bandwidth at ff_cold.
+     - model bench tracking_bandwidth and phase_margin at every ratio and corner: 1.2 to 1.3, 0.66 to 0.78 and 1.7 to 2.6 MHz with at least 73 ° of margin at tt, ss_hot and ff_cold.
+
+Plan changes
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Full transistor settling at three corners would cost 390 to 640 CPU minutes.
+     - serious
+     - The specification's two-run form at every corner: settling with a phase-domain oscillator and divider fitted at the corner, then ten reference periods of the whole top on transistors started in lock. The full transistor settling at tt is `make loop-full`.
+     - loop bench; doc/loop_full.rst.
+   * - P2
+     - A second calibration voltage broke the ratio change.
+     - serious
+     - Every table entry is calibrated at vmid, and the bands reach every output at vmid at every corner.
+     - ring bench (project row vmid_coverage); model bench settle_error_ps.
+   * - P3
+     - Ratio changes settled at the acquisition strength's bandwidth, about 2.5 times lower.
+     - serious
+     - The detector runs at its top code during acquisition.
+     - logic bench ratio-change cases; model bench settle_error_ps for all 12 changes.
+   * - P4
+     - The pulse width's spread alone exceeded the lock-range window.
+     - serious
+     - The pulse width tracks the ring, 300 ps ± 8 % at every corner.
+     - pulsegen deck (project row pulse_width).
+   * - P5
+     - A threshold reading of the phase-step recovery could move by a whole pulse.
+     - moderate
+     - The agreement compares the injection-point error at each of the first pulses and the fitted recovery per pulse.
+     - agreement bench (row model_agreement): 22.4, 45.9 and 121.7 % at tt, ss_hot and ff_cold, pending.
 
 No limit of the specification was eased for any of these cases.

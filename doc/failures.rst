@@ -302,6 +302,9 @@ Bench build over its CPU share
 Lock lost with the strength at zero
    With the strength written to 0 in lock there is no injection, and the ring free-runs. In the first run of the case Vctrl moved by 37 mV in the 500 ns after the detector was switched off (model, tt parameter set), as the filter's two capacitors shared their ripple, and lock was lost. The loop stayed open and Vctrl was no longer integrated, as intended, so the case's expectation of lock through it was wrong, not the logic. The case now disables auto-recovery, measures Vctrl from 100 ns after the loop opens, and re-acquires with a ratio write.
 
+Calibration failure no longer provoked
+   The case of a calibration that cannot succeed shifted the ring up by 35 %, which left 600 MHz out of reach with the first ring. After the ring was made faster and its bank wider (371 to 1828 MHz at vmid in the tt parameter set), every output stayed within reach, the search succeeded, and the bench counted five failures in that case, in the monitors and in the reset from the failed state. The case now shifts the ring down by 60 %, so the fastest band runs under 1 GHz in every corner's parameter set.
+
 Loop bench
 ----------
 

@@ -100,6 +100,8 @@ Divider. div_out toggles every N ring cycles, on falling crossings for odd N. A 
 
 Loop. With injection holding, the loop gain is
 
+::
+
    L(s) = K_pd · 2π f_ref · dt/dV · Z(s) · H_inj(s),   dt/dV = |K_v| / (2π f Δf_L)
 
 where Z is the filter's transimpedance to Vctrl and H_inj the lag of the pulse-by-pulse pull. The model bench does not use this formula for its figures. It measures L in the model itself and prints the formula's crossover in its log as a check.
@@ -157,7 +159,7 @@ Model bench
 The model bench fits the parameters, builds the model and its bench (model/model_bench.sv), and runs the following sequence.
 
 1. Start-up at 1200 MHz: band search at vmid over the model's frequency output, then acquisition as the logic runs it (strength 7, detector at its top code, divider restarted after 16 reference cycles, preset released) and the step to strength 4 and the ratio's detector code.
-2. At each ratio, from 1200 MHz down: the loop gain with a sine of 0.1 % on drift, broken at the ring's frequency, L = −r / (r + d), where r is the share of the ring's fractional frequency that comes from Vctrl. The period is searched for |L| = 1 and the phase margin is 180° + arg L there. Then a supply step of 20 mV with a 1 ns edge, up and back down.
+2. At each ratio, from 1200 MHz down: the loop gain with a sine of 0.1 % on drift, broken at the ring's frequency, L = −r / (r + d), where r is the share of the ring's fractional frequency that comes from Vctrl. The period is searched for a loop gain of magnitude 1, and the phase margin is 180° + arg L there. Then a supply step of 20 mV with a 1 ns edge, up and back down.
 3. All 12 ratio changes once (an Euler circuit), and 600 to 1200 MHz and back after a drift of +10 % and −10 % ramped at 0.1 % a 400 ns step. A change writes the new ratio and the band whose residual best matches the active one, keeps Vctrl, and runs the acquisition without the preset. The settling error is the largest distance from the final phase over the pulses from 2 µs to 6 µs after the change, and the final phase is the mean over 6 to 8 µs. The acquisition settings stay for those 8 µs.
 4. The jitter budget (model/jitter.py) with each ratio's band, Vctrl, lock range, K_v and bandwidth.
 

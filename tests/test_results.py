@@ -33,6 +33,14 @@ class Table(unittest.TestCase):
         jitter = next(line for line in table_lines() if line.startswith("| jitter |"))
         self.assertIn("| model |", jitter)
 
+    def test_samples_go_under_their_corner(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "values.csv"
+            path.write_text("row,where,value,unit,netlist\nmismatch,tt sample 1,40,ps,schematic\n"
+                            "mismatch,tt sample 2,10,ps,schematic\n")
+            values, _ = results.read_values(path)
+            self.assertEqual(values, {"mismatch": {"tt": [40.0, 10.0]}})
+
     def test_range_in_either_order(self):
         self.assertEqual(results.shown([3.0, 1.0, 2.0]), "1 to 3 (3)")
         self.assertEqual(results.shown([1.0, 3.0]), "1 to 3")
@@ -58,7 +66,10 @@ class Inputs(unittest.TestCase):
         values, netlists = results.read_values(FOLDER / "values.csv")
         table = results.read_table(FOLDER / "table.md")
         with self.assertRaises(results.ResultsError):
-            results.lines_of(values, netlists, table, {}, "test run")
+            results.lines_of(values, netlists, table, [], "test run")
+        names = results.specs([FOLDER / "ilcm.toml"])
+        with self.assertRaises(results.ResultsError):
+            results.lines_of(values, netlists, table, [names[1], names[0], names[2]], "test run")
 
     def test_readme_markers(self):
         with tempfile.TemporaryDirectory() as folder:

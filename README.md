@@ -1,60 +1,108 @@
 # ilcm
 
-ilcm is an injection-locked clock multiplier for the compute tiles of an accelerator on SKY130. From a 100 MHz reference it generates 600, 800, 1000 or 1200 MHz on a 1.8 V ±5 % supply from −40 to 125 °C. A 200 MHz train of short pulses, one on each reference edge, is injected into a three-stage differential ring, which locks to its third to sixth harmonic. A slow tracking loop (divider, XOR detector, filter) keeps the ring's free-running frequency centred on the pulses against drift, so the ring stays in the middle of its lock range.
+ilcm is an injection-locked clock multiplier for the compute tiles of an accelerator on SKY130. From a 100 MHz reference it generates 600, 800, 1000 or 1200 MHz on a 1.8 V ±5 % supply from −40 to 125 °C. A 200 MHz train of short pulses, one on each reference edge, is injected into a three-stage differential ring, which locks to its third to sixth harmonic. A slow tracking loop (divider, XOR detector, filter) keeps the ring's free-running frequency centred on the pulses against drift, so the ring stays in the middle of its lock range. The logic calibrates a band for each ratio at start-up, acquires lock, switches ratios and watches for loss of lock.
 
 ```
  ref_in ──► pulsegen ──pulse, pulse_b──► ring (3 stages, band bank, injector) ──► outbuf ──┬──► clk_out (tile)
  (50 ohm)     │  │                           ▲ vctrl                                       │ clk_ring, clk_ring_b
               │  └──ref_pd (replica path)──► detector ◄── div_out ── divider /2N ◄─────────┘
               │                                 │ ipd                   ▲ pulse_rise (restart, slip)
-              └──ref_clk (logic)             filter ───────────────────────────────────────── vctrl
- bias: ring and injector tails, detector DAC, vmid
+              └──ref_clk ──► logic           filter ───────────────────────────────────────── vctrl
+                              band, strength, ratio, ipd_code, pd_en, preset, div_sync, clk_en
+ bias: ring and injector tails, pulse line, detector DAC, vmid
 ```
 
-Every analog block is a hand-written ngspice subcircuit on the SKY130 kit in circuits/, one block a file. The logic, the real-number model and the ring's layout are not built yet; signoff/pending lists them.
+Every analog block is a hand-written ngspice subcircuit on the SKY130 kit in circuits/, one block a file, with the analog top in circuits/ilcm.sp. The logic is synthesisable SystemVerilog in rtl/, and the real-number model of the loop is SystemVerilog in model/, fitted at each corner to block simulations. The ring's layout and the logic's flow are not built yet; signoff/pending lists them with every row that is not met.
 
 ## Results
 
-Figures come from the schematic (no layout is extracted yet), from the sign-off run `.ci/run` of 2026-12-20 on a clean clone (`signoff run signoff/ilcm.toml`, SIGNOFF OPEN), unless a row says otherwise. The model, the logic and the flow are not built, so their rows (jitter, tracking bandwidth, phase margin, ratio settling, model agreement, logic and flow) have no figure yet.
+The figures below come from the schematic, or from the model fitted to it at the same corner, and the run named above the table. The closed loop runs in the specification's two-run form at every corner: run 1 settles the loop from preset codes and voltages with a phase-domain oscillator and divider fitted to transistor block runs at that corner (pulse generator replaced by its fitted timing, detector, filter and bias on transistors), and run 2 runs ten reference periods of the whole analog top on transistors, started in lock from run 1's state. locked needs run 1 settled and run 2 counting right with a correction of the right sign, start_error_ps comes from run 1, and phase_error_ps, spur_dbc and power_mw come from run 2 (doc/loop_full.rst). Jitter figures are estimates from ring .noise and the impulse sensitivity function (doc/jitter.rst). Every row that is missed, and every part not built yet, stands on signoff/pending with its figure and reason.
 
-| row | limit | tt | ss_hot | ff_cold | bench |
-|---|---|---|---|---|---|
-| band_coverage (outputs not reached) | 0 | 0 | 0 | 0 | ring |
-| band_overlap (least pair) | ≥ 20 % | 93.9 % | 92.3 % | 95.7 % | ring |
-| largest band step (architecture budget, not a row) | 3 % near 1.2 GHz | 2.79 % | 3.29 % | 2.43 % | ring |
-| lock_range (narrower side, strength 4) | ≥ 2 % | 2.75 % | 4.25 % | 2.25 % | injection |
-| centred_offset (project row) | ≤ 25 ps | 12.0 ps | 14.9 ps | 22.4 ps | injection |
-| lock_typical | locked | 1200 and 600 MHz locked | | | loop |
-| lock | locked | both locked | 1200 MHz not locked, 600 MHz locked | no figure | loop |
-| lock_start_error (1200 / 600 MHz) | ≥ 200 ps | 347 / 693 ps | 413 / 707 ps | no figure | loop |
-| static_phase_error (1200 / 600 MHz) | ≤ 50 ps | 39.1 / 14.6 ps | 71.5 (not locked) / 7.1 ps | no figure | loop |
-| reference_spur | ≤ −35 dBc | −30.8 dBc | −6.1 dBc (not locked) | no figure | loop |
-| power at 1200 MHz | ≤ 12 mW (8 stretch) | 6.75 mW | | | loop |
-| static_phase_error_mismatch | ≤ 80 ps, 20 seeds | 3.1 to 40.8 ps | | | detector |
+The whole CI run took 221 CPU minutes, over the 150 that it must fit, mostly in the injection and loop benches; this too stands on signoff/pending.
 
-At ss_hot the fastest band reaches 1200 MHz only at Vctrl 0.48 V, so the run, preset at vmid, cannot lock. At ff_cold the closed-loop deck finds no operating point (the divider's dynamic stages) within 10 minutes, so the loop has no figure there. The detector bench runs on the 20 seeds at tt only in the sign-off; outside it, `signoff sim` runs gave 6.8 ps at ss_hot and 21.1 ps at ff_cold with the block versions of the same day. Every unmet row and every part not built is on signoff/pending with its figure and reason. The CI run took 38 minutes of wall time and 285 minutes of CPU on 8 cores.
+<!-- results: generated by tools/results.py from a sign-off run's spec/values.csv and spec/table.md -->
+Run: the sign-off run of .ci/run on a clean clone of commit ab2e06d, 2026-12-21 (signoff run signoff/ilcm.toml, SIGNOFF OPEN, 36 min wall, 221 CPU minutes). Each cell gives the figures printed at that corner (a range, with their count, where a row has several); the status is signoff's own.
 
-doc/lock_1200.png shows the typical 1200 MHz lock transient (Vctrl and the offset of the injection point from the centred point), made by `make plots` from the loop bench at tt.
+| row | limit | tt | ss_hot | ff_cold | source | status |
+|---|---|---|---|---|---|---|
+| band_coverage | at most 0 | 0 | 0 | 0 | schematic | met on the schematic |
+| band_overlap | at least 20 % | 89.8 to 97.79 (60) | 88.01 to 100 (62) | 93.01 to 98.62 (59) | schematic | met on the schematic |
+| lock_range | at least 2 % | 2.521 | 3.363 | 2.354 | schematic | met on the schematic |
+| lock_typical | at least 1 | 1 |  |  | schematic | met on the schematic |
+| lock | at least 1 | 1 | 1 | 1 | schematic | met on the schematic |
+| lock_start_error | at least 200 ps | 350 to 700 | 350 to 700 | 350 to 700 | schematic | met on the schematic |
+| static_phase_error | at most 50 ps | 6.24 to 17.16 | 8.757 to 16.8 | 20.63 to 164.6 | schematic | missed on the schematic |
+| reference_spur | at most -35 dBc | -33.14 | -28.96 | -32.22 | schematic | missed on the schematic |
+| power | at most 12 mW | 7.496 |  |  | schematic | met on the schematic |
+| power_stretch | at most 8 mW | 7.496 |  |  | schematic | met on the schematic (stretch) |
+| static_phase_error_mismatch | at most 80 ps | 5.54 to 44.79 (20) |  |  | schematic | met on the schematic |
+| jitter | at most 8 ps | 4.072 | 1.322 | 3.259 | model | met on the schematic |
+| jitter_stretch | at most 5 ps | 4.072 | 1.322 | 3.259 | model | met on the schematic (stretch) |
+| tracking_bandwidth | at least 0.5, at most 3 MHz | 1.188 to 1.299 (4) | 0.6606 to 0.7787 (4) | 1.706 to 2.571 (4) | model | met on the schematic |
+| phase_margin | at least 50 deg | 82.27 to 85.34 (4) | 85.97 to 88.09 (4) | 73.19 to 84.61 (4) | model | met on the schematic |
+| ratio_settling | at most 20 ps | 0 to 0.2144 (8) | 0 to 0.0325 (13) | 0 to 0.0006 (4) | model | met on the schematic |
+| model_agreement | at most 20 % | 22.4 | 45.93 | 121.7 | model | missed on the schematic |
+| logic_bench | at most 0 | 0 |  |  | model | met |
+| logic_reset | at most 0 | 0 |  |  | model | met |
+| flow_violations | at most 0 |  |  |  | none | not measured |
+| flow_setup_slack | at least 0 ns |  |  |  | none | not measured |
+| flow_hold_slack | at least 0 ns |  |  |  | none | not measured |
+| centred_offset | at most 25 ps | 4.58 | 8.2 | 14.97 | schematic | met on the schematic |
+| vmid_coverage | at most 0 | 0 | 0 | 0 | schematic | met on the schematic |
+| band_step_1200 | at most 3 % | 4.911 | 5.513 | 3.726 | schematic | missed on the schematic |
+| supply_pushing | at most 1 % per 10 mV | 0.4093 | 0.8637 | 0.346 | schematic | met on the schematic |
+| lock_range_wide | at most 3.2 % | 3.016 | 3.59 | 3.099 | schematic | missed on the schematic |
+| pulse_width | at least 276, at most 324 ps | 288.5 to 305.3 | 291.1 to 307.2 | 289.8 to 306.8 | schematic | met on the schematic |
+| divider_count_n6 | at most 0.1 periods | 0.004639 | 0.009962 | 0.01953 | schematic | met on the schematic |
+| divider_count_n3 | at most 0.1 periods | 0.001256 | 0.006305 | 0.01523 | schematic | met on the schematic |
+| divider_restart_late_n6 | at least -100, at most 100 ps | -8.08 | 0.52 | -3.29 | schematic | met on the schematic |
+| divider_restart_early_n6 | at least -100, at most 100 ps | -7.49 | -0.6 | 0 | schematic | met on the schematic |
+| divider_restart_late_n5 | at least -100, at most 100 ps | -16.31 | -0.43 | 12.36 | schematic | met on the schematic |
+| divider_restart_early_n5 | at least -100, at most 100 ps | 0.46 | -1.12 | 6.53 | schematic | met on the schematic |
+| divider_slip_clean | at least -0.1, at most 0.1 | -0.007839 | 7.669e-05 | 0.006458 | schematic | met on the schematic |
+| divider_slip_flagged | at least 0.9 | 1 | 0.9988 | 1 | schematic | met on the schematic |
+| divider_power | at most 0.8 mW | 0.7845 |  |  | schematic | met on the schematic |
+| outbuf_runt | at least 333 ps | 406.6 | 406.4 | 411.1 | schematic | met on the schematic |
+| outbuf_duty | at least 47, at most 53 % | 49.27 | 49.1 | 50.04 | schematic | met on the schematic |
+| outbuf_skew | at least -5, at most 5 ps | 1.36 | 2.15 | 1.39 | schematic | met on the schematic |
+| outbuf_power | at most 1.2 mW | 1.108 |  |  | schematic | met on the schematic |
+| detector_null_corners | at most 50 ps | 4.35 | 2.97 | 5.29 | schematic | met on the schematic |
+| supply_step_lock | at least 1 | 1 | 1 | 1 | model | met on the schematic |
+<!-- end of results -->
 
-## Tools
-
-The sign-off is `signoff`, a command installed on the machine (`signoff help`); the project needs it, together with ngspice 45 and the SKY130 kit under `$PDK_ROOT`. `signoff run signoff/ilcm.toml` runs every bench at the three corners of signoff/ilcm.limits.toml and ends in one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints.
+## Running it
 
 On a new machine:
 
-    make loop     # the main job: the closed loop on transistors at the typical corner, 1200 and 600 MHz
+    make loop     # the main job: the closed loop at tt in the two-run form, 1200 and 600 MHz
     make test     # the tests of the project's own measurement code
 
-CI (`.ci/run`) installs what it uses, runs `make test`, then `signoff run` on each configuration in signoff/ and prints signoff/pending. `make ratios` runs the closed loop at 800 and 1000 MHz, and `make plots` makes doc/lock_1200.png from a new typical run.
+`make loop` prints a line for each step and settling check and ends by naming the rows that it met and missed; `CORNER=ss_hot make loop` runs another corner. Longer runs are make targets whose results are recorded in doc/:
+
+| target | what it runs | record |
+|---|---|---|
+| `make loop-full` | the whole transistor loop settling from preset at tt, 1200 and 600 MHz (about an hour of one core) | doc/loop_full.rst |
+| `make ratios` | the closed loop at 800 and 1000 MHz at tt | doc/loop_full.rst |
+| `make pulsegen-sweep` | pulse centres against reference duty and level at each corner | doc/pulsegen_sweep.rst |
+| `make crossings` | each block's shortest bench at the corner crossings | doc/crossings.rst |
+| `make model-params` | the model's parameter sets in tests/cases/, from the model bench at each corner | tests/cases/model_*.params |
+| `make plots`, `make phase-noise` | doc/lock_1200.png and doc/phase_noise_1200.png | doc/ |
+
+## Tools
+
+The sign-off is `signoff`, a command installed on the machine (`signoff help`); the project needs it, together with ngspice 45, Verilator, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. `signoff run signoff/ilcm.toml` runs every bench at the three corners of signoff/ilcm.limits.toml and ends in one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints.
+
+CI (`.ci/run`) installs what it uses, runs `make test`, then `signoff run` on each configuration in signoff/, prints the CPU minutes of each bench (sampled from the running processes by tools/cpu_table.py) and signoff/pending.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | circuits/ | bias, pulsegen, ring (with band bank and injector), outbuf, divider, detector, filter, and the analog top ilcm.sp |
-| benches/ | ngspice decks and the command benches with their measurement code |
-| model/behavioural/ | behavioural stand-ins of every block, used to close the loop before the transistor blocks were swapped in |
-| signoff/ | ilcm.toml, the copy of the locked limits, pending |
-| doc/ | design review table, design failures, plots |
-| tests/ | tests of the measurement code; cases/ holds inputs written for them |
-| tools/ | the plot script |
+| rtl/, tb/ | the logic, its self-checking bench around the model and its reset test |
+| model/ | the real-number model, its fit, the jitter budget, and behavioural stand-ins for the loop's settling run |
+| benches/ | ngspice decks and the command benches with their measurement code; blocks.py builds every scripted deck from the top's lines |
+| signoff/ | ilcm.toml, the copies of the locked limits, pending |
+| doc/ | design review, design failures, model, jitter budget, logic, plots |
+| tests/ | tests of the measurement code; cases/ holds inputs written for them, faults/ the planted faults |
+| tools/ | run and plot scripts, the CPU table and the results table |
