@@ -285,7 +285,7 @@ Bias line noise dominates the ring
    The noise of nbias_ring sets the ring's phase noise: at tt it gives −72 dBc/Hz at 1 MHz from 1.2 GHz free-running, against −91 dBc/Hz from the ring's own devices, and 1.3 to 4.3 ps of the 1.5 to 4.4 ps locked jitter at the three corners, where the ring's own devices, the filter and the pulse generator together give about 0.8 ps. Each tail mirrors the bias cell's 2/0.5 um diode 26 times with no filter between them, so the diode's noise current reaches every tail 26 times larger, in all three stages together. A filter on nbias_ring (a res_high_po in series with the tails' gate capacitance, or a MIM capacitor) would remove most of it. This is open.
 
 Drift in the kicked run
-   The ring's period keeps drifting after the lead-in (about 1.3 ps over 60 cycles at tt), because the bank's floating plates settle over microseconds. Read as window differences, the drift appeared as a constant step of about 1.5 ps a kick, and separate period fits of the rising and falling crossings diverged by 0.2 ps a cycle. The kicks now alternate in sign, both crossing directions share one period, and the fit carries a piecewise-linear drift with a knot every 8 cycles, which leaves a misfit of 0.2 to 0.35 ps against steps of about 1 ps.
+   The ring's period keeps drifting after its first cycles (about 1.3 ps over 60 cycles at tt), because the bank's floating plates settle over microseconds. Read as window differences, the drift appeared as a constant step of about 1.5 ps a kick, and separate period fits of the rising and falling crossings diverged by 0.2 ps a cycle. The kicks now alternate in sign, both crossing directions share one period, and the fit carries a piecewise-linear drift with a knot every 8 cycles, which leaves a misfit of 0.2 to 0.35 ps against steps of about 1 ps.
 
 Noise after the transient not saved
    A .save line that keeps the transient small also drops the noise vectors of a later .noise in the same deck, so the bias line's noise was lost. The deck now saves with the control-mode save command and clears it with delete all before .noise.

@@ -153,7 +153,7 @@ class Generators(unittest.TestCase):
         self.assertTrue(np.allclose(rate, expected, rtol=1e-9, atol=0))
 
     def test_generator_names(self):
-        names, values = jitter.read_raw(CASES / "jitter_noise.raw")
+        names, values = jitter.read_raw(CASES / "jitter_noise_raw.txt")
         found = jitter.generators(names)
         self.assertEqual([(device, flicker) for _, device, flicker in found], [("xtail", False), ("xtail", True)])
         self.assertAlmostEqual(values[1, names.index(found[1][0])], 2e-12)
@@ -163,7 +163,7 @@ class Generators(unittest.TestCase):
 
 class Files(unittest.TestCase):
     def test_garbled_raw_fails(self):
-        for name in ("jitter_garbled.raw", "jitter_truncated.raw", "no_such_file.raw"):
+        for name in ("jitter_garbled_raw.txt", "jitter_truncated_raw.txt", "no_such_file.raw"):
             with self.assertRaises(MeasureError):
                 jitter.read_raw(CASES / name)
 
