@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ilcm.toml
 
-.PHONY: build test signoff loop loop-full ratios crossings bench plots phase-noise model-params model pulsegen-sweep clean
+.PHONY: build test signoff loop loop-full ratios crossings bench plots phase-noise model-params model agreement agreement-frequency pulsegen-sweep strength7 model-extremes clean
 
 build:
 	@echo "nothing to compile: circuits are SPICE netlists and the benches are Python"
@@ -64,6 +64,27 @@ model-params:
 model:
 	signoff sim $(CONFIG) model --corner $(or $(CORNER),tt) --out build/model/$(or $(CORNER),tt)
 
+# the model bench with the ring drifted between the temperature and supply extremes after
+# calibration, at every corner; doc/model.rst
+model-extremes:
+	@for corner in $(MODEL_CORNERS); do \
+	  MODEL_EXTREMES=1 signoff sim $(CONFIG) model --corner $$corner --out build/model-extremes/$$corner || exit 1; \
+	done
+
+# the agreement bench at one corner, for example make agreement CORNER=ff_cold
+agreement:
+	signoff sim $(CONFIG) agreement --corner $(or $(CORNER),tt) --out build/agreement/$(or $(CORNER),tt)
+
+# the 0.5 % frequency step of the agreement at tt, about half an hour of one core; doc/model.rst
+FREQUENCY_OUT := build/agreement-frequency
+FREQUENCY_LOG := $(FREQUENCY_OUT)/spec/frequency_step/tt/command.log
+agreement-frequency:
+	@mkdir -p build
+	@signoff sim benches/frequency_step.toml frequency_step --corner tt --out $(FREQUENCY_OUT) > $(FREQUENCY_OUT).txt 2>&1 & \
+	  pid=$$!; shown=0; while kill -0 $$pid 2>/dev/null; do sleep 20; \
+	    if [ -f $(FREQUENCY_LOG) ]; then tail -n +$$((shown + 1)) $(FREQUENCY_LOG); shown=$$(wc -l < $(FREQUENCY_LOG)); fi; done; \
+	  wait $$pid; status=$$?; cat $(FREQUENCY_OUT).txt; exit $$status
+
 # rising- against falling-edge pulse centres over the reference's duty and high level; doc/pulsegen_sweep.rst
 SWEEP_CORNERS := tt ss_hot ff_cold
 SWEEP_JOBS ?= 2
@@ -73,6 +94,21 @@ pulsegen-sweep:
 	    --out build/pulsegen-sweep/$$corner-duty || exit 1; \
 	  signoff sim $(CONFIG) pulsegen -j $(SWEEP_JOBS) --corner $$corner --at ref_high=1.6,1.7,1.8,1.9 \
 	    --out build/pulsegen-sweep/$$corner-level || exit 1; \
+	done
+
+# acquisition trials at strength 7 with the harmonic 5 % either side, every corner, up to 5 minutes
+# of one core each, with the bench's progress shown as it runs; doc/acquisition.rst. signoff reports
+# the sign-off rows of the bench as not measured and exits 1, so the figure line decides.
+STRENGTH7_CORNERS := tt ss_hot ff_cold
+strength7:
+	@mkdir -p build/strength7
+	@for corner in $(STRENGTH7_CORNERS); do \
+	  out=build/strength7/$$corner; progress=$$out/spec/injection/$$corner/injection/progress.log; \
+	  INJECTION_STRENGTH7=1 signoff sim $(CONFIG) injection --corner $$corner --out $$out > $$out.txt 2>&1 & \
+	  pid=$$!; shown=0; while kill -0 $$pid 2>/dev/null; do sleep 10; \
+	    if [ -f $$progress ]; then tail -n +$$((shown + 1)) $$progress; shown=$$(wc -l < $$progress); fi; done; \
+	  wait $$pid; \
+	  grep "^injection $$corner: acquisition_locks_5pct=" $$out.txt || { cat $$out.txt; exit 1; }; \
 	done
 
 clean:

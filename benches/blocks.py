@@ -14,6 +14,7 @@ import numpy as np
 import edges
 import loopmeas
 import ngspice
+import null
 from edges import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -60,10 +61,28 @@ TRIM_MOST = 0.12
 TRIM_STEPS = 2
 TRIM_MEASURE_AGAIN = 7e-9
 CENTRED_FRACTION = 0.12
-CENTRED_PERIODS = {1200: 5, 1000: 5, 800: 7, 600: 7}
-CENTRED_TAIL = 3
-CENTRED_SPREAD = 6e-12
-CENTRED_MOST = 15
+
+# centring: the free run reaches the first pulse's shift window, and the pulses start
+# CENTRING_LEAD ahead of the centred point, far enough for the pull to be fitted. Pair means of
+# a settled ring still scatter by about 3 ps at 600 MHz, so the last CENTRED_PAIRS pairs must lie
+# within CENTRED_SPREAD and their mean is the centred point
+PULSE_EDGE = 1.5e-9
+LEAD_MOST = 1.5e-9
+FREE_FIRST = PULSE_EDGE + LEAD_MOST + 1e-9
+CENTRING_LEAD = 70e-12
+CENTRING_MATCH = 1e-12
+CENTRING_FIRST = {1200: 10, 1000: 10, 800: 12, 600: 12}
+CENTRING_MOST = {1200: 16, 1000: 20, 800: 20, 600: 24}
+CENTRED_PAIRS = 3
+CENTRED_SPREAD = 3e-12
+DIVIDED_SETTLE = 4e-9
+DIVIDED_MOST = 12
+CENTRING_PROBES = "v(ring_p) v(ring_n) v(pulse) v(ref_pd) v(ref_pd_b)"
+DIVIDED_PROBES = "v(ring_p) v(ring_n) v(clk_ring) v(clk_ring_b) v(div_out) v(div_out_b)"
+
+# at ff_cold gmin stepping fails on the centring deck after about 15 s, and source stepping then
+# finds the operating point from scratch, so that corner goes to source stepping at once (same levels)
+CENTRING_SOURCE_STEPPING = {"ff_cold"}
 
 # at ff_cold neither gmin nor source stepping finds the whole top's operating point, and
 # ngspice's default fallback, a transient of 10 us, did not end in 16 minutes; 10 ns of it does.
@@ -77,6 +96,9 @@ HOLD_SIEMENS = 1
 # from run 1's level, as it does the filter, and with it every inner node of the detector, which the
 # transient operating point leaves unsettled
 DETECTOR_STATE = "xdetector.vi"
+
+# nets of the loop decks that are neither the top's nor inside it
+BENCH_NETS = {"ref_source", "vdd_tile", "tile_clock"}
 
 CONTROLS = (("en", 1), ("band", 6), ("strength", 3), ("inj_en", 1), ("ratio", 2), ("ipd_code", 2),
             ("pd_en", 1), ("preset", 1), ("div_sync", 1), ("clk_en", 1))
@@ -376,9 +398,13 @@ def ring_crossings(path, prefix=""):
     return loopmeas.stage_crossings(time, signals["p"], signals["n"])
 
 
-def tuning(output, where, tolerance=TUNE_TOLERANCE):
+def tuning(output, where, tolerance=TUNE_TOLERANCE, then=None):
     """Band search at vmid, as the logic does it, and the Vctrl for exactly N x 200 MHz, in one
-    continuous transient of ring, outbuf and bias: each trial switches band or Vctrl and resumes."""
+    continuous transient of ring, outbuf and bias: each trial switches band or Vctrl and resumes.
+
+    With then, the session is handed on as a FreeRun from a fresh start at the tuned Vctrl, and
+    then(tuned, free) is kept under the key "then".
+    """
     target = output * 1e6
     tick = step(output)
     supply = vdd()
@@ -432,73 +458,226 @@ def tuning(output, where, tolerance=TUNE_TOLERANCE):
 
         second = vmid + TUNE_STEP * np.sign(measured[chosen] - target)
         vctrl, frequency = loopmeas.secant(tune, target, vmid, second, tolerance)
-    return dict(band=chosen, measured=measured, vmid=vmid, vctrl=vctrl, frequency=frequency, points=points)
+        tuned = dict(band=chosen, measured=measured, vmid=vmid, vctrl=vctrl, frequency=frequency, points=points)
+        if then is not None:
+            tuned["then"] = then(tuned, FreeRun(session, where, output, vctrl))
+    return tuned
 
 
-def centring(output, tuned, where, trim=False):
-    """Ring, outbuf, pulsegen, divider and bias with the ring free-running at the target: the
-    centred offset, the pull of one pulse, and the timing of pulse, ref_pd and div_out.
+class FreeRun:
+    """The tuning deck restarted at a Vctrl: its ring's crossings from the start, extended on demand."""
 
-    With trim, Vctrl is first moved by one secant step so that the ring free-runs at the target in
-    this deck, and not only in the ring deck of tuning.
+    def __init__(self, session, where, output, vctrl):
+        self.session, self.where = session, Path(where)
+        self.now = FREE_FIRST
+        tick = step(output)
+        text = session.command(f"alter vctrl dc = {vctrl:.6f}", "delete all", f"stop when time > {self.now:.6e}",
+                               f"tran {tick:.4e} {LIMIT:.4e} 0 {tick:.4e}")
+        self.state = loopmeas.initial_solution(text)
+        self.marks = self.read()
+
+    def read(self):
+        self.session.command("wrdata free.txt v(ring_p) v(ring_n)")
+        return ring_crossings(self.where / "free.txt")
+
+    def until(self, time):
+        """Crossings up to at least time."""
+        if time > self.now:
+            self.now = time
+            self.session.command("delete all", f"stop when time > {self.now:.6e}", "resume")
+            self.marks = self.read()
+        return self.marks
+
+    def frequency(self, begin, end):
+        """Mean frequency over the whole cycles from begin to end."""
+        marks = self.until(end)
+        return ring_frequency(marks[marks <= end], begin)
+
+
+def ring_first(lines, last):
+    """Instance lines with the named cell last, so that the ring's equations come in the order of
+    the free run's deck."""
+    count = sum(1 for line in lines if line.startswith("x"))
+    instances, rest = lines[:count], lines[count:]
+    return sorted(instances, key=lambda line: line.split()[-1] == last) + rest
+
+
+def centring(output, tuned, free, where):
+    """The ring injected at its own free-running frequency in a deck of ring, outbuf, pulsegen and
+    bias: the centred offset, the pull of one pulse, and the timing of the pulses, ref_pd and the
+    ring crossing that clocks div_out.
+
+    Both decks start alike, so the ring crosses where the free run does until the first pulse; the
+    one reference edge at PULSE_EDGE moves its phase by a measured shift, and every later pulse is
+    placed CENTRING_LEAD before a free-running crossing so moved, N crossings apart. The centred
+    point is then found whatever the ring's frequency error.
     """
     target = output * 1e6
-    period = 1 / target
+    n = RATIOS[output]["n"]
     tick = step(output)
     supply = vdd()
-    body = supply_source() + blocks(["bias", "pulsegen", "ring", "outbuf", "divider"]) + tile_load()
-    body += controls(output, band=tuned["band"], strength=STRENGTH)
-    body += [f"vctrl vctrl 0 {tuned['vctrl']:.6f}"] + reference(1.0)
-    ring = kick_levels(RATIOS[output]["n"] % 2)
-    body += ["* ring kick", *holds(ring), ".save v(ring_p) v(ring_n) v(pulse) v(ref_pd) v(div_out)"]
-    free = PRE_RUN
-    vctrl = tuned["vctrl"]
+    where = Path(where)
+    body = supply_source() + ring_first(blocks(["bias", "ring", "outbuf", "pulsegen"]), "pulsegen") + tile_load()
+    body += controls(output, band=tuned["band"], strength=STRENGTH) + kick(n % 2)
+    body += [f"vctrl vctrl 0 {tuned['vctrl']:.6f}", f"rref ref_source ref_in {SOURCE_OHMS}",
+             f"vref ref_source 0 pwl(0 0 {PULSE_EDGE:g} 0 {PULSE_EDGE + EDGE:g} {{vdd}})",
+             f".save {CENTRING_PROBES}"]
+    if ngspice.corner()[0] in CENTRING_SOURCE_STEPPING:
+        body.append(".option gminsteps=0")
+    probes = ["p", "n", "pulse", "ref_pd", "ref_pd_b"]
     with ngspice.Session(deck(f"centred injection at {output} MHz", body), where, "centring") as session:
-        session.command(OPERATING_POINT, "stop when time > 1e-12", f"tran {tick:.4e} {LIMIT:.4e} 0 {tick:.4e}")
-        session.command(*release(ring), "delete all", f"stop when time > {PRE_RUN:.4e}", "resume")
-        session.command("wrdata free.txt v(ring_p) v(ring_n)")
-        measured = ring_frequency(ring_crossings(where / "free.txt"), PRE_RUN - TRIM_MEASURE)
+        now = PULSE_EDGE + LEAD_MOST + 4 / target
+        text = session.command(f"stop when time > {now:.6e}", f"tran {tick:.4e} {LIMIT:.4e} 0 {tick:.4e}")
+        state = loopmeas.initial_solution(text)
+        session.command(f"wrdata centring.txt {CENTRING_PROBES}")
+        time, signals = edges.load(where / "centring.txt", probes)
+        crossings = loopmeas.stage_crossings(time, signals["p"], signals["n"])
+        centres, _ = edges.pulse_centres(time, signals["pulse"], supply / 2)
+        marks = free.until(now)
+        ring = float(np.mean(np.diff(marks[-n:])))
 
-        # this deck's ring runs off the ring deck's fit by a few tenths of a percent, which would
-        # move the centred point by tens of picoseconds at 600 MHz
-        if trim:
-            vctrl += (target - measured) / fit(tuned)[0]
-            if abs(vctrl - tuned["vctrl"]) > TRIM_MOST:
-                raise MeasureError(f"the centred run's ring free-runs at {measured / 1e6:.2f} MHz, "
-                                   f"{vctrl - tuned['vctrl']:+.3f} V from the target")
-            free += TRIM_SETTLE
-            session.command(f"alter vctrl dc = {vctrl:.6f}", "delete all", f"stop when time > {free:.4e}", "resume")
-            session.command("wrdata free.txt v(ring_p) v(ring_n)")
-        first = loopmeas.first_edge(ring_crossings(where / "free.txt"), free, PULSE_GUESS + EDGE / 2, 0.0, CENTRED_FRACTION,
-                                    free + 1e-9)
-        stop = first + CENTRED_PERIODS[output] / REFERENCE + EDGE
-        session.command(f"alter @vref[pulse] = [ 0 {supply} {first:.12g} {EDGE:g} {EDGE:g} {0.5 / REFERENCE - EDGE:.12g} "
-                        f"{1 / REFERENCE:.12g} ]", "delete all", f"stop when time > {stop:.6e}", "resume")
+        # the free run stands in for this deck's ring only while both cross alike
+        match = null.crossing_match(crossings, marks, centres[0] - ring / 2)
+        if match > CENTRING_MATCH:
+            raise MeasureError(f"the centring run's ring crosses {match * 1e12:.2f} ps from the free run's before "
+                               "its first pulse")
+        late = crossings[crossings > centres[0] + 2 * ring]
+        if late.size < 2:
+            raise MeasureError(f"{late.size} ring crossings after the first pulse, too few for its shift")
+        shift = -float(np.mean(edges.nearest_offsets(marks, late, ring)))
+        delay = float(centres[0] - PULSE_EDGE - EDGE / 2)
 
-        # a ring still pulling in gets two more periods at a time, up to CENTRED_MOST
+        # placed pulses, N crossings apart, run two more at a time until the pairs stand still.
+        # Every pulse goes into the source at once: an altered PWL that grows mid-run put later
+        # pulses up to 130 ps off their edges at 600 MHz
+        start = now + delay + 2 * EDGE + CENTRING_LEAD - shift
+        marks = free.until(start + 2 / target)
+        first = int(np.searchsorted(marks, start))
+        marks = free.until(marks[first] + (n * CENTRING_MOST[output] + n + 4) / target)
+        placed = loopmeas.placed_pulses(marks, first, CENTRING_MOST[output], n, shift, CENTRING_LEAD)
+        times = np.append(PULSE_EDGE, placed - delay - EDGE / 2)
+        session.command(f"alter @vref[pwl] = [ {edge_pwl(times, supply)} ]")
+        count = CENTRING_FIRST[output]
         while True:
-            session.command("wrdata centred.txt v(ring_p) v(ring_n) v(pulse) v(ref_pd) v(div_out)")
-            time, signals = edges.load(where / "centred.txt", ["p", "n", "pulse", "ref_pd", "div_out"])
-            rises = loopmeas.stage_crossings(time, signals["p"], signals["n"])
+            stop = placed[count - 1] + (n / 2 + 1) / target + EDGE
+            session.command("delete all", f"stop when time > {stop:.6e}", "resume")
+            session.command(f"wrdata centring.txt {CENTRING_PROBES}")
+            time, signals = edges.load(where / "centring.txt", probes)
+            crossings = loopmeas.stage_crossings(time, signals["p"], signals["n"])
             centres, widths = edges.pulse_centres(time, signals["pulse"], supply / 2)
-            offsets = loopmeas.injection_offsets(rises, centres, period)
-            tail = centres[-2 * CENTRED_TAIL] - period / 2
+            centres, widths = centres[1:], widths[1:]
+            if centres.size != count:
+                raise MeasureError(f"{centres.size} placed pulses in the centring run, expected {count}")
+            offsets = loopmeas.injection_offsets(crossings, centres, ring)
             try:
-                centred = loopmeas.centred(centres, offsets, period, tail, CENTRED_SPREAD, CENTRED_TAIL)
+                centred = loopmeas.centred(centres, offsets, ring, centres[-2 * CENTRED_PAIRS - 1], CENTRED_SPREAD,
+                                           CENTRED_PAIRS)
                 break
             except MeasureError:
-                if stop - first >= CENTRED_MOST / REFERENCE:
+                if count + 2 > CENTRING_MOST[output]:
                     raise
-            stop += 2 / REFERENCE
+            count += 2
+        session.command("rusage all")
+    ring = float(np.mean(np.diff(marks[first:first + n * (count - 1) + 1])))
+    errors = edges.wrap(offsets - centred, ring)
+    pull = loopmeas.pull_fraction(errors[:-2], ring)
+
+    # placed pulses alternate, the first after a falling reference edge
+    rising, falling = centres[1::2], centres[0::2]
+    delays = centres - (times[1:count + 1] + EDGE / 2)
+
+    # the detector's cells switch where each pair crosses, so its inputs are timed as pairs
+    pair = signals["ref_pd"] - signals["ref_pd_b"]
+    pd = edges.crossings(time, pair, 0.0, "rise")
+    pd_fall = edges.crossings(time, pair, 0.0, "fall")
+    tail = centres[2]
+    pd_rise_delay = np.mean(delays[1::2]) + loopmeas.delay_from(pd[pd > tail], rising)
+    pd_fall_delay = np.mean(delays[0::2]) + loopmeas.delay_from(pd_fall[pd_fall > tail], falling)
+
+    # the divided edge is clocked by the crossing N/2 ring periods after the pulse, a falling one
+    # for odd N; the pulse itself moves the crossing under it, so that one does not stand in
+    opposite = loopmeas.stage_crossings(time, signals["n"], signals["p"])
+    counted_edges = opposite if n % 2 else crossings
+    counted = {name: float(np.mean(edges.nearest_offsets(counted_edges, group[-2:] + n / 2 * ring, ring)))
+               for name, group in (("rise", rising), ("fall", falling))}
+
+    # the stand-in runs at the output in lock, so its counted crossing comes N/2 periods of the
+    # output after the pulse, not N/2 of the centring ring's own
+    locked = 1 / target
+    return dict(vctrl=tuned["vctrl"], free_running=1 / ring, ring=ring, centred=centred, shift=shift, match=match,
+                state=state, start=float(errors[0]), pull=pull, lock=pull * 2 * REFERENCE / (2 * np.pi), pulses=int(count),
+                pulse_delay=float(np.mean(delays[1::2])), pulse_fall_delay=float(np.mean(delays[0::2])),
+                pulse_width=float(np.mean(widths)),
+                ref_pd=dict(delay=float(pd_rise_delay), high=float(0.5 / REFERENCE + pd_fall_delay - pd_rise_delay),
+                            edge=loopmeas.rise_time(time, signals["ref_pd"], supply, tail)),
+                counted=counted, counted_rise=float(np.mean(delays[1::2]) + n / 2 * locked + counted["rise"]),
+                counted_fall=float(np.mean(delays[0::2]) + n / 2 * locked + counted["fall"]))
+
+
+def edge_pwl(times, high):
+    """A reference that starts low and changes level at each time, with 100 ps edges."""
+    points, level = ["0 0"], 0.0
+    for time in times:
+        new = high - level
+        points += [f"{time:.12g} {level:g}", f"{time + EDGE:.12g} {new:g}"]
+        level = new
+    return " ".join(points)
+
+
+def divided_path(output, tuned, free, where):
+    """Delay from the ring crossing that clocks div_out to div_out's rising and falling edges, and
+    div_out's rise time, with the chosen band driving outbuf and the divider.
+
+    The divider's dynamic stages leave this deck with no operating point at ff_cold, so it starts
+    without one (uic) from the free run's initial solution, the divider from its power-up state,
+    and counts freely: every edge after DIVIDED_SETTLE gives the delay.
+    """
+    target = output * 1e6
+    n = RATIOS[output]["n"]
+    tick = step(output)
+    supply = vdd()
+    where = Path(where)
+    body = supply_source() + blocks(["bias", "ring", "outbuf", "divider"]) + tile_load()
+    body += controls(output, band=tuned["band"], strength=STRENGTH, inj_en=0)
+    body += [f"vctrl vctrl 0 {tuned['vctrl']:.6f}", "* injection idle", "vpulse pulse 0 0", "vpulse_b pulse_b 0 {vdd}",
+             "vpulse_rise pulse_rise 0 0", f".save {DIVIDED_PROBES}"]
+    body += [f".ic v({name})={value:.6g}" for name, value in sorted(free.state.items())]
+    probes = ["p", "n", "clk", "clk_b", "div", "div_b"]
+    stop = DIVIDED_SETTLE + (2 * n + 2) / target
+    with ngspice.Session(deck(f"divided path at {output} MHz", body), where, "divided") as session:
+        session.command(f"stop when time > {stop:.6e}", f"tran {tick:.4e} {LIMIT:.4e} 0 {tick:.4e} uic")
+        while True:
+            session.command(f"wrdata divided.txt {DIVIDED_PROBES}")
+            time, signals = edges.load(where / "divided.txt", probes)
+            pair = signals["div"] - signals["div_b"]
+            rises = edges.crossings(time, pair, 0.0, "rise")
+            falls = edges.crossings(time, pair, 0.0, "fall")
+            rises, falls = rises[rises > DIVIDED_SETTLE], falls[falls > DIVIDED_SETTLE]
+            if rises.size >= 1 and falls[falls > rises[0]].size >= 1 and time[-1] > rises[0] + 2 / target:
+                break
+            if stop >= DIVIDED_SETTLE + DIVIDED_MOST * n / target:
+                raise MeasureError(f"div_out did not rise and fall within {DIVIDED_MOST * n} ring periods; see {where}")
+            stop += n / target
             session.command("delete all", f"stop when time > {stop:.6e}", "resume")
-    errors = edges.wrap(offsets - centred, period)
-    pull = loopmeas.pull_fraction(errors[centres < tail], period)
-    reference_edge = first + EDGE / 2
-    timing = loopmeas.path_timing(time, signals["ref_pd"], supply, reference_edge, REFERENCE, tail)
-    divided = loopmeas.path_timing(time, signals["div_out"], supply, reference_edge, REFERENCE, tail)
-    return dict(first=first, vctrl=vctrl, free_running=measured, centred=centred, start=float(errors[0]), pull=pull,
-                lock=pull * 2 * REFERENCE / (2 * np.pi), pulse_delay=float(centres[0] - reference_edge),
-                pulse_width=float(np.mean(widths)), ref_pd=timing, div_out=divided)
+        session.command("rusage all")
+    if n % 2:
+        sources = loopmeas.stage_crossings(time, signals["n"], signals["p"])
+        clocks = edges.crossings(time, signals["clk_b"], supply / 2, "rise")
+    else:
+        sources = loopmeas.stage_crossings(time, signals["p"], signals["n"])
+        clocks = edges.crossings(time, signals["clk"], supply / 2, "rise")
+    falls = falls[falls > rises[0]]
+    return dict(rise=null.triggered_delay(rises, clocks, sources), fall=null.triggered_delay(falls, clocks, sources),
+                edge=loopmeas.rise_time(time, signals["div"], supply, DIVIDED_SETTLE))
+
+
+def path_figures(centre, divided):
+    """The stand-in's timing of ref_pd and div_out, from the reference's rising edge with the ring
+    at the centred point: delays of the rising edges, high times and rise times."""
+    rise = centre["counted_rise"] + divided["rise"]
+    fall = centre["counted_fall"] + divided["fall"]
+    divided_out = dict(delay=rise, high=0.5 / REFERENCE + fall - rise, edge=divided["edge"])
+    return dict(ref_pd=centre["ref_pd"], div_out=divided_out)
 
 
 def fit(tuned):
@@ -561,18 +740,30 @@ def trim_step(points, frequency, gain):
     return voltage + (frequency - measured) / gain
 
 
+def in_top(levels, prefix="xilcm.", path=TOP):
+    """Node levels of a deck that holds the blocks at its top level, renamed for a deck that holds
+    the top as one instance: every net but the top's ports and the bench's own goes inside it."""
+    ports, _, _ = parse(path)
+    keep = set(ports) | BENCH_NETS
+    return {name if name.split(".")[0] in keep else prefix + name: level for name, level in levels.items()}
+
+
 def start_in_lock(output, band, vctrl, offset, centre, duration, where, probes, step_after=None, shift=0.0,
-                  name="locked", enable_after=1 / REFERENCE, trim=None, detector=None, log=None):
+                  name="locked", enable_after=1 / REFERENCE, trim=None, detector=None, log=None, follow=(),
+                  hold_after=None, state=None, trim_steps=TRIM_STEPS, options=()):
     """The whole top on transistors started in lock, run in a session for duration after its first
     reference edge.
 
     The filter starts at vctrl (C1 and C3 charged), and the detector's nodes at the levels in
-    detector when given, all held through the operating point and the pre-run, and the first pulse finds the
-    ring offset seconds from the centred point (centre from centring). With trim (frequency, gain in Hz/V) the held Vctrl is first moved by one secant
-    step so that the ring free-runs at that frequency in this deck. The divider restarts on the
-    first rising-edge pulse, and pd_en rises enable_after the first edge, so that the detector never
-    sees the divider's free count.
-    With step_after, the reference's edges from that long after the first edge move by shift
+    detector when given, all held through the operating point and the pre-run, and the first pulse
+    finds the ring offset seconds from the centred point (centre from centring). With trim
+    (frequency, gain in Hz/V) the held Vctrl is moved by trim_steps secant steps so that the ring
+    free-runs at that frequency in this deck; the detector nodes named in follow move with it. The
+    divider restarts on the first rising-edge pulse. pd_en rises enable_after the first edge, so
+    that the detector never sees the divider's free count, or is high throughout with
+    enable_after None. The loop state is released before the first edge, or hold_after it.
+    With state (node levels of the top), the run starts from those levels without an operating
+    point. With step_after, the reference's edges from that long after the first edge move by shift
     (positive: later). Writes the probes to NAME.txt in where and returns the first edge's time.
     """
     tick = step(output)
@@ -580,15 +771,22 @@ def start_in_lock(output, band, vctrl, offset, centre, duration, where, probes, 
     where = Path(where)
     body = supply_source() + top() + tile_load()
     body += controls(output, band=band, strength=STRENGTH, pd_en=None)
-    body += ["vpd_en pd_en 0 pwl(0 0 1 0)", "vref ref_source 0 pwl(0 0 1 0)", f"rref ref_source ref_in {SOURCE_OHMS}"]
+    enabled = supply if enable_after is None else 0
+    body += [f"vpd_en pd_en 0 pwl(0 {enabled} 1 {enabled})", "vref ref_source 0 pwl(0 0 1 0)",
+             f"rref ref_source ref_in {SOURCE_OHMS}"]
     ring = kick_levels(RATIOS[output]["n"] % 2, "xilcm.")
     filter_nodes = {"xilcm.vctrl": f"{vctrl:.6f}", "xilcm.ipd": f"{vctrl:.6f}"}
     loop_state = dict(filter_nodes)
     for node, level in (detector or {}).items():
         loop_state[f"xilcm.{node}"] = f"{level:.6f}"
-    body += ["* ring kick and loop state", *holds({**ring, **loop_state}), f".save {probes}"]
+    body += ["* ring kick and loop state", *holds({**ring, **loop_state}), f".save {probes}", *options]
+    start = f"tran {tick:.4e} {LIMIT:.4e} 0 {tick:.4e}"
+    if state is not None:
+        levels = {**state, **{node: float(level) for node, level in loop_state.items()}}
+        body += [f".ic v({node})={level:.6g}" for node, level in sorted(levels.items())]
+        start += " uic"
     with ngspice.Session(deck(f"closed loop at {output} MHz started in lock, transistors", body), where, name) as session:
-        session.command(OPERATING_POINT, "stop when time > 1e-12", f"tran {tick:.4e} {LIMIT:.4e} 0 {tick:.4e}")
+        session.command(*([] if state is not None else [OPERATING_POINT]), "stop when time > 1e-12", start)
         session.command(*release(ring), "delete all", f"stop when time > {PRE_RUN:.4e}", "resume")
         free = PRE_RUN
         if trim is not None:
@@ -596,7 +794,7 @@ def start_in_lock(output, band, vctrl, offset, centre, duration, where, probes, 
             points, held, window = [], vctrl, TRIM_MEASURE
 
             # secant steps on the held Vctrl, the first with the fitted gain
-            for _ in range(TRIM_STEPS):
+            for _ in range(trim_steps):
                 session.command("wrdata free.txt v(xilcm.ring_p) v(xilcm.ring_n)")
                 points.append((held, ring_frequency(ring_crossings(where / "free.txt"), free - window)))
                 held = trim_step(points, frequency, gain)
@@ -604,20 +802,28 @@ def start_in_lock(output, band, vctrl, offset, centre, duration, where, probes, 
                     raise MeasureError(f"the ring free-runs at {points[-1][1] / 1e6:.2f} MHz with Vctrl "
                                        f"{points[-1][0]:.4f} V, {held - vctrl:+.3f} V from {frequency / 1e6:.2f} MHz")
                 window = TRIM_MEASURE_AGAIN
-                free += TUNE_SETTLE + (window if len(points) < TRIM_STEPS else 0)
-                session.command(*[f"alter vhold_{hold_name(node)} dc = {held:.6f}" for node in filter_nodes],
+                free += TUNE_SETTLE + (window if len(points) < trim_steps else 0)
+                moved = {node: held for node in filter_nodes}
+                moved.update({f"xilcm.{node}": detector[node] + held - vctrl for node in follow})
+                session.command(*[f"alter vhold_{hold_name(node)} dc = {level:.6f}" for node, level in moved.items()],
                                 "delete all", f"stop when time > {free:.4e}", "resume")
             if log is not None:
                 log("free-running at " + ", ".join(f"{f / 1e6:.3f} MHz with Vctrl {v:.4f} V" for v, f in points)
                     + f"; held at {held:.4f} V for {frequency / 1e6:.3f} MHz")
-        session.command(*release(loop_state), "wrdata free.txt v(xilcm.ring_p) v(xilcm.ring_n)")
+        session.command(*(release(loop_state) if hold_after is None else []),
+                        "wrdata free.txt v(xilcm.ring_p) v(xilcm.ring_n)")
         first = loopmeas.first_edge(ring_crossings(where / "free.txt"), free, centre["pulse_delay"] + EDGE / 2,
                                     centre["centred"], offset * output * 1e6, free + 1e-9)
         stop = first + duration
         step_time = None if step_after is None else first + step_after
         source = reference_pwl(first, stop + 1e-9, f"{supply}", REFERENCE, step_time, shift)
-        session.command(f"alter @vref[pwl] = [ {source[4:-1]} ]",
-                        f"alter @vpd_en[pwl] = [ 0 0 {first + enable_after:.12g} 0 {first + enable_after + EDGE:.12g} "
-                        f"{supply} 1 {supply} ]", "delete all", f"stop when time > {stop:.6e}", "resume")
+        changes = [f"alter @vref[pwl] = [ {source[4:-1]} ]"]
+        if enable_after is not None:
+            rise = first + enable_after
+            changes.append(f"alter @vpd_en[pwl] = [ 0 0 {rise:.12g} 0 {rise + EDGE:.12g} {supply} 1 {supply} ]")
+        if hold_after is not None:
+            session.command(*changes, "delete all", f"stop when time > {first + hold_after:.6e}", "resume")
+            changes = release(loop_state)
+        session.command(*changes, "delete all", f"stop when time > {stop:.6e}", "resume")
         session.command(f"wrdata {name}.txt {probes}", "rusage all")
     return first

@@ -2,6 +2,7 @@
 """Detector bench: the distance of the detector's null from the centred injection point, with the
 detector's output held at 0.4, 0.9 and 1.4 V."""
 
+import resource
 import sys
 from pathlib import Path
 
@@ -26,9 +27,12 @@ CODES = (0, 1, 2, 3)
 
 # band trials on a coarse step, then the chosen band from a fresh start up to the end of the
 # injection run, because the bank's open plates keep drifting the ring by about 0.1 % in the first
-# 100 ns
+# 100 ns. Every band after the first starts a free-running run on the fine step, whose first
+# cycles serve as its trial, and the run of the chosen band goes on. BAND_RATIO, the rise of 1/f
+# per code relative to band 0, lies between the bank's 0.058 and 0.088 at the corners
 FIRST_BAND = 12
 BAND_TRIALS = 4
+BAND_RATIO = 0.07
 BAND_TOLERANCE = 0.04
 TRIAL_SETTLE = 4e-9
 TRIAL_CYCLES = 6
@@ -49,6 +53,11 @@ LOCK_PERIODS = 1
 WINDOW_PERIODS = 1
 CENTRED_SPREAD = 6e-12
 MATCH = 1e-12
+
+# klu gives the same figures as the default solver, about a tenth faster. It cannot take the .ic
+# lines of the divided path's uic start, and with it the injection run's operating point did not
+# converge within 6 minutes on mismatch seed 9, so those two runs keep the default
+SOLVER = ".option klu"
 
 # gmin stepping fails on this deck at ff_cold before source stepping finds the operating point
 # (3567 iterations against 660), so source stepping goes first
@@ -120,7 +129,8 @@ PULSES = 2 * (LOCK_PERIODS + WINDOW_PERIODS)
 def ring_lines(band):
     body = blocks.supply_source() + blocks.blocks(RING_CELLS) + blocks.tile_load()
     body += blocks.controls(OUTPUT, band=band, strength=STRENGTH) + blocks.kick(False)
-    return body + ["vctrl vctrl 0 {vdd/2}", "* injection idle", "vpulse pulse 0 0", "vpulse_b pulse_b 0 {vdd}"]
+    body += ["vctrl vctrl 0 {vdd/2}", "* injection idle", "vpulse pulse 0 0", "vpulse_b pulse_b 0 {vdd}"]
+    return body + [SOLVER]
 
 
 def choose_band(where):
@@ -128,76 +138,47 @@ def choose_band(where):
     fresh start with the injector idle, up to the end of the injection run."""
     where = Path(where)
     target = OUTPUT * 1e6
-    body = ring_lines(FIRST_BAND)
-    measured, band, now = {}, FIRST_BAND, 0.0
-    with ngspice.Session(ngspice.deck("band trials", "\n".join(body), [blocks.TOP, ngspice.standard_cells()]),
-                         where, "bands") as session:
-        for trial in range(BAND_TRIALS):
-            begin = now + TRIAL_SETTLE
-            stop = begin + (TRIAL_CYCLES + 1.5) / target
-            run = transient(TRIAL_STEPS_PER_CYCLE) if trial == 0 else "resume"
-            changes = band_bits(band) if trial else []
-            session.command(*changes, "delete all", f"stop when time > {stop:.6e}", run)
+    measured = {}
+    with ngspice.Session(ngspice.deck("band trials", "\n".join(ring_lines(FIRST_BAND)),
+                                      [blocks.TOP, ngspice.standard_cells()]), where, "bands") as session:
+
+        def trial(band, steps):
+            """The band's frequency over TRIAL_CYCLES after TRIAL_SETTLE, in a new transient from
+            its operating point with steps time points a cycle."""
+            stop = TRIAL_SETTLE + (TRIAL_CYCLES + 1.5) / target
+            text = session.command(*band_bits(band), "delete all", f"stop when time > {stop:.6e}", transient(steps))
             session.command("wrdata trial.txt v(ring_p) v(ring_n)")
             rises = crossings_of(where / "trial.txt")
-            rises = rises[rises >= begin]
+            rises = rises[rises >= TRIAL_SETTLE]
             if rises.size < 3:
                 raise MeasureError(f"band {band}: {rises.size} ring crossings in its trial; see {where}")
             measured[band] = (rises.size - 1) / (rises[-1] - rises[0])
-            now = stop
-            following = null.next_band(measured, target, 1 << BAND_BITS)
+            return text
+
+        trial(FIRST_BAND, TRIAL_STEPS_PER_CYCLE)
+        band, free = FIRST_BAND, None
+        while len(measured) < BAND_TRIALS:
+            following = null.next_band(measured, target, 1 << BAND_BITS, BAND_RATIO)
             if following in measured or abs(measured[band] / target - 1) < BAND_TOLERANCE / 2:
                 break
             band = following
+            free = (band, trial(band, STEPS_PER_CYCLE))
         band = min(measured, key=lambda code: abs(measured[code] - target))
         if abs(measured[band] / target - 1) > BAND_TOLERANCE:
             raise MeasureError(f"no band within {100 * BAND_TOLERANCE:.0f} % of {OUTPUT} MHz at vdd/2: "
                                + ", ".join(f"{code}: {value / 1e6:.1f} MHz" for code, value in sorted(measured.items())))
 
         # the bank's open plates keep the state that the trials left them in, so the chosen band
-        # runs again from its operating point, as the injection run starts
+        # runs from its operating point, as the injection run starts
         end = PHASE_STOP + LEAD_MOST + (HALF * (PULSES - 1) + HALF // 2 + 4) / measured[band]
-        text = session.command(*band_bits(band), "delete all", f"stop when time > {end:.6e}", transient())
+        if free is not None and free[0] == band:
+            text = free[1]
+            session.command("delete all", f"stop when time > {end:.6e}", "resume")
+        else:
+            text = session.command(*band_bits(band), "delete all", f"stop when time > {end:.6e}", transient())
         session.command("wrdata free.txt v(ring_p) v(ring_n)", "rusage all")
-    state = initial_solution(text)
+    state = loopmeas.initial_solution(text)
     return dict(band=band, measured=measured, crossings=crossings_of(where / "free.txt"), state=state)
-
-
-def initial_solution(text):
-    """Node voltages of the table that ngspice prints as a transient starts, by name; branch
-    currents are left out."""
-    _, found, table = text.partition("Initial Transient Solution")
-    if not found:
-        raise MeasureError("ngspice printed no initial transient solution")
-    levels = {}
-    for line in table.splitlines()[5:]:
-        words = line.split()
-        if not words:
-            break
-        if len(words) != 2:
-            raise MeasureError(f"unreadable line in the initial transient solution: {line!r}")
-        name, value = words
-        try:
-            number = float(value)
-        except ValueError:
-            raise MeasureError(f"unreadable level in the initial transient solution: {line!r}") from None
-        if "#" not in name:
-            levels[name] = number
-    if not levels:
-        raise MeasureError("the initial transient solution holds no node voltage")
-    return levels
-
-
-def reference_pwl(times, high):
-    points, level = ["0 0"], 0.0
-    for time in times:
-        new = high - level
-        points += [f"{time:.12g} {level:g}", f"{time + blocks.EDGE:.12g} {new:g}"]
-        level = new
-    return " ".join(points)
-
-
-PROBES = "v(ring_p) v(ring_n) v(pulse) v(ref_pd) v(ref_pd_b)"
 
 
 def injection_run(where, free):
@@ -244,7 +225,7 @@ def injection_run(where, free):
 
         pulses = marks[first + HALF * np.arange(PULSES)] + shift - CENTRED_GUESS
         stop = marks[last + HALF // 2 + 1] + shift
-        session.command(f"alter @vref[pwl] = [ {reference_pwl(np.append(PULSE_EDGE, pulses - delay), supply())} ]",
+        session.command(f"alter @vref[pwl] = [ {blocks.edge_pwl(np.append(PULSE_EDGE, pulses - delay), supply())} ]",
                         "delete all", f"stop when time > {stop:.6e}", "resume")
         session.command(f"wrdata injection.txt {PROBES}", "rusage all")
 
@@ -339,7 +320,7 @@ def static_body():
     body = blocks.supply_source() + ["vdet vdd_det 0 {vdd}"] + detector_lines()
     body += ["vref_pd ref_pd 0 0", "vref_pd_b ref_pd_b 0 {vdd}", "vdiv div_out 0 0", "vdiv_b div_out_b 0 {vdd}",
              "ven pd_en 0 {vdd}", "vcode1 ipd_code1 0 0", "vcode0 ipd_code0 0 0", "vpreset preset 0 0",
-             "ven_bias en 0 {vdd}", "vsense ipd_port ipd 0", "vout ipd 0 0.9", ".control"]
+             "ven_bias en 0 {vdd}", "vsense ipd_port ipd 0", "vout ipd 0 0.9", SOLVER, ".control"]
     high = supply()
     for voltage in VOLTAGES:
         for code in CODES if voltage == 0.9 else (CODE,):
@@ -390,7 +371,7 @@ def detector_body(period, reference_edge, divided_edge):
         points += [f"{index * SEGMENT:.6g} {VOLTAGES[index - 1]}", f"{index * SEGMENT + 1e-9:.6g} {voltage}"]
     body += ["vsense ipd_port ipd 0", f"vout ipd 0 pwl({' '.join(points)})"]
     stop = len(VOLTAGES) * SEGMENT
-    return body + [".control", f"tran {DETECTOR_STEP:.4g} {stop:.6g} 0 {DETECTOR_STEP:.4g}",
+    return body + [SOLVER, ".control", f"tran {DETECTOR_STEP:.4g} {stop:.6g} 0 {DETECTOR_STEP:.4g}",
                    "wrdata detector.txt i(vsense) v(ref_pd) v(ref_pd_b) v(div_out) v(div_out_b) i(vdet)", "rusage all",
                    ".endc"]
 
@@ -460,6 +441,8 @@ def main():
         equal, unequal = currents[f"{code}_09"]
         print(f"ipd_code{code}_ua = {(equal - unequal) / 2 * 1e6:.3f}")
     print(f"detector_power_uw = {own['09']['power'] * 1e6:.2f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"CPU seconds of the ngspice runs: {used.ru_utime + used.ru_stime:.1f}", file=sys.stderr)
 
 
 if __name__ == "__main__":

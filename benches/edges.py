@@ -53,6 +53,32 @@ def frequency(time, signal, level, start=None):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def track(time, signal):
+    """A sampled signal as float arrays, checked: equal lengths, finite samples, rising time."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if time.shape != signal.shape or time.size < 2:
+        raise MeasureError("time and signal need the same length, two samples or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("a sample is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    return time, signal
+
+
+def whole_cycles(time, signal, level, start, cycles):
+    """Times of the first crossing of level after start, rising or falling, and of the crossing
+    that ends the given number of whole cycles from it in the same direction; None while the
+    signal does not reach that far yet."""
+    time, signal = track(time, signal)
+    if cycles < 1 or int(cycles) != cycles:
+        raise MeasureError(f"need a whole number of cycles, not {cycles}")
+    found = np.sort(np.concatenate([crossings(time, signal, level, "rise"), crossings(time, signal, level, "fall")]))
+    found = found[found > start]
+    if found.size < 2 * cycles + 1:
+        return None
+    return float(found[0]), float(found[2 * cycles])
+
+
 def pulse_centres(time, signal, level):
     """Mid-points of the pulses above level: each rise paired with the fall that follows it."""
     rises = crossings(time, signal, level, "rise")

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,8 +18,6 @@ from edges import MeasureError
 LOCK_OUTPUT = 1200
 CENTRED_OUTPUTS = (1200, 600)
 NOMINAL = 4
-ACQUISITION = 7
-ACQUISITION_RANGE = 0.05
 
 # band search at vmid as the logic does it; a band further than COARSE from the target is read
 # after a short settle, since only its side of the target matters
@@ -26,11 +25,14 @@ COARSE = 0.05
 QUICK_SETTLE = 3e-9
 QUICK_CYCLES = 3
 
-# locked offsets at these detunings give the Adler prediction of both edges
-ADLER_POINTS = (0.016, -0.016)
-ADLER_PAIRS = 2
 RESOLUTION = 0.002
 FARTHEST = 0.06
+
+# the first lower trial lies beyond the architecture's window of 2.2 to 2.8 %, where a failed trial
+# tells where the edge lies. The upper side has run at 1.1 to 1.3 times the lower, and its pull peaks
+# too sharply for a fast slip to read, so its first trial is at 1.15 times the lower edge.
+FIRST_LOWER = -0.032
+UPPER_RATIO = 1.15
 
 # the ring is trimmed near the output, and the pulses are then set exactly to its frequency over N
 TRIM = 2e-3
@@ -38,9 +40,11 @@ TRIM_STEPS = 4
 
 # every trial starts from the free-running ring with its first pulse on the centred point, from
 # which a ring that can lock pulls in without a slip, so slips count from the second pulse on; a
-# trial still undecided where a fresh start's run ended (40 ns of settling, 80 ns of window) has
-# not locked
-FREE = 10e-9
+# trial still undecided 120 ns after its start (40 ns of settling, 80 ns of window) has not locked.
+# The ring's period settles within 2 ns of the last pulse, so 6 ns of free run and its last 5
+# crossings place the first pulse.
+FREE = 6e-9
+FREE_CROSSINGS = 5
 SHORT_SETTLE = 5e-9
 SETTLE = 40e-9
 WINDOW = 80e-9
@@ -48,12 +52,20 @@ SPREAD = 6e-12
 PAIRS = 3
 CHECK = 2
 CENTRED_MOST = 15
+TIME_TOLERANCE = 1e-15
+
+# acquisition trials of make strength7, outside the sign-off
+ACQUISITION = 7
+ACQUISITION_RANGE = 0.05
+
+# the progress lines also go to this file, which make follows while signoff holds stderr
+PROGRESS = []
 
 
 class Ring:
     """One session of bias, pulsegen, ring and outbuf at one output, with the loads of the absent
-    blocks, started fresh at a band and Vctrl. The reference is idle until start() and can then be
-    retuned between pulses without a phase step."""
+    blocks, started fresh at a band and Vctrl. The reference is idle until start(), and a trial
+    stops and restarts it in a low phase."""
 
     def __init__(self, output, band, vctrl, where):
         self.output, self.n, self.where, self.vctrl = output, RATIOS[output]["n"], Path(where), vctrl
@@ -67,7 +79,7 @@ class Ring:
         self.session.command(f"stop when time > {blocks.PRE_RUN:.4e}",
                              f"tran {self.tick:.4e} {blocks.LIMIT:.4e} 0 {self.tick:.4e}")
         self.now = blocks.PRE_RUN
-        self.rises = self.centres = None
+        self.rises = self.centres = self.natural = None
 
     def close(self):
         self.session.close()
@@ -97,6 +109,7 @@ class Ring:
             natural = self.free_running()
             points.append((self.vctrl, natural))
             if abs(natural - target) <= TRIM * target:
+                self.natural = natural
                 return natural
             if step == TRIM_STEPS:
                 break
@@ -121,21 +134,13 @@ class Ring:
                              f"{period / 2 - EDGE:.12g} {period:.12g} ]")
 
     def low_phase(self):
-        """Run to just after the reference's next falling edge, where it can be changed."""
+        """Run on, where needed, into a low phase of the reference, where it can be changed."""
         first, period = self.reference
-        fall = first + np.floor((self.now - first) / period) * period + period / 2
-        if fall + 2 * EDGE <= self.now:
-            fall += period
-        self.run_to(fall + 2 * EDGE)
-        return fall
-
-    def retune(self, frequency):
-        """New reference frequency from the next rising edge on, without a phase step: the low
-        phase in which it changes takes half the new period."""
-        fall = self.low_phase()
-        self.reference = (fall + 1 / (2 * frequency), 1 / frequency)
-        self.alter()
-        return self.reference[0]
+        fall = first + (np.floor((self.now - first - period / 2) / period) + 0.5) * period
+        if self.now > fall + period / 2 - 2 * EDGE:
+            self.run_to(fall + period + 2 * EDGE)
+        elif self.now < fall + 2 * EDGE - TIME_TOLERANCE:
+            self.run_to(fall + 2 * EDGE)
 
     def settle_offset(self, after, pairs=PAIRS):
         """Run until the offsets of the pulses after a time settle within SPREAD over the last
@@ -159,34 +164,34 @@ class Ring:
     def trial(self, frequency, offset, delay):
         """A trial from a free-running ring: the reference stops, the ring runs free for FREE, and
         the reference restarts at the trial's frequency with its first pulse offset (s) from the
-        ring's crossing. Decided as early as the phase track allows; returns the decision, its
-        time and the settled offset of a lock."""
+        ring's crossing. Decided as early as the phase track allows, at the first low phase of the
+        reference after each new pair of pulses, so that the next trial can stop it at once.
+        Returns the decision, its time and, for a trial that failed, the edge that its track
+        implies."""
         self.low_phase()
         self.session.command(f"alter @vref[pulse] = [ 0 {self.supply} 1 {EDGE:g} {EDGE:g} 1 2 ]")
         self.run_to(self.now + FREE)
         self.read()
-        start = loopmeas.first_edge(self.rises, self.now, delay, offset, 0.0, self.now + 1e-9)
+        start = lockrange.start_edge(self.rises, self.now, delay, offset, self.now + 1e-9, FREE_CROSSINGS)
         self.reference = (start, 1 / frequency)
         self.alter()
-        pulse_period = self.reference[1] / 2
         end = start + SETTLE + WINDOW
-        stop = start + SHORT_SETTLE + (2 * PAIRS + 1) * pulse_period
+        detuning = self.n * 2 * frequency / self.natural - 1
+        check = CHECK
         while True:
-            self.run_to(min(stop, end + pulse_period))
+            self.run_to(start + (check + 0.5) / frequency + 2 * EDGE)
             self.read()
             pulses = self.centres[self.centres > start]
             result = lockrange.verdict(self.rises, pulses, self.n, start + SHORT_SETTLE, end,
                                        SPREAD * self.output * 1e6, PAIRS)
             if result == "locked":
-                offsets = loopmeas.injection_offsets(self.rises, pulses, 1 / (self.output * 1e6))
-                settled = float(edges.wrap(offsets[-2 * PAIRS:] - offsets[-1], 1 / (self.output * 1e6)).mean()
-                                + offsets[-1])
-                return True, self.now - start, settled
+                return True, self.now - start, None
             if result == "unlocked":
-                return False, self.now - start, None
-            if self.now > end:
+                seen = pulses[pulses <= self.rises[-1]]
+                return False, self.now - start, lockrange.edge_estimate(self.rises, seen, self.n, detuning)
+            if self.now > end + 1 / frequency:
                 raise MeasureError(f"no decision {self.now - start:.3g} s into the trial")
-            stop += CHECK * pulse_period
+            check += 1
 
 
 def band_search(where):
@@ -273,11 +278,15 @@ def band_search(where):
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
+    if PROGRESS:
+        with open(PROGRESS[0], "a") as file:
+            file.write(text + "\n")
 
 
-def measure(output, search, base):
-    """Centred offset at one output, and at 1200 MHz the lock range, in one pulsegen session
-    started fresh at the output's band and vmid."""
+def measure(output, search, base, acquisition=False):
+    """Centred offset at one output, in one pulsegen session started fresh at the output's band and
+    vmid, and at 1200 MHz the lock range at strength 4, or with acquisition the strength-7 trials
+    in its place."""
     where = base / f"at{output}"
     band = search["bands"][output]
     ring = Ring(output, band, search["vmid"], where)
@@ -290,70 +299,59 @@ def measure(output, search, base):
             f"centred offset {centred * 1e12:.2f} ps")
         found = dict(band=band, vctrl=ring.vctrl, natural=natural, centred=centred)
         if output == LOCK_OUTPUT:
-            found.update(lock_range(ring, natural, centred, delay))
+            trials = Trials(ring, centred, delay)
+            if acquisition:
+                found["acquired"] = {sign: trials(sign * ACQUISITION_RANGE, ACQUISITION)[0] for sign in (1, -1)}
+            else:
+                lower, _ = lockrange.search(trials, FIRST_LOWER, RESOLUTION, -FARTHEST)
+                guess = float(np.clip(-UPPER_RATIO * lower, RESOLUTION, FARTHEST))
+                upper, _ = lockrange.search(trials, guess, RESOLUTION, FARTHEST)
+                found.update(lower=lower, upper=upper, trials=trials.count)
     finally:
         ring.close()
         log(f"{output} MHz: {ring.session.used:.0f} CPU seconds in the pulsegen session")
     return found
 
 
-class Side:
-    """Adler's law on one side of the range, from the locked point nearest its edge."""
+class Trials:
+    """Trials at an offset of the pulses' harmonic from the free-running ring, at a strength code,
+    each logged to trials.log and to the progress log."""
 
-    def __init__(self, detuning, offset, centred, period):
-        self.centred, self.period = centred, period
-        self.update(detuning, offset)
+    def __init__(self, ring, centred, delay):
+        self.ring, self.centred, self.delay = ring, centred, delay
+        self.strength, self.count = NOMINAL, 0
 
-    def update(self, detuning, offset):
-        shift = edges.wrap(offset - self.centred, self.period)
-        self.edge = detuning / abs(np.sin(2 * np.pi * shift / self.period))
-
-
-def lock_range(ring, natural, centred, delay):
-    """Both edges at strength 4 and the strength-7 trials, in the session of the centred run."""
-    period = 1 / natural
-    offsets = []
-    for detuning in ADLER_POINTS:
-        start = ring.retune(natural * (1 + detuning) / (2 * ring.n))
-        offsets.append(ring.settle_offset(start, ADLER_PAIRS))
-        log(f"locked offset {offsets[-1] * 1e12:+.2f} ps at {100 * detuning:+.2f} %")
-    down, up = lockrange.adler_edges(ADLER_POINTS, [2 * np.pi * offset / period for offset in offsets],
-                                     2 * np.pi * centred / period)
-    log(f"Adler prediction: {100 * down:+.3f} % and {100 * up:+.3f} %")
-    sides = {np.sign(detuning): Side(detuning, offset, centred, period) for detuning, offset in zip(ADLER_POINTS, offsets)}
-
-    trials = ring.where / "trials.log"
-    strength = {"now": NOMINAL}
-
-    def trial(detuning, code=NOMINAL):
-        if code != strength["now"]:
+    def __call__(self, detuning, code=NOMINAL):
+        ring = self.ring
+        if code != self.strength:
             ring.session.command(*[f"alter vstrength{bit} dc = {ring.supply * ((code >> bit) & 1)}" for bit in range(3)])
-            strength["now"] = code
-        result, span, settled = ring.trial(natural * (1 + detuning) / (2 * ring.n), centred, delay)
-        if result and code == NOMINAL:
-            sides[np.sign(detuning)].update(detuning, settled)
-        verdict = "locked" if result else "not locked"
-        with open(trials, "a") as file:
-            file.write(f"strength {code} offset {detuning:+.5f} {verdict} after {span * 1e9:.1f} ns\n")
-        log(f"strength {code}, offset {100 * detuning:+.3f} %: {verdict} after {span * 1e9:.1f} ns")
-        return result
-
-    def extend(inside):
-        return sides[np.sign(inside)].edge + np.sign(inside) * RESOLUTION / 2
-
-    lower, _ = lockrange.confirm(trial, min(ADLER_POINTS), down, RESOLUTION, -FARTHEST, extend)
-    upper, _ = lockrange.confirm(trial, max(ADLER_POINTS), up, RESOLUTION, FARTHEST, extend)
-    acquired = [trial(sign * ACQUISITION_RANGE, ACQUISITION) for sign in (1, -1)]
-    return dict(upper=upper, lower=lower, prediction=(down, up), acquired=acquired)
+            self.strength = code
+        locked, span, edge = ring.trial(ring.natural * (1 + detuning) / (2 * ring.n), self.centred, self.delay)
+        self.count += 1
+        verdict = "locked" if locked else "not locked"
+        implied = "" if edge is None else f", edge near {100 * edge:+.3f} %"
+        with open(ring.where / "trials.log", "a") as file:
+            file.write(f"strength {code} offset {detuning:+.5f} {verdict} after {span * 1e9:.1f} ns{implied}\n")
+        log(f"strength {code}, offset {100 * detuning:+.3f} %: {verdict} after {span * 1e9:.1f} ns{implied}")
+        return locked, edge
 
 
 def main():
     ngspice.corner()
+    setting = os.environ.get("INJECTION_STRENGTH7", "")
+    if setting not in ("", "0", "1"):
+        raise MeasureError(f"INJECTION_STRENGTH7 is {setting!r}, not 0 or 1")
+    acquisition = setting == "1"
     base = ngspice.folder("injection")
+    PROGRESS.append(base / "progress.log")
     search = band_search(base / "bands")
+    outputs = (LOCK_OUTPUT,) if acquisition else CENTRED_OUTPUTS
     with ThreadPoolExecutor(max_workers=ngspice.workers()) as pool:
-        found = dict(zip(CENTRED_OUTPUTS, pool.map(lambda output: measure(output, search, base), CENTRED_OUTPUTS)))
-    report(found)
+        found = dict(zip(outputs, pool.map(lambda output: measure(output, search, base, acquisition), outputs)))
+    if acquisition:
+        report_acquisition(found[LOCK_OUTPUT])
+    else:
+        report(found)
     log(f"CPU seconds of the sessions: {sum(used for _, used in ngspice.USAGE):.0f}")
 
 
@@ -364,14 +362,13 @@ def report(found):
     from the ring's free-running frequency, in percent of it, at which a trial at strength 4
     locked, with a trial that did not lock at most lock_range_resolution_pct further out.
     lock_range_pct is the narrower side and lock_range_wider_pct the wider. A trial starts from
-    the free-running ring, and it is locked when the ring's phase at the pulses, less six cycles a
-    pulse, stays within half a cycle from the second pulse on and settles (three pulse pairs
-    within 6 ps) within 120 ns. adler_up_pct and adler_down_pct are the edges that Adler's law
-    predicts from the locked offsets at 1.6 % either side. acquisition_locks_5pct is 1 when
-    trials at strength 7 and 5 % either side lock. centred_offset_ps is the larger magnitude of
-    the centred offsets at 1200 and 600 MHz: the output stage's rising crossing less the pulse
-    centre, settled, with the ring trimmed to within 0.2 % of the output and the pulses exactly at
-    its free-running frequency over N.
+    the free-running ring with its first pulse on the centred point, and it is locked when the
+    ring's phase at the pulses, less six cycles a pulse, stays within half a cycle from the second
+    pulse on and settles (three pulse pairs within 6 ps) within 120 ns. lock_trials is the number
+    of trials that the search took. centred_offset_ps is the larger magnitude of the centred
+    offsets at 1200 and 600 MHz: the output stage's rising crossing less the pulse centre,
+    settled, with the ring trimmed to within 0.2 % of the output and the pulses exactly at its
+    free-running frequency over N.
     """
     lock = found[LOCK_OUTPUT]
     narrower, up, down = lockrange.lock_range(lock["upper"], lock["lower"])
@@ -380,9 +377,7 @@ def report(found):
     print(f"lock_range_up_pct = {100 * up:.3f}")
     print(f"lock_range_down_pct = {100 * down:.3f}")
     print(f"lock_range_resolution_pct = {100 * RESOLUTION:.3f}")
-    print(f"adler_up_pct = {100 * lock['prediction'][1]:.3f}")
-    print(f"adler_down_pct = {-100 * lock['prediction'][0]:.3f}")
-    print(f"acquisition_locks_5pct = {int(all(lock['acquired']))}")
+    print(f"lock_trials = {lock['trials']}")
     print(f"free_running_mhz = {lock['natural'] / 1e6:.3f}")
     print(f"band_1200 = {lock['band']}")
     print(f"vctrl_1200_v = {lock['vctrl']:.4f}")
@@ -393,6 +388,17 @@ def report(found):
         print(f"centred_{output}_ps = {found[output]['centred'] * 1e12:.2f}")
     print(f"band_600 = {found[600]['band']}")
     print(f"vctrl_600_v = {found[600]['vctrl']:.4f}")
+
+
+def report_acquisition(lock):
+    """Figures of make strength7, from transistors (schematic): acquisition_locks_5pct is 1 when
+    trials at strength 7 with the sixth harmonic 5 % above and 5 % below the free-running ring both
+    lock, each started and decided as a strength-4 trial of the sign-off."""
+    print(f"acquisition_locks_5pct = {int(all(lock['acquired'].values()))}")
+    print(f"acquisition_up_locked = {int(lock['acquired'][1])}")
+    print(f"acquisition_down_locked = {int(lock['acquired'][-1])}")
+    print(f"free_running_mhz = {lock['natural'] / 1e6:.3f}")
+    print(f"centred_1200_ps = {lock['centred'] * 1e12:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Injection lock: the decision on one trial, the Adler prediction of the edges and their search."""
+"""Injection lock: the decision on one trial, the edge that a trial implies, and the search for both edges."""
 
 import numpy as np
 
@@ -62,70 +62,80 @@ def verdict(crossings, pulses, ratio, settle, end, spread, least=3, bound=0.5):
     return None
 
 
-def adler_edges(detunings, phases, centre):
-    """Both lock edges predicted by Adler's law, sin(theta) = d / L, on each side by itself.
+def edge_estimate(crossings, pulses, ratio, detuning):
+    """The edge that a trial's phase track implies: the detuning (fraction of the free-running
+    frequency) whose drift equals the strongest pull seen, averaged over two successive pulses.
 
-    detunings holds one positive and one negative detuning (fractions of the free-running
-    frequency), phases the locked phases there and centre the phase at zero detuning (radians of
-    the oscillator). The two phases must lie on opposite sides of the centre, within a quarter
-    cycle. Returns the lower and the upper edge.
+    Each pulse's pull is the change of the track plus the free drift ratio * d / (1 + d) that it
+    offsets. A track that crawls past the edge samples the largest pull closely; one that slips fast
+    passes it in a few coarse steps and gives an edge too near the centre.
     """
-    detunings, phases = np.asarray(detunings, float), np.asarray(phases, float)
-    if detunings.shape != (2,) or phases.shape != (2,):
-        raise MeasureError("one locked point on each side is needed")
-    if not (np.all(np.isfinite(detunings)) and np.all(np.isfinite(phases)) and np.isfinite(centre)):
-        raise MeasureError("a locked point is not finite")
-    if not detunings.min() < 0 < detunings.max():
-        raise MeasureError(f"detunings {detunings} do not lie either side of zero")
-    sines = np.sin(np.angle(np.exp(1j * (phases - centre))))
-    if np.sign(sines[0]) == np.sign(sines[1]) or np.any(np.abs(sines) < 0.05):
-        raise MeasureError(f"the locked phases do not move apart from the centre (sines {sines})")
-    edges = detunings / np.abs(sines)
-    return float(edges.min()), float(edges.max())
+    if not np.isfinite(detuning) or detuning == 0:
+        raise MeasureError(f"detuning {detuning} has no side")
+    track = phase_track(crossings, pulses, ratio)
+    if track.size < 3:
+        raise MeasureError("three or more pulses are needed for a pull")
+    pulls = (track[2:] - track[:-2]) / 2 + ratio * detuning / (1 + detuning)
+    pull = pulls.max() if detuning > 0 else pulls.min()
+    if np.sign(pull) != np.sign(detuning):
+        raise MeasureError(f"no pull towards the edge at {detuning:+.4f}")
+    return float(pull / (ratio - pull))
 
 
-def confirm(trial, locked, predicted, resolution, farthest, extend=None):
-    """Edge on one side, confirmed by trials: the largest offset that locked and the smallest that
+def search(trial, guess, resolution, farthest):
+    """One edge of the lock range by trials: the largest offset that locked and the smallest that
     did not, within resolution of each other.
 
-    locked is an offset already known to lock, predicted the expected edge (same sign). The first
-    trials lie half a resolution either side of the prediction; where one of them fails the
-    bracket is narrowed inwards from the failure, or widened outwards up to farthest (to
-    extend(inside) where that lies a resolution or more beyond the last lock), by a resolution and
-    then twice as much each time, and halved once both ends are known.
+    trial(offset) returns whether the trial locked and, when it did not, the edge that its track
+    implies (edge_estimate) or None. The centred point, offset 0, counts as locked. The first trial
+    is at guess. While every trial locks, the next lies one resolution further out, up to farthest.
+    After a failure whose estimate lies between the bounds, the next trial is at the estimate, or a
+    resolution inside the failure where that is nearer the centre, and a lock at the estimate is
+    followed by a trial one resolution beyond it. Otherwise the bracket is halved.
     """
-    sign = np.sign(predicted)
-    if sign == 0 or np.sign(locked) not in (0, sign) or abs(locked) >= abs(predicted):
-        raise MeasureError(f"the known lock at {locked} does not lie inside the predicted edge {predicted}")
-    inside, outside, step = locked, None, resolution
-    for offset in (predicted - sign * resolution / 2, predicted + sign * resolution / 2):
-        if abs(offset) <= abs(inside) or (outside is not None and abs(offset) >= abs(outside)):
-            continue
-        if trial(offset):
+    sign = np.sign(guess)
+    if sign == 0 or np.sign(farthest) != sign or abs(guess) > abs(farthest):
+        raise MeasureError(f"first trial {guess} does not lie between the centre and {farthest}")
+    inside, outside, offset, hinted = 0.0, None, guess, False
+    while True:
+        locked, estimate = trial(offset)
+        if locked:
             inside = offset
         else:
             outside = offset
-    narrowing = inside == locked
-    while outside is None or abs(outside - inside) > resolution * (1 + 1e-9):
+        if outside is not None and sign * (outside - inside) <= resolution * (1 + 1e-9):
+            return inside, outside
         if outside is None:
-            offset = inside + sign * step
-            step *= 2
-            if extend is not None:
-                guess = extend(inside)
-                if np.isfinite(guess) and resolution <= sign * (guess - inside) and abs(guess) <= abs(farthest):
-                    offset = guess
+            offset = inside + sign * resolution
             if abs(offset) > abs(farthest):
                 raise MeasureError(f"still locked at {inside}, beyond which the search stops")
-        elif narrowing and abs(outside - inside) > 2 * step:
-            offset = outside - sign * step
-            step *= 2
+            continue
+        usable = not locked and estimate is not None and np.isfinite(estimate)
+        if usable and sign * (estimate - inside) > 0 and sign * (outside - estimate) > 0:
+            offset = inside + sign * min(sign * (estimate - inside), sign * (outside - inside) - resolution)
+            hinted = True
+        elif locked and hinted:
+            offset, hinted = inside + sign * resolution, False
         else:
-            offset = (inside + outside) / 2
-        if trial(offset):
-            inside, narrowing = offset, False
-        else:
-            outside = offset
-    return inside, outside
+            offset, hinted = (inside + outside) / 2, False
+
+
+def start_edge(crossings, after, delay, centred, earliest, count):
+    """Reference edge whose pulse centre lands on the centred point of the free-running ring.
+
+    The last count crossings before after give the ring's phase and period; delay is the pulse
+    centre's lag behind the edge and centred the crossing's offset from the pulse centre at the
+    centred point. Returns the first such edge no earlier than earliest.
+    """
+    crossings = np.asarray(crossings, float)
+    crossings = crossings[crossings < after][-count:]
+    if crossings.size < 3 or count < 3:
+        raise MeasureError(f"{crossings.size} free-running crossings before {after:g} s, too few")
+    if not np.all(np.isfinite(crossings)) or np.any(np.diff(crossings) <= 0):
+        raise MeasureError("the free-running crossings are not in order")
+    period, origin = np.polyfit(np.arange(crossings.size), crossings, 1)
+    index = np.ceil((earliest + delay + centred - origin) / period)
+    return float(origin + index * period - centred - delay)
 
 
 def lock_range(up_edge, down_edge):

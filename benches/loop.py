@@ -48,6 +48,9 @@ NOISE = 2e-12
 COUNT_TOLERANCE = 1e-3
 SIDEBANDS = 11
 
+# detector nodes that sit at the output's level, moved with the held Vctrl from run 1's
+FOLLOW = ("xdetector.a", "xdetector.o2")
+
 LOG = None
 
 
@@ -102,7 +105,11 @@ def settling(output, tuned, centre, where):
             log(f"{output} MHz run 1 check at {now * 1e9:.0f} ns: offset {error * 1e12:+.2f} ps, "
                 f"vctrl {vctrl:.4f} V, {slipped} slips after release, {'settled' if ready else 'settling'}")
             if ready or now >= LIMIT or slipped >= SLIP_LIMIT:
-                detector = {node: session.value(f"v({node})[length(time)-1]") for node in detector_nodes}
+                # run 2 releases the loop state at the mid-point of a detector phase, where the
+                # 200 MHz ripple passes its mean, so the state is taken as the mean of the last period
+                averages = session.measures([f"meas tran level{k} avg v({node}) from={now - 1 / REFERENCE:.12g} to={now:.12g}"
+                                             for k, node in enumerate(detector_nodes)])
+                detector = {node: averages[f"level{k}"] for k, node in enumerate(detector_nodes)}
                 state = dict(settled=bool(ready), time=float(now), vctrl=vctrl, detector=detector, offset=error,
                              slips=slipped, start=abs(start) * period, vtarget=vtarget, gain=gain, curvature=curvature)
                 break
@@ -123,14 +130,30 @@ def standin_target(vmid, drift, gain, curvature):
 
 
 def transistors(output, tuned, centre, state, where):
-    """Run 2: the whole top on transistors for ten reference periods, started in lock."""
+    """Run 2: the whole top on transistors for ten reference periods, started in lock.
+
+    The top starts from the centring deck's initial levels with run 1's filter and detector state,
+    without an operating point. Vctrl is held where the free run's ring would run at run 1's
+    frequency in run 2's window, and moved by one secant step in this deck. The detector is on
+    throughout and the loop state is held past the first divided edge, so that the detector never
+    sees the divider's free count and its enable never kicks the filter. The state is released
+    midway between that edge and the next ref_pd edge, where the ripple on C1 passes its mean.
+    """
     probes = "v(xilcm.ring_p) v(xilcm.ring_n) v(xilcm.pulse) v(slip) v(div_out) v(clk_out) i(vip) v(xilcm.vctrl)"
     gain, curvature = state["gain"], state["curvature"]
     change = state["vctrl"] - state["vtarget"]
     frequency = output * 1e6 + gain * change + curvature * change ** 2
-    first = blocks.start_in_lock(output, tuned["band"], state["vctrl"], state["offset"], centre,
+    held = tuned["vctrl"] + (frequency - centre["window_frequency"]) / blocks.fit(tuned)[0]
+    measured = frequency + centre["slowing"]
+    detector = dict(state["detector"])
+    for node in FOLLOW:
+        detector[node] += held - state["vctrl"]
+    first = blocks.start_in_lock(output, tuned["band"], held, state["offset"], centre,
                                  PERIODS / REFERENCE + EDGE, where, probes, name="transistors",
-                                 trim=(frequency, gain), detector=state["detector"],
+                                 trim=(measured, gain), detector=detector, follow=FOLLOW, enable_after=None,
+                                 hold_after=0.5 * (centre["div_out"]["delay"] + centre["ref_pd"]["delay"] + 0.5 / REFERENCE),
+                                 state=blocks.in_top(centre["state"]),
+                                 trim_steps=1, options=[".option klu"],
                                  log=lambda text: log(f"{output} MHz run 2: {text}"))
     names = ["ring_p", "ring_n", "pulse", "slip", "div_out", "clk_out", "current", "vctrl"]
     time, signals = edges.load(where / "transistors.txt", names)
@@ -155,6 +178,8 @@ def judge(output, time, signals, first, centre, tuned, supply):
     figures = dict(error=window[0], drift=window[1], worst=window[2], count=count, sign=sign)
     if output == 1200:
         figures["spur"] = loopmeas.spur_dbc(time, signals["clk_out"], begin, WINDOW[1] - WINDOW[0], REFERENCE, target, SIDEBANDS)
+        figures["sidebands"] = [loopmeas.spur_dbc(time, signals["clk_out"], begin, WINDOW[1] - WINDOW[0], REFERENCE, target,
+                                                  SIDEBANDS, only=order) for order in (1, 2)]
         figures["power"] = loopmeas.mean_power(time, -signals["current"], begin, end, supply)
     return figures
 
@@ -172,7 +197,7 @@ def full(output, tuned, centre, where):
     body = blocks.supply_source() + blocks.top() + blocks.tile_load()
     body += blocks.controls(output, band=tuned["band"], strength=blocks.STRENGTH, pd_en=None, preset=None)
     body += ["vpd_en pd_en 0 pwl(0 0 1 0)", "vpreset preset 0 pwl(0 {vdd} 1 {vdd})",
-             "vref ref_source 0 pwl(0 0 1 0)", f"rref ref_source ref_in {blocks.SOURCE_OHMS}"]
+             f"vref ref_source 0 pulse(0 {{vdd}} 1 {EDGE:g} {EDGE:g} 1 2)", f"rref ref_source ref_in {blocks.SOURCE_OHMS}"]
     levels = blocks.kick_levels(RATIOS[output]["n"] % 2, "xilcm.")
     body += ["* ring kick", *blocks.holds(levels)]
     probes = "v(xilcm.ring_p) v(xilcm.ring_n) v(xilcm.pulse) v(slip) v(clk_out) i(vip) v(xilcm.vctrl)"
@@ -185,8 +210,9 @@ def full(output, tuned, centre, where):
         first = loopmeas.first_edge(blocks.ring_crossings(where / "free.txt"), blocks.PRE_RUN, centre["pulse_delay"] + EDGE / 2,
                                     centre["centred"], fraction, blocks.PRE_RUN + 1e-9)
         release = first + FULL_RELEASE
-        source = blocks.reference_pwl(first, LIMIT + 3 * SPAN, f"{supply}")
-        session.command(f"alter @vref[pwl] = [ {source[4:-1]} ]",
+        # a pulse source, because alter takes no PWL as long as microseconds of reference edges
+        session.command(f"alter @vref[pulse] = [ 0 {supply} {first:.12g} {EDGE:g} {EDGE:g} "
+                        f"{0.5 / REFERENCE - EDGE:.12g} {1 / REFERENCE:.12g} ]",
                         f"alter @vpd_en[pwl] = [ 0 0 {release:.12g} 0 {release + EDGE:.12g} {supply} 1 {supply} ]",
                         f"alter @vpreset[pwl] = [ 0 {supply} {release:.12g} {supply} {release + EDGE:.12g} 0 1 0 ]",
                         "delete all", f"stop when time > {release + 2 * SPAN:.6e}", "resume")
@@ -228,17 +254,32 @@ def full(output, tuned, centre, where):
 
 def measure(output):
     base = ngspice.folder(f"loop{output}")
-    tuned = blocks.tuning(output, base / "tuning", TUNE_TOLERANCE)
+
+    # a fresh ring keeps slowing for microseconds as its bank settles, so run 2 trims for the
+    # frequency that it must have in its window, not at its trim, from the free run's own drift
+    def centre_blocks(tuned, free):
+        centre = blocks.centring(output, tuned, free, base / "centring")
+        divided = blocks.divided_path(output, tuned, free, base / "divided")
+        first = blocks.PRE_RUN + blocks.TUNE_SETTLE + EDGE
+        window = free.frequency(first + WINDOW[0] / REFERENCE, first + WINDOW[1] / REFERENCE)
+        slowing = free.frequency(blocks.PRE_RUN - blocks.TRIM_MEASURE, blocks.PRE_RUN) - window
+        return {**centre, **blocks.path_figures(centre, divided), "divided": divided, "slowing": slowing,
+                "window_frequency": window}
+
+    tuned = blocks.tuning(output, base / "tuning", TUNE_TOLERANCE, then=centre_blocks)
+    centre = tuned.pop("then")
     log(f"{output} MHz blocks: band {tuned['band']} at vmid {tuned['vmid']:.4f} V "
         f"({tuned['measured'][tuned['band']] / 1e6:.2f} MHz); free-running at {tuned['frequency'] / 1e6:.4f} MHz "
         f"with vctrl {tuned['vctrl']:.4f} V; gain {blocks.fit(tuned)[0] / 1e6:.0f} MHz/V")
-    centre = blocks.centring(output, tuned, base / "centring", trim=True)
-    log(f"{output} MHz blocks: the centred run's ring free-ran at {centre['free_running'] / 1e6:.3f} MHz, Vctrl "
-        f"trimmed to {centre['vctrl']:.4f} V")
-    log(f"{output} MHz blocks: centred offset {centre['centred'] * 1e12:.2f} ps, pull {centre['pull']:.3f} of the "
-        f"error a pulse (lock range {centre['lock'] / 1e6:.1f} MHz), pulse centre {centre['pulse_delay'] * 1e12:.1f} ps "
-        f"and width {centre['pulse_width'] * 1e12:.1f} ps, ref_pd {centre['ref_pd']['delay'] * 1e12:.1f} ps, "
-        f"div_out {centre['div_out']['delay'] * 1e12:.1f} ps after the reference edge")
+    log(f"{output} MHz blocks: centred offset {centre['centred'] * 1e12:.2f} ps after {centre['pulses']} pulses at the "
+        f"ring's own {centre['free_running'] / 1e6:.3f} MHz (free run matched within {centre['match'] * 1e12:.2f} ps), "
+        f"pull {centre['pull']:.3f} of the error a pulse (lock range {centre['lock'] / 1e6:.1f} MHz); the free run "
+        f"slows by {centre['slowing'] / 1e6:.2f} MHz from run 2's trim to its window")
+    log(f"{output} MHz blocks: pulse centre {centre['pulse_delay'] * 1e12:.1f} ps (falling edge "
+        f"{centre['pulse_fall_delay'] * 1e12:.1f} ps) and width {centre['pulse_width'] * 1e12:.1f} ps, ref_pd "
+        f"{centre['ref_pd']['delay'] * 1e12:.1f} ps, div_out {centre['div_out']['delay'] * 1e12:.1f} ps after the "
+        f"reference edge (counted crossing {centre['counted_rise'] * 1e12:.1f} ps, divided path "
+        f"{centre['divided']['rise'] * 1e12:.1f} ps)")
     if FULL:
         result = dict(tuned=tuned, centre=centre, full=full(output, tuned, centre, base / "full"))
         (base / "result.json").write_text(json.dumps(result, indent=1, default=float))
@@ -255,7 +296,9 @@ def measure(output):
         log(f"{output} MHz run 2: offset {run2['error'] * 1e12:+.2f} ps, drift {run2['drift'] * 1e12:+.2f} ps, "
             f"worst {run2['worst'] * 1e12:.1f} ps; div_out {run2['count']['frequency'] / 1e6:.4f} MHz, slip "
             f"{'high' if run2['count']['slip'] else 'low'}; offset moving at most {run2['sign']['largest'] * 1e12:.2f} and "
-            f"last {run2['sign']['last'] * 1e12:.2f} ps a period ({'right' if run2['sign']['right'] else 'wrong'} sign)")
+            f"last {run2['sign']['last'] * 1e12:.2f} ps a period ({'right' if run2['sign']['right'] else 'wrong'} sign); "
+            "period means " + ", ".join(f"{value * 1e12:+.1f}" for value in run2["sign"]["means"]) + " ps"
+            + ("; sidebands at 100 and 200 MHz {:.1f} and {:.1f} dBc".format(*run2["sidebands"]) if "sidebands" in run2 else ""))
     (base / "result.json").write_text(json.dumps(result, indent=1, default=float))
     return result
 
@@ -304,10 +347,12 @@ def main():
         for name, value in results.get(output, {}).items():
             print(f"{name} = {value:.6g}")
             print(f"{name}_{output} = {value:.6g}")
+    how, first, second = ("settling and final window", "full run", "final window") if FULL else \
+        ("run 1 settling, run 2 count and sign", "run 1", "run 2")
     for output, values in results.items():
-        log(f"{output} MHz: locked {values['locked']} (run 1 settling, run 2 count and sign); start error "
-            f"{values['start_error_ps']:.0f} ps (run 1); phase error {values['phase_error_ps']:.2f} ps (run 2)"
-            + (f"; spur {values['spur_dbc']:.1f} dBc, power {values['power_mw']:.2f} mW (run 2)" if output == 1200 else ""))
+        log(f"{output} MHz: locked {values['locked']} ({how}); start error "
+            f"{values['start_error_ps']:.0f} ps ({first}); phase error {values['phase_error_ps']:.2f} ps ({second})"
+            + (f"; spur {values['spur_dbc']:.1f} dBc, power {values['power_mw']:.2f} mW ({second})" if output == 1200 else ""))
     base = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     for where, seconds in sorted(ngspice.USAGE):
         log(f"cpu {Path(where).resolve().relative_to(base)}: {seconds:.1f} s")

@@ -187,8 +187,9 @@ def final_window(centres, offsets, centred, period, start, span, least):
     return float(error.mean()), float(slope * span), float(np.max(np.abs(error)))
 
 
-def spur_dbc(time, signal, start, periods, reference, carrier, sidebands):
-    """Largest sideband of signal at carrier +- k reference, k = 1 to sidebands, relative to the carrier.
+def spur_dbc(time, signal, start, periods, reference, carrier, sidebands, only=None):
+    """Largest sideband of signal at carrier +- k reference, k = 1 to sidebands (or k = only),
+    relative to the carrier.
 
     The window holds a whole number of reference periods from start, so every line falls on a bin.
     The signal is resampled on a uniform grid of 1 ps before the transform.
@@ -204,7 +205,8 @@ def spur_dbc(time, signal, start, periods, reference, carrier, sidebands):
     if abs(ratio - round(ratio)) > 1e-9:
         raise MeasureError("the carrier is not a harmonic of the reference")
     centre = int(round(ratio)) * periods
-    lines = [centre + sign * k * periods for k in range(1, sidebands + 1) for sign in (-1, 1)]
+    orders = range(1, sidebands + 1) if only is None else [only]
+    lines = [centre + sign * k * periods for k in orders for sign in (-1, 1)]
     if min(lines) <= 0 or max(lines) >= spectrum.size:
         raise MeasureError("a sideband falls outside the spectrum")
     if spectrum[centre] <= 0:
@@ -248,29 +250,72 @@ def pull_fraction(errors, period, floor=2e-12):
     return pull
 
 
-def path_timing(time, signal, supply, reference_edge, frequency, after):
-    """Delay of a clock's rising edge after the reference's, folded into one reference period, its
-    high time and its 20 to 80 % rise, averaged over the edges after a time."""
+def placed_pulses(marks, first, count, spacing, shift, lead):
+    """Pulse centres that inject a ring at its own free-running frequency: every spacing-th crossing
+    of its free run from index first, moved by shift, less lead (the ring then crosses lead after
+    each pulse until it is pulled)."""
+    marks = finite(marks)[0]
+    last = first + spacing * (count - 1)
+    if first < 0 or count < 1 or spacing < 1 or last >= marks.size:
+        raise MeasureError(f"{marks.size} free-running crossings, pulse {count} needs crossing {last}")
+    return marks[first + spacing * np.arange(count)] + shift - lead
+
+
+def delay_from(found, marks):
+    """Mean time from the latest mark before each found edge to that edge."""
+    found, marks = finite(found, marks)
+    marks = np.sort(marks)
+    if found.size == 0 or marks.size == 0:
+        raise MeasureError("no edges or no marks to time them from")
+    before = np.searchsorted(marks, found) - 1
+    if np.any(before < 0):
+        raise MeasureError("an edge comes before the first mark")
+    return float(np.mean(found - marks[before]))
+
+
+def rise_time(time, signal, supply, after):
+    """Mean 20 to 80 % time of the rising edges after a time."""
     time, signal = finite(time, signal)
     rises = edges.crossings(time, signal, supply / 2, "rise")
-    falls = edges.crossings(time, signal, supply / 2, "fall")
     rises = rises[rises > after]
-    if rises.size < 2:
-        raise MeasureError(f"{rises.size} rising edges after {after:g} s, too few for a delay")
-    period = 1 / frequency
-    delay = (rises - reference_edge) % period
-    if np.ptp(delay) > period / 2:
-        raise MeasureError("the clock's delay wraps across a reference period")
-    following = falls[np.searchsorted(falls, rises[0]):]
-    count = min(rises.size, following.size)
-    if count == 0:
-        raise MeasureError("no falling edge after the rising ones")
     low = edges.crossings(time, signal, 0.2 * supply, "rise")
     high = edges.crossings(time, signal, 0.8 * supply, "rise")
-    starts = low[np.searchsorted(low, rises) - 1]
+    if rises.size == 0 or low.size == 0 or high.size == 0:
+        raise MeasureError(f"no whole rising edge after {after:g} s")
+    starts = low[np.clip(np.searchsorted(low, rises) - 1, 0, low.size - 1)]
     ends = high[np.minimum(np.searchsorted(high, rises), high.size - 1)]
-    return dict(delay=float(delay.mean()), high=float(np.mean(following[:count] - rises[:count])),
-                edge=float(np.mean(ends - starts)))
+    if np.any(starts > rises) or np.any(ends < rises):
+        raise MeasureError("a rising edge does not pass 20 and 80 % of the supply")
+    return float(np.mean(ends - starts))
+
+
+def initial_solution(text):
+    """Node voltages of the table that ngspice prints as a transient starts, by name; branch
+    currents are left out."""
+    _, found, table = text.partition("Initial Transient Solution")
+    if not found:
+        raise MeasureError("ngspice printed no initial transient solution")
+    levels = {}
+    for line in table.splitlines():
+        words = line.split()
+        if not words or set(line.strip()) <= {"-", " "}:
+            if levels:
+                break
+            continue
+        if words[0] == "Node" and words[-1] == "Voltage":
+            continue
+        if len(words) != 2:
+            raise MeasureError(f"unreadable line in the initial transient solution: {line!r}")
+        name, value = words
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasureError(f"unreadable level in the initial transient solution: {line!r}") from None
+        if "#" not in name:
+            levels[name] = number
+    if not levels:
+        raise MeasureError("the initial transient solution holds no node voltage")
+    return levels
 
 
 def divided_count(time, divided, slip, supply, start, stop, reference, tolerance):

@@ -4,18 +4,12 @@ import math
 
 import numpy as np
 
-from edges import MeasureError, crossings
+from edges import MeasureError, crossings, track
 
 
 def period_average(time, signal, period, stop, periods):
     """Mean of signal over the last whole periods before stop, by trapezoidal integration."""
-    time, signal = np.asarray(time, float), np.asarray(signal, float)
-    if time.shape != signal.shape or time.size < 2:
-        raise MeasureError("time and signal need the same length, two samples or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise MeasureError("a sample is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not increase")
+    time, signal = track(time, signal)
     if period <= 0 or periods < 1 or int(periods) != periods:
         raise MeasureError(f"need a positive period and a whole number of periods, not {period} and {periods}")
     start = stop - periods * period

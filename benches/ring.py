@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import resource
 import sys
 from pathlib import Path
 
@@ -16,8 +17,7 @@ TARGETS = (600e6, 800e6, 1000e6, 1200e6)
 VCTRL_LOW, VCTRL_HIGH = 0.4, 1.4
 VMID_TOLERANCE = 0.03
 NEAR_1200 = 0.10
-STEPS_PER_CYCLE = 25
-PUSH_STEPS_PER_CYCLE = 40
+STEPS_PER_CYCLE = 50
 MARGIN = 1.03
 LONG = 1e-6
 
@@ -33,8 +33,16 @@ PUSH_MEASURE_CYCLES = 3
 PUSH_STEP = 0.01
 KV_STEP = 0.025
 
-# the first group has no band before it, so its step suits 3.5 GHz
-FIRST_STEP = 1 / (3.5e9 * STEPS_PER_CYCLE)
+# a group's step is a fiftieth of the period of the band before it at 0.4 V, which runs faster
+# than every segment of the group. the first group has no band before it: a short run from the
+# operating point, at a step that suits 3.5 GHz, reads band 0 at 0.4 V, which is within 0.3 % of
+# its settled frequency 1 ns after the start, and the group's step is a fiftieth of that period
+# MARGIN short. the pushing run's steps speed its band by up to 1.5 %, so its step is also a
+# fiftieth of a period MARGIN short. a band's period at each level is expected to be its
+# predecessor's times BAND_RATIO until two bands have run
+PROBE_STEP = 1 / (3.5e9 * STEPS_PER_CYCLE)
+PROBE_START = 1e-9
+BAND_RATIO = 1.04
 
 
 def deck():
@@ -45,6 +53,11 @@ def deck():
     body += ["* injection idle", "vpulse pulse 0 0", "vpulse_b pulse_b 0 {vdd}"]
     body += [f"vctrl vctrl 0 dc {VCTRL_LOW}"]
     body += blocks.kick(False)
+
+    # klu gives the same time points and figures as the default solver here, about a tenth faster.
+    # the step is bounded at a fiftieth of a cycle, so the truncation limit is loosened from 7 to 20:
+    # at 7 it rejected 5 % of the points at the slower groups' edges, and the figures move by 0.04 at most
+    body += [".option klu trtol=20", ".save v(ring_p) v(ring_n) v(vmid) i(vring)"]
     return ngspice.deck(f"ring bands at {ngspice.corner()[0]}", "\n".join(body), [blocks.TOP, ngspice.standard_cells()])
 
 
@@ -55,7 +68,7 @@ class Transient:
     def __init__(self, session, where, name, step):
         self.session, self.where, self.name, self.step = session, where, name, step
         self.now, self.started = 0.0, False
-        self.crossing = self.period = None
+        self.crossing = None
 
     def run_to(self, time):
         self.session.command("delete all", f"stop when time > {time:.6e}")
@@ -73,25 +86,30 @@ class Transient:
 
     def segment(self, settle, cycles, period, earliest=0.0):
         """Run from now until cycles whole cycles of the ring have passed, counted from its first
-        rising crossing at least settle periods after now (and after earliest); returns their
-        frequency and the data of that window."""
+        crossing, rising or falling, at least settle periods after now (and after earliest);
+        returns their frequency and the data of that window. period is the expected period."""
         start = max(self.now + settle * period, earliest)
         if self.crossing is None:
-            target = start + (cycles + 1.1) * period * MARGIN
+            first = start + period / 2
         else:
-            first = self.crossing + np.ceil((start - self.crossing) / period) * period
-            target = first + (cycles + 0.1) * period * MARGIN
+            first = self.crossing + np.ceil((start - self.crossing) / (period / 2)) * period / 2
+        target = first + (cycles * MARGIN + 0.05) * period
         for _ in range(20):
             time_points, signals = self.run_to(target)
-            crossings = edges.crossings(time_points, signals["p"] - signals["n"], 0.0, "rise")
-            after = crossings[crossings > start]
-            if after.size >= cycles + 1:
-                first, last = after[0], after[cycles]
-                window = (time_points >= first) & (time_points <= last)
-                self.crossing, self.period = float(crossings[-1]), float(crossings[-1] - crossings[-2])
-                return cycles / (last - first), {key: value[window] for key, value in signals.items()}
-            seen = float(np.max(np.diff(crossings[-3:]))) if crossings.size >= 3 else period
-            target = self.now + (cycles + 1 - after.size + 0.1) * seen * MARGIN
+            differential = signals["p"] - signals["n"]
+            window = edges.whole_cycles(time_points, differential, 0.0, start, cycles)
+            found = np.sort(np.concatenate([edges.crossings(time_points, differential, 0.0, direction)
+                                            for direction in ("rise", "fall")]))
+            if window is not None:
+                first, last = window
+                inside = (time_points >= first) & (time_points <= last)
+                if np.count_nonzero(inside) < cycles * STEPS_PER_CYCLE:
+                    raise edges.MeasureError(f"{np.count_nonzero(inside)} time points in {cycles} cycles from "
+                                             f"{first:.4e} s, fewer than {STEPS_PER_CYCLE} a cycle")
+                self.crossing = float(found[-1])
+                return cycles / (last - first), {key: value[inside] for key, value in signals.items()}
+            missing = 2 * cycles + 1 - np.count_nonzero(found > start)
+            target = self.now + (missing / 2 * MARGIN + 0.05) * period
         raise edges.MeasureError(f"the ring gave too few crossings after {start:.4e} s")
 
 
@@ -100,13 +118,23 @@ def set_band(session, band):
         session.command(f"alter vband{bit} dc = {((band >> bit) & 1) * blocks.vdd():.4f}")
 
 
-def run_group(session, where, bands, vmid, periods):
+def probe(session, where):
+    """Band 0 at 0.4 V, the fastest segment of the bench, about 1 ns after a start from the operating point (Hz)."""
+    set_band(session, 0)
+    session.command(f"alter vctrl dc = {VCTRL_LOW:.5f}")
+    frequency, _ = Transient(session, where, "probe.txt", PROBE_STEP).segment(0, 1, 1 / 2.4e9, PROBE_START)
+    session.command("destroy all")
+    return frequency
+
+
+def run_group(session, where, bands, vmid, periods, ratios):
     """The bands of one group in one transient, each with vctrl at 0.4 V, vmid and 1.4 V. Returns,
     for each band, its three frequencies (same order) and its supply current, common mode and swing
-    at vmid."""
+    at vmid, with the last band's periods and the ratio of each to the band before."""
     levels = (VCTRL_LOW, vmid, VCTRL_HIGH)
-    step = FIRST_STEP if periods is None else periods[0] / STEPS_PER_CYCLE
-    guess = periods or [1 / 2e9, 1 / 1.6e9, 1 / 1.2e9]
+    step = 1 / (probe(session, where) * MARGIN * STEPS_PER_CYCLE) if periods is None else periods[0] / STEPS_PER_CYCLE
+    guess = list(periods or [1 / 2e9, 1 / 1.6e9, 1 / 1.2e9])
+    ratios = list(ratios)
     transient = Transient(session, where, f"group_{bands[0]:02d}.txt", step)
     results = {}
     for index, band in enumerate(bands):
@@ -116,8 +144,10 @@ def run_group(session, where, bands, vmid, periods):
             session.command(f"alter vctrl dc = {levels[level]:.5f}")
             earliest = START_TIME if index == 0 and level == 0 else 0.0
             settle = BAND_SETTLE if level == 0 else SETTLE
-            frequency, window = transient.segment(settle, 1, guess[level], earliest)
+            frequency, window = transient.segment(settle, 1, guess[level] * ratios[level], earliest)
             found.append((frequency, window))
+            if periods is not None or index > 0:
+                ratios[level] = 1 / (guess[level] * frequency)
             guess[level] = 1 / frequency
         supply, plus, minus = found[1][1]["supply"], found[1][1]["p"], found[1][1]["n"]
         results[band] = ([frequency for frequency, _ in found],
@@ -126,7 +156,7 @@ def run_group(session, where, bands, vmid, periods):
         print(f"band {band:2d}: " + " ".join(f"{frequency / 1e6:7.1f}" for frequency, _ in found) + " MHz",
               file=sys.stderr, flush=True)
     session.command("destroy all")
-    return results, guess
+    return results, guess, ratios
 
 
 def run_pushing(session, where, band, vmid, frequency):
@@ -138,7 +168,7 @@ def run_pushing(session, where, band, vmid, frequency):
     supply = blocks.vdd()
     set_band(session, band)
     session.command(f"alter vctrl dc = {vmid:.5f}")
-    transient = Transient(session, where, "pushing.txt", 1 / (frequency * PUSH_STEPS_PER_CYCLE))
+    transient = Transient(session, where, "pushing.txt", 1 / (frequency * MARGIN * STEPS_PER_CYCLE))
     period = 1 / frequency
     found = [transient.segment(0, PUSH_MEASURE_CYCLES, period, START_TIME)[0]]
     for rise, shift in [(PUSH_STEP, PUSH_STEP), (-PUSH_STEP, -PUSH_STEP), (0.0, KV_STEP), (0.0, -KV_STEP)]:
@@ -158,13 +188,14 @@ def main():
         session.command("destroy all")
         if not 0.4 * blocks.vdd() < vmid < 0.6 * blocks.vdd():
             raise edges.MeasureError(f"vmid is {vmid:.3f} V, far from half the supply")
-        results, periods = {}, None
+        results, periods, ratios = {}, None, [BAND_RATIO] * 3
         for first in range(0, BANDS, GROUP):
-            found, periods = run_group(session, where, list(range(first, first + GROUP)), vmid, periods)
+            found, periods, ratios = run_group(session, where, list(range(first, first + GROUP)), vmid, periods, ratios)
             results.update(found)
         low, middle, high = (np.array([results[band][0][level] for band in range(BANDS)]) for level in range(3))
         nearest = int(np.argmin(np.abs(middle - 1.2e9)))
         nominal, up, down, faster, slower = run_pushing(session, where, nearest, vmid, middle[nearest])
+        session.command("rusage all")
 
     table = np.column_stack([np.arange(BANDS), low, high])
     np.savetxt(where / "bands.txt", table, fmt=["%d", "%.6e", "%.6e"], header="band  f(vctrl 0.4)  f(vctrl 1.4)")
@@ -197,6 +228,8 @@ def main():
     print(f"common_mode_max_v = {max(figure['common_mode'] for figure in figures):.3f}")
     print(f"swing_min_v = {min(figure['swing'] for figure in figures):.3f}")
     print(f"ring_power_mw = {figures[nearest]['current'] * blocks.vdd() * 1e3:.3f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"CPU seconds of the ngspice runs: {used.ru_utime + used.ru_stime:.1f}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -78,6 +78,18 @@ Ring bench
 Frequencies read early after a start
    The bias line takes about 20 ns to recover from the ring's start, and the bank's open plates keep the charge of their last state. A band read within a few nanoseconds of an operating point came out up to 2.5 % off its neighbours, and a step of 3 % read as 1.5 % or 6.6 %. The bench now runs eight bands in one transient, waits 5 ns before the first of them and at least a period after every step.
 
+Frequencies read at 25 steps a cycle
+   The bench had dropped to 25 time points a cycle of the band before each group, half of what a frequency needs. Its frequencies then came out up to 0.3 % low (band 8 at 0.4 V, tt: 1762.4 against 1767.8 MHz), and step_1200_pct read 4.91 % where 50 steps give 4.81 %. The bench runs at 50 steps a cycle again. A group's step is a fiftieth of the period of the band before it at 0.4 V, the pushing run's a fiftieth of a period 3 % short, and a window with fewer than 50 time points a cycle fails.
+
+Figures follow where a window starts
+   A window begins 0.8 or 1.8 periods after a step, while the frequency still settles by 0.1 to 0.3 %. Two runs at tt that differed only in how far the transient ran past each window gave step_1200_pct 4.81 and 4.73 %, step_max_pct 5.25 and 5.18 % and pushing_pct 0.408 and 0.397, which is the resolution of these figures. A window now starts at the first crossing in either direction, and the run stops 5 % of a period after the crossing that it needs, which gives 4.80 %, 5.13 % and 0.400 at tt. This is open.
+
+Bench over its CPU share at 50 steps
+   At 50 steps a cycle the bench takes 47,200 time points and 184,500 Newton iterations at tt, and 240 to 330 CPU seconds a corner on a machine loaded to 8 runs, against a share of 3 minutes. Run side by side with the 25-step bench at tt, it took 236 CPU seconds against 209. Shorter runs past each window and windows from either crossing cut the time points by 12 %, and the klu solver, with the same figures, the time a point by about 11 %. Steps left to the truncation error with a loose limit (trtol 1) gave 57 to 86 points a cycle but rejected 31 % of them and cost 1.7 times as much. The step is fixed for a whole transient, so the slower segments of a group run up to 1.5 times finer than they need, and each of the eight groups restarts from its operating point and waits 5 ns. This is open.
+
+Bench still over its CPU share at 50 steps
+   ngspice keeps the maximum step of a transient until it ends, so a group can only run at a fiftieth of its fastest segment's period. Three changes leave the figures within their resolution. The first group takes its step from a 1 ns run of band 0 at 0.4 V instead of a 3.5 GHz bound, the truncation limit is loosened from trtol 7 to 20 because the step is bounded anyway, and the session keeps only the four vectors that the bench reads. At tt the bench then takes 41,775 time points and 167,800 Newton iterations against 47,205 and 184,500, with 400 rejected points against 2,297. Over the three corners step_1200_pct moves by 0.021 at most (4.776 % at tt), step_max_pct by 0.011 and pushing_pct by 0.0023. Device bypass (bypass=1) took about a fifth off the time but moved pushing_pct from 0.400 to 0.351 and kv_1200_mhz_per_v from −733 to −752 MHz/V at tt, so it is not used. Run side by side with the previous bench at ff_cold, it took 296 CPU seconds against 316 (44,461 time points against 47,215), and it takes about 230 CPU seconds at tt and ss_hot, all against a share of 180. What remains is the vmid and 1.4 V segments run at the 0.4 V step and the group restarts, and both can only go by giving each level its own transient, which changes what precedes every window and with it the figures. This is open.
+
 Injection bench
 ---------------
 
@@ -95,6 +107,12 @@ Centring without the divider
 
 Adler's law misses both edges
    The ring's response to the pulses is not a sine. From the locked offsets at 1.2 % and at 1.6 % the law predicted a lower edge of 1.96 and 2.02 % at tt where 2.52 % locks, and an upper edge of 3.32 % where 3.22 % slips. Each lock near an edge now renews the prediction and a failed trial narrows the search from the failure, but the edges still take about five trials each. Open.
+
+Adler points blind to the edges
+   At all three corners the locked offsets at 1.6 % either side lay 61 to 67 ps and 118 to 121 ps from the centred point, while the lower edge ran from 2.5 % (ff_cold) to 3.4 % (ss_hot). The pull flattens well before a quarter period and peaks at a phase that differs by corner, so no law through those points can place an edge. The Adler points were removed. A trial that fails now gives its own estimate of the edge, because the strongest pull that its phase track meets, averaged over two pulses, equals the drift at the edge. On the lower side a first trial at 3.2 % put the edge within 0.05 % of the final bracket at every corner. On the upper side a fast slip passes the peak in a few pulses and reads short, by about 1 % at ss_hot (2.65 % from a trial at 4.33 %, where 3.59 % locks). The upper search therefore starts at 1.15 times the lower edge and steps out by the resolution. The search now takes 4 to 6 trials a corner, and this closes the note above.
+
+Bench over its CPU share after the trial changes
+   Still open at tt and ff_cold. The strength-7 trials moved to make strength7, the Adler points were removed, a trial is checked in every low phase of the reference from 25 ns on and the next one stops the reference there, and the free run before a trial was cut from 10 to 6 ns. The bench then took 651, 456 and 712 CPU seconds at tt, ss_hot and ff_cold (other runs kept the load average at 6 to 7) against 480, where the earlier bench took 1114 at tt on the same machine. A second run at tt with the load at 3 to 6 took 579. Two trials a side are the floor, because a trial that locks just inside an edge settles only after 90 to 110 ns and one just outside slips after 90 to 120 ns, at about 1 CPU second a nanosecond. Fewer time points do not help. The local truncation test rejects 7 % of the points at 40 steps a cycle but 16 and 23 % at 32 and 25, and at 25 steps the CPU per nanosecond fell by only 16 % while the centred offset moved by 2 ps.
 
 Output buffer
 -------------
@@ -261,6 +279,21 @@ Divided path without an operating point at ff_cold
 Rows met after the replica change
    With pulsegen's present replica path the null lies 5.5 to 44.8 ps from the centred point over the 20 mismatch seeds at tt, and 4.4, 3.0 and 5.3 ps at tt, ss_hot and ff_cold, so both detector rows are met. This closes the note on the mismatch row above.
 
+Band search overshot
+   The next band was predicted from a rise of 1/f by 2.5 % of band 0's per code, where the bank gives 5.8 to 8.8 %, so the search ran bands 12, 8 and 10 at tt and four bands at ss_hot. With 7 % it runs two bands at tt and ss_hot and three at ff_cold. Every band after the first now starts a free-running run, whose first cycles serve as its trial, and the run of the chosen band goes on.
+
+Figures move by about 1 ps with numerical detail
+   At ff_cold the free-running run, whose operating point is now found from another starting solution, placed the reference edges 0.4 fs from where they were, and the injection run took other time steps. The centred offset moved by 0.8 ps, and phase_error_ps went from 5.29 ps to 4.61 or 4.83 ps, depending on the solution that the operating point started from. At tt the reference path's 10 to 90 % edge came out 72.6 ps against 73.1 ps in the same way, the detector's own null followed by 0.95 ps, and phase_error_ps went from 4.35 to 5.40 ps. A 100 ps step limit in place of 50 ps in the detector-alone run moved the nulls by up to 2.6 ps. Over the 20 mismatch seeds the figure moved by at most 1.0 ps (seed 15, 25.25 to 24.25 ps), and they now span 5.54 to 44.73 ps. The resolution of phase_error_ps is therefore about 1 ps, and the edge time from the two edges of one period is its most sensitive input. This is open.
+
+Operating point with klu on seed 9
+   With the klu solver the injection run's operating point, source stepping first, had not converged after 6 CPU minutes on mismatch seed 9 at tt, where the default solver finds it at once. The injection run and the divided path keep the default solver, and klu serves the free-running, static and detector-alone runs.
+
+Still over the CPU share after the band search
+   Run alternately with the previous bench on the same machine (tt, load about 8), the bench took 71 and 52 CPU seconds against 77 and 95, so about 0.72 of the previous cost, or 0.87 to 1.19 CPU minutes a run against 0.8 (those two runs still used klu in the injection run). On the 20 seeds the ngspice runs took 50 to 84 CPU seconds a run at the same load. The detector-alone run (33,000 Newton iterations), the injection run (6,500) and the divided path (3,600, mostly waiting for the divider's first toggles after its power-up) are unchanged. A shorter settling time before the divided path's edges changed nothing, because the divider first toggles 8 ns after power-up, and starting the divider from its own operating point did not bring its toggles earlier and moved the divided delay by 0.26 ps. A coarser ring step (25 a cycle) moved the input skew by about 3 ps. This is open.
+
+Own null at code 0 moves with the output
+   Run alone at tt with the 600 MHz input edges of the loop bench and the detector at code 0, the detector's own null moved +24.3, +2.8 and −6.8 ps at an output of 0.4, 0.9 and 1.4 V, against the 3 ps that its budget allows, and the 0.4 V point still moved 11 ps in its last period. The bench runs code 3 only, so no row sees this, and the own null also moves by about 2.6 ps with the input edges' rise times. This is open.
+
 Closed loop
 -----------
 
@@ -356,6 +389,36 @@ Transient operating point leaves the detector unsettled
 Loop bench over its CPU share
    The bench takes 22.3 (tt), 14.0 (ss_hot) and 25.6 (ff_cold) CPU minutes a corner against 8, measured on the shared machine. Run 2 alone takes 4 to 9 minutes at about 38 ms a time point, and each centred run 2 to 4. The operating point by transient alone saved 10 s a run at tt but left the detector and divider unsettled, so it was dropped. This is open.
 
+Centred point taken with the ring off its target
+   The centred run trimmed Vctrl by one secant step from a frequency measured before the step, and then injected at exactly 200 MHz without measuring the ring again. At ff_cold, 600 MHz, the ring had free-run at 603.2 MHz before the step, and the centred offset came out at 106.9 ps where the injection bench finds 8 to 15 ps. With a lock range of 8 to 16 MHz at 600 MHz, a residual error of a few megahertz moves the injection point by tens of picoseconds, and run 2, measured from that point, gave a static phase error of 164.6 ps. The centred run now injects the ring at its own free-running frequency, placed from a free run of the tuning deck that starts exactly as it does, so the centred point no longer depends on the ring's frequency error. At ff_cold, 600 MHz, it gives 22.4 ps, and run 2 gives a static phase error of 26.1 ps before the fixes below.
+
+Centring pulses moved by a growing source
+   The centred run first added two pulses at a time by altering the reference's PWL to a longer one mid-run. After the first such change the pulses landed up to 130 ps off their edges, alternately early and late (600 MHz, ss_hot). Every pulse up to the most that the run may take now goes into the source at once, and the run is only resumed for more.
+
+Run 2 pulled away after its release
+   With the top started from run 1's state, run 2's offset moved by 20 to 40 ps within 40 ns of the release at every corner and ratio (tt, 600 MHz: −19 to +45 ps, with Vctrl up by 3.2 mV), and then turned back. The loop state was released at the first divided edge, where the 200 MHz triangle on C1 is at an extreme, and the detector's nodes were taken at run 1's last time point, at an arbitrary phase of its cycle. The state is now released midway between the divided edge and the next ref_pd edge, where the ripple passes its mean, with the detector's nodes taken as means over run 1's last reference period. The detector's inputs are also timed as pairs (true minus complement), as its cells switch. Run 2 at 1200 MHz then moved by at most 2 ps a period.
+
+Ring slowing through run 2's window
+   After that fix run 2 stood still at 1200 MHz, but at +7.9 to +14.9 ps from the centred point against run 1's +1.0 to +3.4 ps. A fresh ring keeps slowing as its bank settles: the free run at the tuned Vctrl slows by 1.8 (ff_cold) to 3.1 MHz (ss_hot) between run 2's trim measurement (12 to 20 ns) and its window, which is about 0.1 of the lock range. Run 2 now trims for the frequency that it needs in its window plus the free run's own slowing, and holds Vctrl from the start where the free run would reach it. At 1200 MHz run 2 then sits at +3.1 to +4.2 ps, within 2 ps of run 1, and drifts by 6.5 to 7.5 ps across its window. At 600 MHz the slowing (0.7 to 1.4 MHz) is a larger share of the lock range, and the offset still drifts by up to 19 ps across the window (ss_hot). This is open.
+
+Loop bench still over its CPU share
+   With the centring at the ring's own frequency (about 45 s a ratio against 150 to 230 s) and run 2 started without an operating point, with one trim step and the KLU solver, the bench took 11.3 (tt), 10.1 (ss_hot) and 14.8 (ff_cold) CPU minutes on the shared machine with about eight runs on its eight cores, against 18.5, 15.9 and 23.8 in the last sign-off and a share of 10. Run 2 still takes 4 to 8 minutes a corner at 5 to 6 ms a Newton iteration, and the free run that the centring and run 2's trim need adds 15 to 45 s a ratio to the tuning deck. A coarser maximum step in run 2 (a thirtieth of a period in place of a fortieth) saved nothing, because the truncation error then rejected more points. This is open.
+
+Reference spur from the crossing under the pulse
+   The reference spur at 1200 MHz was missed at every corner. Attempts, each run 2 at 1200 MHz: the last sign-off gave −33.1 (tt), −29.0 (ss_hot) and −32.2 dBc (ff_cold), with the offset moving 1 to 12 ps a period. Centring at the ring's own frequency and a start from the centring deck's levels gave −31.2, −32.1 and −27.3 dBc, with the offset moving 20 to 40 ps after the release. Releasing the loop state at the ripple's mean, with the detector's inputs timed as pairs, gave −33.3 dBc at ss_hot with the offset steady at +15 ps. Trimming for the ring's slowing gave −34.6 (tt), −35.0 (ss_hot) and −32.6 dBc (ff_cold) with the offset at +3 to +4 ps, and with the centred point then taken over three pulse pairs −34.4, −34.8 and −32.7 dBc. In that run the clk_out edge that the ring crossing under each pulse makes comes 20 ps early against the other five of the 200 MHz cycle, and its high time is 20 ps longer, because the injected current pulls that crossing. That gives nearly equal lines at ±200 and ±400 MHz (−34.6 and −35.6 dBc at tt). The static offset (about 4 ps, near −48 dBc), the rising- against falling-edge pulses (the ±100 MHz lines, −51 to −54 dBc) and the Vctrl ripple (1.7 to 1.9 mV peak to peak, about −57 dBc) lie well below it. The spur is therefore set by the injection at the output stage's crossing, and a static trim cannot lower it. Taking clk_out from a ring stage whose crossing lies away from the pulse might avoid it, which is untried. This is open.
+
+Loop bench at ff_cold over its CPU share
+   At ff_cold the bench takes about 14.7 CPU minutes against 11.3 at tt and a share of 10. Run 2 has no operating point, and its accepted time points lie near the floor that its step limit sets (6,575 at 1200 MHz against 6,137 at tt), so the extra time goes to rejected points and Newton iterations. At 1200 MHz 1,011 points were rejected for truncation error against 441 at tt (1,106 against 883 at 600 MHz), and Newton took 5.6 iterations a point against 4.9 (6.6 against 5.1 at 600 MHz), at 4 to 6 ms an iteration. The centring deck spent about 17 s of its 50 to 76 s on its operating point, where gmin stepping fails before source stepping succeeds. At ff_cold that deck now goes to source stepping at once, which gives the same levels and the same figures with 13 to 17 % fewer iterations. KLU in the tuning deck saved nothing, and half the step limit in run 2 at 600 MHz cost 8 % more. In replays of run 2 at 1200 MHz, twice the truncation tolerance (trtol 14) cut the rejected points from 1,011 to 165 and the iterations by 10 %, but moved the spur from −32.7 to −33.5 dBc and the drift from +5.6 to +1.0 ps. Device bypass saved 17 % of the time, but the ring ran 10.5 MHz slower over the trim window and the static phase error became +23.5 ps against +3.2 ps. About a fifth of run 2 is the free running before the first edge, which its trim needs, and the tuning deck's free run must reach the end of run 2's window. The time an iteration takes also varies by up to 1.7 times with the machine's load. This is open.
+
+Ring frequency moves with the step limit
+   Replayed at ff_cold, 600 MHz, with half the step limit, the top's ring ran 1.0 MHz faster over run 2's trim window (600.84 against 599.86 MHz), and with the held Vctrl left as it was, run 2 gave a static phase error of −8.2 ps against +0.4 ps and a drift of +31.5 ps across the window against +5.6 ps. The ring's free-running frequency therefore depends on the integration by about 0.16 %, a tenth of the lock range at 600 MHz. Every deck of the bench uses the same step limit, a fortieth of a ring cycle, so the trims of the centred run and run 2 should absorb most of it, but this has not been checked with a whole bench at a finer step. This is open.
+
+Run 1's divided edge timed on the centring ring
+   The stand-in's div_out was placed N/2 periods of the centring ring after each pulse, where the ring free-runs a little off the output (1201.7 against 1200 MHz at tt), while in lock it runs at the output. Run 1 therefore settled 3.6 ps (1200 MHz) and 1.3 ps (600 MHz) late at tt, and run 2 started from there. The counted crossing is now placed N/2 periods of the output after the pulse.
+
+Full run without its reference
+   The first whole-transistor settling run from preset (make loop-full) gave no figure, because ngspice's alter refused a reference PWL of five microseconds of edges ("too many args") and the run went on with the reference idle. The full run's reference is now a pulse source, altered once to its first edge and period.
+
 Model
 -----
 
@@ -413,3 +476,48 @@ Agreement above 20 %
 Agreement bench over its CPU share
    The two transistor runs of the agreement, with the loop deck's Vctrl trim of two secant steps, cost about 2 times 160 s at tt on a loaded machine, and the bench 8.9 CPU minutes against 7 (8.3 at ss_hot, 14.9 at ff_cold). This is open. One run with a baseline fitted to the loop's own movement would halve it, at the cost of the cancellation that the second run gives.
 
+
+Injection runs stepped too coarsely
+   The fit's injection runs took 16 time steps a ring cycle, against 40 in the loop decks. Run again at 40 steps, the same deck at 600 MHz, tt, gave a pull of 0.336 a pulse against 0.409 and a centred offset of −11 ps against 51 ps, with half the misfit, for about the same CPU time, because ngspice's truncation control already sets most of the steps. The pull was too strong, and the transistor loop of the agreement was started about 60 ps from its centred point. The injection runs now take 40 steps a cycle.
+
+Injection measured in another band
+   The fit measured each output's injection in the band that a first search over three measured bands picked, at vmid, while the model and the agreement use the band of the final table at the Vctrl for the output. At ss_hot the two differed: band 22 at 621 MHz gave a pull of 0.521 a pulse at 600 MHz, band 23 at 601 MHz gave 0.435, and the agreement read 42.7 % with the first. Injection is now measured in the final band at the Vctrl that the tuning law gives for the output, and that band's free-running frequency there is measured first.
+
+Rising- and falling-edge pulses pull differently
+   After the reference step the transistor loop's error shrank by about 0.73 at rising-edge pulses and 0.64 at falling-edge ones (600 MHz, tt), which one pull a pulse cannot follow. The injection runs show the same sense once fitted with a pull for each edge: 0.312 and 0.374 a pulse at tt, 0.387 and 0.482 at ss_hot, 0.281 and 0.382 at ff_cold. The model now splits its mean pull between the two edges by the fitted ratio, the fit's injection runs step the reference by 100 ps onto a pulse of each edge, and the model's step lands first on a rising-edge pulse as the transistors' does.
+
+Detector enable moved the loop
+   The agreement's transistor loop enabled the detector after the filter's release, and the charge of the enable went into C1, which moved the ring by up to 2 % (ff_cold). Its offset then ran about 30 ps a pulse at the step, far from where the model was. The divider was also left restarting on every rising-edge pulse. The detector is now enabled while the filter is still held, the divider restarts on the first rising-edge pulse only, and the filter is released 10 ns after the first edge. The loop still moves by 5 to 10 ps a pulse after its release. With the detector enabled from the start of the run, about 40 ns before the first edge and with the filter held, it moved as much (tt), so the movement is not the enable's kick, and the agreement keeps its run without the step. The first error after the step was 76.0 ps in that run against 72.9 ps, so the agreement's transistor figures depend on the start by about 3 ps. The cause of the movement is open.
+
+Drift ramp that never ended
+   The model bench's drift ramp stepped by 0.1 % until it came within 0.01 % of its end, which a drift that is not a whole number of steps never does, so the first drift between the extremes ran into the bench's watchdog. The last step now goes exactly to the end.
+
+Agreement met, with little margin at the fourth pulse
+   With the three fixes above, error_pct is 17.9, 15.1 and 14.8 % at tt, ss_hot and ff_cold, and the fourth pulse after the step sets it at every corner (transistors −27.1, −19.0 and −25.9 ps against −22.3, −16.2 and −22.1 ps in the model). Two runs at tt whose starts differed by 1 ps of first-edge placement and 0.1 mV of Vctrl gave −22.9 and −27.1 ps at that pulse, and error_pct 3.3 and 17.9 %, because the run without the step moves by about 10 ps a pulse and its offsets vary by a few picoseconds with its start. The resolution of error_pct is therefore about 15 %, and a loop at rest when the step comes is what would narrow it. This is open.
+
+Agreement and model bench over their CPU shares
+   The agreement takes 8.0, 5.7 and 9.9 CPU minutes (tt, ss_hot, ff_cold) and the model bench 4.8, 3.9 and 7.5, on a machine with 8 to 10 runs on 8 cores, against 5 each. At a load of about 2 the model bench at ff_cold took 4.6 minutes and the agreement 10.8, with the same figures. The injection runs at 40 steps a cycle cost about what they did at 16, and the extra segments with steps about 10 ns at each output. The agreement's two transistor runs take about two thirds of its time. A single run with a baseline from its own pulses before the step would halve them, but the loop moves by about 10 ps a pulse and not in a straight line. At ff_cold the whole top's operating point alone takes about 35 s a run, after gmin and source stepping fail. The model bench at ff_cold spends 264 s in its two injection runs and 98 s in the jitter budget. This is open.
+
+Frequency step recovers faster on transistors
+   In the 0.5 % frequency step at 600 MHz, tt, the transistor loop recovers with a time constant of 70.4 ns against 89.4 ns in the model, and error_pct is 26.9 %. The first reading, 41.1 %, fitted both recoveries towards zero, while the transistor loop settles 10.1 ps below where it started. The recovery is now fitted towards each side's settled error. The faster recovery means a loop gain about 1.27 times the model's at 600 MHz, which would put ff_cold's 2.58 MHz above 3 MHz on transistors. The settled shift is not in the model either. Both are open.
+
+Drift between the extremes beyond the tuning range
+   Calibrated at −40 °C and 1.89 V and run at 125 °C and 1.71 V, the ring runs 28.2 % fast at tt and 23.4 % at ff_cold (600 MHz band), and the model's loop drives Vctrl to 1.45 and 1.55 V and loses lock. The other way the drift is −22.0 % at tt and ss_hot, and lock holds with Vctrl at 0.52 and 0.43 V. The model holds its tuning law at 1.4 V, the end of the ring bench's range. This is open in the ring's range, and the logic's search after a loss of lock recalibrates.
+
+Reference of the frequency step lost
+   The frequency step first gave its transistor run the whole reference as one PWL of about 2,000 points on one alter line, and the bench found no whole pulse in its first reading. The reference is now given a window of about 25 edges before each 100 ns segment, as short as the alter lines that the other runs use, and the run works.
+
+Ring died in a start without an operating point
+   The agreement's transistor loop was started by uic from the initial solution of the fit's injection run with the top's ports left out. The supply then started at zero, every capacitor was charged to it in the first step, and the ring's outputs rose to about 1.5 V with a shrinking swing, so that it free-ran at 332 MHz in the trim window (tt). Every node that a source drives now gets its level as well, and the ring free-runs at 603.7 MHz there.
+
+Divider stalled after its restart from power-up
+   With the divider's nodes left at zero under uic, the restart on the first rising-edge pulse came 0.2 ns after div_out's own free-running edge, and div_out then stood still for at least 7 ns (tt), so the release found no divided edge. The divider now starts from its own DC state, and its first edge after the restart comes 2.2 ns after the first reference edge. Whether the divider can stall in this way in the logic's own start is not known. This is open.
+
+Agreement loop still moving after a mid-ripple release
+   To halve the agreement, a single run with a baseline from its own pulses before the step was tried. The filter is now released midway between a div_out edge and the next ref_pd edge, and Vctrl is trimmed by one secant step. A run with a step of zero at tt still moved from +30 to +116 ps over ten pulses, and a baseline fitted to the four pulses before the step (an offset for each edge and one drift) missed the next four by 3.6 to 5.9 ps. Trimming in addition for the slowing that the ring still had ahead of it (1.6 MHz at tt and 0.7 MHz at ff_cold, extrapolated from three 5 ns windows of the pre-run) left it moving by about 8 (tt) and 17 ps a pulse (ff_cold). The slowing trim was dropped and the agreement keeps its two runs. The detector's start in the closed loop is the likely cause, as in the loop bench. This is open.
+
+Agreement without a margin at tt
+   With the start from node levels error_pct is 6.8, 9.8 and 7.5 % (tt, ss_hot, ff_cold). A second pair of runs with the first edge 1 ps later gave 11.4 % at ff_cold, but 34.3 % at tt, where the fourth pulse after the step read −16.6 ps against −23.1 ps and the model's −22.3 ps. The transistor errors at the later pulses follow the start by up to about 7 ps while the loop moves when the step comes. This is open.
+
+Agreement bench still over its CPU share at tt and ff_cold
+   The start from node levels removes the operating point (about 35 s a run at ff_cold), and one trim step and the KLU solver shorten each run. Each transistor run now takes 81 to 93 CPU seconds at tt and 101 to 114 at ff_cold, against 140 to 217. The bench took 5.7 (tt), 4.9 (ss_hot) and 7.4 CPU minutes (ff_cold) at a load of about 5 on 8 cores, against 5. The block simulations and the fit take about 165 s at tt and 225 s at ff_cold, so a cut of the transistor runs alone cannot bring ff_cold within its share. This is open.

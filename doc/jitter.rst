@@ -265,7 +265,10 @@ of the 1.2 GHz one in s/C and a free-running density 1.7 dB lower, so the 600 MH
 the 1.2 GHz density (7.13 ps) is about 20 % above the 5.89 ps of its own run.
 
 Run by the model bench with the settings that it measures itself, the budget gives the following
-locked jitter (schematic, estimates).
+locked jitter (schematic, estimates). The lock ranges behind it are the model's fitted pulls, 2.16,
+3.86 and 2.16 % at 1.2 GHz (tt, ss_hot, ff_cold). They were 2.33, 4.47 and 2.72 % before the
+fit's injection runs took 40 steps a cycle, so less of the ring's noise is now suppressed. The
+figure at 600 MHz, tt, is above 8 ps, where the specification states jitter at 1.2 GHz only.
 
 .. list-table::
    :header-rows: 1
@@ -276,13 +279,13 @@ locked jitter (schematic, estimates).
      - ss_hot
      - ff_cold
    * - 600, 800, 1000 MHz (ps)
-     - 6.19, 5.14, 4.44
-     - 2.36, 1.92, 1.67
-     - 5.67, 4.39, 3.52
+     - 8.11, 6.24, 5.05
+     - 3.75, 2.52, 1.85
+     - 7.19, 5.61, 4.59
    * - 1.2 GHz, jitter_ps (ps)
-     - 4.01
-     - 1.52
-     - 2.98
+     - 4.31
+     - 1.46
+     - 3.87
 
 make phase-noise runs that bench at tt and plots its table into doc/phase_noise_1200.png, which
 comes from the tt run above.

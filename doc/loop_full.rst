@@ -1,12 +1,12 @@
 Closed-loop bench
 =================
 
-The loop bench closes the loop at 1200 MHz (N = 6) and 600 MHz (N = 3) at every corner in the specification's two-run form. Run 1 lets the loop settle from preset codes with a behavioural oscillator in place of the ring, outbuf, divider and pulse timing. Run 2 runs the whole top on transistors for ten reference periods, started in the state that run 1 settled to. Each figure names its run. The two ratios run side by side, each in its own ngspice sessions, and the bench writes its progress to loop.log in its run folder.
+The loop bench closes the loop at 1200 MHz (N = 6) and 600 MHz (N = 3) at every corner in the specification's two-run form. Run 1 lets the loop settle from preset codes with a behavioural oscillator in place of the ring, outbuf, divider and pulse timing. Run 2 runs the whole top on transistors for ten reference periods, started in the state that run 1 settled to. Each figure names its run. Under the sign-off the two ratios run one after the other, and ``make loop`` runs them side by side. The bench writes its progress to loop.log in its run folder.
 
 Block measurements
 ------------------
 
-Each ratio first measures its blocks on transistors at the corner.
+Each ratio first measures its blocks on transistors at the corner, in three decks.
 
 .. list-table::
    :header-rows: 1
@@ -20,11 +20,19 @@ Each ratio first measures its blocks on transistors at the corner.
    * - Vctrl search
      - the same deck restarted in the chosen band
      - Vctrl for N × 200 MHz within 0.05 %, gain and curvature of the ring
+   * - free run
+     - the same deck restarted at the found Vctrl
+     - the ring's crossings from the start, with no injection
    * - centred run
-     - ring, outbuf, pulsegen, divider and bias, Vctrl from a source
-     - centred offset, pull of one pulse, pulse, ref_pd and div_out timing
+     - ring, outbuf, pulsegen and bias, Vctrl from a source
+     - centred offset, pull of one pulse, pulse and ref_pd timing, the crossing that clocks div_out
+   * - divided path
+     - ring, outbuf, divider and bias, started from the free run's initial levels
+     - delay from that crossing to div_out's rising and falling edges, div_out's rise time
 
-The centred run measures the ring's free-running frequency over 8 ns before the first pulse and moves Vctrl by one secant step to the target, because with pulsegen and the divider in place the ring runs 0.1 to 0.2 % faster than in the ring deck (tt). At 600 MHz a 0.5 MHz error moves the centred point by about 11 ps.
+The centred run injects the ring at its own free-running frequency, as the detector bench does. It starts exactly as the free run does, and the free run's crossings match its own within 1 ps until its first pulse. One reference edge at 1.5 ns gives the pulse delay and moves the ring's phase by a measured shift. Every later pulse is placed 70 ps before a free-running crossing so moved, N crossings apart. The ring is pulled from there to the centred point, whatever its frequency error, and the pull of one pulse is fitted from the same track. Pulses are added a reference period at a time until the means of the last three pulse pairs lie within 3 ps, and their mean is the centred point. Pair means of a settled ring still scatter by about 3 ps at 600 MHz, so the centred point is good to about 2 ps there. Every pulse goes into the reference source at once, because a PWL source altered to a longer one mid-run put later pulses up to 130 ps off their edges. The ring in these decks runs within 0.2 % of the target over the pulses, which moves the centred point by well under a picosecond. At ff_cold gmin stepping fails on the centred deck, so there it finds its operating point by source stepping alone, which gives the same levels about 15 s sooner.
+
+The divided path starts without an operating point (uic), because the divider's dynamic stages leave the deck without one at ff_cold. The divider counts from its power-up state, and every divided edge after 4 ns is timed from the ring crossing that clocked it, through the counted clock (clk_ring for even N, clk_ring_b for odd N). The stand-in's div_out delay is the counted crossing of the centred run (N/2 ring periods after the pulse) plus this delay.
 
 Run 1
 -----
@@ -34,9 +42,7 @@ The stand-in model/behavioural/oscillator.sp takes the fitted gain and curvature
 Run 2
 -----
 
-The whole top starts in lock. Its operating point is found with the ring's start imbalance, the filter (ipd and vctrl) and every inner node of the detector held by the bench's own transconductors, the detector's at their levels at the end of run 1. The detector's working-point integrator (1.2 pF) settles over microseconds, so it must start from run 1's state like the filter. The ring's holds are released at the first time point. Vctrl stays held for the first 31 ns, while two secant steps move it to the frequency that the stand-in ran at with run 1's settled Vctrl, and the loop state is then released. Run 2 therefore carries run 1's frequency error and offset, and not its Vctrl, because the ring in the top runs up to 2.5 % away from the stand-in at the same Vctrl (tt, 1200 MHz, after a fresh start). The first reference edge is placed so that the first pulse finds the ring at run 1's offset. The divider restarts on the first rising-edge pulse, and pd_en rises one reference period later. Periods 2 to 9 are the steady window.
-
-Where gmin and source stepping find no operating point (ff_cold), ngspice falls back to 10 ns of transient with the holds in place, in the centred run as in run 2. That state leaves the divider's dynamic nodes far from their levels until the first clocks, so the fallback is only used where the regular operating point fails.
+The whole top starts in lock, without an operating point, from the centring deck's initial levels with the divider from its power-up state. The filter (ipd and vctrl) and every inner node of the detector are held by the bench's own transconductors at their mean levels over the last reference period of run 1. The detector's working-point integrator (1.2 pF) settles over microseconds, so it must start from run 1's state like the filter. The two detector nodes that sit at the output's level (a and o2) are moved with the held Vctrl. Vctrl is held where the free run's ring would run, over run 2's window, at the frequency that the stand-in had at run 1's settled Vctrl, because the stand-in runs at the band search's frequency at vmid and the fresh ring of run 2 does not (up to 50 mV apart at 1200 MHz). After 20 ns of free running, one secant step on the held Vctrl corrects the remaining difference between the tuning deck and the top. A fresh ring keeps slowing as its bank settles, by about 2 MHz at 1200 MHz between 12 ns and run 2's window, so the step aims at the frequency of the last 8 ns plus the free run's own slowing from then to the window. Run 2 therefore carries run 1's frequency error and offset. The first reference edge is placed so that the first pulse finds the ring at run 1's offset, and the divider restarts on that pulse. The detector is enabled throughout, and the loop state is released midway between the first divided edge and the next ref_pd edge, where the 200 MHz ripple on C1 passes its mean. Periods 2 to 9 are the steady window. Run 2 uses the KLU solver, which saves about 16 % of its time.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +71,7 @@ A run that is not locked prints nan for its phase error, spur and power. Every f
 Results
 -------
 
-Each corner was run once through ``make loop`` (tools/loop_run.py). The tt and ff_cold runs used the present bench and the pulse generator of the replica work. The ss_hot run used the pulse generator before that work and a bench that held only the detector's integrator, which matters only where the transient operating point is used. At ff_cold the centred run and run 2 took the 10 ns transient operating point. Figures come from the schematic. Drift is the change of the period-averaged offset across run 2's window.
+Each corner was run once through signoff sim with the present bench and blocks, on the shared machine. Figures come from the schematic. The centred offset is the centring run's, the offset at settling is run 1's against the centred point, and drift is the change of a straight-line fit across run 2's window.
 
 .. list-table::
    :header-rows: 1
@@ -74,6 +80,7 @@ Each corner was run once through ``make loop`` (tools/loop_run.py). The tt and f
      - output
      - locked
      - start error (run 1)
+     - centred offset
      - offset at settling (run 1)
      - static phase error (run 2)
      - drift (run 2)
@@ -83,63 +90,71 @@ Each corner was run once through ``make loop`` (tools/loop_run.py). The tt and f
      - 1200 MHz
      - yes
      - 350 ps
-     - −13.7 ps
-     - 6.2 ps
-     - +2.8 ps
-     - −33.1 dBc
+     - −7.9 ps
+     - +2.5 ps
+     - 3.6 ps
+     - +8.0 ps
+     - −34.4 dBc
      - 7.50 mW
    * - tt
      - 600 MHz
      - yes
      - 700 ps
-     - −21.3 ps
-     - 17.2 ps
-     - +26.2 ps
-     -
-     -
+     - −4.5 ps
+     - −1.4 ps
+     - 1.0 ps
+     - +21.0 ps
+     - 
+     - 
    * - ss_hot
      - 1200 MHz
      - yes
      - 350 ps
-     - −33.5 ps
-     - 7.4 ps
-     - +13.8 ps
+     - −12.7 ps
+     - +1.0 ps
+     - 2.5 ps
+     - +7.5 ps
      - −34.8 dBc
-     - 6.68 mW
+     - 6.69 mW
    * - ss_hot
      - 600 MHz
      - yes
      - 700 ps
-     - −50.3 ps
-     - 24.1 ps
-     - +34.6 ps
-     -
-     -
+     - −1.4 ps
+     - −6.5 ps
+     - 3.6 ps
+     - +19.0 ps
+     - 
+     - 
    * - ff_cold
      - 1200 MHz
      - yes
      - 350 ps
-     - −22.1 ps
-     - 20.6 ps
-     - +17.2 ps
-     - −32.2 dBc
+     - +10.9 ps
+     - +0.0 ps
+     - 3.2 ps
+     - +5.6 ps
+     - −32.7 dBc
      - 8.48 mW
    * - ff_cold
      - 600 MHz
      - yes
      - 700 ps
-     - −99.6 ps
-     - 164.6 ps
-     - +76.3 ps
-     -
+     - +20.6 ps
+     - −2.3 ps
+     - 0.4 ps
+     - +5.6 ps
+     - 
      -
 
-At 600 MHz run 2 is still converging at the end of its window (ff_cold: the period means go from −180 to −124 ps), so its static phase error is the mean of a moving offset. At 1200 MHz the ring reaches its injection equilibrium within two periods, 10 to 20 ps closer to the centred point than in run 1, partly because Vctrl rises by about 3 mV when the bench releases it (tt, before the replica work).
+All six runs lock from their start errors, 350 ps on the adverse side at 1200 MHz and 700 ps at 600 MHz. Run 2 starts within 2 ps of run 1's settled offset. The fresh ring still slows through the window, by about 1.5 MHz at 1200 MHz (ss_hot), so the offset drifts by 5.6 to 8.0 ps across the window at 1200 MHz and by up to 21 ps at 600 MHz, and the static phase error is the mean over the window.
+
+The reference spur misses −35 dBc at every corner. It is set by the ring crossing under each pulse, whose clk_out edge comes about 20 ps early against the other five of the 200 MHz cycle, because the injected current pulls that crossing. The lines at ±200 MHz (−34.4, −34.8 and −32.7 dBc at tt, ss_hot and ff_cold) and ±400 MHz are nearly equal, as a short disturbance once a cycle gives. The ±100 MHz lines from the rising- against falling-edge pulses lie at −51.0 to −53.4 dBc, the static offset of 3 to 4 ps alone would give about −48 dBc, and the Vctrl ripple is 1.7 to 1.9 mV peak to peak. The attempts are recorded under Loop bench in the design failures.
 
 CPU
 ---
 
-CPU seconds of each ngspice session, measured by the bench on the shared machine (one thread a run, other engineers' runs beside it).
+CPU seconds of each ngspice session, measured by the bench, and the whole bench's user and system time, on the shared machine with two ratios side by side and five to eight runs on its eight cores. The ss_hot column is from the previous bench, whose decks at that corner are unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -151,47 +166,88 @@ CPU seconds of each ngspice session, measured by the bench on the shared machine
      - ss_hot 600
      - ff_cold 1200
      - ff_cold 600
-   * - band and Vctrl search
-     - 82
+   * - band search, Vctrl search and free run
+     - 87
      - 77
-     - 34
-     - 31
-     - 63
-     - 60
-   * - centred run
-     - 218
-     - 232
-     - 120
-     - 129
-     - 216
-     - 218
-   * - run 1
-     - 61
-     - 35
-     - 25
      - 74
-     - 47
+     - 83
+     - 122
+     - 116
+   * - centred run
+     - 57
+     - 59
+     - 48
+     - 44
+     - 78
+     - 72
+   * - divided path
+     - 27
+     - 19
+     - 13
+     - 17
      - 33
+     - 26
+   * - run 1
+     - 48
+     - 44
+     - 28
+     - 39
+     - 24
+     - 29
    * - run 2
-     - 371
-     - 264
-     - 252
-     - 175
-     - 517
-     - 378
-   * - corner total
-     - 22.3 min
+     - 215
+     - 155
+     - 139
+     - 111
+     - 250
+     - 183
+   * - bench
+     - 13.2 min
      -
-     - 14.0 min
+     - 10.1 min
      -
-     - 25.6 min
+     - 15.6 min
      -
 
-The bench misses its share of 8 CPU minutes a corner. Run 2 takes 6,000 to 6,600 time points at 1200 MHz and about 4,000 plus up to 950 rejected points at 600 MHz, at about 38 ms a point. Each centred run costs about as much as a run 2 of the same length.
+The time of an iteration varies with the machine's load by up to 1.7 times (the centred run at 1200 MHz, ff_cold, took 1.8 ms an iteration in one run and 3.2 ms in the next), so the Newton iterations of each deck are the steadier measure, and they did not change between these runs at tt. The bench misses its share of 10 CPU minutes a corner, by little at tt and ss_hot and by about half at ff_cold. Replayed with fewer runs beside it, run 2 at ff_cold took 242 s (1200 MHz) and 199 s (600 MHz) and the tuning deck at 1200 MHz 100 s, so the bench would take about 14 minutes at ff_cold on a core of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run 2
+     - tt 1200
+     - tt 600
+     - ss_hot 1200
+     - ss_hot 600
+     - ff_cold 1200
+     - ff_cold 600
+   * - accepted points
+     - 6,137
+     - 3,683
+     - 5,952
+     - 3,309
+     - 6,575
+     - 4,123
+   * - rejected points
+     - 441
+     - 883
+     - 0
+     - 542
+     - 1,011
+     - 1,106
+   * - Newton iterations
+     - 31,940
+     - 23,158
+     - 26,935
+     - 18,552
+     - 42,597
+     - 34,417
+
+Run 2 has no operating point, and at every corner its accepted points lie within 10 % of the floor that its step limit sets. ff_cold costs more because more points are rejected for truncation error, as its edges are faster, and because Newton takes 5.6 to 6.6 iterations a point there against 4.5 to 5.1 at tt and ss_hot. About a fifth of run 2 is its free running before the first edge, which its trim needs, and about half of the first row is the free run to the end of run 2's window, which the centred run and run 2's trim need. Options that loosen the integration (device bypass, a larger truncation tolerance or a coarser step) move the ring's frequency and with it the figures, and a finer step cost more, as the design failures record.
 
 Full settling on transistors
 ----------------------------
 
-``make loop-full`` runs the other form at tt, the whole top on transistors from preset codes until the bench's own settling test holds, at 1200 and 600 MHz. It takes about an hour of one core for each ratio. The top starts in the chosen band, at strength 4, with Vctrl at vmid and the ring 0.42 of a ring period from the centred point on the side of its drift. The preset is released and the detector enabled 200 ns after the first reference edge. A settling check runs every ten reference periods, at most to 5 us, and one more span of ten periods is the final window. Lock needs the settling test, a drift under 2 ps across the final window, every pulse within a quarter ring period of the centred point and slip low throughout.
+``make loop-full`` runs the other form at tt, the whole top on transistors from preset codes until the bench's own settling test holds, at 1200 and 600 MHz. It takes 20 to 35 minutes of one core for each ratio. The top starts in the chosen band, at strength 4, with Vctrl at vmid and the ring 0.42 of a ring period from the centred point on the side of its drift. The preset is released and the detector enabled 200 ns after the first reference edge. A settling check runs every ten reference periods, at most to 5 us, and one more span of ten periods is the final window. Lock needs the settling test, a drift under 2 ps across the final window, every pulse within a quarter ring period of the centred point and slip low throughout.
 
-The target has not been run with the present bench and blocks. The last full run on transistors was made with the first blocks at tt, and gave lock at both ratios with a static phase error of 39.1 ps (1200 MHz) and 14.6 ps (600 MHz), a spur of −30.8 dBc and 6.75 mW (schematic). Those figures predate the present ring, pulse generator, divider, detector and filter.
+The target was run once at tt with the present blocks (schematic, about 59 CPU minutes, of which 33.5 in the full run at 1200 MHz and 19.4 at 600 MHz). Both ratios lock. At 1200 MHz the ring started 333 ps from the centred point on the adverse side, slipped one cycle while the loop pulled in, and settled at 921 ns with a static phase error of 1.05 ps, a spur of −34.5 dBc and 7.50 mW over the final window. At 600 MHz it started 698 ps away and settled at 723 ns with a static phase error of 0.35 ps and no slip. The spur of the fully settled loop lies within 0.1 dB of run 2 at the same corner, so run 2's spur is not an effect of its start.

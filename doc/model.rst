@@ -88,6 +88,12 @@ Injection. Between pulses the ring's phase θ (in cycles, zero at the centred po
 
 For a small a this is Adler's sin θ = Δf / Δf_L. Unlike a sine map with the same small-signal pull, it never carries the phase past the centred point, which matters at strength 7 where a is above 2. The offset port is updated after half the pull. The offset once the pulse has acted in full is kept as well (offset_after, read by hierarchy), because that is how the fit and the agreement bench read the transistors. The one-sided lock range is Δf_L = ℓ_N · g(strength) · N · 2 f_ref, with g = strength / 4 for codes 1 to 6 and the measured ratio for code 7.
 
+Rising- and falling-edge pulses do not pull equally on transistors, so the mean pull a is split between them by the fitted ratio ρ_N of the falling-edge pull to the rising-edge one:
+
+   a_rise = 2 a / (1 + ρ_N),   a_fall = 2 a ρ_N / (1 + ρ_N)
+
+A pair of pulses pulls by 2 a, so the lock range and the loop gain keep the mean.
+
 Detector. The XOR of the reference and div_out drives ±I_pd(code) into the filter, negative while the XOR is high, which lowers Vctrl and speeds the ring up. Its average gain is K_pd = 2 I_pd / π. A detector whose measured sign is reversed gets the opposite sign, and the loop is then unstable in the model as in the circuit.
 
 Filter. C1 in series with Rz, and R3 into C3, all returned to vdd. With i the detector current the state (v1, v3) across C1 and C3 obeys
@@ -128,21 +134,21 @@ benches/model.py measures the blocks at its corner through the corner's header a
    * - bank_hz_CODE
      - ring, outbuf and bias free-running at vmid in one ngspice session, bands 0, 32 and 63, then the band nearest each output, each from its own operating point
      - measured frequencies, one a band
-   * - tuning_linear, tuning_square, tuning_cubic
-     - the 1200 MHz band at vmid, vmid ± 0.05 V and vmid ± 0.3 V in one transient
-     - least squares of a cubic through 1 at vmid
+   * - tuning_linear, tuning_square, tuning_cubic, tuning_low, tuning_high
+     - the 1200 MHz band at vmid, vmid ± 0.05 V, vmid ± 0.3 V, 0.4 V and 1.4 V in one transient
+     - least squares of a cubic through 1 at vmid; the range is the ring bench's 0.4 to 1.4 V
    * - pushing
      - the same band with supply and Vctrl raised 20 mV
      - fractional change per volt, after 16 ring cycles at the new supply
-   * - lock_fraction_n6
-     - ring, injector, outbuf, bias and pulsegen at 1200 MHz, strength 4, the pulses' harmonic 1 % below, above and below the free-running ring (15 ns each)
-     - a and the centred offset fitted to the injection map over every pair of successive pulses, ℓ = a f_ref / (π f)
-   * - lock_fraction_n3, lock_strength7
-     - the same at 600 MHz, first at strength 7 with the harmonic 3 % above, below and above (10, 15 and 15 ns), then at strength 4 1 % below, above and below (20, 25 and 25 ns)
-     - as at 1200 MHz; lock_strength7 is the ratio of the two pulls
-   * - lock_fraction_n4, n5
+   * - lock_fraction_n6, fall_pull_ratio_n6
+     - ring, injector, outbuf, bias and pulsegen at 1200 MHz, strength 4, in the band that the search picks for 1200 MHz at the Vctrl that the tuning law gives for it. The pulses' harmonic is set 1 % below and above the free-running ring (15 ns each), then on it for 10 ns, and the reference is stepped by 100 ps and back (15 ns each), so that one step lands first on a rising-edge pulse and the other on a falling-edge one
+     - a pull and a centred offset for rising- and for falling-edge pulses, fitted to the injection map over every pair of successive pulses; ℓ = a f_ref / (π f) with a the mean pull, and ρ the ratio of the two pulls
+   * - lock_fraction_n3, fall_pull_ratio_n3, lock_strength7
+     - the same at 600 MHz, first at strength 7 with the harmonic 3 % above, below and above (10, 15 and 15 ns), then at strength 4 as at 1200 MHz (20, 20, 10, 15 and 15 ns)
+     - as at 1200 MHz; strength 7 gets one pull for both edges, and lock_strength7 is the ratio of the mean pulls
+   * - lock_fraction_n4, n5, fall_pull_ratio_n4, n5
      - the pulse width from the same runs
-     - ℓ_N = sin(π w f_N) / f_N · A f_N^k, with A and k through the two measured outputs
+     - ℓ_N = sin(π w f_N) / f_N · A f_N^k, with A and k through the two measured outputs; ρ linear in the output frequency between them
    * - detector_current0 to 3, detector_sign
      - detector and bias at their operating points with the inputs held in each XOR state, output at vmid
      - half the difference of the two currents, and its sign
@@ -161,7 +167,8 @@ The model bench fits the parameters, builds the model and its bench (model/model
 1. Start-up at 1200 MHz: band search at vmid over the model's frequency output, then acquisition as the logic runs it (strength 7, detector at its top code, divider restarted after 16 reference cycles, preset released) and the step to strength 4 and the ratio's detector code.
 2. At each ratio, from 1200 MHz down: the loop gain with a sine of 0.1 % on drift, broken at the ring's frequency, L = −r / (r + d), where r is the share of the ring's fractional frequency that comes from Vctrl. The period is searched for a loop gain of magnitude 1, and the phase margin is 180° + arg L there. Then a supply step of 20 mV with a 1 ns edge, up and back down.
 3. All 12 ratio changes once (an Euler circuit), and 600 to 1200 MHz and back after a drift of +10 % and −10 % ramped at 0.1 % a 400 ns step. A change writes the new ratio and the band whose residual best matches the active one, keeps Vctrl, and runs the acquisition without the preset. The settling error is the largest distance from the final phase over the pulses from 2 µs to 6 µs after the change, and the final phase is the mean over 6 to 8 µs. The acquisition settings stay for those 8 µs.
-4. The jitter budget (model/jitter.py) with each ratio's band, Vctrl, lock range, K_v and bandwidth.
+4. With MODEL_EXTREMES=1 (``make model-extremes``, outside the sign-off because the bench has no CPU time to spare), the drift between the temperature and supply extremes that the corners pair (125 °C at 1.71 V and −40 °C at 1.89 V), for a table calibrated at one and a ring run at the other. The fit runs the 1200 and 600 MHz bands at vmid at the other extreme, with Vctrl moved by the supply difference as the filter moves it, or at both extremes at tt. The larger drift of the two bands is ramped in at 0.1 % a 400 ns step, lock is checked over 64 pulses at 600 MHz, and 600 to 1200 MHz and back are run with the table from before the drift. The model keeps its own corner's tuning law there.
+5. The jitter budget (model/jitter.py) with each ratio's band, Vctrl, lock range, K_v and bandwidth.
 
 .. list-table::
    :header-rows: 1
@@ -184,23 +191,38 @@ The model bench fits the parameters, builds the model and its bench (model/model
    * - jitter_ps
      - jitter, jitter_stretch
      - integrated jitter at 1.2 GHz, an estimate
+   * - extreme_drift0_pct and extreme_drift1_pct
+     -
+     - drift of the ring between the extremes, calibrated at one and run at the other
+   * - extreme_settle_error_ps (and extreme_INDEX_settle_FROM_TO_ps), extreme_INDEX_locked
+     -
+     - settling error of the changes after that drift, nan when lock was lost before them or the divider slipped
 
 Reading the injection point
 ---------------------------
 
 The fit and the agreement bench read the ring's offset from a pulse at the ring crossing nearest one ring period after the pulse centre, less that centre, folded into one period. By then the pulse has acted in full. The crossing nearest the pulse centre itself has seen only the part of the pulse before it, which is less the further the ring is off, so it read a 100 ps step at 600 MHz as almost unpulled at the first pulse and the steady offsets of a detuned ring as too far apart.
 
-In each injection run the pulses' harmonic is set a fraction above or below the free-running ring, segment by segment. The injection map with one pull a and one centred offset is fitted by least squares to every pair of successive pulses in the segments that follow a segment of the same strength, so the segments need not reach a steady offset. The first segment of a run and a segment after a change of strength are left out, because the ring's common mode moves for some pulses after either. The centred offset includes the ring's own frequency error in the run, which cannot be told from it.
+In each injection run the pulses' harmonic is set a fraction above or below the free-running ring, segment by segment, and at strength 4 the reference is then stepped by 100 ps and back. The injection map with a pull and a centred offset for each edge is fitted by least squares to every pair of successive pulses in the segments that follow a segment of the same strength, so the segments need not reach a steady offset. A step joins its segment to the one before, with the step in the drift of the pair across it. The first segment of a run and a segment after a change of strength are left out, because the ring's common mode moves for some pulses after either. The centred offsets include the ring's own frequency error in the run, which cannot be told from them.
+
+The injection runs take 40 time steps a ring cycle, as the loop decks do. At 16 steps the pull at 600 MHz came out about 20 % stronger and the centred offset 60 ps away (tt), for about the same CPU time. Each output is injected in the band that the model's search picks for it, at the Vctrl that the tuning law gives for the output, because the pull follows the band's capacitance and the pulses' harmonic at the ring's frequency.
 
 Agreement bench
 ---------------
 
-The agreement bench repeats the fit and then drives a 100 ps reference phase step at 600 MHz into the model and into the transistor loop. The transistor loop (circuits/ilcm.sp whole, with the tile load) is started in lock by the loop's deck builder (benches/blocks.py), in the fit's band, with Vctrl trimmed so that the ring free-runs at 600 MHz in the whole top and the ring at the fit's centred offset. The detector is enabled 2.5 ns after the first edge, once the divider has restarted. The loop runs twice, with the step 20 ns after the first edge and without it, for 40 ns. The error at each pulse is the stepped run's offset less the other run's, so that the loop's own movement after its start cancels. The two runs must agree within 1 ps before the step. The model is stepped by stopping its reference for 100 ps, and its error is taken against the mean of the last two pulses before the step. error_pct is the larger of the largest relative difference of those errors over the first four pulses, relative to the transistors', and the relative difference of the recovery per pulse fitted to them. The agreement bench does not run the jitter budget, which no figure of it needs.
+The agreement bench repeats the fit, with the injection measured at 600 MHz only because nothing else is compared, and then drives a 100 ps reference phase step at 600 MHz into the model and into the transistor loop. The transistor loop (circuits/ilcm.sp whole, with the tile load) starts without an operating point, because at ff_cold gmin and source stepping fail on the whole top and the fallback transient cost about 35 s a run. Its nodes start from the initial solution of the fit's injection run at 600 MHz (bias, pulsegen, ring and outbuf), from the operating point of bias, detector and filter with pd_en low and the filter at the fit's Vctrl, and from the divider's own DC state. Every node that a source drives needs its level as well, because a supply left at zero under uic charges every capacitor to it in the first step. The ring's start imbalance and the filter are held by the bench's transconductors. The loop starts in the fit's band, and after a pre-run of 20 ns one secant step trims the held Vctrl until the ring free-runs at 600 MHz in the whole top. The first reference edge puts the ring at the fit's centred offset. The divider is restarted on the first rising-edge pulse and then counts freely, as in lock. The detector is enabled 2.5 ns after the first edge while the filter is still held. The filter is released at the first point from 7.5 ns after the first edge that lies midway between a div_out edge and the next ref_pd edge, where the 200 MHz ripple on C1 passes its mean (about 9.3 ns after the first edge). The step moves every edge from the rising edge 30 ns after the first one, so that the first moved pulse is a rising-edge one, and the run stops three ring periods after the fourth pulse after the step. The runs use the KLU solver.
+
+The loop is not at rest when the step comes. It moves by 8 to 17 ps a pulse after its release, so it runs twice, with the step and without it. The error at each pulse is the stepped run's offset less the other run's, and the two runs must agree within 1 ps before the step. Both start from the same levels, so they are identical until the step. The model is started up as the logic starts it, at 600 MHz, and stepped by stopping its reference for 100 ps after a falling edge. Its error is taken against the mean of the last two pulses before the step. error_pct is the larger of the largest relative difference of the errors over the first four pulses, relative to the transistors', and the relative difference of the recovery per pulse fitted to them. The agreement bench does not run the jitter budget, which no figure of it needs. It logs the CPU seconds of each ngspice session and of all its finished runs.
+
+Frequency step
+--------------
+
+``make agreement-frequency`` runs the 0.5 % frequency step of the agreement at tt (benches/frequency_step.toml, outside the sign-off). The transistor loop starts as for the phase step, except that the filter is released 7.5 ns after the first edge, and runs until the loop bench's own settling test holds (two spans of 100 ns whose mean offsets agree within 1 ps). The reference's rate then rises by 0.5 % from a rising edge on, and the loop runs until the test holds again or for 4 µs. The model makes the same step once it has settled. Each side's error is its offset less its mean over the last 100 ns before the step. error_pct is the largest relative difference, against the transistors, of the error at each of the first eight pulses, of the peak error and of the time constant of the recovery from the peak. That is fitted to the logarithm of each side's distance from its settled error (its mean over the last 100 ns), down to a quarter of the distance at the peak.
 
 Results
 -------
 
-Figures are from the model fitted to the schematic at each corner, with C1 at about 2.5 pF, by the model bench (the same runs gave the committed parameter sets). Jitter is an estimate. The lock ranges are those of the fitted pull, a f_ref / (π f), and stand for the injection bench's only through Adler's equation.
+Figures are from the model fitted to the schematic at each corner by the model bench, in the runs of ``make model-params`` that gave the committed parameter sets, and from one agreement run at each corner. Jitter is an estimate. The lock ranges are those of the fitted mean pull, a f_ref / (π f), and stand for the injection bench's only through Adler's equation. CPU minutes are user and system time of the whole bench on a machine shared with other runs (load of 8 to 10 on 8 cores).
 
 .. list-table::
    :header-rows: 1
@@ -212,29 +234,34 @@ Figures are from the model fitted to the schematic at each corner, with C1 at ab
      - ff_cold
    * - lock range at 1200 MHz, strength 4
      -
-     - 2.33 %
-     - 4.47 %
-     - 2.72 %
+     - 2.16 %
+     - 3.86 %
+     - 2.16 %
    * - lock range at 600 MHz, strength 4 and 7
      -
-     - 2.17 %, 4.61 %
-     - 3.01 %, 5.29 %
-     - 1.75 %, 4.69 %
+     - 1.85 %, 4.22 %
+     - 2.31 %, 4.34 %
+     - 1.76 %, 4.13 %
+   * - falling- over rising-edge pull, 1200 and 600 MHz
+     -
+     - 1.22, 1.34
+     - 1.74, 1.25
+     - 1.18, 1.15
    * - bandwidth_mhz, 600 to 1200 MHz
      - 0.5 to 3
-     - 1.19 to 1.30
-     - 0.66 to 0.78
-     - 1.71 to 2.57
+     - 1.36 to 1.54
+     - 0.72 to 0.96
+     - 2.02 to 2.58
    * - phase_margin_deg
      - at least 50
-     - 82.3 to 85.3
-     - 86.0 to 88.1
-     - 73.2 to 84.6
-   * - settle_error_ps, 16 changes
+     - 79.8 to 84.9
+     - 84.1 to 87.8
+     - 73.0 to 82.8
+   * - settle_error_ps, 19 changes
      - at most 20
-     - at most 0.21
-     - at most 0.03
-     - at most 0.001
+     - at most 0.06
+     - at most 0.16
+     - at most 0.07
    * - supply_step_locked
      - 1
      - 1
@@ -242,18 +269,115 @@ Figures are from the model fitted to the schematic at each corner, with C1 at ab
      - 1
    * - jitter_ps (estimate)
      - at most 8
-     - 4.07
-     - 1.32
-     - 3.26
-   * - error_pct (agreement)
-     - at most 20
-     - 21.8 (three pulses)
-     - 45.9
-     - 121.7
+     - 4.31
+     - 1.46
+     - 3.87
    * - CPU of the model bench, minutes
      - 5
-     - 4.3
-     - 4.0
-     - 6.2
+     - 4.8
+     - 3.9
+     - 7.5, and 4.6 in a later run at a load of about 2
+   * - error_pct (agreement)
+     - at most 20
+     - 6.8
+     - 9.8
+     - 7.5
+   * - errors at the first four pulses after the step, model (ps)
+     -
+     - −74.6, −49.7, −35.7, −22.3
+     - −68.4, −42.0, −27.8, −16.2
+     - −74.0, −51.2, −35.6, −22.1
+   * - the same, transistors (ps)
+     -
+     - −77.2, −49.8, −33.4, −23.1
+     - −69.1, −45.5, −27.3, −14.7
+     - −74.0, −55.3, −36.2, −23.8
+   * - fitted recovery a pulse, model and transistors
+     -
+     - 0.674, 0.657
+     - 0.623, 0.631
+     - 0.683, 0.707
+   * - CPU of the agreement bench, minutes
+     - 5
+     - 5.7
+     - 4.9
+     - 7.4
 
-The agreement is above 20 % and the model bench at ff_cold above its CPU share. Both are described under Model in the design failures.
+The agreement figures come from the start from node levels with one trim step, in runs at a load of about 5 on 8 cores. The third pulse sets error_pct at tt, the second at ff_cold and the fourth at ss_hot. The transistor errors still depend on the start, because the loop moves by 8 to 17 ps a pulse when the step comes. A second pair of runs at each corner with the first edge 1 ps later (and at tt Vctrl 0.03 mV higher) gave −75.5, −51.5, −33.4 and −16.6 ps at tt (error_pct 34.3 %) and −73.2, −57.8, −34.6 and −22.6 ps at ff_cold (11.4 %). The fourth pulse at tt is therefore good to no better than about 7 ps, and the row is met at each corner in the bench's own start but without a margin.
+
+In the agreement at tt each transistor run takes 81 to 93 CPU seconds and at ff_cold 101 to 114, against 140 to 217 with an operating point and two trim steps. The block simulations and the fit take about 165 s at tt and 225 s at ff_cold, so the agreement at ff_cold stays over its share even with both runs cut further. The model bench at ff_cold spends 115 and 149 s in the injection runs and 98 s in the jitter budget when the machine is loaded.
+
+Drift between the extremes
+--------------------------
+
+``make model-extremes`` runs the model bench with MODEL_EXTREMES=1 at each corner. The drift is the larger of the 1200 and 600 MHz bands', and the 600 MHz band drifts more at every corner (model, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - calibrated at
+     - run at
+     - drift
+     - lock
+     - Vctrl
+     - 600 to 1200 MHz and back (ps)
+   * - tt
+     - 125 °C, 1.71 V
+     - −40 °C, 1.89 V
+     - −22.0 %
+     - held
+     - 0.52 V
+     - 0.05, 0.03
+   * - tt
+     - −40 °C, 1.89 V
+     - 125 °C, 1.71 V
+     - +28.2 %
+     - lost
+     - 1.45 V
+     - nan, nan
+   * - ss_hot
+     - 125 °C, 1.71 V
+     - −40 °C, 1.89 V
+     - −22.0 %
+     - held
+     - 0.43 V
+     - 0.12, 0.02
+   * - ff_cold
+     - −40 °C, 1.89 V
+     - 125 °C, 1.71 V
+     - +23.4 %
+     - lost
+     - 1.55 V
+     - nan, nan
+
+A ring calibrated cold at the high supply and run hot at the low one runs 23 to 28 % fast, and the loop drives Vctrl past 1.4 V, the end of the range that the ring bench covers and the model's tuning law holds, before it has absorbed the drift. Lock is then lost, and the logic's search after a loss of lock has to recalibrate. The other way, the loop holds lock with Vctrl between 0.43 and 0.52 V. The specification sets no limit on a drift after calibration, so these figures gate nothing.
+
+Frequency step results
+----------------------
+
+``make agreement-frequency`` was run once at tt (model fitted to the schematic, transistor loop on the schematic), with the earlier start from an operating point, two trim steps and the filter released 10 ns after the first edge. It has not been run with the start from node levels. The transistor loop passed its settling test 444 ns after the first edge, with the injection point 33.0 ps from the fit's centred point, and the reference's rate rose by 0.5 % from 458.6 ns. The test held again at 944 ns. The transistor session took 35,052 time points and 22 minutes of one core, and the whole bench 24.5 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - model
+     - transistors
+   * - errors at the first eight pulses (ps)
+     - 18.4, 29.0, 39.5, 42.6, 48.6, 47.6, 51.1, 48.0
+     - 18.2, 31.2, 40.1, 44.8, 49.9, 54.3, 51.9, 52.6
+   * - peak error (ps)
+     - 51.1
+     - 56.5
+   * - time constant of the recovery (ns)
+     - 89.4
+     - 70.4
+   * - settled error after the step (ps)
+     - +0.5
+     - −10.1
+   * - error_pct
+     - 26.9
+     -
+
+The pull-in over the first pulses agrees within 12 %, and the peak within 10 %. The transistor loop recovers about 1.27 times faster than the model, so its loop gain at 600 MHz is about that much above the model's 1.54 MHz. At ff_cold, where the model puts the 600 MHz bandwidth at 2.58 MHz, the same ratio would pass the specification's 3 MHz. The transistor loop also settles 10 ps from where it was before the step. A likely cause, not checked by a run, is that the delays of the reference and divided paths stay fixed while the period changes, which moves the detector's null against the injection point, whereas the model's timing scales with the period. Both differences are open.

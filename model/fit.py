@@ -1,6 +1,7 @@
 """Block simulations at the corner, and the fit of the real-number model's parameters to them."""
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -18,6 +19,8 @@ OUTPUTS = (600, 800, 1000, 1200)
 INJECTION_OUTPUTS = (1200, 600)
 BANK_CODES = (0, 32, 63)
 TUNING_OFFSETS = (-0.3, 0.3)
+# the bands cover the outputs over Vctrl 0.4 to 1.4 V, so the model's tuning law reaches as far
+TUNING_RANGE = (0.4, 1.4)
 NEAR_OFFSET = 0.05
 SUPPLY_STEP = 0.02
 NOMINAL_STRENGTH = 4
@@ -31,21 +34,29 @@ FREE_MEASURE_CYCLES = 3
 ROUGH = 1.6
 PUSHING_MARGIN = 4
 
-# injection runs: each segment (strength, detuning, length) puts the pulses' harmonic that fraction
-# above the free-running ring. Adler's map is fitted to every pair of successive pulses of a segment
-# that follows one of the same strength, so the segments need not settle. Strength 7 is measured at
-# 600 MHz, where a pulse leaves more of the error to read, and is detuned by 3 % for the same reason
-INJECTION_STEPS_PER_CYCLE = 16
+# injection runs: each segment (strength, detuning, length, step) puts the pulses' harmonic that
+# fraction above the free-running ring, and moves the reference's edges from its start by the step.
+# Adler's map is fitted to every pair of successive pulses of a segment that follows one of the same
+# strength, so the segments need not settle. Strength 7 is measured at 600 MHz, where a pulse leaves
+# more of the error to read, and is detuned by 3 % for the same reason. The steps at strength 4 land
+# first on a rising-edge pulse and then on a falling-edge one, because the two pull differently
+INJECTION_STEPS_PER_CYCLE = 40
 FIRST_EDGE = 4e-9
-PLANS = {1200: [(4, -0.01, 15e-9), (4, 0.01, 15e-9), (4, -0.01, 15e-9)],
-         600: [(7, 0.03, 10e-9), (7, -0.03, 15e-9), (7, 0.03, 15e-9), (4, -0.01, 20e-9), (4, 0.01, 25e-9),
-               (4, -0.01, 25e-9)]}
+STEP = 100e-12
+PLANS = {1200: [(4, -0.01, 15e-9), (4, 0.01, 15e-9), (4, 0.0, 10e-9), (4, 0.0, 15e-9, STEP), (4, 0.0, 15e-9, -STEP)],
+         600: [(7, 0.03, 10e-9), (7, -0.03, 15e-9), (7, 0.03, 15e-9), (4, -0.01, 20e-9), (4, 0.01, 20e-9),
+               (4, 0.0, 10e-9), (4, 0.0, 15e-9, STEP), (4, 0.0, 15e-9, -STEP)]}
 
 FILTER_FREQUENCIES = np.logspace(4, 9, 26)
+
+# temperature and supply of the two corners that the specification's ranges pair, hot at the low
+# supply and cold at the high one
+EXTREMES = ((125.0, 1.71), (-40.0, 1.89))
 
 PARAMETER_NAMES = ("vdd", "vmid", "reference_hz", "tuning_linear",
                    "tuning_square", "tuning_cubic", "tuning_low", "tuning_high", "pushing", "filter_to_supply",
                    "lock_fraction_n3", "lock_fraction_n4", "lock_fraction_n5", "lock_fraction_n6",
+                   "fall_pull_ratio_n3", "fall_pull_ratio_n4", "fall_pull_ratio_n5", "fall_pull_ratio_n6",
                    "lock_strength7", "detector_sign", "detector_current0", "detector_current1", "detector_current2",
                    "detector_current3", "c1", "rz", "r3", "c3")
 
@@ -170,51 +181,81 @@ def offsets_after(crossings, centres, period):
     return loopmeas.injection_offsets(crossings, np.asarray(centres, float) + period, period)
 
 
-def map_residuals(tracks, pull, centre):
-    """Offsets (cycles) less those that Adler's map predicts from the pulse before, over tracks of
-    (drift in cycles a pulse, offsets)."""
-    found = []
-    for drift, offsets in tracks:
-        offsets = np.asarray(offsets, float)
-        predicted = centre + after_pulse(offsets[:-1] - centre + drift, pull)
-        found.append((offsets[1:] - predicted + 0.5) % 1.0 - 0.5)
-    return np.concatenate(found)
+RISING, FALLING = 0, 1
 
 
-def fit_map(tracks, iterations=60):
-    """Pull a pulse and centred offset that fit Adler's map to tracks of (drift in cycles a pulse,
-    offsets in cycles), by Gauss-Newton.
+def pairs_from(tracks):
+    """Successive pulses of tracks of (drift in cycles a pulse, offsets in cycles, edges), as arrays of the
+    offset before, the drift, the offset after and the edge (RISING or FALLING) of the pulse that acts."""
+    before, drift, after, edge = [], [], [], []
+    for shift, offsets, edges_of in tracks:
+        offsets, edges_of = np.asarray(offsets, float), np.asarray(edges_of, int)
+        if offsets.shape != edges_of.shape:
+            raise MeasureError("a track's offsets and edges differ in length")
+        before.append(offsets[:-1])
+        drift.append(np.full(offsets.size - 1, float(shift)))
+        after.append(offsets[1:])
+        edge.append(edges_of[1:])
+    return tuple(np.concatenate(values) if values else np.zeros(0) for values in (before, drift, after, edge))
+
+
+def map_residuals(pairs, values):
+    """Offsets after each pulse less those that the injection map predicts, in cycles. values holds
+    the pull and the centred offset of rising-edge pulses, then those of falling-edge pulses."""
+    before, drift, after, edge = pairs
+    falling = edge == FALLING
+    pull = np.where(falling, values[2], values[0])
+    centre = np.where(falling, values[3], values[1])
+    predicted = centre + after_pulse(before + drift - centre, pull)
+    return (after - predicted + 0.5) % 1.0 - 0.5
+
+
+def fit_map(pairs, per_edge=True, iterations=60):
+    """Pull a pulse and centred offset of rising- and of falling-edge pulses, which fit the injection
+    map to pairs (pairs_from) by Levenberg-Marquardt; without per_edge, one pull and centre for both.
 
     Every pair of successive pulses counts, so the tracks need not reach their steady offsets. The
-    ring's own frequency error cannot be told from the centre, so the centre includes it.
+    ring's own frequency error cannot be told from the centre, so the centre includes it. Returns
+    the mean pull, which sets the lock range, the ratio of the falling-edge pull to the rising-edge
+    one, the mean centre and the falling-edge centre less the rising-edge one.
     """
-    tracks = [(float(drift), np.asarray(offsets, float)) for drift, offsets in tracks]
-    if sum(offsets.size - 1 for _, offsets in tracks) < 4 or {np.sign(drift) for drift, _ in tracks} != {-1, 1}:
-        raise MeasureError("the pull needs four or more pairs of pulses, with the detuning on both sides")
-    if any(np.any(~np.isfinite(offsets)) for _, offsets in tracks):
+    before, drift, after, edge = (np.asarray(values) for values in pairs)
+    if not per_edge:
+        edge = np.full(after.shape, RISING)
+        if after.size < 4:
+            raise MeasureError("the pull needs four or more pairs of pulses")
+    elif any(np.count_nonzero(edge == side) < 3 for side in (RISING, FALLING)):
+        raise MeasureError("the pull needs three or more pairs of pulses ending on each edge")
+    if not {-1.0, 1.0} <= set(np.sign(drift)):
+        raise MeasureError("the pull needs pairs with the detuning on both sides")
+    if np.any(~np.isfinite(before)) or np.any(~np.isfinite(after)):
         raise MeasureError("an injection offset is not a number")
-    before = np.concatenate([offsets[:-1] + drift for drift, offsets in tracks])
-    after = np.concatenate([offsets[1:] for _, offsets in tracks])
-    slope = np.polyfit(before, after, 1)[0]
-    values = np.array([-math.log(min(max(slope, 0.05), 0.95)), float(np.mean(after))])
+    pairs = (before, drift, after, edge)
+    slope = np.polyfit(before + drift, after, 1)[0]
+    pull, centre = -math.log(min(max(slope, 0.05), 0.95)), float(np.mean(after))
+    values = np.array([pull, centre, pull, centre])
     damping = 1e-3
-    cost = float(np.sum(map_residuals(tracks, *values) ** 2))
+    cost = float(np.sum(map_residuals(pairs, values) ** 2))
     for _ in range(iterations):
-        residual = map_residuals(tracks, *values)
-        jacobian = np.column_stack([(map_residuals(tracks, *(values + step)) - residual) / 1e-7
-                                    for step in np.eye(2) * 1e-7])
+        residual = map_residuals(pairs, values)
+        jacobian = np.column_stack([(map_residuals(pairs, values + step) - residual) / 1e-7
+                                    for step in np.eye(4)[:4 if per_edge else 2] * 1e-7])
         normal = jacobian.T @ jacobian
         change = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -jacobian.T @ residual)
-        trial = values + change
-        trial_cost = float(np.sum(map_residuals(tracks, *trial) ** 2)) if trial[0] > 0 else float("inf")
+        trial = values + (change if per_edge else np.tile(change, 2))
+        positive = trial[0] > 0 and trial[2] > 0
+        trial_cost = float(np.sum(map_residuals(pairs, trial) ** 2)) if positive else float("inf")
         if trial_cost < cost:
             values, cost, damping = trial, trial_cost, max(damping / 10, 1e-9)
         else:
             damping *= 10
     rms = math.sqrt(cost / after.size)
-    if not (values[0] > 0 and math.isfinite(values[0])) or rms > 0.02:
-        raise MeasureError(f"the offsets do not follow Adler's map: pull {values[0]:.3g}, residual {rms:.4f} cycles")
-    return dict(pull=float(values[0]), centre=float(values[1]), residual=rms)
+    rising, falling = float(values[0]), float(values[2])
+    if not (rising > 0 and falling > 0 and math.isfinite(rising + falling)) or rms > 0.02:
+        raise MeasureError(f"the offsets do not follow Adler's map: pulls {rising:.3g} and {falling:.3g}, "
+                           f"residual {rms:.4f} cycles")
+    return dict(pull=(rising + falling) / 2, fall_ratio=falling / rising, pull_rise=rising, pull_fall=falling,
+                centre=float(values[1] + values[3]) / 2, split=float(values[3] - values[1]), residual=rms)
 
 
 def lock_fraction(pull, output, reference=blocks.REFERENCE):
@@ -317,21 +358,24 @@ class Ring:
     frequency, margin on its length); Vctrl follows the supply, as the filter does.
     """
 
-    def __init__(self, folder):
-        self.folder, self.count = Path(folder), 0
-        supply = blocks.vdd()
+    def __init__(self, folder, name="ring", temperature=None, supply=None):
+        """With temperature and supply, the ring runs there instead of at the corner's own."""
+        self.folder, self.count, self.name = Path(folder), 0, name
+        self.supply = supply = blocks.vdd() if supply is None else supply
         body = [f"vip vdd 0 pwl(0 {supply} 1 {supply})"]
+        if temperature is not None:
+            body += ["* another temperature and supply than the corner's", f".temp {temperature:g}", f".param vdd={supply:g}"]
         body += blocks.blocks(["bias", "ring", "outbuf"]) + blocks.tile_load()
         body += without_bands(blocks.controls(1200, 0)) + [f"vband{bit} band{bit} 0 dc 0" for bit in range(6)]
         body += blocks.kick(False) + ["vctrl vctrl 0 pwl(0 0.9 1 0.9)", "* injection idle", "vpulse pulse 0 0",
                                       "vpulse_b pulse_b 0 {vdd}", ".save v(ring_p) v(ring_n)"]
-        self.session = ngspice.Session(blocks.deck("ring free-running at the model's settings", body), folder, "ring")
+        self.session = ngspice.Session(blocks.deck("ring free-running at the model's settings", body), folder, name)
 
     def close(self):
         self.session.close()
 
     def run(self, band, segments):
-        supply = blocks.vdd()
+        supply = self.supply
         fastest = max(segment[2] for segment in segments)
         step = 1 / (fastest * FREE_STEPS_PER_CYCLE)
         starts, time = [], 0.0
@@ -351,7 +395,7 @@ class Ring:
             return " ".join(points)
 
         self.count += 1
-        name = f"run{self.count}"
+        name = f"{self.name}{self.count}"
         self.session.command(*[f"alter vband{bit} dc = {supply * ((band >> bit) & 1)}" for bit in range(6)],
                              f"alter @vctrl[pwl] = [ {pwl(lambda segment: segment[0] + segment[1])} ]",
                              f"alter @vip[pwl] = [ {pwl(lambda segment: supply + segment[1])} ]",
@@ -362,12 +406,44 @@ class Ring:
         return segment_frequencies(rises, starts, stop)
 
 
+def extreme_drifts(folder, bands, vmid, own, log=print):
+    """Fractional drifts of the ring between the temperature and supply extremes that the corners
+    pair (EXTREMES), for a table calibrated at one and a ring run at the other, the larger over
+    the bands given. own holds each band's frequency at vmid at the corner itself. Vctrl moves with
+    the supply, as the filter does.
+
+    At a corner that sits at one extreme the ring is run at the other, which gives one drift;
+    elsewhere at both, which gives one drift each way.
+    """
+    here = (float(os.environ.get("SIGNOFF_TEMP", "nan")), blocks.vdd())
+    found = {}
+    for index, (temperature, supply) in enumerate(EXTREMES):
+        if (temperature, supply) == here:
+            found[here] = dict(own)
+            continue
+        ring = Ring(folder, f"extreme{index}", temperature, supply)
+        try:
+            found[temperature, supply] = {band: ring.run(band, [(vmid + supply - here[1], 0.0, own[band], ROUGH)])[0]
+                                          for band in bands}
+        finally:
+            ring.close()
+        log(f"at {temperature:g} C and {supply:g} V: " + ", ".join(f"band {band} {value / 1e6:.2f} MHz"
+                                                                   for band, value in found[temperature, supply].items()))
+    pairs = [(here, other) for other in found if other != here] if here in found else [tuple(found), tuple(found)[::-1]]
+    drifts = []
+    for calibrated, run in pairs:
+        values = [found[run][band] / found[calibrated][band] - 1 for band in bands]
+        drifts.append(max(values, key=abs))
+    return drifts
+
+
 def reference_pwl(segments, first_edge):
     """Reference through 50 ohm with 100 ps edges, at one frequency a segment, each given by its
-    frequency and end time."""
+    frequency, end time and optionally a step by which its edges and every later one move."""
     points, level, time, edges_at = ["0 0"], 0, first_edge, []
-    for frequency, stop in segments:
+    for frequency, stop, *step in segments:
         half = 0.5 / frequency
+        time += step[0] if step else 0.0
         # a quarter period of margin, because the sum of halves may round just short of stop
         while time < stop - half / 2:
             new = 1 - level
@@ -377,28 +453,35 @@ def reference_pwl(segments, first_edge):
     return [f"vref ref_source 0 pwl({' '.join(points)})", f"rref ref_source ref_in {blocks.SOURCE_OHMS}"], edges_at
 
 
+def segment(entry):
+    """A plan's segment as (strength, detuning, length, step)."""
+    strength, detuning, length, *step = entry
+    return strength, detuning, length, step[0] if step else 0.0
+
+
 def injection_run(output, band, vctrl, free, plan, folder):
     """Offsets of the injection point at every pulse, with pulsegen's pulses, through a plan of
-    segments (strength, detuning, length). In each segment the pulses' harmonic lies that fraction
-    above the free-running ring. Returns the offsets of each segment in cycles, read once each
-    pulse has acted in full, the pulse width and the pulse centre's delay from its reference edge."""
+    segments (strength, detuning, length, step). In each segment the pulses' harmonic lies that
+    fraction above the free-running ring. Returns the offsets of each segment in cycles, read once each
+    pulse has acted in full, with the edge (RISING or FALLING) of each pulse, the pulse width and the
+    pulse centre's delay from its reference edge."""
     n = blocks.RATIOS[output]["n"]
     segments, strengths, time = [], [], FIRST_EDGE
-    for strength, detuning, length in plan:
+    for strength, detuning, length, step in map(segment, plan):
         frequency = free * (1 + detuning) / (2 * n)
         halves = max(1, round(length * 2 * frequency))
         strengths.append((time, strength))
         time += halves / (2 * frequency)
-        segments.append((frequency, time))
-    stop = time
+        segments.append((frequency, time, step))
+    stop = time + max(abs(segment(entry)[3]) for entry in plan)
     body = blocks.supply_source() + blocks.blocks(["bias", "pulsegen", "ring", "outbuf"]) + blocks.tile_load()
     body += [line for line in blocks.controls(output, band, 0) if not line.startswith("vstrength")]
     for bit in range(3):
         body.append(blocks.source(f"strength{bit}", [(max(start - 1e-9, 0), (code >> bit) & 1) for start, code in strengths]))
     source, reference_edges = reference_pwl(segments, FIRST_EDGE)
     body += blocks.kick(n % 2) + [f"vctrl vctrl 0 {vctrl:.6f}"] + source
-    step = 1 / (free * INJECTION_STEPS_PER_CYCLE)
-    body += [".control", f"tran {step:.4g} {stop:g} 0 {step:.4g}", "wrdata injection.txt v(ring_p) v(ring_n) v(pulse)",
+    tick = 1 / (free * INJECTION_STEPS_PER_CYCLE)
+    body += [".control", f"tran {tick:.4g} {stop:g} 0 {tick:.4g}", "wrdata injection.txt v(ring_p) v(ring_n) v(pulse)",
              ".endc"]
     simulate(f"injection at {output} MHz", body, folder, "injection")
     time, signals = edges.load(Path(folder) / "injection.txt", ["p", "n", "pulse"])
@@ -408,24 +491,39 @@ def injection_run(output, band, vctrl, free, plan, folder):
     keep = (centres > crossings[1]) & (centres + period < crossings[-2])
     centres, widths = centres[keep], widths[keep]
     offsets = offsets_after(crossings, centres, period)
-    bounds = [(start, end) for start, (_, end) in zip([FIRST_EDGE] + [end for _, end in segments[:-1]], segments)]
+    bounds = [(start, end) for start, (_, end, _) in zip([FIRST_EDGE] + [end for _, end, _ in segments[:-1]], segments)]
     tracks = segment_offsets(centres, offsets / period, bounds)
     reference_edges = np.array(reference_edges) + blocks.EDGE / 2
-    latest = reference_edges[np.searchsorted(reference_edges, centres) - 1]
-    return dict(tracks=tracks, period=period, n=n, width=float(np.median(widths)),
-                pulse_delay=float(np.median(centres - latest)))
+    latest = np.searchsorted(reference_edges, centres) - 1
+    if np.any(latest < 0):
+        raise MeasureError("a pulse came before the first reference edge")
+    edge_tracks = segment_offsets(centres, latest % 2, bounds)
+    return dict(tracks=tracks, edges=[track.astype(int) for track in edge_tracks], period=period, n=n,
+                width=float(np.median(widths)), pulse_delay=float(np.median(centres - reference_edges[latest])),
+                widths={side: float(np.median(widths[latest % 2 == side])) for side in (RISING, FALLING)})
 
 
-def pulls(plan, run):
-    """Adler's map fitted at each strength of a plan to the tracks of its segments. A segment that
-    follows another strength, or pulls the ring in from free-running, is left out, because the
-    ring's common mode moves for some pulses after either."""
+def pulls(plan, run, per_edge=(NOMINAL_STRENGTH,)):
+    """The injection map fitted at each strength of a plan to the tracks of its segments. A segment
+    that follows another strength, or pulls the ring in from free-running, is left out, because the
+    ring's common mode moves for some pulses after either. A segment that only steps the reference
+    is joined to the one before it, with the step in the drift of the pair across. Rising- and
+    falling-edge pulses get pulls of their own at the strengths in per_edge."""
     found = {}
-    for strength in sorted({level for level, _, _ in plan}):
-        tracks = [(detuning * run["n"], track) for index, ((level, detuning, _), track) in enumerate(zip(plan, run["tracks"]))
-                  if index and level == strength and plan[index - 1][0] == strength]
-        if {np.sign(drift) for drift, _ in tracks} == {-1, 1}:
-            found[strength] = fit_map(tracks)
+    plan = [segment(entry) for entry in plan]
+    for strength in sorted({entry[0] for entry in plan}):
+        tracks = []
+        for index, ((level, detuning, _, step), offsets, edges_of) in enumerate(zip(plan, run["tracks"], run["edges"])):
+            if not index or level != strength or plan[index - 1][0] != strength:
+                continue
+            drift = detuning * run["n"]
+            tracks.append((drift, offsets, edges_of))
+            if step and plan[index - 1][1] == detuning:
+                tracks.append((drift - step / run["period"], [run["tracks"][index - 1][-1], offsets[0]],
+                               [run["edges"][index - 1][-1], edges_of[0]]))
+        pairs = pairs_from(tracks)
+        if {-1.0, 1.0} <= set(np.sign(pairs[1])):
+            found[strength] = fit_map(pairs, strength in per_edge)
     return found
 
 
@@ -438,12 +536,25 @@ def harmonic_share(width, output):
 
 def lock_fractions(measured, width):
     """Lock range at every output from those measured at two: the pulse train's harmonic law, with
-    the rest of the dependence taken as a power of the frequency through the two measured points."""
+    the rest of the dependence taken as a power of the frequency through the two measured points.
+    From one measured output the harmonic law alone is taken."""
+    if len(measured) == 1:
+        (output, value), = measured.items()
+        return {other: value * harmonic_share(width, other) / harmonic_share(width, output) for other in OUTPUTS}
     (low, low_value), (high, high_value) = sorted(measured.items())
     rest_low = low_value / harmonic_share(width, low)
     rest_high = high_value / harmonic_share(width, high)
     exponent = math.log(rest_high / rest_low) / math.log(high / low)
     return {output: harmonic_share(width, output) * rest_low * (output / low) ** exponent for output in OUTPUTS}
+
+
+def edge_ratios(measured):
+    """Ratio of the falling- to the rising-edge pull at every output, linear in the output frequency
+    between the measured ones and held beyond them."""
+    outputs = sorted(measured)
+    if not outputs or any(not (0 < measured[output] < math.inf) for output in outputs):
+        raise MeasureError(f"edge pull ratios {measured}")
+    return {output: float(np.interp(output, outputs, [measured[key] for key in outputs])) for output in OUTPUTS}
 
 
 def static_detector(vmid, folder):
@@ -520,6 +631,14 @@ def operating_point(folder):
     return read_print(Path(folder) / "vmid.txt")
 
 
+def tuning_vctrl(table, tuning, vmid, code, target):
+    """Vctrl at which a band of the table runs at target by the tuning law, within TUNING_RANGE."""
+    parameters = dict(tuning_linear=tuning[0], tuning_square=tuning[1], tuning_cubic=tuning[2], vmid=vmid,
+                      tuning_low=min(TUNING_RANGE), tuning_high=max(TUNING_RANGE),
+                      **{f"bank_hz_{key}": value for key, value in table.items()})
+    return operating_vctrl(parameters, code, target)
+
+
 def operating_vctrl(parameters, code, target):
     """Vctrl at which the model's ring free-runs at target in a band, by Newton's method on its law."""
     table = {int(name.rsplit("_", 1)[1]): value for name, value in parameters.items() if name.startswith("bank_hz_")}
@@ -538,11 +657,13 @@ def operating_vctrl(parameters, code, target):
     return float(voltage)
 
 
-def measure(folder, log=print):
+def measure(folder, log=print, injection_outputs=INJECTION_OUTPUTS, drifts=True):
     """Every block simulation that the model needs at this corner, and the fitted parameters.
+    With injection_outputs of 600 MHz alone, as the agreement needs, the other outputs' injection
+    is not measured; without drifts, neither is the ring at the other extremes (extreme_drifts).
 
-    Returns the parameters, the settings that the jitter budget takes (without bandwidths), and
-    the measured figures by name.
+    Returns the parameters, the settings that the jitter budget takes (without bandwidths) with the
+    drifts under "drifts", and the measured figures by name.
     """
     folder = Path(folder)
     figures = {}
@@ -563,9 +684,11 @@ def measure(folder, log=print):
         guess = {output: band_search(lambda code: bank_frequency(table, code), output * 1e6) for output in OUTPUTS}
         top = guess[1200]
         settings = [(vmid, 0.0), (vmid - NEAR_OFFSET, 0.0), (vmid + NEAR_OFFSET, 0.0)]
-        settings += [(vmid + offset, 0.0) for offset in TUNING_OFFSETS] + [(vmid, SUPPLY_STEP)]
-        # the supply step's setting runs longer, so that the bias has settled at the new supply
-        margins = [1.4] * (len(settings) - 1) + [PUSHING_MARGIN]
+        settings += [(vmid + offset, 0.0) for offset in TUNING_OFFSETS] + [(voltage, 0.0) for voltage in TUNING_RANGE]
+        settings += [(vmid, SUPPLY_STEP)]
+        # the ends of the range run slower or faster than the estimate, and the supply step's setting
+        # runs longer, so that the bias has settled at the new supply
+        margins = [1.4] * (len(settings) - 3) + [1.4, 2.0, PUSHING_MARGIN]
         estimate = bank_frequency(table, top)
         found = ring.run(top, [setting + (estimate, margin) for setting, margin in zip(settings, margins)])
         measured.update({(top,) + setting: value for setting, value in zip(settings, found)})
@@ -573,20 +696,38 @@ def measure(folder, log=print):
             code = guess[output]
             if (code, vmid, 0.0) not in measured:
                 measured[code, vmid, 0.0] = ring.run(code, [(vmid, 0.0, bank_frequency(table, code), 1.25)])[0]
+
+        table = bank_table({code: value for (code, voltage, supply), value in measured.items()
+                            if voltage == vmid and supply == 0.0})
+        bands = {output: band_search(lambda code: bank_frequency(table, code), output * 1e6) for output in OUTPUTS}
+        voltages = [voltage for (code, voltage, supply) in measured if code == top and supply == 0.0]
+        tuning = tuning_law(voltages, [measured[top, voltage, 0.0] / measured[top, vmid, 0.0] for voltage in voltages], vmid)
+
+        # each injected output's band at the Vctrl that the tuning law gives for the output
+        injected = {}
+        for output in injection_outputs:
+            vctrl = tuning_vctrl(table, tuning, vmid, bands[output], output * 1e6)
+            injected[output] = (bands[output], vctrl, ring.run(bands[output], [(vctrl, 0.0, output * 1e6, 1.25)])[0])
     finally:
         ring.close()
+    extremes = []
+    if drifts:
+        low = guess[600]
+        extremes = extreme_drifts(folder / "extremes", (top, low), vmid,
+                                  {top: measured[top, vmid, 0.0], low: measured[low, vmid, 0.0]}, log)
+        for index, value in enumerate(extremes):
+            figures[f"extreme_drift{index}_pct"] = 100 * value
+        log("drift between the extremes' temperatures and supplies: " + ", ".join(f"{100 * value:+.2f} %" for value in extremes))
 
-    table = bank_table({code: value for (code, voltage, supply), value in measured.items()
-                        if voltage == vmid and supply == 0.0})
-    bands = {output: band_search(lambda code: bank_frequency(table, code), output * 1e6) for output in OUTPUTS}
-    voltages = [voltage for (code, voltage, supply) in measured if code == top and supply == 0.0]
-    tuning = tuning_law(voltages, [measured[top, voltage, 0.0] / measured[top, vmid, 0.0] for voltage in voltages], vmid)
+    misfit = max(abs(tuning_ratio(tuning, voltage, vmid) - measured[top, voltage, 0.0] / measured[top, vmid, 0.0])
+                 for voltage in voltages)
     pushing = (measured[top, vmid, SUPPLY_STEP] / measured[top, vmid, 0.0] - 1) / SUPPLY_STEP
     kv = (measured[top, vmid + NEAR_OFFSET, 0.0] - measured[top, vmid - NEAR_OFFSET, 0.0]) / (2 * NEAR_OFFSET)
     figures["kv_1200_mhz_per_v"] = kv / 1e6
     figures["pushing_pct_per_10mv"] = pushing * 1e-2 * 100
     log(f"band {top} at vmid {measured[top, vmid, 0.0] / 1e6:.2f} MHz, K_v {kv / 1e6:.1f} MHz/V; tuning law "
-        f"{tuning[0]:.4f} /V, {tuning[1]:.4f} /V^2, {tuning[2]:.4f} /V^3 about vmid; pushing {pushing * 1e-2 * 100:.3f} % "
+        f"{tuning[0]:.4f} /V, {tuning[1]:.4f} /V^2, {tuning[2]:.4f} /V^3 about vmid over {min(TUNING_RANGE)} to "
+        f"{max(TUNING_RANGE)} V, {100 * misfit:.2f} % at most from the measured; pushing {pushing * 1e-2 * 100:.3f} % "
         "per 10 mV with Vctrl following the supply")
     for output in OUTPUTS:
         note = f"{table[bands[output]] / 1e6:.2f} MHz" if bands[output] in table else "interpolated"
@@ -594,26 +735,41 @@ def measure(folder, log=print):
 
     # injection at 1200 MHz, strength 4, and at 600 MHz, strength 4 and 7; 800 and 1000 MHz follow
     # the pulse train's harmonic
-    fractions, widths = {}, []
-    for output in INJECTION_OUTPUTS:
-        code = top if output == 1200 else guess[output]
+    # each output's injection is measured in the band that the search picks for it, at the Vctrl
+    # that the tuning law gives for the output, because the pull follows the band's capacitance and
+    # the pulses' harmonic at the ring's frequency
+    fractions, widths, ratios = {}, [], {}
+    for output in injection_outputs:
+        code, vctrl, free = injected[output]
+        log(f"{output} MHz: band {code} free-runs at {free / 1e6:.2f} MHz with Vctrl {vctrl:.4f} V")
         plan = PLANS[output]
-        run = injection_run(output, code, vmid, measured[code, vmid, 0.0], plan, folder / f"injection{output}")
+        run = injection_run(output, code, vctrl, free, plan, folder / f"injection{output}")
         widths.append(run["width"])
-        for strength, found in pulls(plan, run).items():
-            fractions[output, strength] = lock_fraction(found["pull"], output)
+        found = pulls(plan, run)
+        if NOMINAL_STRENGTH not in found or (output == 600 and ACQUISITION_STRENGTH not in found):
+            raise MeasureError(f"the injection run at {output} MHz gave pulls at strengths {sorted(found)} only")
+        for strength, pull in found.items():
+            fractions[output, strength] = lock_fraction(pull["pull"], output)
             figures[f"lock_range_{output}_s{strength}_pct"] = 100 * fractions[output, strength]
-            log(f"{output} MHz strength {strength}: pull {found['pull']:.3f} a pulse (recovery {math.exp(-found['pull']):.3f}), "
-                f"lock range {100 * fractions[output, strength]:.3f} %, centred offset {found['centre'] * run['period'] * 1e12:.1f} ps, "
-                f"residual {found['residual'] * run['period'] * 1e12:.1f} ps")
+            log(f"{output} MHz strength {strength}: pull {pull['pull']:.3f} a pulse (recovery {math.exp(-pull['pull']):.3f}), "
+                f"rising-edge pulses {pull['pull_rise']:.3f} and falling-edge {pull['pull_fall']:.3f}, "
+                f"lock range {100 * fractions[output, strength]:.3f} %, centred offset {pull['centre'] * run['period'] * 1e12:.1f} ps "
+                f"(falling less rising {pull['split'] * run['period'] * 1e12:+.1f} ps), "
+                f"residual {pull['residual'] * run['period'] * 1e12:.1f} ps")
             if output == 600 and strength == NOMINAL_STRENGTH:
-                figures["centred_600_ps"] = found["centre"] * run["period"] * 1e12
-        log(f"{output} MHz: pulse width {run['width'] * 1e12:.1f} ps, pulse centre {run['pulse_delay'] * 1e12:.1f} ps "
-            "after the reference edge")
+                figures["centred_600_ps"] = pull["centre"] * run["period"] * 1e12
+        ratios[output] = found[NOMINAL_STRENGTH]["fall_ratio"]
+        figures[f"fall_pull_ratio_{output}"] = ratios[output]
+        log(f"{output} MHz: pulse width {run['width'] * 1e12:.1f} ps (rising {run['widths'][RISING] * 1e12:.1f}, falling "
+            f"{run['widths'][FALLING] * 1e12:.1f}), pulse centre {run['pulse_delay'] * 1e12:.1f} ps after the reference edge")
         if output == 600:
             figures["pulse_delay_600_ps"] = run["pulse_delay"] * 1e12
-    lock = lock_fractions({output: fractions[output, NOMINAL_STRENGTH] for output in INJECTION_OUTPUTS},
+    lock = lock_fractions({output: fractions[output, NOMINAL_STRENGTH] for output in injection_outputs},
                           float(np.mean(widths)))
+    edge_ratio = edge_ratios(ratios)
+    if tuple(injection_outputs) != INJECTION_OUTPUTS:
+        log(f"injection measured at {', '.join(map(str, injection_outputs))} MHz only: the other outputs' lock ranges follow "
+            "the pulse train's harmonic from there, with the same ratio of falling- to rising-edge pull")
 
     currents, sign = static_detector(vmid, folder / "detector")
     log("detector current by code: " + ", ".join(f"{value * 1e6:.2f} uA" for value in currents)
@@ -626,19 +782,20 @@ def measure(folder, log=print):
 
     _, instances, _ = blocks.parse()
     parameters = dict(vdd=blocks.vdd(), vmid=vmid, reference_hz=blocks.REFERENCE, tuning_linear=tuning[0],
-                      tuning_square=tuning[1], tuning_cubic=tuning[2], tuning_low=vmid + min(TUNING_OFFSETS),
-                      tuning_high=vmid + max(TUNING_OFFSETS), pushing=pushing,
+                      tuning_square=tuning[1], tuning_cubic=tuning[2], tuning_low=min(TUNING_RANGE),
+                      tuning_high=max(TUNING_RANGE), pushing=pushing,
                       filter_to_supply=float("vdd" in instances["filter"].nodes),
                       lock_strength7=fractions[600, ACQUISITION_STRENGTH] / fractions[600, NOMINAL_STRENGTH], **values)
     for output in OUTPUTS:
         parameters[f"lock_fraction_n{blocks.RATIOS[output]['n']}"] = lock[output]
+        parameters[f"fall_pull_ratio_n{blocks.RATIOS[output]['n']}"] = edge_ratio[output]
     for code, value in enumerate(currents):
         parameters[f"detector_current{code}"] = value
     parameters["detector_sign"] = sign
     for code, value in table.items():
         parameters[f"bank_hz_{code}"] = value
 
-    settings = {"ratios": {}, "filter": dict(values)}
+    settings = {"ratios": {}, "filter": dict(values), "drifts": extremes}
     for output in OUTPUTS:
         code = bands[output]
         vctrl = operating_vctrl(parameters, code, output * 1e6)

@@ -36,6 +36,7 @@ module ilcm_model #(parameter int BAND_BITS = 6) (
   real tuning_linear, tuning_square, tuning_cubic, tuning_low, tuning_high;
   real pushing, filter_to_supply;
   real lock_fraction[3:6];
+  real fall_pull_ratio[3:6];
   real lock_strength7;
   real detector_current[4];
   real detector_sign;
@@ -116,6 +117,7 @@ module ilcm_model #(parameter int BAND_BITS = 6) (
     pushing = value_of("pushing");
     filter_to_supply = value_of("filter_to_supply");
     for (int n = 3; n <= 6; n++) lock_fraction[n] = value_of($sformatf("lock_fraction_n%0d", n));
+    for (int n = 3; n <= 6; n++) fall_pull_ratio[n] = value_of($sformatf("fall_pull_ratio_n%0d", n));
     lock_strength7 = value_of("lock_strength7");
     for (int code = 0; code < 4; code++) detector_current[code] = value_of($sformatf("detector_current%0d", code));
     detector_sign = value_of("detector_sign");
@@ -130,6 +132,9 @@ module ilcm_model #(parameter int BAND_BITS = 6) (
     assert (tuning_low < vmid && vmid < tuning_high) else $fatal(1, "ilcm_model: tuning range %g to %g V", tuning_low, tuning_high);
     for (int n = 3; n <= 6; n++)
       assert (lock_fraction[n] > 0.0 && lock_fraction[n] < 0.2) else $fatal(1, "ilcm_model: lock range %g at N = %0d", lock_fraction[n], n);
+    for (int n = 3; n <= 6; n++)
+      assert (fall_pull_ratio[n] > 0.2 && fall_pull_ratio[n] < 5.0)
+        else $fatal(1, "ilcm_model: falling-edge pull %g times the rising-edge one at N = %0d", fall_pull_ratio[n], n);
     assert (lock_strength7 >= 1.0) else $fatal(1, "ilcm_model: strength 7 gives %g of strength 4", lock_strength7);
     for (int code = 0; code < 4; code++)
       assert (detector_current[code] > 0.0) else $fatal(1, "ilcm_model: detector current %g A at code %0d", detector_current[code], code);
@@ -268,11 +273,14 @@ module ilcm_model #(parameter int BAND_BITS = 6) (
 
   // injection: Adler's equation holds during each pulse, so a pulse turns the ring's phase theta
   // into 2 atan(tan(theta / 2) exp(-pull)) and never carries it past the centred point, where a
-  // sine map with the same small-signal pull would overshoot at strength 7. offset is taken halfway
-  // through the pulse; offset_after once the pulse has acted in full, as the fit reads the transistors
+  // sine map with the same small-signal pull would overshoot at strength 7. Rising- and falling-edge
+  // pulses pull differently on transistors, so the mean pull is split between them by the fitted
+  // ratio. offset is taken halfway through the pulse; offset_after once the pulse has acted in full,
+  // as the fit reads the transistors
   task automatic inject();
-    real pull, tangent;
-    pull = PI * lock_range() / reference_hz;
+    real pull, tangent, ratio;
+    ratio = fall_pull_ratio[ratio_n()];
+    pull = PI * lock_range() / reference_hz * (reference_level ? 2.0 / (1.0 + ratio) : 2.0 * ratio / (1.0 + ratio));
     tangent = $tan(PI * wrap(phase));
     phase += ($atan(tangent * $exp(-0.5 * pull)) / PI) - wrap(phase);
     offset = -wrap(phase) / ring_frequency;

@@ -225,38 +225,69 @@ module ilcm_model_bench;
   // temperature drift is slow against the loop, so it is ramped in steps of 0.1 %
   task automatic ramp_drift(real final_value);
     while (magnitude_of(final_value - drift) > 1e-6) begin
-      drift += final_value > drift ? 1e-3 : -1e-3;
-      if (magnitude_of(final_value - drift) < 1e-4) drift = final_value;
+      if (magnitude_of(final_value - drift) <= 1e-3) drift = final_value;
+      else drift += final_value > drift ? 1e-3 : -1e-3;
       #400;
     end
     #(FINAL_TO_NS);
   endtask
 
-  // reference phase step: the reference is stopped for the step's length. The offset is read once
+  // drift between two temperatures and supplies after calibration, then 600 to 1200 MHz and back
+  task automatic drift_case(real value);
+    bit held;
+    ramp_drift(value);
+    check_lock(0, held);
+    $display("DRIFT %.4f locked %0d vctrl %.4f", value, held, vctrl);
+    ratio_change(0, 3, drift);
+    ratio_change(3, 0, drift);
+    ramp_drift(0.0);
+  endtask
+
+  // reference frequency step: the model schedules each edge when the one before it comes, so the
+  // rate changes after a rising edge and the first edge on the new rate is the next rising one
+  task automatic frequency_step(real size, int earlier, int pulses);
+    repeat (20) @(ref_clk);
+    @(negedge ref_clk);
+    for (int k = -earlier; k < pulses; k++) begin
+      @(ref_clk);
+      if (k == -2) model.reference_hz = model.reference_hz * (1.0 + size);
+      $display("STEP pulse %0d offset_ps %.4f edge %s", k, model.offset_after * 1e12, ref_clk ? "rise" : "fall");
+    end
+  endtask
+
+  // reference phase step: the reference is stopped for the step's length after a falling edge, so
+  // that the first moved pulse is a rising-edge one, as on the transistors. The offset is read once
   // each pulse has acted in full, because the fit reads the transistors' pull that way
   task automatic phase_step(int step_ps, int pulses);
     repeat (20) @(ref_clk);
-    for (int k = -20; k < 0; k++) begin
+    @(negedge ref_clk);
+    for (int k = -20; k < pulses; k++) begin
+      if (k == 0) begin
+        #0.5 ref_run = 0;
+        #(step_ps * 1e-3) ref_run = 1;
+      end
       @(ref_clk);
-      $display("STEP pulse %0d offset_ps %.4f", k, model.offset_after * 1e12);
-    end
-    #0.5 ref_run = 0;
-    #(step_ps * 1e-3) ref_run = 1;
-    for (int k = 0; k < pulses; k++) begin
-      @(ref_clk);
-      $display("STEP pulse %0d offset_ps %.4f", k, model.offset_after * 1e12);
+      $display("STEP pulse %0d offset_ps %.4f edge %s", k, model.offset_after * 1e12, ref_clk ? "rise" : "fall");
     end
   endtask
 
   initial begin
     string mode;
     int circuit[13];
+    real drifts[$];
+    real value, size;
     if (!$value$plusargs("mode=%s", mode)) mode = "bench";
     if (!$value$plusargs("strength=%d", nominal_strength)) nominal_strength = 4;
+    for (int k = 0; k < 2; k++)
+      if ($value$plusargs($sformatf("drift%0d=%%f", k), value)) drifts.push_back(value);
 
     if (mode == "step") begin
       start_up(0);
       phase_step(100, 200);
+    end else if (mode == "frequency") begin
+      start_up(0);
+      if (!$value$plusargs("size=%f", size)) size = 0.005;
+      frequency_step(size, 20, 1000);
     end else if (mode == "bench") begin
       // tracking loop at each ratio
       start_up(3);
@@ -281,6 +312,9 @@ module ilcm_model_bench;
         ratio_change(3, 0, drift);
         ramp_drift(0.0);
       end
+
+      // drifts between the corners' temperatures and supplies
+      foreach (drifts[k]) drift_case(drifts[k]);
     end else
       $fatal(1, "ilcm_model_bench: unknown mode %s", mode);
     $display("DONE");
@@ -288,8 +322,8 @@ module ilcm_model_bench;
   end
 
   initial begin
-    #(2e6);
-    $fatal(1, "ilcm_model_bench: watchdog at 2 ms of simulated time");
+    #(3e6);
+    $fatal(1, "ilcm_model_bench: watchdog at 3 ms of simulated time");
   end
 
 endmodule

@@ -131,6 +131,24 @@ class Fit(unittest.TestCase):
             blocks.fit(self.tuned(lambda dv: 500e6 * dv))
 
 
+class Centring(unittest.TestCase):
+    def test_nets_go_inside_the_top_but_its_ports_and_the_bench_nets(self):
+        levels = blocks.in_top({"ring_p": 0.9, "xring.tail": 0.2, "div_out": 0.0, "ref_source": 0.0, "vdd": 1.8},
+                               path=SMALL)
+        self.assertEqual(levels, {"xilcm.ring_p": 0.9, "xilcm.xring.tail": 0.2, "div_out": 0.0, "ref_source": 0.0,
+                                  "vdd": 1.8})
+
+    def test_divided_edges_follow_the_counted_crossings(self):
+        centre = dict(counted_rise=3.2e-9, counted_fall=3.25e-9, ref_pd=dict(delay=1.3e-9, high=5e-9, edge=50e-12))
+        found = blocks.path_figures(centre, dict(rise=0.6e-9, fall=0.62e-9, edge=55e-12))
+        self.assertAlmostEqual(found["div_out"]["delay"] * 1e12, 3800)
+        self.assertAlmostEqual(found["div_out"]["high"] * 1e12, 5070)
+        self.assertIs(found["ref_pd"], centre["ref_pd"])
+
+    def test_reference_changes_level_at_each_time(self):
+        self.assertEqual(blocks.edge_pwl([1e-9, 3e-9], 1.8), "0 0 1e-09 0 1.1e-09 1.8 3e-09 1.8 3.1e-09 0")
+
+
 class Holds(unittest.TestCase):
     # a node on capacitors alone, charged by 1 uA from 1 ns on
     DECK = ("* held node\n.subckt cell a\nr1 a inner 10k\nc1 inner 0 1p\nc2 a 0 1p\n.ends\nxcell node cell\n"

@@ -30,6 +30,37 @@ class Crossings(unittest.TestCase):
             edges.frequency(self.time[:2000], self.wave[:2000], 0.9)
 
 
+class Cycles(unittest.TestCase):
+    def setUp(self):
+        self.time = np.linspace(0, 10e-9, 20001)
+        self.wave = 0.9 + 0.5 * np.sin(2 * np.pi * 1.2e9 * self.time - np.pi / 2)
+
+    def test_one_cycle_from_a_rising_crossing(self):
+        period = 1 / 1.2e9
+        first, last = edges.whole_cycles(self.time, self.wave, 0.9, 0.1 * period, 1)
+        self.assertAlmostEqual(first / period, 0.25, places=3)
+        self.assertAlmostEqual((last - first) / period, 1.0, places=4)
+
+    def test_falling_crossing_when_it_comes_first(self):
+        period = 1 / 1.2e9
+        first, last = edges.whole_cycles(self.time, self.wave, 0.9, 0.5 * period, 3)
+        self.assertAlmostEqual(first / period, 0.75, places=3)
+        self.assertAlmostEqual((last - first) / period, 3.0, places=4)
+
+    def test_run_too_short(self):
+        self.assertIsNone(edges.whole_cycles(self.time, self.wave, 0.9, 9e-9, 1))
+
+    def test_garbled_input_fails(self):
+        wave = self.wave.copy()
+        wave[100] = np.nan
+        with self.assertRaises(edges.MeasureError):
+            edges.whole_cycles(self.time, wave, 0.9, 0.0, 1)
+        with self.assertRaises(edges.MeasureError):
+            edges.whole_cycles(self.time[::-1], self.wave, 0.9, 0.0, 1)
+        with self.assertRaises(edges.MeasureError):
+            edges.whole_cycles(self.time, self.wave, 0.9, 0.0, 0)
+
+
 class Pulses(unittest.TestCase):
     def test_centre_and_width(self):
         time = np.linspace(0, 20e-9, 40001)

@@ -1,31 +1,44 @@
 import unittest
 
-import numpy as np
-
 import tests.context
 import injection
 
-PERIOD = 1 / 1.2e9
+EDGE = 100e-12
+PERIOD = 10e-9
 
 
-def offset(centred, detuning, edge, sense):
-    return centred + sense * np.arcsin(detuning / edge) * PERIOD / (2 * np.pi)
+class Stopped(injection.Ring):
+    """A ring without a session: run_to only records where the run would stop."""
+
+    def __init__(self, now, first=3e-9):
+        self.now, self.reference, self.stops = now, (first, PERIOD), []
+
+    def run_to(self, stop):
+        self.stops.append(stop)
+        self.now = stop
 
 
-class Side(unittest.TestCase):
-    def test_edge_of_the_upper_side(self):
-        side = injection.Side(0.016, offset(-4e-12, 0.016, 0.034, 1), -4e-12, PERIOD)
-        self.assertAlmostEqual(side.edge, 0.034, places=9)
+class LowPhase(unittest.TestCase):
+    def test_already_low_needs_no_run(self):
+        ring = Stopped(3e-9 + 3 * PERIOD + PERIOD / 2 + 2 * EDGE)
+        ring.low_phase()
+        self.assertEqual(ring.stops, [])
 
-    def test_lower_side_in_either_sense(self):
-        for sense in (1, -1):
-            side = injection.Side(-0.016, offset(6e-12, -0.016, 0.024, sense), 6e-12, PERIOD)
-            self.assertAlmostEqual(side.edge, -0.024, places=9)
+    def test_falling_edge_is_waited_out(self):
+        ring = Stopped(3e-9 + 3 * PERIOD + PERIOD / 2 + EDGE / 2)
+        ring.low_phase()
+        self.assertAlmostEqual(ring.stops[0], 3e-9 + 3.5 * PERIOD + 2 * EDGE, delta=1e-15)
 
-    def test_update_moves_the_edge(self):
-        side = injection.Side(0.016, offset(0.0, 0.016, 0.020, 1), 0.0, PERIOD)
-        side.update(0.022, offset(0.0, 0.022, 0.025, 1))
-        self.assertAlmostEqual(side.edge, 0.025, places=9)
+    def test_high_phase_waits_for_its_fall(self):
+        ring = Stopped(3e-9 + 3 * PERIOD + EDGE)
+        ring.low_phase()
+        self.assertEqual(len(ring.stops), 1)
+        self.assertAlmostEqual(ring.stops[0], 3e-9 + 3.5 * PERIOD + 2 * EDGE, delta=1e-15)
+
+    def test_end_of_the_low_phase_is_not_used(self):
+        ring = Stopped(3e-9 + 4 * PERIOD - EDGE)
+        ring.low_phase()
+        self.assertAlmostEqual(ring.stops[0], 3e-9 + 4.5 * PERIOD + 2 * EDGE, delta=1e-15)
 
 
 if __name__ == "__main__":

@@ -85,103 +85,141 @@ class Verdict(unittest.TestCase):
             lockrange.verdict([1e-9], pulses(60e-9), 6, 20e-9, 1e-6, self.SPREAD)
 
 
-class Adler(unittest.TestCase):
-    def phases(self, down, up, centre, sense=1):
-        return [centre + sense * np.arcsin(0.012 / up), centre - sense * np.arcsin(0.012 / -down)]
+def crawling(frequency, pulse_rate, stop, segments):
+    """Rising crossings of an oscillator whose frequency is frequency times (1 + g) over each
+    segment (start time, g), as a ring pulled by pulses runs."""
+    times = np.arange(0.0, stop, 1e-12)
+    factor = np.ones_like(times)
+    for begin, gain in segments:
+        factor[times >= begin] = 1 + gain
+    phase = np.cumsum(frequency * factor) * 1e-12
+    index = np.flatnonzero(np.diff(np.floor(phase)) > 0)
+    return times[index + 1], np.arange(2e-9, stop - 2e-9, 1 / pulse_rate)
 
-    def test_each_side_by_itself(self):
-        down, up = lockrange.adler_edges([0.012, -0.012], self.phases(-0.024, 0.034, 0.3), 0.3)
-        self.assertAlmostEqual(down, -0.024, places=9)
-        self.assertAlmostEqual(up, 0.034, places=9)
 
-    def test_unequal_sides_in_either_order(self):
-        down, up = lockrange.adler_edges([-0.012, 0.012], self.phases(-0.034, 0.024, -2.0)[::-1], -2.0)
-        self.assertAlmostEqual(down, -0.034, places=9)
-        self.assertAlmostEqual(up, 0.024, places=9)
+class EdgeEstimate(unittest.TestCase):
+    # the harmonic 3 % above the ring; a crawl at 2.7 % above it is the strongest pull
+    def estimate(self, detuning, strongest, weaker):
+        rate = RING * (1 + detuning) / 6
+        segments = [(0.0, weaker), (30e-9, strongest), (70e-9, weaker)]
+        rises, marks = crawling(RING, rate, 100e-9, segments)
+        return lockrange.edge_estimate(rises, marks, 6, detuning)
 
-    def test_phase_sense_and_wrap_do_not_matter(self):
-        down, up = lockrange.adler_edges([0.012, -0.012], self.phases(-0.024, 0.034, 3.1, -1), 3.1)
-        self.assertAlmostEqual(down, -0.024, places=9)
-        self.assertAlmostEqual(up, 0.034, places=9)
+    def test_strongest_pull_sets_the_edge(self):
+        edge = self.estimate(0.03, 0.027, 0.01)
+        self.assertAlmostEqual(edge, 0.027 / (1 + 0.03 - 0.027), places=4)
 
-    def test_phases_on_one_side_fail(self):
+    def test_lower_side(self):
+        edge = self.estimate(-0.03, -0.024, -0.01)
+        self.assertAlmostEqual(edge, -0.024 / (1 - 0.03 + 0.024), places=4)
+
+    def test_order_of_the_segments_does_not_matter(self):
+        rate = RING * 1.03 / 6
+        first = lockrange.edge_estimate(*crawling(RING, rate, 100e-9, [(0.0, 0.027), (40e-9, 0.01)]), 6, 0.03)
+        second = lockrange.edge_estimate(*crawling(RING, rate, 100e-9, [(0.0, 0.01), (60e-9, 0.027)]), 6, 0.03)
+        self.assertAlmostEqual(first, second, places=4)
+        self.assertGreater(first, 0.026)
+
+    def test_no_pull_towards_the_edge_fails(self):
+        rate = RING * 1.03 / 6
         with self.assertRaises(edges.MeasureError):
-            lockrange.adler_edges([0.012, -0.012], [0.5, 0.4], 0.3)
+            lockrange.edge_estimate(*crawling(RING, rate, 60e-9, [(0.0, -0.01)]), 6, 0.03)
 
-    def test_wrong_points_fail(self):
+    def test_garbled_input_fails(self):
+        rises, marks = crawling(RING, RING * 1.03 / 6, 60e-9, [(0.0, 0.02)])
         with self.assertRaises(edges.MeasureError):
-            lockrange.adler_edges([0.012], [0.5], 0.3)
+            lockrange.edge_estimate(rises, marks[:2], 6, 0.03)
         with self.assertRaises(edges.MeasureError):
-            lockrange.adler_edges([0.012, 0.010], [0.5, 0.1], 0.3)
+            lockrange.edge_estimate(rises, marks, 6, 0.0)
         with self.assertRaises(edges.MeasureError):
-            lockrange.adler_edges([0.012, -0.012], [0.5, float("nan")], 0.3)
+            lockrange.edge_estimate(rises, marks, 6, float("nan"))
 
 
-class Confirm(unittest.TestCase):
-    def run_search(self, edge, predicted, locked=0.012):
+class Search(unittest.TestCase):
+    def run_search(self, edge, guess, bias=0.0):
+        """A ring that locks inside edge; a failed trial implies an edge that lies short of the
+        true one by bias times its own distance beyond it, as a fast slip does."""
         tried = []
-        found = lockrange.confirm(lambda offset: tried.append(offset) or abs(offset) < abs(edge), locked, predicted,
-                                  0.002, 0.06 if predicted > 0 else -0.06)
+
+        def trial(offset):
+            tried.append(offset)
+            if abs(offset) < abs(edge):
+                return True, None
+            return False, edge - np.sign(edge) * bias * (abs(offset) - abs(edge))
+
+        found = lockrange.search(trial, guess, 0.002, 0.06 if guess > 0 else -0.06)
         return found, tried
 
-    def test_good_prediction_takes_two_trials(self):
-        (inside, outside), tried = self.run_search(0.0237, 0.0240)
+    def test_failure_near_the_edge_takes_two_trials(self):
+        (inside, outside), tried = self.run_search(0.0314, 0.0319)
         self.assertEqual(len(tried), 2)
-        self.assertAlmostEqual(inside, 0.0230)
-        self.assertAlmostEqual(outside, 0.0250)
+        self.assertAlmostEqual(inside, 0.0299)
+        self.assertAlmostEqual(outside, 0.0319)
 
-    def test_prediction_too_wide_is_narrowed_from_the_failure(self):
-        (inside, outside), tried = self.run_search(0.0237, 0.0300)
-        self.assertTrue(np.allclose(tried, [0.029, 0.027, 0.023, 0.025]))
-        self.assertAlmostEqual(inside, 0.023)
-        self.assertAlmostEqual(outside, 0.025)
+    def test_failure_further_out_tries_the_estimate_then_beyond_it(self):
+        (inside, outside), tried = self.run_search(-0.02677, -0.032, bias=0.05)
+        estimate = -0.02677 + 0.05 * (0.032 - 0.02677)
+        self.assertTrue(np.allclose(tried, [-0.032, estimate, estimate - 0.002], rtol=0, atol=1e-9))
+        self.assertLessEqual(abs(outside - inside), 0.002 + 1e-12)
 
-    def test_narrowing_ends_at_the_known_lock(self):
-        (inside, outside), tried = self.run_search(0.0125, 0.0300)
-        self.assertLess(inside, 0.0125)
-        self.assertGreater(outside, 0.0125)
-        self.assertLessEqual(outside - inside, 0.002 + 1e-12)
+    def test_lock_is_widened_until_a_failure(self):
+        (inside, outside), tried = self.run_search(-0.0366, -0.032, bias=0.3)
+        self.assertTrue(np.allclose(tried[:3], [-0.032, -0.034, -0.036]))
+        self.assertGreater(inside, -0.0366)
+        self.assertLess(outside, -0.0366)
+        self.assertLessEqual(abs(outside - inside), 0.002 + 1e-12)
 
-    def test_prediction_too_narrow_is_widened(self):
-        (inside, outside), tried = self.run_search(0.0237, 0.0180)
-        self.assertAlmostEqual(inside, 0.0230)
-        self.assertAlmostEqual(outside, 0.0250)
+    def test_biased_estimates_still_bracket_the_edge(self):
+        for edge, guess in ((0.0369, 0.045), (-0.025, -0.032), (0.0251, 0.0252), (-0.0201, -0.05)):
+            (inside, outside), _ = self.run_search(edge, guess, bias=0.6)
+            self.assertLess(abs(inside), abs(edge))
+            self.assertGreaterEqual(abs(outside), abs(edge))
+            self.assertLessEqual(abs(outside - inside), 0.002 + 1e-12)
 
-    def test_widening_follows_a_new_prediction(self):
+    def test_estimate_outside_the_bracket_is_not_used(self):
         tried = []
-        found = lockrange.confirm(lambda offset: tried.append(offset) or offset < 0.0237, 0.012, 0.018, 0.002, 0.06,
-                                  extend=lambda inside: 0.0245)
-        self.assertTrue(np.allclose(tried[:3], [0.017, 0.019, 0.0245]))
-        self.assertLessEqual(found[0], 0.0237)
-        self.assertGreater(found[1], 0.0237)
 
-    def test_prediction_short_of_a_resolution_is_not_used(self):
-        tried = []
-        lockrange.confirm(lambda offset: tried.append(offset) or offset < 0.0237, 0.012, 0.018, 0.002, 0.06,
-                          extend=lambda inside: inside + 0.0005)
-        self.assertAlmostEqual(tried[2], 0.021)
+        def trial(offset):
+            tried.append(offset)
+            return abs(offset) < 0.0237, 0.09
 
-    def test_prediction_beyond_the_search_is_not_used(self):
-        tried = []
-        lockrange.confirm(lambda offset: tried.append(offset) or offset < 0.0237, 0.012, 0.018, 0.002, 0.06,
-                          extend=lambda inside: 1.0)
-        self.assertAlmostEqual(tried[2], 0.021)
-
-    def test_lower_edge(self):
-        (inside, outside), _ = self.run_search(-0.0191, -0.0200, locked=-0.012)
-        self.assertGreater(inside, -0.0191)
-        self.assertLess(outside, -0.0191)
-        self.assertAlmostEqual(inside - outside, 0.002)
-
-    def test_known_lock_outside_the_prediction_fails(self):
-        with self.assertRaises(edges.MeasureError):
-            self.run_search(0.0237, 0.0100)
-        with self.assertRaises(edges.MeasureError):
-            self.run_search(-0.0237, -0.0240, locked=0.012)
+        lockrange.search(trial, 0.032, 0.002, 0.06)
+        self.assertAlmostEqual(tried[1], 0.016)
 
     def test_lock_without_end_fails(self):
         with self.assertRaises(edges.MeasureError):
-            lockrange.confirm(lambda offset: True, 0.012, 0.024, 0.002, 0.06)
+            lockrange.search(lambda offset: (True, None), 0.024, 0.002, 0.06)
+
+    def test_guess_beyond_the_search_or_off_its_side_fails(self):
+        with self.assertRaises(edges.MeasureError):
+            self.run_search(0.0237, 0.07)
+        with self.assertRaises(edges.MeasureError):
+            lockrange.search(lambda offset: (True, None), 0.03, 0.002, -0.06)
+        with self.assertRaises(edges.MeasureError):
+            lockrange.search(lambda offset: (True, None), 0.0, 0.002, 0.06)
+
+
+class StartEdge(unittest.TestCase):
+    def test_pulse_centre_lands_on_the_centred_point(self):
+        rises = np.arange(0.3e-9, 20e-9, 1 / RING)
+        edge = lockrange.start_edge(rises, 20e-9, 0.73e-9, 5e-12, 21e-9, 5)
+        nearest = rises[0] + np.round((edge + 0.73e-9 + 5e-12 - rises[0]) * RING) / RING
+        self.assertAlmostEqual((nearest - (edge + 0.73e-9)) * 1e12, 5.0, places=3)
+        self.assertGreaterEqual(edge, 21e-9)
+        self.assertLess(edge, 21e-9 + 1 / RING)
+
+    def test_only_the_last_crossings_count(self):
+        early = np.arange(0.3e-9, 10e-9, 1 / (RING * 1.01))
+        late = early[-1] + np.arange(1, 13) / RING
+        edge = lockrange.start_edge(np.concatenate([early, late]), late[-1] + 1e-12, 0.0, 0.0, late[-1] + 1e-9, 5)
+        cycles = (edge - late[-1]) * RING
+        self.assertAlmostEqual(cycles, np.round(cycles), places=6)
+
+    def test_too_few_or_unordered_crossings_fail(self):
+        with self.assertRaises(edges.MeasureError):
+            lockrange.start_edge([1e-9, 2e-9], 3e-9, 0.0, 0.0, 3e-9, 5)
+        with self.assertRaises(edges.MeasureError):
+            lockrange.start_edge([1e-9, 3e-9, 2e-9, 4e-9], 5e-9, 0.0, 0.0, 5e-9, 5)
 
 
 class Centred(unittest.TestCase):

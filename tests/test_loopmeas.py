@@ -239,6 +239,12 @@ class Spur(unittest.TestCase):
     def test_clean_carrier_is_far_down(self):
         self.assertLess(self.measure(self.modulated()), -80)
 
+    def test_one_order_alone(self):
+        signal = self.modulated((200e6, 0.04))
+        found = loopmeas.spur_dbc(self.time, signal, 5e-9, 20, 100e6, 1.2e9, 11, only=2)
+        self.assertAlmostEqual(found, 20 * np.log10(bessel(1, 0.04) / bessel(0, 0.04)), delta=0.05)
+        self.assertLess(loopmeas.spur_dbc(self.time, signal, 5e-9, 20, 100e6, 1.2e9, 11, only=1), -80)
+
     def test_short_data_fail(self):
         with self.assertRaises(edges.MeasureError):
             loopmeas.spur_dbc(self.time, self.modulated(), 50e-9, 20, 100e6, 1.2e9, 11)
@@ -320,25 +326,64 @@ class Pull(unittest.TestCase):
         self.assertTrue(np.allclose(loopmeas.fold([0.2, 0.7, -0.6, 3.1]), [0.2, -0.3, 0.4, 0.1]))
 
 
-class Timing(unittest.TestCase):
-    def clock(self, delay, high, rise=60e-12):
-        time = np.linspace(0, 60e-9, 60001)
-        phase = (time - 10e-9 - delay + 5e-9) % 10e-9 - 5e-9
-        ramp = np.clip(phase / (rise / 0.6) + 0.5, 0, 1)
-        fall = np.clip((phase - high) / (rise / 0.6) + 0.5, 0, 1)
-        return time, 1.8 * np.where(phase < high / 2, ramp, 1 - fall)
+class Placement(unittest.TestCase):
+    marks = 1e-9 + PERIOD * np.arange(40)
 
-    def test_delay_high_time_and_rise(self):
-        time, signal = self.clock(2.6e-9, 4.8e-9)
-        found = loopmeas.path_timing(time, signal, 1.8, 10e-9, 100e6, 20e-9)
-        self.assertAlmostEqual(found["delay"] * 1e12, 2600, delta=1)
-        self.assertAlmostEqual(found["high"] * 1e12, 4800, delta=2)
-        self.assertAlmostEqual(found["edge"] * 1e12, 60, delta=2)
+    def test_pulses_every_nth_crossing_moved_and_led(self):
+        pulses = loopmeas.placed_pulses(self.marks, 4, 3, 6, 20e-12, 70e-12)
+        self.assertTrue(np.allclose((pulses - self.marks[[4, 10, 16]]) * 1e12, -50))
+        self.assertAlmostEqual((pulses[1] - pulses[0]) * 1e9, 6 * PERIOD * 1e9)
 
-    def test_no_edges_fail(self):
-        time = np.linspace(0, 60e-9, 6001)
+    def test_too_few_crossings_fail(self):
         with self.assertRaises(edges.MeasureError):
-            loopmeas.path_timing(time, np.zeros(6001), 1.8, 10e-9, 100e6, 20e-9)
+            loopmeas.placed_pulses(self.marks, 30, 3, 6, 0.0, 70e-12)
+        with self.assertRaises(edges.MeasureError):
+            loopmeas.placed_pulses(self.marks, -1, 3, 6, 0.0, 70e-12)
+
+
+class DelayFrom(unittest.TestCase):
+    def test_latest_mark_before_each_edge(self):
+        marks = np.array([0.0, 5e-9, 10e-9])
+        self.assertAlmostEqual(loopmeas.delay_from([5.6e-9, 10.8e-9], marks) * 1e12, 700)
+        # the marks' order does not matter, and a later mark takes over
+        self.assertAlmostEqual(loopmeas.delay_from([5.6e-9, 10.8e-9], marks[::-1]) * 1e12, 700)
+
+    def test_edge_before_any_mark_or_nothing_fails(self):
+        with self.assertRaises(edges.MeasureError):
+            loopmeas.delay_from([1e-9], [2e-9])
+        with self.assertRaises(edges.MeasureError):
+            loopmeas.delay_from([], [2e-9])
+        with self.assertRaises(edges.MeasureError):
+            loopmeas.delay_from([np.nan], [2e-9])
+
+
+class RiseTime(unittest.TestCase):
+    def test_ramp_of_known_rise(self):
+        time = np.linspace(0, 10e-9, 10001)
+        signal = 1.8 * np.clip((time - 2e-9) / 100e-12, 0, 1) * (time < 6e-9)
+        self.assertAlmostEqual(loopmeas.rise_time(time, signal, 1.8, 1e-9) * 1e12, 60, delta=1)
+        self.assertAlmostEqual(loopmeas.rise_time(time, 2 * signal, 3.6, 1e-9) * 1e12, 60, delta=1)
+
+    def test_no_rise_after_the_time_fails(self):
+        time = np.linspace(0, 10e-9, 10001)
+        signal = 1.8 * np.clip((time - 2e-9) / 100e-12, 0, 1)
+        with self.assertRaises(edges.MeasureError):
+            loopmeas.rise_time(time, signal, 1.8, 3e-9)
+
+
+class InitialSolution(unittest.TestCase):
+    def test_node_levels_without_branches(self):
+        levels = loopmeas.initial_solution((CASES / "detector_initial.txt").read_text())
+        self.assertEqual(levels, {"vdd": 1.8, "xbias.enb": 6.22037e-07, "ring_p": 0.99, "xring.xstage1.tail": 0.213456})
+
+    def test_missing_or_garbled_table_fails(self):
+        with self.assertRaises(edges.MeasureError):
+            loopmeas.initial_solution("Note: no transient here\n")
+        text = (CASES / "detector_initial.txt").read_text().replace("0.99", "0.99 volts")
+        with self.assertRaises(edges.MeasureError):
+            loopmeas.initial_solution(text)
+        with self.assertRaises(edges.MeasureError):
+            loopmeas.initial_solution("Initial Transient Solution\n----\n\nNode Voltage\n---- -------\nvdd one\n")
 
 
 class Count(unittest.TestCase):

@@ -46,11 +46,17 @@ class Tuning(unittest.TestCase):
 
 
 class Injection(unittest.TestCase):
-    def track(self, pull, centre, drift, start, pulses=6):
-        offsets = [start]
+    def track(self, pull, centre, drift, start, pulses=6, fall=None, split=0.0, first=fit.RISING):
+        """Offsets through the injection map, pulses alternating from the first edge; fall and split
+        give the falling-edge pull and its centre less the rising-edge one."""
+        fall = pull if fall is None else fall
+        offsets, edges_of = [start], [first]
         for _ in range(pulses - 1):
-            offsets.append(centre + float(fit.after_pulse(offsets[-1] - centre + drift, pull)))
-        return drift, np.array(offsets)
+            edge = 1 - edges_of[-1]
+            level, middle = (fall, centre + split) if edge == fit.FALLING else (pull, centre)
+            offsets.append(middle + float(fit.after_pulse(offsets[-1] - middle + drift, level)))
+            edges_of.append(edge)
+        return drift, np.array(offsets), np.array(edges_of)
 
     def test_small_pull_follows_adler(self):
         pull, drift = 0.02, 0.001
@@ -65,39 +71,85 @@ class Injection(unittest.TestCase):
     def test_map_is_recovered(self):
         for pull in (0.4, 0.9, 2.2):
             tracks = [self.track(pull, 0.02, 0.03, -0.05), self.track(pull, 0.02, -0.03, 0.08)]
-            found = fit.fit_map(tracks)
+            found = fit.fit_map(fit.pairs_from(tracks))
             self.assertAlmostEqual(found["pull"], pull, delta=1e-3 * pull)
+            self.assertAlmostEqual(found["fall_ratio"], 1.0, delta=1e-3)
             self.assertAlmostEqual(found["centre"], 0.02, delta=1e-4)
+
+    def test_edges_are_told_apart_both_ways(self):
+        for rise, fall in ((0.3, 0.45), (0.45, 0.3)):
+            tracks = [self.track(rise, 0.01, 0.03, -0.05, fall=fall, split=0.004),
+                      self.track(rise, 0.01, -0.03, 0.08, fall=fall, split=0.004, first=fit.FALLING),
+                      self.track(rise, 0.01, 0.0, -0.06, fall=fall, split=0.004)]
+            found = fit.fit_map(fit.pairs_from(tracks))
+            self.assertAlmostEqual(found["pull_rise"], rise, delta=1e-3)
+            self.assertAlmostEqual(found["pull_fall"], fall, delta=1e-3)
+            self.assertAlmostEqual(found["fall_ratio"], fall / rise, delta=1e-2)
+            self.assertAlmostEqual(found["split"], 0.004, delta=1e-4)
+            self.assertAlmostEqual(found["pull"], (rise + fall) / 2, delta=1e-3)
+
+    def test_one_pull_for_both_edges(self):
+        tracks = [self.track(0.3, 0.0, 0.03, -0.05, fall=0.5), self.track(0.3, 0.0, -0.03, 0.08, fall=0.5)]
+        found = fit.fit_map(fit.pairs_from(tracks), per_edge=False)
+        self.assertEqual(found["fall_ratio"], 1.0)
+        self.assertTrue(0.3 < found["pull"] < 0.5)
 
     def test_swapped_detuning_is_not_fitted(self):
         tracks = [self.track(0.5, 0.0, 0.03, -0.05), self.track(0.5, 0.0, -0.03, 0.08)]
-        swapped = [(-drift, offsets) for drift, offsets in tracks]
+        swapped = [(-drift, offsets, edges_of) for drift, offsets, edges_of in tracks]
         try:
-            found = fit.fit_map(swapped)
+            found = fit.fit_map(fit.pairs_from(swapped))
         except MeasureError:
             return
         self.assertGreater(abs(found["pull"] - 0.5), 0.1)
 
     def test_one_sided_or_short_tracks_fail(self):
         with self.assertRaises(MeasureError):
-            fit.fit_map([self.track(0.5, 0.0, 0.03, -0.05), self.track(0.5, 0.0, 0.01, 0.08)])
+            fit.fit_map(fit.pairs_from([self.track(0.5, 0.0, 0.03, -0.05), self.track(0.5, 0.0, 0.01, 0.08)]))
         with self.assertRaises(MeasureError):
-            fit.fit_map([self.track(0.5, 0.0, 0.03, -0.05, 2), self.track(0.5, 0.0, -0.03, 0.08, 2)])
+            fit.fit_map(fit.pairs_from([self.track(0.5, 0.0, 0.03, -0.05, 3), self.track(0.5, 0.0, -0.03, 0.08, 3)]))
 
     def test_garbled_track_fails(self):
-        drift, offsets = self.track(0.5, 0.0, 0.03, -0.05)
+        drift, offsets, edges_of = self.track(0.5, 0.0, 0.03, -0.05)
         offsets[2] = float("nan")
         with self.assertRaises(MeasureError):
-            fit.fit_map([(drift, offsets), self.track(0.5, 0.0, -0.03, 0.08)])
+            fit.fit_map(fit.pairs_from([(drift, offsets, edges_of), self.track(0.5, 0.0, -0.03, 0.08)]))
+        with self.assertRaises(MeasureError):
+            fit.pairs_from([(drift, offsets, edges_of[:-1])])
 
     def test_pull_in_and_strength_changes_are_left_out(self):
         plan = [(4, -0.01, 0), (4, 0.01, 0), (4, -0.01, 0), (7, 0.03, 0), (7, -0.03, 0), (7, 0.03, 0)]
         wild = np.array([0.3, -0.2, 0.4, -0.1, 0.25])
-        tracks = [wild, self.track(0.8, 0.01, 0.06, -0.05)[1], self.track(0.8, 0.01, -0.06, 0.05)[1], wild,
-                  self.track(1.6, 0.01, -0.18, 0.03)[1], self.track(1.6, 0.01, 0.18, -0.02)[1]]
-        found = fit.pulls(plan, dict(tracks=tracks, n=6))
-        self.assertAlmostEqual(found[4]["pull"], 0.8, delta=1e-3)
+        alternate = np.arange(5) % 2
+        runs = [(wild, alternate), self.track(0.8, 0.01, 0.06, -0.05, fall=0.6)[1:],
+                self.track(0.8, 0.01, -0.06, 0.05, fall=0.6, first=fit.FALLING)[1:], (wild, alternate),
+                self.track(1.6, 0.01, -0.18, 0.03)[1:], self.track(1.6, 0.01, 0.18, -0.02)[1:]]
+        found = fit.pulls(plan, dict(tracks=[track for track, _ in runs], edges=[edges_of for _, edges_of in runs],
+                                     n=6, period=1 / 1.2e9))
+        self.assertAlmostEqual(found[4]["pull_rise"], 0.8, delta=1e-3)
+        self.assertAlmostEqual(found[4]["pull_fall"], 0.6, delta=1e-3)
         self.assertAlmostEqual(found[7]["pull"], 1.6, delta=2e-3)
+
+    def test_step_joins_its_segment_to_the_one_before(self):
+        period, step = 1 / 600e6, 100e-12
+        plan = [(4, 0.01, 0), (4, -0.01, 0), (4, 0.01, 0), (4, 0.01, 0, step)]
+        drift, before, edges_before = self.track(0.35, 0.0, 0.03, 0.05, fall=0.45)
+        level = 0.45 if 1 - edges_before[-1] == fit.FALLING else 0.35
+        start = float(fit.after_pulse(before[-1] - step / period + drift, level))
+        after = self.track(0.35, 0.0, 0.03, start, fall=0.45, first=1 - edges_before[-1])
+        runs = [self.track(0.35, 0.0, 0.03, 0.3)[1:], self.track(0.35, 0.0, -0.03, 0.05, fall=0.45)[1:],
+                (before, edges_before), after[1:]]
+        found = fit.pulls(plan, dict(tracks=[track for track, _ in runs], edges=[edges_of for _, edges_of in runs],
+                                     n=3, period=period))
+        self.assertAlmostEqual(found[4]["pull_rise"], 0.35, delta=1e-3)
+        self.assertAlmostEqual(found[4]["pull_fall"], 0.45, delta=1e-3)
+        unstepped = plan[:3] + [(4, 0.01, 0, -step)]
+        try:
+            found = fit.pulls(unstepped, dict(tracks=[track for track, _ in runs], edges=[edges_of for _, edges_of in runs],
+                                              n=3, period=period))
+        except MeasureError:
+            return
+        self.assertGreater(abs(found[4]["pull_rise"] - 0.35) + abs(found[4]["pull_fall"] - 0.45), 0.01)
 
     def test_offset_is_read_after_the_pulse(self):
         period = 1 / 600e6
@@ -119,6 +171,23 @@ class Injection(unittest.TestCase):
         self.assertTrue(0.02 < found[800] < found[1000] < 0.025)
         swapped = fit.lock_fractions({1200: 0.025, 600: 0.02}, 300e-12)
         self.assertAlmostEqual(swapped[800], found[800])
+
+    def test_one_measured_output_takes_the_harmonic_law(self):
+        found = fit.lock_fractions({600: 0.02}, 300e-12)
+        self.assertAlmostEqual(found[600], 0.02)
+        share = fit.harmonic_share(300e-12, 1200) / fit.harmonic_share(300e-12, 600)
+        self.assertAlmostEqual(found[1200], 0.02 * share)
+
+    def test_edge_ratios_between_and_beyond_the_measured(self):
+        found = fit.edge_ratios({1200: 1.2, 600: 0.8})
+        self.assertAlmostEqual(found[600], 0.8)
+        self.assertAlmostEqual(found[1200], 1.2)
+        self.assertAlmostEqual(found[800], 0.8 + 0.4 / 3)
+        self.assertAlmostEqual(fit.edge_ratios({600: 0.9})[1000], 0.9)
+        with self.assertRaises(MeasureError):
+            fit.edge_ratios({600: float("nan")})
+        with self.assertRaises(MeasureError):
+            fit.edge_ratios({})
 
     def test_harmonic_law_alone_when_the_rest_is_flat(self):
         share = fit.harmonic_share(300e-12, 600) / fit.harmonic_share(300e-12, 1200)
@@ -187,6 +256,15 @@ class Segments(unittest.TestCase):
         self.assertEqual(len(times), 6)
         self.assertTrue(np.allclose(spacing[:3], 0.5 / slow) and np.allclose(spacing[3:], 0.5 / fast))
 
+    def test_step_moves_its_segment_and_every_later_edge(self):
+        frequency = 100e6
+        first_end = 4e-9 + 4 / (2 * frequency)
+        _, plain = fit.reference_pwl([(frequency, first_end), (frequency, first_end + 4 / (2 * frequency))], 4e-9)
+        _, moved = fit.reference_pwl([(frequency, first_end), (frequency, first_end + 4 / (2 * frequency), 100e-12)], 4e-9)
+        self.assertEqual(len(plain), len(moved))
+        shift = np.array(moved) - np.array(plain)
+        self.assertTrue(np.allclose(shift[:4], 0) and np.allclose(shift[4:], 100e-12))
+
     def test_offsets_of_each_segment(self):
         centres = np.arange(1, 9) * 5e-9
         offsets = np.array([1, 2, 3, 4, 10, 20, 30, 40]) * 1e-12
@@ -197,3 +275,46 @@ class Segments(unittest.TestCase):
     def test_short_segment_of_pulses_fails(self):
         with self.assertRaises(MeasureError):
             fit.segment_offsets(np.arange(1, 4) * 5e-9, np.zeros(3), [(0, 6e-9), (6e-9, 16e-9)])
+
+
+class Extremes(unittest.TestCase):
+    """extreme_drifts with the ring replaced by a table of frequencies by temperature and band."""
+
+    frequencies = {(125.0, 9): 1365e6, (125.0, 34): 686e6, (-40.0, 9): 1148e6, (-40.0, 34): 535e6}
+
+    def drifts(self, temperature, supply, own):
+        import os
+        from unittest import mock
+        table = self.frequencies
+
+        class Ring:
+            def __init__(self, folder, name, temperature, supply):
+                self.temperature = temperature
+
+            def run(self, band, segments):
+                return [table[self.temperature, band]]
+
+            def close(self):
+                pass
+
+        with mock.patch.object(fit, "Ring", Ring), \
+                mock.patch.dict(os.environ, {"SIGNOFF_TEMP": str(temperature), "SIGNOFF_VDD": str(supply)}):
+            return fit.extreme_drifts("unused", (9, 34), 0.9, own, log=lambda text: None)
+
+    def test_both_ways_between_the_extremes(self):
+        found = self.drifts(27, 1.8, {9: 1247e6, 34: 602e6})
+        self.assertEqual(len(found), 2)
+        self.assertAlmostEqual(found[0], 535 / 686 - 1, places=6)
+        self.assertAlmostEqual(found[1], 686 / 535 - 1, places=6)
+
+    def test_from_a_corner_at_one_extreme(self):
+        found = self.drifts(125, 1.71, {9: 1365e6, 34: 686e6})
+        self.assertEqual(len(found), 1)
+        self.assertAlmostEqual(found[0], 535 / 686 - 1, places=6)
+        cold = self.drifts(-40, 1.89, {9: 1148e6, 34: 535e6})
+        self.assertAlmostEqual(cold[0], 686 / 535 - 1, places=6)
+
+    def test_larger_drift_of_either_band(self):
+        self.frequencies = {**self.frequencies, (-40.0, 9): 900e6}
+        found = self.drifts(125, 1.71, {9: 1365e6, 34: 686e6})
+        self.assertAlmostEqual(found[0], 900 / 1365 - 1, places=6)

@@ -1,4 +1,5 @@
 import math
+import re
 import unittest
 
 import numpy as np
@@ -18,10 +19,22 @@ class Bench(unittest.TestCase):
         results = readout.parse(self.text)
         self.assertEqual(sorted(results["bandwidth"]), [600, 800, 1000, 1200])
         bandwidth, margin = results["bandwidth"][1200]
-        self.assertAlmostEqual(bandwidth, 1.82040, places=4)
-        self.assertAlmostEqual(margin, 82.865, places=2)
+        self.assertAlmostEqual(bandwidth, 1.82531, places=4)
+        self.assertAlmostEqual(margin, 82.907, places=2)
         self.assertEqual(len(results["settle"]), 19)
         self.assertEqual(len(results["supply"]), 8)
+
+    def test_drift_cases_keep_their_own_changes(self):
+        results = readout.parse(self.text)
+        self.assertEqual([(value, locked) for value, locked, _, _ in results["drift"]], [(0.05, 1), (-0.2, 0)])
+        for _, _, _, changes in results["drift"]:
+            self.assertEqual([(start, end) for start, end, *_ in changes], [(600, 1200), (1200, 600)])
+
+    def test_drift_case_without_its_changes_fails(self):
+        lines = self.text.splitlines()
+        last = max(index for index, line in enumerate(lines) if line.startswith("SETTLE"))
+        with self.assertRaises(MeasureError):
+            readout.parse("\n".join(lines[:last] + lines[last + 1:]))
 
     def test_run_without_done_fails(self):
         with self.assertRaises(MeasureError):
@@ -43,7 +56,7 @@ class Bench(unittest.TestCase):
 
     def test_not_a_number_fails(self):
         with self.assertRaises(MeasureError):
-            readout.parse(self.text.replace("error_ps 0.0000", "error_ps nan"))
+            readout.parse(re.sub(r"error_ps \S+", "error_ps nan", self.text, count=1))
 
 
 class Figures(unittest.TestCase):
@@ -68,9 +81,17 @@ class Step(unittest.TestCase):
         offsets, first = results["step"]
         self.assertEqual(first, 20)
         errors = readout.step_errors(offsets, first, 4)
-        # a pulse of the typed set leaves exp(-6 pi 0.03) of the error once it has acted in full
-        self.assertAlmostEqual(errors[0] * 1e12, -56.8, delta=1.0)
-        self.assertAlmostEqual(readout.recovery(errors), 0.55, delta=0.03)
+        # the typed set's mean pull 6 pi 0.03 is split 1 to 1.5 between rising- and falling-edge
+        # pulses, and the first pulse after the step is a rising-edge one
+        self.assertAlmostEqual(errors[0] * 1e12, -100 * math.exp(-0.8 * 6 * math.pi * 0.03), delta=1.0)
+        self.assertAlmostEqual(errors[1] / errors[0], math.exp(-1.2 * 6 * math.pi * 0.03), delta=0.02)
+        self.assertAlmostEqual(readout.recovery(errors), 0.52, delta=0.02)
+
+    def test_step_starting_on_a_falling_edge_fails(self):
+        text = (CASES / "model_step_output.txt").read_text()
+        swapped = text.replace("edge rise", "edge was_rise").replace("edge fall", "edge rise").replace("edge was_rise", "edge fall")
+        with self.assertRaises(MeasureError):
+            readout.parse(swapped, "step")
 
     def test_errors_against_the_mean_before(self):
         offsets = np.array([40.0] + [2.0] * 4 + [-98.0, -48.0, -23.0])
@@ -107,6 +128,55 @@ class Step(unittest.TestCase):
             readout.parse(text, "step")
 
 
+class Frequency(unittest.TestCase):
+    period = 5e-9
+
+    def track(self, peak, rise, constant, count=400):
+        """Errors that rise towards peak by rise a pulse, then fall with a time constant."""
+        times = np.arange(count) * self.period
+        return peak * (1 - rise ** (np.arange(count) + 1)) * np.exp(-times / constant)
+
+    def test_time_constant_is_recovered(self):
+        errors = -60e-12 * np.exp(-np.arange(200) * self.period / 150e-9)
+        self.assertAlmostEqual(readout.decay(errors, self.period) / 150e-9, 1.0, places=3)
+
+    def test_decay_towards_a_final_value(self):
+        times = np.arange(200) * self.period
+        errors = -10e-12 + 50e-12 * np.exp(-times / 150e-9)
+        self.assertAlmostEqual(readout.decay(errors, self.period, -10e-12) / 150e-9, 1.0, places=3)
+        self.assertLess(readout.decay(errors, self.period) / 150e-9, 0.9)
+
+    def test_error_that_never_falls_fails(self):
+        with self.assertRaises(MeasureError):
+            readout.decay(np.full(50, 40e-12), self.period)
+        with self.assertRaises(MeasureError):
+            readout.decay(np.array([1.0, float("nan"), 0.1]), self.period)
+
+    def test_equal_tracks_agree(self):
+        track = self.track(50e-12, 0.6, 120e-9)
+        error, sides = readout.frequency_agreement(track, track, 8, self.period)
+        self.assertAlmostEqual(error, 0.0)
+        self.assertAlmostEqual(sides["model"]["decay"], sides["transistors"]["decay"])
+
+    def test_slower_loop_shows_both_ways(self):
+        slow, fast = self.track(50e-12, 0.6, 240e-9), self.track(50e-12, 0.6, 120e-9)
+        forward, sides = readout.frequency_agreement(slow, fast, 8, self.period)
+        self.assertGreater(sides["model"]["decay"], 1.8 * sides["transistors"]["decay"])
+        self.assertGreater(forward, 80)
+        backward, _ = readout.frequency_agreement(fast, slow, 8, self.period)
+        self.assertGreater(backward, 40)
+        self.assertLess(backward, forward)
+
+    def test_opposite_sign_shows(self):
+        track = self.track(50e-12, 0.6, 120e-9)
+        error, _ = readout.frequency_agreement(-track, track, 8, self.period)
+        self.assertAlmostEqual(error, 200.0)
+
+    def test_short_track_fails(self):
+        with self.assertRaises(MeasureError):
+            readout.frequency_agreement(np.ones(4), np.ones(4), 8, self.period)
+
+
 class Formula(unittest.TestCase):
     def test_architecture_example(self):
         parameters = dict(detector_current3=15e-6, reference_hz=1e8, c1=1e-12, c3=0.0)
@@ -130,7 +200,8 @@ class TransistorTrack(unittest.TestCase):
 
     def errors(self, stepped, plain):
         import agreement
-        return agreement.transistor_errors(stepped, plain, self.period, self.step_time, 1.8)
+        # pulses from a quarter reference period before the moved edge's pulse on are after the step
+        return agreement.transistor_errors(stepped, plain, self.period, self.step_time + 2.5e-9, 0.0, 1.8)
 
     def test_pulses_moved_later_read_as_an_early_ring(self):
         import tempfile
@@ -165,3 +236,15 @@ class TransistorTrack(unittest.TestCase):
     def test_missing_run_fails(self):
         with self.assertRaises(MeasureError):
             self.errors(CASES / "no_such_step.txt", CASES / "no_such_plain.txt")
+
+
+class FrequencyEdges(unittest.TestCase):
+    def test_rate_changes_after_the_given_edge(self):
+        import agreement
+        times = agreement.frequency_edges(10e-9, 5, 60e-9, 0.005)
+        spacing = np.diff(times)
+        self.assertTrue(np.allclose(spacing[:5], 5e-9))
+        self.assertTrue(np.allclose(spacing[5:], 5e-9 / 1.005))
+        self.assertGreaterEqual(times[-1], 60e-9)
+        slower = agreement.frequency_edges(10e-9, 5, 60e-9, -0.005)
+        self.assertTrue(np.allclose(np.diff(slower)[5:], 5e-9 / 0.995))
