@@ -181,6 +181,9 @@ def choose_band(where):
     return dict(band=band, measured=measured, crossings=crossings_of(where / "free.txt"), state=state)
 
 
+PROBES = "v(ring_p) v(ring_n) v(pulse) v(ref_pd) v(ref_pd_b)"
+
+
 def injection_run(where, free):
     """The ring injected at its own free-running frequency: the centred offset, the ring crossing
     that clocks the divided edge, and the timing of the reference path, in one run of ring,
