@@ -31,12 +31,12 @@ First review
      - The spur budget used the narrowest lock range. At ±3 % a 15 ps offset gives −33.8 dBc, and the Vctrl ripple adds about −49 dBc.
      - serious
      - The nominal lock range is held at 2.2 to 2.8 % by mirroring the injector's unit from the ring's tail. The systematic offset is budgeted at 10 ps with the ripple added.
-     - injection bench, lock_range_pct at every corner (row lock_range); loop bench spur_dbc (row reference_spur). The binding 2 % holds at every corner (2.52, 3.36 and 2.35 % on the narrower side), the 2.2 to 2.8 % window does not (wider side 3.02, 3.59 and 3.10 %), and the spur misses −35 dBc at every corner (−33.1, −29.0, −32.2 dBc); both stand on the pending list.
+     - injection bench, lock_range_pct at every corner (row lock_range); loop bench spur_dbc (row reference_spur). The binding 2 % holds at every corner (2.67, 3.20 and 2.50 % on the narrower side), the 2.2 to 2.8 % window does not (wider side 3.07, 3.48 and 3.07 %), and the spur misses −35 dBc at tt and ff_cold (−34.2, −35.3 and −32.8 dBc); both stand on the pending list. The spur is set by the ring crossing under each pulse, whose clk_out edge comes about 20 ps early once a 200 MHz cycle, not by the static offset.
    * - R4
      - A 5-bit bank steps 6.3 % near 1.2 GHz, so a ratio change could start 6 % off, outside the ±5 % acquisition range.
      - serious
      - A 6-bit bank with steps of at most 3 % near 1.2 GHz, a table of both bracketing bands with their residuals, and a re-search of every entry after loss of lock.
-     - ring bench step near 1.2 GHz (project row band_step_1200, pending at 3.7 to 5.5 %); model bench settle_error_ps for all 12 changes and after a ±10 % drift (row ratio_settling); logic bench cases of every ratio change and of a change after a 10 % drift.
+     - ring bench step near 1.2 GHz (project row band_step_1200, pending at 3.75 to 5.60 %); model bench settle_error_ps for all 12 changes and after a ±10 % drift (row ratio_settling); logic bench cases of every ratio change and of a change after a 10 % drift.
    * - R5
      - dt/dV grows as 1/f_out, so a fixed detector current puts the unity-gain frequency at 2.0 MHz at 600 MHz and 1.15 MHz at 1.2 GHz, and the corner spread takes both ends out of 0.5 to 3 MHz.
      - serious
@@ -94,7 +94,7 @@ Second review
      - The Vctrl span budget omitted supply drift. Calibrated at one temperature and supply extreme and run at the other, the ring needs 15.9 % of correction, beyond the ±12 % span.
      - serious
      - The magnitude of K_v is raised to about 620 MHz/V near 1.2 GHz (0.52 of the frequency a volt, against the plan's 290 MHz/V). The tuned load stops conducting near Vctrl 1.2 V, so the span from vmid is +27 % and −13 % at tt: the upward side covers the case, the downward side (slower ring) falls short of 15.9 % by about 3 %. This stays open.
-     - ring bench tuning (K_v now −730 to −970 MHz/V); model bench settling after a ±10 % drift (row ratio_settling). A model case calibrated at one corner and run at the other is not built and stands on the pending list.
+     - ring bench tuning (K_v now −730 to −970 MHz/V); model bench settling after a ±10 % drift (row ratio_settling). `make model-extremes` runs the model calibrated at one extreme and run at the other (doc/model.rst): from hot to cold the ring runs 22 % slow and lock holds, from cold to hot it runs 23 to 28 % fast, Vctrl passes the 1.4 V end and lock is lost until the band search runs again. This stands on the pending list.
    * - S3
      - A single injected stage is pulled least at its voltage peak, 30 ° from the nearest crossing. A fixed replica delay then aligns only one ratio (69 ps left at 1.2 GHz against 139 ps at 600 MHz).
      - serious
@@ -132,27 +132,27 @@ First loop
      - The detector's null was measured from the pulse centre, not from the centred injection point, which lies 12 to 22 ps from it.
      - serious
      - The detector bench finds the centred point of the real ring under injection at its own corner and seed, and measures the null from it.
-     - detector bench at every corner (project row detector_null_corners) and on 20 seeds (row static_phase_error_mismatch): 4.35, 2.97 and 5.29 ps at tt, ss_hot and ff_cold, 5.5 to 44.8 ps over the seeds. Measured from the real centred point, the first replica path showed its lag (46 to 63 ps), which the replica was then changed to follow.
+     - detector bench at every corner (project row detector_null_corners) and on 20 seeds (row static_phase_error_mismatch): 5.40, 2.92 and 4.83 ps at tt, ss_hot and ff_cold, 5.54 to 44.73 ps over the seeds. Measured from the real centred point, the first replica path showed its lag (46 to 63 ps), which the replica was then changed to follow.
    * - L3
      - At ss_hot no band reached 1200 MHz at vmid, and at ff_cold the slowest band was 631 MHz at vmid, so the band search at vmid could not find a preset.
      - serious
      - A faster pair (L = 0.15 um), 600 uA tails and a lighter bank put every output within reach at vmid: the fastest band runs at 1827 MHz at tt and 1475 MHz at ss_hot at vmid and the slowest at 549 MHz at ff_cold.
-     - ring bench, outputs not reached at vmid (project row vmid_coverage) at every corner. The band step near 1.2 GHz (4.9, 5.5 and 3.7 % at tt, ss_hot and ff_cold) is over the 3 % budget (project row band_step_1200, pending): 63 equal steps cannot cover the range that vmid needs at every corner, and a seventh bank bit changes the band port.
+     - ring bench, outputs not reached at vmid (project row vmid_coverage) at every corner. The band step near 1.2 GHz (4.78, 5.60 and 3.75 % at tt, ss_hot and ff_cold) is over the 3 % budget (project row band_step_1200, pending): 63 equal steps cannot cover the range that vmid needs at every corner, and a seventh bank bit changes the band port.
    * - L4
      - The lock range at strength 4 spread from 2.25 % to 4.97 % over the corners, because the pulse width (220 to 420 ps) and the ring's node charge did not track.
      - serious
      - The pulse delay line is starved from the injector's bias, so the width tracks the ring: 288 to 307 ps at every corner (project row pulse_width). The injector is weighted about 3 to 1 between b_p and outn.
-     - pulsegen deck (row pulse_width); injection bench lock_range_pct (row lock_range) and the wider side (project row lock_range_wide, pending: 3.59 % at ss_hot).
+     - pulsegen deck (row pulse_width); injection bench lock_range_pct (row lock_range) and the wider side (project row lock_range_wide, pending: 3.48 % at ss_hot).
    * - L5
      - The PMOS loads are referred to vdd while C1, Rz and C3 returned Vctrl to vss, so a supply step moved the free-running ring at 0.96 % per 10 mV.
      - serious
      - C1, Rz and C3 return to vdd, so Vctrl follows the supply as the loads do.
-     - ring bench supply pushing with Vctrl moving with the supply (project row supply_pushing, at most 1.0 % per 10 mV): 0.41, 0.86 and 0.35 % per 10 mV at tt, ss_hot and ff_cold; model bench 20 mV supply step with a 1 ns edge (project row supply_step_lock).
+     - ring bench supply pushing with Vctrl moving with the supply (project row supply_pushing, at most 1.0 % per 10 mV): 0.40, 0.86 and 0.34 % per 10 mV at tt, ss_hot and ff_cold; model bench 20 mV supply step with a 1 ns edge (project row supply_step_lock).
    * - L6
      - The sign-off took 285 CPU minutes on 8 cores and failed under load, where benches passed their time limits.
      - serious
      - The loop runs in the specification's two-run form at every corner, the other benches were made lean, benches hold no wall-clock limits of their own, and .ci/run prints the CPU minutes of each bench sampled from the running processes.
-     - .ci/run's CPU table: 221 CPU minutes on a clean clone, against the 150 that CI must fit; the injection and loop benches take 62 and 58, and the overrun stands on the pending list.
+     - .ci/run's CPU table: 194 CPU minutes on a clean clone (221 before the benches were cut), against the 150 that CI must fit; the loop, injection and detector benches take 45, 38 and 33, and the overrun stands on the pending list.
    * - L7
      - The ring and injection benches were lighter than the top: no ring-node wires, no divider or tile loads, bare pulse wires.
      - serious
@@ -182,7 +182,7 @@ First loop
      - The ripple pole sat at 11 MHz, the detector DAC gave 4.5 to 9 uA, and the trim capacitor was an NMOS gate on its C-V knee.
      - moderate
      - The ripple pole is near 20 MHz, the DAC gives 7.8 to 15.3 uA at tt, the trim capacitor is a cap_mim_m3_1, and C1 was doubled after the model showed 3.8 to 4.3 MHz of bandwidth at ff_cold.
-     - model bench tracking_bandwidth and phase_margin at every ratio and corner: 1.2 to 1.3, 0.66 to 0.78 and 1.7 to 2.6 MHz with at least 73 ° of margin at tt, ss_hot and ff_cold.
+     - model bench tracking_bandwidth and phase_margin at every ratio and corner: 1.36 to 1.54, 0.72 to 0.96 and 2.02 to 2.58 MHz with at least 73 ° of margin at tt, ss_hot and ff_cold.
 
 Plan changes
 ------------
@@ -200,7 +200,7 @@ Plan changes
      - Full transistor settling at three corners would cost 390 to 640 CPU minutes.
      - serious
      - The specification's two-run form at every corner: settling with a phase-domain oscillator and divider fitted at the corner, then ten reference periods of the whole top on transistors started in lock. The full transistor settling at tt is `make loop-full`.
-     - loop bench; doc/loop_full.rst.
+     - loop bench at every corner; `make loop-full`, run once at tt, locks at both ratios with 1.05 and 0.35 ps of static phase error and −34.5 dBc at 1200 MHz, against 1.28 and 1.12 ps and −34.2 dBc from the two-run form at the same corner (doc/loop_full.rst).
    * - P2
      - A second calibration voltage broke the ratio change.
      - serious
@@ -220,6 +220,6 @@ Plan changes
      - A threshold reading of the phase-step recovery could move by a whole pulse.
      - moderate
      - The agreement compares the injection-point error at each of the first pulses and the fitted recovery per pulse.
-     - agreement bench (row model_agreement): 22.4, 45.9 and 121.7 % at tt, ss_hot and ff_cold, pending.
+     - agreement bench (row model_agreement): 6.8, 9.8 and 7.5 % at tt, ss_hot and ff_cold, met. The figure is sensitive to the transistor loop's start (a start 1 ps later gave 34.3 % at tt), which stands on the pending list.
 
 No limit of the specification was eased for any of these cases.

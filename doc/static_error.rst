@@ -107,7 +107,7 @@ Measured from the real ring's centred point in the detector bench, the divided i
 
 The loop bench's centred run first trimmed Vctrl by one secant step and then injected at exactly 200 MHz. At ff_cold, 600 MHz, the ring was left at 603.2 MHz, the centred offset came out at 106.9 ps against 8 to 15 ps in the injection bench, and run 2 gave 164.6 ps from it. The centred run now injects the ring at its own free-running frequency, placed from a free run that starts exactly as it does, which gave a centred offset of 22.4 ps and a run 2 figure of 26.1 ps there.
 
-Two changes to run 2's start followed. Its loop state was released at the first divided edge, where the triangle on C1 is at an extreme, with the detector's nodes taken at an arbitrary phase of run 1's last cycle, and the offset moved by 20 to 40 ps after the release. The state is now released midway between the divided edge and the next ref_pd edge, with the detector's nodes averaged over run 1's last reference period. Run 2 then stood at +7.9 to +14.9 ps at 1200 MHz against run 1's +1.0 to +3.4 ps, because the fresh ring slows by 1.8 to 3.1 MHz between run 2's trim and its window. Run 2 now trims for the frequency that it needs in its window plus that slowing. The sign-off run before the centring and run 2 changes gave 6.2 and 17.2 ps at tt, and the present bench gives 3.55 and 1.01 ps.
+Two changes to run 2's start followed. Its loop state was released at the first divided edge, where the triangle on C1 is at an extreme, with the detector's nodes taken at an arbitrary phase of run 1's last cycle, and the offset moved by 20 to 40 ps after the release. The state is now released midway between the divided edge and the next ref_pd edge, with the detector's nodes averaged over run 1's last reference period. Run 2 then stood at +7.9 to +14.9 ps at 1200 MHz against run 1's +1.0 to +3.4 ps, because the fresh ring slows by 1.8 to 3.1 MHz between run 2's trim and its window. Run 2 now trims for the frequency that it needs in its window plus that slowing. The sign-off run before the centring and run 2 changes gave 6.2 and 17.2 ps at tt, the bench with them 3.55 and 1.01 ps, and with run 1's counted crossing placed at the output's period (see Limits) 1.28 and 1.12 ps.
 
 Limits
 ------
@@ -116,6 +116,6 @@ The detector's own null is the least certain term, because it depends strongly o
 
 At code 0, which the 600 MHz ratio uses, the own null moves from +24.3 ps at 0.4 V through +2.8 ps at 0.9 V to −6.8 ps at 1.4 V (detector-alone deck at tt, the loop's 600 MHz edges, schematic), against 8.0, 2.2 and 4.9 ps at code 3. The 0.4 V point had not settled and still moved by 11.3 ps over its last reference period. The ilcm architecture (section Blocks and ports) allows the null to move by less than 3 ps over 0.4 to 1.4 V. The detector bench runs at code 3 alone, so no row sees this.
 
-Run 1's stand-in times div_out from the centring run's counted crossing, which lies N/2 periods of the ring's own free-running frequency after the pulse. In lock the ring runs at exactly N × 200 MHz, so run 1 settles late by N/2 times the difference of the two periods (3.56 ps and 1.33 ps at tt), and run 2 starts from there.
+Run 1's stand-in timed div_out from the centring run's counted crossing, N/2 periods of the ring's own free-running frequency after the pulse. In lock the ring runs at exactly N × 200 MHz, so run 1 settled late by N/2 times the difference of the two periods (3.56 ps and 1.33 ps at tt), and run 2 started from there. The tables above are from that bench. The counted crossing is now placed N/2 periods of the output after the pulse, and the loop bench at tt then gives run 1 settled at −0.97 and −2.76 ps and run 2 at +1.28 and +1.12 ps (1200 and 600 MHz, schematic), against the rest points of +0.4 and −1.5 ps that the terms give.
 
 The 600 MHz figure is the mean of a window in which the offset moves by 21 ps, and the 1200 MHz figure one in which it moves by 8 ps. They meet the 50 ps limit of the specification with a wide margin either way, but neither is the loop's rest point, which the sum of the terms gives to within the null's sensitivity to its edges.
