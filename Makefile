@@ -1,16 +1,37 @@
 PYTHON ?= python3
 CONFIG := signoff/ilcm.toml
 
-.PHONY: build test signoff loop loop-full ratios crossings bench plots phase-noise model-params model agreement agreement-frequency pulsegen-sweep strength7 model-extremes clean
+.PHONY: build layout extraction test signoff flow loop loop-full ratios crossings bench plots phase-noise model-params model agreement agreement-frequency pulsegen-sweep strength7 model-extremes layout-plot adler-terms tuning-plot clean
 
-build:
-	@echo "nothing to compile: circuits are SPICE netlists and the benches are Python"
+build: layout extraction
+	@echo "nothing else to compile: circuits are SPICE netlists and the benches are Python"
+
+# the drawn ring, build/layout/ring.gds, from its Magic script
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@test -f "$(MAGICRC)" || { echo "no Magic setup for sky130A under PDK_ROOT ($(PDK_ROOT))" >&2; exit 1; }
+	@mkdir -p build/layout && rm -f build/layout/ring.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log >&2; exit 1; }
+	@test -s build/layout/ring.gds || { echo "Magic wrote no build/layout/ring.gds; see build/layout/magic.log" >&2; exit 1; }
+	@echo "build/layout/ring.gds written"
+
+# Magic's capacitance extraction through signoff, with every finger and MIM unit of a device merged
+# into one instance, which halves the cost of a ring time point; signoff/ilcm.toml and
+# signoff/ring.toml simulate build/layout/ring.spice
+extraction: layout
+	@printf 'include = "signoff/ring.limits.toml"\nname = "ring-extract"\n\n[[cell]]\nname = "ring"\nlayout = "build/layout/ring.gds"\nschematic = "circuits/ring.sp"\nparasitics = "c"\n' > build/layout/extract.toml
+	signoff extract build/layout/extract.toml ring
+	$(PYTHON) tools/merge_parallel.py build/extracted/ring.spice build/layout/ring.spice
 
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 signoff:
 	signoff run $(CONFIG)
+
+# the logic through the kit's stock OpenROAD flow, routed and timed at the slow and fast corners; doc/flow.rst
+flow:
+	$(PYTHON) benches/flow.py build/flow
 
 # closed loop in the two-run form at one corner (CORNER=ss_hot), with a line for each step and the rows met and missed
 loop:
@@ -27,15 +48,27 @@ ratios:
 	@mkdir -p build/loop
 	LOOP_RUNS=800,1000 $(PYTHON) tools/loop_run.py tt build/loop/ratios
 
-# each block's shortest bench at the corner crossings; results are kept in doc/crossings.rst
+# each block's shortest bench at the corner crossings, one run at a time, outside the sign-off;
+# doc/crossings.rst. One bench alone reruns with SHORTEST=ring. Runs are nominal and one job,
+# because the detector bench would otherwise start its 20 mismatch seeds side by side. signoff
+# exits 1 when a row is missed or not measured at a crossing, so its row lines are shown, and
+# the target fails only for a run whose bench printed no figures.
 CROSSINGS := ss_cold ff_hot_low ss_hot_passives_low ff_cold_passives_high
-SHORTEST := bias pulsegen divider outbuf ring
+SHORTEST := bias pulsegen divider outbuf ring detector injection
 crossings:
-	@mkdir -p build
-	@for corner in $(CROSSINGS); do for bench in $(SHORTEST); do \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner-$$bench \
-	    > build/crossings-$$corner-$$bench.txt 2>&1; \
-	  echo "$$corner $$bench exit $$?"; done; done
+	@mkdir -p build/crossings
+	@failed=""; for bench in $(SHORTEST); do for corner in $(CROSSINGS); do \
+	  out=build/crossings/$$corner-$$bench; log=$$out/spec/$$bench/$$corner/command.log; rm -rf $$out; \
+	  echo "$$bench at $$corner, started $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  signoff sim benches/crossings.toml $$bench -j 1 --samples 0 --corner $$corner --out $$out > $$out.txt 2>&1 & \
+	  pid=$$!; shown=0; while kill -0 $$pid 2>/dev/null; do sleep 10; \
+	    if [ -f $$log ]; then tail -n +$$((shown + 1)) $$log | sed 's/^/  /'; shown=$$(wc -l < $$log); fi; done; \
+	  wait $$pid; status=$$?; \
+	  grep "^row " $$out.txt | sed 's/^/  /'; \
+	  if grep -Eq "^$$bench $$corner: [a-z0-9_]+=" $$out.txt; then echo "  exit $$status, figures in $$out.txt"; \
+	  else echo "  no figures, exit $$status; see $$out.txt"; failed="$$failed $$corner-$$bench"; fi; \
+	done; done; \
+	if [ -n "$$failed" ]; then echo "runs with no figures:$$failed" >&2; exit 1; fi
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
@@ -110,6 +143,36 @@ strength7:
 	  wait $$pid; \
 	  grep "^injection $$corner: acquisition_locks_5pct=" $$out.txt || { cat $$out.txt; exit 1; }; \
 	done
+
+# doc/ring_layout.png, the drawn ring as KLayout shows it, from build/layout/ring.gds
+layout-plot: layout
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it names the Python with the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) tools/layout_plot.py build/layout/ring.gds ring doc/ring_layout.png
+
+# the terms of the lock-range equation of the datasheet at every corner, schematic; doc/adler_terms.rst
+DATASHEET := benches/datasheet.toml
+DATASHEET_CORNERS := tt ss_hot ff_cold
+adler-terms:
+	@mkdir -p build/adler-terms
+	@for corner in $(DATASHEET_CORNERS); do \
+	  echo "adler terms at $$corner, about a minute of one core"; \
+	  signoff sim $(DATASHEET) adler_terms --corner $$corner --out build/adler-terms/$$corner || exit 1; \
+	done
+
+# doc/tuning_curves.png, every eighth band and band 63 over Vctrl 0.4 to 1.4 V at every corner,
+# about 3 minutes of one core a corner, with each band shown as it is measured
+TUNING_TABLES := $(foreach corner,$(DATASHEET_CORNERS),build/tuning-plot/$(corner)/spec/tuning_curves/$(corner)/tuning_curves/tuning_curves.txt)
+tuning-plot:
+	$(PYTHON) -m pip install -q -r tools/requirements.txt
+	@mkdir -p build/tuning-plot
+	@for corner in $(DATASHEET_CORNERS); do \
+	  out=build/tuning-plot/$$corner; progress=$$out/spec/tuning_curves/$$corner/tuning_curves/progress.log; \
+	  signoff sim $(DATASHEET) tuning_curves --corner $$corner --out $$out > $$out.txt 2>&1 & \
+	  pid=$$!; shown=0; while kill -0 $$pid 2>/dev/null; do sleep 10; \
+	    if [ -f $$progress ]; then tail -n +$$((shown + 1)) $$progress; shown=$$(wc -l < $$progress); fi; done; \
+	  wait $$pid || { cat $$out.txt; exit 1; }; cat $$out.txt; \
+	done
+	$(PYTHON) tools/tuning_plot.py doc/tuning_curves.png $(TUNING_TABLES)
 
 clean:
 	rm -rf build

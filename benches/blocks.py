@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+import cosim
 import edges
 import loopmeas
 import ngspice
@@ -748,9 +749,21 @@ def in_top(levels, prefix="xilcm.", path=TOP):
     return {name if name.split(".")[0] in keep else prefix + name: level for name, level in levels.items()}
 
 
+# the logic in a run started in lock is held in reset, with its outputs held at their preloaded
+# levels, through the pre-run, which has no reference edges and would trip its watchdog, and
+# through the first reference period and a half. The divider starts from no state of its own and
+# flags a slip until its first check after a restart, so it restarts on the first rising-edge pulse
+# with div_sync held high and clears the flag at the second before the logic samples it.
+RESET_OHMS = 500
+RESET_AFTER = 1.6 / REFERENCE
+CONTROL_HOLD = 2e-9
+LOCKED_DUMPED = [*(f"rdata{bit}" for bit in (7, 6, 5, 4)), *(f"addr{bit}" for bit in (3, 2, 1, 0)), "lock",
+                 "div_sync"]
+
+
 def start_in_lock(output, band, vctrl, offset, centre, duration, where, probes, step_after=None, shift=0.0,
                   name="locked", enable_after=1 / REFERENCE, trim=None, detector=None, log=None, follow=(),
-                  hold_after=None, state=None, trim_steps=TRIM_STEPS, options=()):
+                  hold_after=None, state=None, trim_steps=TRIM_STEPS, options=(), logic=None):
     """The whole top on transistors started in lock, run in a session for duration after its first
     reference edge.
 
@@ -764,16 +777,31 @@ def start_in_lock(output, band, vctrl, offset, centre, duration, where, probes, 
     enable_after None. The loop state is released before the first edge, or hold_after it.
     With state (node levels of the top), the run starts from those levels without an operating
     point. With step_after, the reference's edges from that long after the first edge move by shift
-    (positive: later). Writes the probes to NAME.txt in where and returns the first edge's time.
+    (positive: later). With logic (the wrapper's preload parameters), the logic drives every control
+    and is released from reset RESET_AFTER the first edge; its status and lock outputs go to
+    logic.vcd. Writes the probes to NAME.txt in
+    where and returns the first edge's time.
     """
     tick = step(output)
     supply = vdd()
     where = Path(where)
     body = supply_source() + top() + tile_load()
-    body += controls(output, band=band, strength=STRENGTH, pd_en=None)
-    enabled = supply if enable_after is None else 0
-    body += [f"vpd_en pd_en 0 pwl(0 {enabled} 1 {enabled})", "vref ref_source 0 pwl(0 0 1 0)",
-             f"rref ref_source ref_in {SOURCE_OHMS}"]
+    if logic is None:
+        body += controls(output, band=band, strength=STRENGTH, pd_en=None)
+        enabled = supply if enable_after is None else 0
+        body += [f"vpd_en pd_en 0 pwl(0 {enabled} 1 {enabled})"]
+    elif enable_after is not None:
+        raise MeasureError("the logic enables the detector itself, so a run with the logic takes no enable time")
+    body += ["vref ref_source 0 pwl(0 0 1 0)", f"rref ref_source ref_in {SOURCE_OHMS}"]
+    driven = {}
+    if logic is not None:
+        cosim.build(where, logic)
+        cosim.stimulus(where / cosim.STIMULUS, cosim.EARLIEST_RELEASE)
+        driven = cosim.levels(logic, supply)
+        body += ["vrst rst_source 0 pwl(0 0 1 0)", f"rrst rst_source rst_n {RESET_OHMS}",
+                 "* logic reset input and lock output, estimates", "clogic_rst_n rst_n 0 5f", "clogic_lock lock 0 5f"]
+        body += cosim.lines(supply, sampled=("ref_clk", "div_out", "slip", "rst_n"), bridged=cosim.CONTROLS + ["lock"])
+        body += ["* logic outputs held through the operating point and the pre-run", *holds(driven)]
     ring = kick_levels(RATIOS[output]["n"] % 2, "xilcm.")
     filter_nodes = {"xilcm.vctrl": f"{vctrl:.6f}", "xilcm.ipd": f"{vctrl:.6f}"}
     loop_state = dict(filter_nodes)
@@ -786,7 +814,8 @@ def start_in_lock(output, band, vctrl, offset, centre, duration, where, probes, 
         body += [f".ic v({node})={level:.6g}" for node, level in sorted(levels.items())]
         start += " uic"
     with ngspice.Session(deck(f"closed loop at {output} MHz started in lock, transistors", body), where, name) as session:
-        session.command(*([] if state is not None else [OPERATING_POINT]), "stop when time > 1e-12", start)
+        session.command(*(cosim.commands() if logic is not None else []),
+                        *([] if state is not None else [OPERATING_POINT]), "stop when time > 1e-12", start)
         session.command(*release(ring), "delete all", f"stop when time > {PRE_RUN:.4e}", "resume")
         free = PRE_RUN
         if trim is not None:
@@ -821,9 +850,19 @@ def start_in_lock(output, band, vctrl, offset, centre, duration, where, probes, 
         if enable_after is not None:
             rise = first + enable_after
             changes.append(f"alter @vpd_en[pwl] = [ 0 0 {rise:.12g} 0 {rise + EDGE:.12g} {supply} 1 {supply} ]")
+        events = []
+        if logic is not None:
+            reset = first + RESET_AFTER
+            changes.append(f"alter @vrst[pwl] = [ 0 0 {reset:.12g} 0 {reset + EDGE:.12g} {supply} 1 {supply} ]")
+            events.append((reset + CONTROL_HOLD, release(driven)))
         if hold_after is not None:
-            session.command(*changes, "delete all", f"stop when time > {first + hold_after:.6e}", "resume")
-            changes = release(loop_state)
+            events.append((first + hold_after, release(loop_state)))
+        for when, releases in sorted(events, key=lambda event: event[0]):
+            session.command(*changes, "delete all", f"stop when time > {when:.6e}", "resume")
+            changes = releases
         session.command(*changes, "delete all", f"stop when time > {stop:.6e}", "resume")
-        session.command(f"wrdata {name}.txt {probes}", "rusage all")
+        dump = ["eprvcd " + " ".join(cosim.digital(node) for node in LOCKED_DUMPED) + " > logic.vcd"] if logic else []
+        session.command(f"wrdata {name}.txt {probes}", *dump, "rusage all")
+    if logic is not None:
+        cosim.check((where / f"{name}.log").read_text(), where, name)
     return first

@@ -2,6 +2,7 @@
 """Detector bench: the distance of the detector's null from the centred injection point, with the
 detector's output held at 0.4, 0.9 and 1.4 V."""
 
+import os
 import resource
 import sys
 from pathlib import Path
@@ -75,8 +76,10 @@ DIVIDED_MOST = 30
 DIVIDED_TAIL = 0.4e-9
 DIVIDED_MATCH = 1e-3
 
-# detector run: after the enable and after each change of the output voltage the equaliser takes up
-# to about 140 ns to settle within 2 nA (0.3 ps), so each voltage is held for SEGMENT
+# detector run: the equaliser rings for about 140 ns after the enable and 100 ns after an output step,
+# and 0.4 V still drifts by up to 1.5 ps a period at 150 ns (ss_hot), so each voltage is held for
+# SEGMENT. The nulls depend on this history (an enable at the operating point moved the 1.4 V null by
+# 9 ps at tt), and a 120 ns hold at 1.4 V moved it by 1.1 ps on one seed, so none of it can be cut
 SEGMENT = 150e-9
 ENABLE = 3e-9
 SOURCE_OHMS = 200
@@ -318,6 +321,14 @@ def detector_lines():
     return [renamed(line, "vctrl", "vctrl_filter") for line in lines]
 
 
+def static_codes(voltage):
+    """Codes held still at an output voltage. Every code is run at 0.9 V for the DAC's figures, but a
+    mismatch sample runs the bench's own code only, because its rows read nothing else."""
+    if voltage != 0.9 or os.environ.get("SIGNOFF_SEED"):
+        return (CODE,)
+    return CODES
+
+
 def static_body():
     """Detector, bias and filter with the inputs held still, for I_pd at each code and voltage."""
     body = blocks.supply_source() + ["vdet vdd_det 0 {vdd}"] + detector_lines()
@@ -326,7 +337,7 @@ def static_body():
              "ven_bias en 0 {vdd}", "vsense ipd_port ipd 0", "vout ipd 0 0.9", SOLVER, ".control"]
     high = supply()
     for voltage in VOLTAGES:
-        for code in CODES if voltage == 0.9 else (CODE,):
+        for code in static_codes(voltage):
             for state, level in (("equal", 0.0), ("unequal", high)):
                 name = f"i_{state}_{code}_{label(voltage)}"
                 body += [f"alter vout dc = {voltage}", f"alter vcode1 dc = {high if code & 2 else 0}",
@@ -341,7 +352,7 @@ def static_currents(where):
     values = ngspice.measures(log)
     currents = {}
     for voltage in VOLTAGES:
-        for code in CODES if voltage == 0.9 else (CODE,):
+        for code in static_codes(voltage):
             key = f"{code}_{label(voltage)}"
             try:
                 currents[key] = (values[f"i_equal_{key}"], values[f"i_unequal_{key}"])
@@ -440,7 +451,7 @@ def main():
     print(f"bands_run = {len(free['measured'])}")
     print(f"pulse_width_ps = {path['width'] * 1e12:.1f}")
     print(f"pulse_delay_ps = {path['delay'] * 1e12:.1f}")
-    for code in CODES:
+    for code in static_codes(0.9):
         equal, unequal = currents[f"{code}_09"]
         print(f"ipd_code{code}_ua = {(equal - unequal) / 2 * 1e6:.3f}")
     print(f"detector_power_uw = {own['09']['power'] * 1e6:.2f}")

@@ -364,11 +364,12 @@ def report(found):
     lock_range_pct is the narrower side and lock_range_wider_pct the wider. A trial starts from
     the free-running ring with its first pulse on the centred point, and it is locked when the
     ring's phase at the pulses, less six cycles a pulse, stays within half a cycle from the second
-    pulse on and settles (three pulse pairs within 6 ps) within 120 ns. lock_trials is the number
-    of trials that the search took. centred_offset_ps is the larger magnitude of the centred
-    offsets at 1200 and 600 MHz: the output stage's rising crossing less the pulse centre,
-    settled, with the ring trimmed to within 0.2 % of the output and the pulses exactly at its
-    free-running frequency over N.
+    pulse on and settles (three pulse pairs within 6 ps) within 120 ns. A trial whose drift
+    between pulse pairs slows and then grows again has passed the strongest pull, and counts as
+    not locked from then on. lock_trials is the number of trials that the search took.
+    centred_offset_ps is the larger magnitude of the centred offsets at 1200 and 600 MHz: the
+    output stage's rising crossing less the pulse centre, settled, with the ring trimmed to within
+    0.2 % of the output and the pulses exactly at its free-running frequency over N.
     """
     lock = found[LOCK_OUTPUT]
     narrower, up, down = lockrange.lock_range(lock["upper"], lock["lower"])

@@ -35,14 +35,16 @@ def pair_means(track):
     return track[:2 * pairs].reshape(pairs, 2).mean(axis=1)
 
 
-def verdict(crossings, pulses, ratio, settle, end, spread, least=3, bound=0.5):
+def verdict(crossings, pulses, ratio, settle, end, spread, least=3, bound=0.5, growth=1.15, floor=0.25):
     """Early decision of one trial from its phase track so far: 'locked', 'unlocked' or None.
 
     Pulses from settle on count. Unlocked as soon as the track's excursion reaches bound (cycles),
     as a slip does. Locked once the last least pair means agree within spread (cycles), a fixed
-    point of the pulse map, which a slipping ring never reaches. A track with neither by end is
-    unlocked, since a ring that lingers near the edge of its range without settling has no fixed
-    point there.
+    point of the pulse map, which a slipping ring never reaches. Unlocked too once the pull has
+    passed its peak: every step between pair means so far runs the same way, and the last is
+    more than growth times the smallest before it plus floor times spread. A ring that still
+    drifts where the pull weakens goes on to slip. A track with neither by end is unlocked, since
+    a ring that lingers near the edge of its range without settling has no fixed point there.
     """
     pulses = np.asarray(pulses, float)
     crossings = np.asarray(crossings, float)
@@ -57,6 +59,11 @@ def verdict(crossings, pulses, ratio, settle, end, spread, least=3, bound=0.5):
     means = pair_means(track)
     if means.size >= least and np.ptp(means[-least:]) < spread:
         return "locked"
+    steps = np.diff(means)
+    if steps.size >= 3:
+        steps = steps * np.sign(steps[0])
+        if np.all(steps > 0) and steps[-1] > growth * steps[:-1].min() + floor * spread:
+            return "unlocked"
     if crossings[-1] >= end:
         return "unlocked"
     return None

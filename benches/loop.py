@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks
+import cosim
 import edges
 import loopmeas
 import ngspice
@@ -51,6 +52,19 @@ SIDEBANDS = 11
 # detector nodes that sit at the output's level, moved with the held Vctrl from run 1's
 FOLLOW = ("xdetector.a", "xdetector.o2")
 
+# run 1 starts the logic in LOAD, PRELOAD_TIMER cycles in, so that it releases the preset and
+# enables the detector on the edge at RELEASE; the short TRACK puts the strength and detector-code
+# step inside the run
+PRELOAD_TIMER = 10
+TRACK_CYCLES = 16
+LOGIC_SLACK = 1e-9
+SETTLING_BRIDGED = ["en", "pd_en", "preset", "ipd_code1", "ipd_code0", "lock"]
+SETTLING_DUMPED = [*(f"rdata{bit}" for bit in (7, 6, 5, 4)), *(f"addr{bit}" for bit in (3, 2, 1, 0)),
+                   "preset", "pd_en", "strength2", "strength1", "strength0", "ipd_code1", "ipd_code0", "lock"]
+# the logic's outputs reach the top's nets after d_cosim has run it once, so the bench holds them
+# at the preloaded levels until then
+HOLD_CONTROLS = 3e-9
+
 LOG = None
 
 
@@ -77,8 +91,20 @@ def settling(output, tuned, centre, where):
     body = blocks.supply_source() + blocks.blocks(["bias", "detector", "filter"])
     body += ["* ring, outbuf, divider and pulse timing: behavioural stand-in fitted at this corner",
              f"xoscillator vdd 0 vctrl ref_pd ref_pd_b div_out div_out_b phase oscillator {parameters}"]
-    body += blocks.controls(output, band=tuned["band"], strength=blocks.STRENGTH, pd_en=[(0, 0), (RELEASE, 1)],
-                            preset=[(0, 1), (RELEASE, 0)])
+    body += blocks.controls(output, band=tuned["band"], strength=blocks.STRENGTH, en=None, pd_en=None, preset=None,
+                            ipd_code=None)
+
+    # logic started in LOAD, driving en, preset, pd_en and ipd_code
+    logic = {**cosim.preload("LOAD", RATIOS[output]["ratio"], tuned["band"], timer=PRELOAD_TIMER),
+             "TRACK_CYCLES": TRACK_CYCLES}
+    cosim.build(where, logic)
+    cosim.stimulus(where / cosim.STIMULUS, cosim.EARLIEST_RELEASE)
+    supply = blocks.vdd()
+    held = {name: level for name, level in cosim.levels(logic, supply).items() if name in SETTLING_BRIDGED}
+    body += blocks.reference(FIRST, node="ref_clk")
+    body += ["* logic inputs and lock output, estimates", "clogic_ref_clk ref_clk 0 5f", "clogic_lock lock 0 5f"]
+    body += cosim.lines(supply, sampled=("ref_clk", "div_out"), bridged=SETTLING_BRIDGED)
+    body += ["* logic outputs held through the operating point", *blocks.holds(held)]
     detector_nodes = [f"xdetector.{net}" for net in blocks.inner_nets("detector")]
     body += [f".ic v(phase)={start:.6f}", ".save v(phase) v(vctrl) " + " ".join(f"v({node})" for node in detector_nodes)]
     log(f"{output} MHz run 1: start {-start * period * 1e12:+.0f} ps from the centred point "
@@ -88,8 +114,10 @@ def settling(output, tuned, centre, where):
     phases = []
     with ngspice.Session(blocks.deck(f"settling at {output} MHz, behavioural oscillator", body, [STANDIN]), where,
                          "settling") as session:
+        session.command(*cosim.commands(), f"stop when time > {HOLD_CONTROLS:.6e}",
+                        f"tran {SETTLE_STEP:.4e} {LIMIT + SEGMENT:.4e} 0 {SETTLE_STEP:.4e}")
         now = RELEASE + 2 * SPAN
-        session.command(f"stop when time > {now:.6e}", f"tran {SETTLE_STEP:.4e} {LIMIT + SEGMENT:.4e} 0 {SETTLE_STEP:.4e}")
+        session.command(*blocks.release(held), "delete all", f"stop when time > {now:.6e}", "resume")
         while True:
             now = session.value("time[length(time)-1]")
             fresh = pulses[len(phases):][pulses[len(phases):] <= now]
@@ -114,8 +142,30 @@ def settling(output, tuned, centre, where):
                              slips=slipped, start=abs(start) * period, vtarget=vtarget, gain=gain, curvature=curvature)
                 break
             session.command("delete all", f"stop when time > {now + SEGMENT:.6e}", "resume")
-        session.command("wrdata settling.txt v(phase) v(vctrl)")
+        session.command("wrdata settling.txt v(phase) v(vctrl)",
+                        "eprvcd " + " ".join(cosim.digital(name) for name in SETTLING_DUMPED) + " > logic.vcd")
+    cosim.check((where / "settling.log").read_text(), where, "settling")
+    state["logic"] = settling_logic(cosim.vcd(where / "logic.vcd"), state["time"])
     return state
+
+
+def settling_logic(changes, stop):
+    """The logic's part in run 1: its states, the preset release, the detector enable and the
+    strength step, with a check that the release is the bench's."""
+    found = cosim.states(changes, since=FIRST)
+    release = cosim.edge(changes, cosim.digital("preset"), "fall")
+    enable = cosim.edge(changes, cosim.digital("pd_en"), "rise")
+    if release is None or enable is None:
+        raise MeasureError("the logic never released the preset or enabled the detector in run 1")
+    if abs(release - RELEASE) > LOGIC_SLACK or abs(enable - RELEASE) > LOGIC_SLACK:
+        raise MeasureError(f"the logic released the preset at {release * 1e9:.2f} ns and enabled the detector at "
+                           f"{enable * 1e9:.2f} ns, not at the settling test's {RELEASE * 1e9:.0f} ns")
+    strength = [cosim.digital(f"strength{bit}") for bit in (2, 1, 0)]
+    codes = [cosim.digital(f"ipd_code{bit}") for bit in (1, 0)]
+    step = cosim.edge(changes, strength[-1], "fall", release)
+    return dict(states=[(float(moment), name) for moment, name in found], release=release, enable=enable,
+                step=step, strength=cosim.word(changes, strength, stop), code=cosim.word(changes, codes, stop),
+                first_code=cosim.word(changes, codes, release), end=cosim.state_at(changes, stop))
 
 
 def standin_target(vmid, drift, gain, curvature):
@@ -154,10 +204,24 @@ def transistors(output, tuned, centre, state, where):
                                  hold_after=0.5 * (centre["div_out"]["delay"] + centre["ref_pd"]["delay"] + 0.5 / REFERENCE),
                                  state=blocks.in_top(centre["state"]),
                                  trim_steps=1, options=[".option klu"],
-                                 log=lambda text: log(f"{output} MHz run 2: {text}"))
+                                 log=lambda text: log(f"{output} MHz run 2: {text}"),
+                                 logic=cosim.preload("LOCKED", RATIOS[output]["ratio"], tuned["band"], restart=True))
     names = ["ring_p", "ring_n", "pulse", "slip", "div_out", "clk_out", "current", "vctrl"]
     time, signals = edges.load(where / "transistors.txt", names)
-    return judge(output, time, signals, first, centre, tuned, blocks.vdd())
+    figures = judge(output, time, signals, first, centre, tuned, blocks.vdd())
+    figures["logic"] = locked_logic(cosim.vcd(where / "logic.vcd"), first, first + PERIODS / REFERENCE)
+    return figures
+
+
+def locked_logic(changes, first, stop):
+    """The logic's part in run 2: its lock output at stop and when it fell, its states from the
+    first edge on, and the end of the divider's restart."""
+    bit, fell = cosim.lock_bit(changes, stop)
+    found = cosim.states(changes, since=first)
+    start = cosim.edge(changes, cosim.digital("lock"), "rise", first)
+    restart = cosim.edge(changes, cosim.digital("div_sync"), "fall", first)
+    return dict(lock=bit, fell=fell, states=[(float(moment), name) for moment, name in found],
+                end=cosim.state_at(changes, stop), start=start, restart=restart, first=first)
 
 
 def judge(output, time, signals, first, centre, tuned, supply):
@@ -288,6 +352,7 @@ def measure(output):
     log(f"{output} MHz run 1: {'settled' if state['settled'] else 'not settled'} at {state['time'] * 1e9:.0f} ns, "
         f"offset {state['offset'] * 1e12:+.2f} ps, vctrl {state['vctrl']:.4f} V, detector integrator "
         f"{state['detector'][blocks.DETECTOR_STATE]:.4f} V")
+    log(f"{output} MHz run 1 logic: {settling_text(state['logic'])}")
     result = dict(tuned=tuned, centre=centre, state=state)
     (base / "result.json").write_text(json.dumps(result, indent=1, default=float))
     if state["settled"]:
@@ -299,8 +364,30 @@ def measure(output):
             f"last {run2['sign']['last'] * 1e12:.2f} ps a period ({'right' if run2['sign']['right'] else 'wrong'} sign); "
             "period means " + ", ".join(f"{value * 1e12:+.1f}" for value in run2["sign"]["means"]) + " ps"
             + ("; sidebands at 100 and 200 MHz {:.1f} and {:.1f} dBc".format(*run2["sidebands"]) if "sidebands" in run2 else ""))
+        log(f"{output} MHz run 2 logic: {locked_text(run2['logic'])}")
     (base / "result.json").write_text(json.dumps(result, indent=1, default=float))
     return result
+
+
+def settling_text(logic):
+    states = ", ".join(f"{name} at {moment * 1e9:.1f} ns" for moment, name in logic["states"])
+    step = (f"strength steps to {logic['strength']} and the detector code from {logic['first_code']} to "
+            f"{logic['code']} at {logic['step'] * 1e9:.1f} ns" if logic["step"] is not None else
+            f"no strength step (strength {logic['strength']}, detector code {logic['code']})")
+    return (f"{states} (status register, a cycle late); preset released at {logic['release'] * 1e9:.2f} ns and detector enabled at "
+            f"{logic['enable'] * 1e9:.2f} ns (settling test from {RELEASE * 1e9:.0f} ns); {step}; {logic['end']} at the "
+            "end. Strength and div_sync reach no block in run 1: the stand-in keeps the lock range of strength "
+            f"{blocks.STRENGTH} and restarts its own divider")
+
+
+def locked_text(logic):
+    after = lambda moment: f"{(moment - logic['first']) * 1e9:.2f} ns after the first edge"
+    start = f"started in LOCKED {after(logic['start'])}" if logic["start"] is not None else "lock never rose"
+    restart = (f"div_sync fell {after(logic['restart'])}, and the divider counts freely from the next rising-edge "
+               "pulse" if logic["restart"] is not None else
+               "div_sync never fell, so the divider restarted at every rising-edge pulse")
+    fell = f", fell {after(logic['fell'])}" if logic["fell"] is not None else ""
+    return f"{start}; lock bit {logic['lock']}{fell}, {logic['end']} at the end; {restart}"
 
 
 def figures(output, result):
@@ -310,7 +397,8 @@ def figures(output, result):
     locked = loopmeas.locked(state["settled"], run2 and run2["count"]["right"], run2 and run2["sign"]["right"],
                              run2 and run2["worst"], 1 / (output * 1e6))
     values = dict(locked=int(locked), start_error_ps=state["start"] * 1e12,
-                  phase_error_ps=loopmeas.unless_unlocked(locked, run2 and abs(run2["error"]) * 1e12))
+                  phase_error_ps=loopmeas.unless_unlocked(locked, run2 and abs(run2["error"]) * 1e12),
+                  logic_locked=float(run2["logic"]["lock"]) if run2 else float("nan"))
     if output == 1200:
         values["spur_dbc"] = loopmeas.unless_unlocked(locked, run2 and run2["spur"])
         values["power_mw"] = loopmeas.unless_unlocked(locked, run2 and run2["power"] * 1e3)
@@ -350,7 +438,8 @@ def main():
     how, first, second = ("settling and final window", "full run", "final window") if FULL else \
         ("run 1 settling, run 2 count and sign", "run 1", "run 2")
     for output, values in results.items():
-        log(f"{output} MHz: locked {values['locked']} ({how}); start error "
+        logic = f"; logic lock bit {values['logic_locked']:.0f} (run 2)" if "logic_locked" in values else ""
+        log(f"{output} MHz: locked {values['locked']} ({how}){logic}; start error "
             f"{values['start_error_ps']:.0f} ps ({first}); phase error {values['phase_error_ps']:.2f} ps ({second})"
             + (f"; spur {values['spur_dbc']:.1f} dBc, power {values['power_mw']:.2f} mW ({second})" if output == 1200 else ""))
     base = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()

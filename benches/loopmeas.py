@@ -225,6 +225,9 @@ def mean_power(time, current, start, stop, supply):
     return float(supply * charge / (stop - start))
 
 
+SMALLEST_ERROR = 0.1e-12
+
+
 def fold(phase):
     """A phase in cycles folded into [-0.5, 0.5)."""
     phase = finite(phase)[0]
@@ -235,11 +238,15 @@ def pull_fraction(errors, period, floor=2e-12):
     """Share of the error that one pulse removes, from successive offsets of a ring at its target.
 
     Adler's step e' = e - g T/(2 pi) sin(2 pi e / T) is fitted for g over the pairs whose first
-    offset is above floor.
+    offset is above floor, or above a quarter of the largest where fewer than two are.
     """
     errors = finite(errors)[0]
     now, after = errors[:-1], errors[1:]
     keep = np.abs(now) > floor
+    # a centring run that starts close to its centred point leaves only small errors, so the
+    # floor drops to a quarter of the largest, above the offsets' own noise of about 0.1 ps
+    if np.count_nonzero(keep) < 2 and now.size and np.max(np.abs(now)) > 4 * SMALLEST_ERROR:
+        keep = np.abs(now) > np.max(np.abs(now)) / 4
     if np.count_nonzero(keep) < 2:
         raise MeasureError(f"{np.count_nonzero(keep)} pulses with an error above {floor:g} s, too few to fit the pull")
     x = period / (2 * np.pi) * np.sin(2 * np.pi * now[keep] / period)

@@ -29,6 +29,13 @@ def workers():
     return int(text)
 
 
+def netlist_of(cell):
+    """Whether signoff handed a cell's extracted layout or its schematic."""
+    _, _, netlist = corner()
+    lines = netlist.read_text().splitlines()
+    return "extracted layout" if any(line.startswith(f"* {cell}, extracted") for line in lines) else "schematic"
+
+
 def corner():
     """The corner's name, and the files that signoff gives: the model header and the cells."""
     try:

@@ -37,9 +37,10 @@ KV_STEP = 0.025
 # than every segment of the group. the first group has no band before it: a short run from the
 # operating point, at a step that suits 3.5 GHz, reads band 0 at 0.4 V, which is within 0.3 % of
 # its settled frequency 1 ns after the start, and the group's step is a fiftieth of that period
-# MARGIN short. the pushing run's steps speed its band by up to 1.5 %, so its step is also a
-# fiftieth of a period MARGIN short. a band's period at each level is expected to be its
+# MARGIN short. the pushing run's steps speed its band by up to 2.4 % (ff_cold), so its step is a
+# fiftieth of a period PUSH_MARGIN short. a band's period at each level is expected to be its
 # predecessor's times BAND_RATIO until two bands have run
+PUSH_MARGIN = 1.05
 PROBE_STEP = 1 / (3.5e9 * STEPS_PER_CYCLE)
 PROBE_START = 1e-9
 BAND_RATIO = 1.04
@@ -168,7 +169,7 @@ def run_pushing(session, where, band, vmid, frequency):
     supply = blocks.vdd()
     set_band(session, band)
     session.command(f"alter vctrl dc = {vmid:.5f}")
-    transient = Transient(session, where, "pushing.txt", 1 / (frequency * MARGIN * STEPS_PER_CYCLE))
+    transient = Transient(session, where, "pushing.txt", 1 / (frequency * PUSH_MARGIN * STEPS_PER_CYCLE))
     period = 1 / frequency
     found = [transient.segment(0, PUSH_MEASURE_CYCLES, period, START_TIME)[0]]
     for rise, shift in [(PUSH_STEP, PUSH_STEP), (-PUSH_STEP, -PUSH_STEP), (0.0, KV_STEP), (0.0, -KV_STEP)]:

@@ -142,13 +142,13 @@ xmclock_driver_n ref_clk rc_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0
 * copy of the pulse xor would not follow, so a stage starved from the line bias takes its place and
 * its width sets the replica's total delay
 xmreplica_delay_a_p rx a5 rx_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starved stage, same input load as the pulse xor
-xmreplica_delay_a_ps rx_pull_up starve_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 ua, width sets the replica delay
+xmreplica_delay_a_ps rx_pull_up starve_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.48 l=0.15 ad=0.7192 as=0.7192 pd=5.54 ps=5.54 $ 50 ua; width sets the replica delay, narrowed for the drawn ring's 45 ps longer divided path
 xmreplica_delay_a_n rx a5 rx_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage, same input load as the pulse xor
-xmreplica_delay_a_ns rx_pull_down starve_n vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 80 ua, width sets the replica delay
+xmreplica_delay_a_ns rx_pull_down starve_n vss vss sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 ad=0.3016 as=0.3016 pd=2.66 ps=2.66 $ 50 ua; width sets the replica delay, narrowed for the drawn ring's 45 ps longer divided path
 xmreplica_delay_b_p ry b5 ry_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as line a
-xmreplica_delay_b_ps ry_pull_up starve_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as line a
+xmreplica_delay_b_ps ry_pull_up starve_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.48 l=0.15 ad=0.7192 as=0.7192 pd=5.54 ps=5.54 $ as line a
 xmreplica_delay_b_n ry b5 ry_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as line a
-xmreplica_delay_b_ns ry_pull_down starve_n vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as line a
+xmreplica_delay_b_ns ry_pull_down starve_n vss vss sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 ad=0.3016 as=0.3016 pd=2.66 ps=2.66 $ as line a
 xmreplica_buffer_a_p rxm rx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the pulse buffer
 xmreplica_buffer_a_n rxm rx vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the pulse buffer
 xmreplica_buffer_b_p rym ry vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the pulse buffer

@@ -36,6 +36,9 @@ Replica behind the divided path
 Replica edge shaping rejected
    A MIM capacitor on each input of the outbuf copy, to give it an edge as slow as the ring's, lengthened the replica by 96 ps more at ss_hot than at tt, because the resistors and the capacitor are both high there. A NOR latch that takes each edge from the later of the two taps added a gate's corner drift (88 ps more at ss_hot than at tt). A starved stage at 20 uA drifted the other way (31 ps less at ss_hot and 18 ps more at ff_cold than at tt). All three were measured with the pulsegen deck's loads against the divided path of the free-running ring (schematic).
 
+Replica short of the drawn ring's divided path
+   On the re-centred drawn ring the divided inputs lagged the replica by 43.6 ps (tt), 35.9 ps (ss_hot) and 35.7 ps (ff_cold), and the detector's null lay 41.3, 30.2 and 34.4 ps from the centred point (detector bench, extraction). The larger stages change the ring's swing and edge at outbuf's input, which the replica's resistive stand-in does not follow. The starved stage of the replica was narrowed to 0.62 of its width (about 50 uA), which lengthens the replica by 45 ps and brings the lag to −1.6, 6.0 and −15.1 ps and the null to 9.6, 5.4 and 24.1 ps. In the loop bench 600 MHz then locks at tt (11.4 ps) and ff_cold (9.0 ps), but not at ss_hot.
+
 Ring
 ----
 
@@ -72,6 +75,18 @@ Centred point at 600 MHz after the faster pair
 Lock range wider on the upper side
    Still open. At strength 4 the lower and upper sides reach 2.4 and 3.4 % at tt, 3.2 and 3.8 % at ss_hot and 2.4 and 3.2 % at ff_cold, with a 0.2 % search step. The upper side misses the 2.2 to 2.8 % window at every corner and the 3.2 % limit of its row at tt and ss_hot. Moving the injection weight between b_p and outn shifted the centred point but not the ratio of the sides, and a smaller current would take the lower side under the window.
 
+Degeneration resistor not drawable at 1 um
+   The kit's generator and extraction know res_high_po only at its fixed widths (0.35, 0.69, 1.41, 2.85 and 5.73 um), and a 1 um wide body extracted as no device at all. The two resistors of each stage are now 0.69 by 1.76 um, which gives the same 1.36 kohm in the kit's model.
+
+Drawn ring nodes at four times their wire estimate
+   Still open. At ss_hot the extracted ring's fastest band reaches 1238 MHz at a Vctrl of 0.4 V, against 1850 MHz for the schematic, which leaves 3 % over 1200 MHz (drawn ring's coverage bench). Each ring node carries 65 to 68 fF of extracted wiring against the 15 fF estimated: about 32 fF to its own bank's plates, in parallel with the units, and 35 fF fixed, of which 12 to 17 fF go to other ring nodes and 19 to 23 fF to the supplies and bias lines. The node tracks run the whole 84 um of the three stages and the drain column, so that all six are equal, and the kit's MIM unit (a 4.51 by 3.05 um pitch for a 1.45 um plate) sets the stage pitch at 24 um. The plates of a bank also carry 24 fF to vss in all, against 6.3 fF estimated, which loads the top band. Most of it (0.34 fF a unit) comes from the bottom plate of the kit's unit, which is 3.3 by 1.85 um for a 1.45 um capacitor, and shorter lanes to the switches changed it by less than 1 fF. Neighbouring tracks were put 60 degrees apart at a 1 um pitch, and the bank plates were joined by narrow links with the row gaps under the node strips left open (41 to 32 fF to own plates).
+
+Drawn ring too slow at vmid
+   On its extraction the ring's fastest band ran at 975 MHz at vmid at ss_hot, which left 1200 MHz unreached there (ring bench, extracted layout). The extra wiring above and the 24 fF on each bank's open plates were the cause. The stages were scaled 1.5 times (tails of 90 um, 900 uA a stage at ss_hot), and the tune devices were widened from 5 to 12 um, which raises the frequency at vmid. The larger stages lifted ff_cold's slowest band to 656 MHz, so the bank unit grew from 1.45 to 1.85 um with switches of 0.34 um a unit, and the injector units were raised 1.8 times to keep the lock range. The fastest band then runs at 1225 MHz at ss_hot and the slowest at 545 MHz at ff_cold, both at vmid, and the ring draws 5.4 mW at tt against 3.5 mW before (ring bench, extracted layout, before the injector's last step). Still open: the centred offset at 600 MHz (53.8 ps at ss_hot with the outn sink at a quarter, 36.9 ps at a third and 29.1 ps at two fifths, in plain runs on the extraction) and the band step near 1.2 GHz (5.7 to 7.7 %).
+
+Extraction twice as dear as the schematic
+   Magic writes every finger and every MIM unit as a device of its own, 261 transistors and 378 capacitors against 141 and 36 in the schematic, and the drawn coverage bench took 106 CPU seconds at tt against about half of that on the schematic. tools/merge_parallel.py merges the fingers of a device and the units of a bit into one instance with m, and sums the capacitors between the same two nets. The merged netlist gave the same coverage figures to four digits in 58 CPU seconds (drawn coverage bench, tt), and both configurations simulate it through the extracted key, which signoff checks against the schematic and Magic's own capacitance.
+
 Ring bench
 ----------
 
@@ -89,6 +104,27 @@ Bench over its CPU share at 50 steps
 
 Bench still over its CPU share at 50 steps
    ngspice keeps the maximum step of a transient until it ends, so a group can only run at a fiftieth of its fastest segment's period. Three changes leave the figures within their resolution. The first group takes its step from a 1 ns run of band 0 at 0.4 V instead of a 3.5 GHz bound, the truncation limit is loosened from trtol 7 to 20 because the step is bounded anyway, and the session keeps only the four vectors that the bench reads. At tt the bench then takes 41,775 time points and 167,800 Newton iterations against 47,205 and 184,500, with 400 rejected points against 2,297. Over the three corners step_1200_pct moves by 0.021 at most (4.776 % at tt), step_max_pct by 0.011 and pushing_pct by 0.0023. Device bypass (bypass=1) took about a fifth off the time but moved pushing_pct from 0.400 to 0.351 and kv_1200_mhz_per_v from −733 to −752 MHz/V at tt, so it is not used. Run side by side with the previous bench at ff_cold, it took 296 CPU seconds against 316 (44,461 time points against 47,215), and it takes about 230 CPU seconds at tt and ss_hot, all against a share of 180. What remains is the vmid and 1.4 V segments run at the 0.4 V step and the group restarts, and both can only go by giving each level its own transient, which changes what precedes every window and with it the figures. This is open.
+
+Bench over its CPU share with every window kept
+   Run at tt with the load average at 6 to 8, the bench took 252 CPU seconds (41,775 time points at 3.9 Newton iterations a point) against its share of 180. A looser Newton tolerance (reltol 2e-3) kept every frequency within 1.1e-4 and every overlap within 0.02, but saved only 2 %, so it is not used. Every window still lies on the settling after a step, so time points can only go by moving the windows or what precedes them. Counted from the tt band table, each Vctrl level in its own transient with 0.8 periods after every band switch would take 29,500 time points against 37,100, still about 200 CPU seconds. Reading vmid only for the bands that the rows need would save about 14 %, but the 1.4 V windows would then follow a step of 1 V instead of 0.5 V. Neither was built. Open.
+
+Pushing run too coarse for the drawn ring
+   On the re-centred drawn ring at ff_cold the K_v steps of the pushing run (Vctrl 25 mV down) sped the band near 1200 MHz by 2.4 %, against the 1.5 % that the run's step allowed for, and a window held 149 time points in three cycles. The bench stopped with no figures at ff_cold. The pushing run's step is now a fiftieth of a period 5 % short.
+
+Drawn ring coverage bench
+-------------------------
+
+Extracted ring short of vmid coverage at ss_hot
+   Still open. Run on the extracted layout, the ring bench's fastest band reaches 974.9 MHz at vmid at ss_hot against 1480.7 MHz on the schematic, 1191.4 against 1832.6 MHz at tt and 1468.2 against 2356.4 MHz at ff_cold, which is 0.62 to 0.66 of the schematic (the slowest band 0.83 to 0.88). vmid_coverage needs a band within 3 % of 1200 MHz, at least 1164 MHz, so it would fail at ss_hot once the whole IP simulates the extraction, and the ring has to be made 1.2 to 1.3 times faster at its fastest band first. The slowest band leaves room for that, with 462.7 MHz at vmid at ff_cold against the 618 MHz that 600 MHz needs. The drawn ring's own row is met, with the fastest band at 1231 MHz at 0.4 V at ss_hot, a margin of 2.6 % that is about the bench's resolution.
+
+Neighbours held the row to the schematic
+   With outbuf and bias listed as cells of the ring's configuration, signoff judged the row as met on the schematic, because neither has a layout. The configuration now lists the ring alone, and the bench takes the two schematics from circuits/ itself.
+
+Band 0 read from a fresh start
+   The bench first read each group from its fastest band down, so band 0, which decides 1200 MHz, was read 2 ns after an operating point, where a band runs up to 2.5 % fast. The groups now run slowest first, so band 0 comes last in its group as it does in a band search. The first group's step then proved too coarse at ff_cold, where band 0 at 1.4 V ran 3.7 % faster at the end of its group than in the probe and its cycle held 19.9 steps, so the bench failed. That step now allows for 10 %.
+
+Bench over its CPU share on the extracted ring
+   As one transient for each Vctrl at 50 steps a cycle of band 0, the bench took 258 CPU seconds at tt on the schematic, against 6 minutes for the whole configuration. Groups of 16 bands, each at a step set by its own fastest band, and 25 steps a cycle brought it to 63 to 102 s a corner on the schematic, but the extracted netlist took 119 to 251 s, because Magic gives every finger its own transistor (261 against 141) and a Newton iteration costs about twice as much. With 20 steps a cycle and a quarter period after each switch the margins moved by 1.6 % and f_high_mhz by 0.3 % at most. At ff_cold every group's operating point then needed true gmin stepping, about 1,900 Newton iterations, with the ring started at 0.55 and 0.75 of vdd, and 240 with 0.62 and 0.66. With that start and 2 ns before a group's first reading, band 0 read as before and the first band of each group moved by up to 4.8 %. The whole configuration now takes 124,500 Newton iterations in its three corners (35,100, 33,100 and 56,200) and 398 CPU seconds with the load average at 10 to 14, of which 366 s are ngspice. Open: an idle core was not available to measure it against the share.
 
 Injection bench
 ---------------
@@ -113,6 +149,9 @@ Adler points blind to the edges
 
 Bench over its CPU share after the trial changes
    Still open at tt and ff_cold. The strength-7 trials moved to make strength7, the Adler points were removed, a trial is checked in every low phase of the reference from 25 ns on and the next one stops the reference there, and the free run before a trial was cut from 10 to 6 ns. The bench then took 651, 456 and 712 CPU seconds at tt, ss_hot and ff_cold (other runs kept the load average at 6 to 7) against 480, where the earlier bench took 1114 at tt on the same machine. A second run at tt with the load at 3 to 6 took 579. Two trials a side are the floor, because a trial that locks just inside an edge settles only after 90 to 110 ns and one just outside slips after 90 to 120 ns, at about 1 CPU second a nanosecond. Fewer time points do not help. The local truncation test rejects 7 % of the points at 40 steps a cycle but 16 and 23 % at 32 and 25, and at 25 steps the CPU per nanosecond fell by only 16 % while the centred offset moved by 2 ps.
+
+Failed trials decided at the strongest pull
+   A trial just outside an edge crawls past the strongest pull, and its phase took 60 to 110 ns to move half a cycle. The step between its pulse-pair means grows again once the pull has passed its peak, so a trial now fails as soon as that step exceeds 1.15 times the smallest step before it plus 1.5 ps, with every step in the same direction. Replayed on the 48 trials kept from earlier sign-off runs, the rule left every verdict and edge estimate as it was and decided 11 of the 17 failures 10 to 21 ns sooner. The searches take the same trials, so the figures are unchanged at every corner, and the 1200 MHz session at tt runs 468 ns instead of 508. Run side by side at tt, the bench took 518 CPU seconds against 547. Two other cuts were dropped. A trial 0.05 % inside the implied edge locked no sooner (87.5 ns at −2.62 %) and moved the upper search inwards, where its failure took 82.6 ns. Trim steps with 2 ns of settling and a 5 ns window saved about 10 ns in each session but moved centred_600_ps from 4.58 to 9.74 ps, because the centred run at 600 MHz is accepted while its offset still falls by 1 to 2 ps a pair. Still open against the share of 360: the band search and both centred runs take about 40 % of the bench before the first trial, and each edge needs a lock and a failure within 0.2 %, of which the one nearer the edge takes 60 to 110 ns at 0.7 to 1 CPU second a nanosecond.
 
 Output buffer
 -------------
@@ -294,6 +333,12 @@ Still over the CPU share after the band search
 Own null at code 0 moves with the output
    Run alone at tt with the 600 MHz input edges of the loop bench and the detector at code 0, the detector's own null moved +24.3, +2.8 and −6.8 ps at an output of 0.4, 0.9 and 1.4 V, against the 3 ps that its budget allows, and the 0.4 V point still moved 11 ps in its last period. The bench runs code 3 only, so no row sees this, and the own null also moves by about 2.6 ps with the input edges' rise times. This is open.
 
+Own null set by the enable history
+   The detector-alone run reads the own null 150 ns after the enable or an output step, while the detector's working-point integrator still moves. With pd_en high from the operating point, in place of the enable at 3 ns, the own null came out 6.91, 16.78 and 8.09 ps at an output of 0.9, 1.4 and 0.4 V against 4.78, 7.58 and 10.48 ps (tt, schematic). Step limits of 100 and 200 ps moved the nulls by up to 2.6 ps, and 50 ps steps forced only in the measured periods did not bring them back, so the difference lies in the state that the run carries and not in the reading. The bench's nulls are therefore those of one fixed start-up, not a rest point. This is open in the detector.
+
+Still over the CPU share after the hold and step trials
+   The bench takes 44 to 83 CPU seconds a run at tt and on its seeds (74.8 s of ngspice with the machine idle) against a share of 42 s. Its Newton iterations are the same in those runs, so the spread is the machine's load. The injection run takes about 25 s, the divided path 19 s, the band trials and free-running run 14 s, the detector-alone run 16 s and the static run 2 s. A mismatch sample now holds the detector still at code 3 only, the code that its rows read, which halves the static run (about 0.45 s) and leaves every figure as it was. Holds of 150, 120 and 150 ns in place of 150 ns each cut the detector-alone run by 7 % and kept the corners within 0.5 ps, but moved the 1.4 V null of seed 5 by 1.1 ps, and a first hold of 130 ns moved the 0.9 V null by 1.7 ps at ff_cold, so the holds were kept. One locking pulse in place of two moved phase_error_ps from 5.46 to 3.70 ps and the centred offset by 1 ps. A first reference edge 1 ns earlier left one ring crossing in the shift window. With 30 or 25 time points a cycle the divided path's delay moved by 3 ps and no Newton iterations were saved, and klu refuses that run's .ic lines. The divided path spends about 8 ns waiting for the divider's first wrap after power-up. Started from its own state four clock periods later, taken from a full run, the divider toggled at 4.9 and 9.9 ns in place of 8.3 and 13.3 ns, which saved 24 % of that run's iterations, but the divided delay moved by 0.6 ps and the divided edge by 0.6 ps, which the own null follows about twofold, because the ring is read earlier in its start. That state would also name nodes inside the divider, so it was not kept. The share is still missed. This is open.
+
 Closed loop
 -----------
 
@@ -337,6 +382,39 @@ Lock lost with the strength at zero
 
 Calibration failure no longer provoked
    The case of a calibration that cannot succeed shifted the ring up by 35 %, which left 600 MHz out of reach with the first ring. After the ring was made faster and its bank wider (371 to 1828 MHz at vmid in the tt parameter set), every output stayed within reach, the search succeeded, and the bench counted five failures in that case, in the monitors and in the reset from the failed state. The case now shifts the ring down by 60 %, so the fastest band runs under 1 GHz in every corner's parameter set.
+
+Clock edges counted twice through the input bridge
+   In the first deck of the logic inside ngspice, the adc_bridge on ref_clk had its low and high thresholds at 40 % and 60 % of the supply, and every edge passed through x on its way. An Icarus posedge fires on 0 to x and again on x to 1, so each edge could clock the logic twice. Both thresholds are now at half the supply, and the logic's clocks never pass through x.
+
+Time steps of the whole deck changed by the logic
+   With any XSPICE device in a deck, ngspice cuts trtol from 7 to 1 for the whole circuit, which changes the time steps of the analog blocks beside the logic. Every deck with the logic now sets xtrtol to 7. In the behavioural settling run at 1200 MHz (tt, schematic, 400 ns) the logic then added 2.4 % of time points, and Vctrl and the ring's offset at the end moved by 27 uV and 0.1 ps.
+
+Logic held in reset by a dropped register-port event
+   The d_source of the register port dropped a reset release at 100 ps after an operating point, with no message, and the logic stayed in reset (one at 300 ps was taken). The release is now at least 1 ns after time 0.
+
+Operating point taken with the logic's outputs low
+   d_cosim drives every output low until the logic has run once, so the operating point of the settling run saw the bias disabled and the preset open, and the loop ran away. With each bridged control held at the logic's starting level through the operating point and until 2 ns after the release, as the loop runs hold their loop state, the same run matched the one with source-driven controls (see above). benches/cosim.py gives these levels, and a loop run with the logic must hold them.
+
+A vvp that cannot start
+   A vvp with an unsupported task ($cast) printed only a warning on mismatched port counts, and d_cosim ran on with its outputs low; one such run hung after the transient. The benches now fail on those messages and stop any run after 15 minutes.
+
+Acquisition far longer than the loop runs
+   From a ratio write the logic locks after 4.07 us, and from reset after calibration of about 70 us, against about 0.7 us of the settling run and 0.1 us of the transistor run. Still open. The test wrapper can start the logic in LOAD or LOCKED with the table entry of one ratio, and the loop bench is to use it once its own changes have landed.
+
+Logic flow
+----------
+
+Window count path over 10 ns
+   After the first routed run's repair the ref_clk paths into the band search still missed setup by up to 0.7 ns at the slow corner. The synchronised Gray count was decoded, subtracted from the window start and compared by the band search in one cycle (about 9.7 ns of cells). The frequency counter now registers the window count and takes the window start from a registered copy of the decoded count, so every window still counts the same 256 cycles. The logic bench passes unchanged.
+
+Band choice at the edge of its cycle
+   The next run was left with −0.09 ns after repair at the slow corner on the sequencer's band choice: the table select, the residual comparison and the band increment in one path. The slow band of each table entry is now formed ahead of the select, so the choice ends in a two-way select in the same cycle. A pipeline stage was tried first and dropped, because the co-simulation wrapper preloads the sequencer's choice and would have needed the new stage preloaded too.
+
+Violations left in the router's last iterations
+   Three runs left 4 to 8 violations (met3 spacing, then met1 shorts and spacing between neighbouring cell pins) that the router's stubborn-tile iterations did not clear within several minutes, and the runs were stopped. Cells are now spaced by two sites in global and one in detailed placement, and the run routed clean.
+
+Flow over its CPU share
+   The first clean run took 15.6 CPU minutes on 2 threads against 6. Pin access took about 4.5 CPU minutes in global routing and again in detailed routing, and the router's iterations about 4 more. Mapping adders to plain gates left pin access at 3.5 CPU minutes and routed worse, and was dropped. Timing is now repaired after the clock tree only, and the router reuses the access points of global routing. The bench then took 9.0 CPU minutes on one thread, 3.8 of them in global routing. This is open.
 
 Loop bench
 ----------
@@ -418,6 +496,21 @@ Run 1's divided edge timed on the centring ring
 
 Full run without its reference
    The first whole-transistor settling run from preset (make loop-full) gave no figure, because ngspice's alter refused a reference PWL of five microseconds of edges ("too many args") and the run went on with the reference idle. The full run's reference is now a pulse source, altered once to its first edge and period.
+
+Divided delay read from single edges at 600 MHz
+   The divided path's delay, which times the stand-in's div_out in run 1, is read from one rising and one falling edge. At 600 MHz, with the step limit of 41.7 ps, it moves from edge to edge by up to 8 ps (592.6 to 600.5 ps over nine edges, tt, schematic), and with half that step by 2.4 ps (594.6 to 597.0 ps). A tuned Vctrl 0.3 mV higher, well inside the tuning tolerance, read the rising edge as 592.8 ps against 600.2 ps, and run 1 then settled at −0.34 ps against −2.76 ps and phase_error_ps at 600 MHz came out at 2.98 ps against 1.12 ps (1200 MHz: 1.48 against 1.28 ps, spur −34.6 against −34.2 dBc). The static phase error at 600 MHz is therefore good to about 2 ps. A mean over several edges, or a finer step in the divided run, would narrow it at some cost in CPU and would move the figures. This is open.
+
+Loop bench over its CPU share in the two-run form
+   Run 2 alone takes 317 CPU seconds at tt and 492 at ff_cold (both ratios, load average 6 to 7), and run 1 another 96 and 71, against a share of 480 a corner. The whole bench took 11.9 CPU minutes at tt and 15.5 at ff_cold. Tune trials read over 6 cycles in place of 10, and the centred run checked first after 8 pulses at 1200 MHz, cut 13 ns from the 1200 MHz tuning deck and 27 ns from the 600 MHz one, but the CPU stayed within the machine's noise (11.92 against 11.87 minutes at tt) because the centred run still needed 10 pulses, and the figures moved as described above, so both were withdrawn. Shorter band trials were not tried, because with the ring still drifting 6 ns after a switch a read of 3 cycles in place of 5 would move each band's reading by an estimated 1.5 MHz, where bands 9 and 10 lie 22.0 and 26.1 MHz from 1200 MHz (tt). About a fifth of run 2's time points come before its first edge. Its trim needs them, because a fresh ring is still starting there (the tuning deck's free run at 1200 MHz, tt, runs at 1171 MHz over its first 4 ns and at 1202.6 MHz from 16 ns). On this machine the share cannot be met at ff_cold while run 2 is ten reference periods of this top. This is open.
+
+Vctrl kicked by the detector's code step
+   With the logic driving run 1, the detector code steps from 3 to the ratio's code together with the strength step, 160 ns after the release. At 600 MHz Vctrl stood at 0.8979 V before the step and rose to 0.9380 V within 48 ns after it (tt, schematic detector and filter, behavioural oscillator). At −371 MHz/V that is 14.9 MHz against a lock range of 9.4 MHz, so the ring slipped one cycle, and run 1 settled at 1100 ns against 500 ns with the bench's fixed code 0. At ss_hot Vctrl rose by 59 mV (23 MHz against 11.4), the ring slipped three cycles and run 1 settled at 1500 ns against 700 ns. At ff_cold it rose by 36 mV (16 MHz against 11.5), the offset swung to ±175 ps without a slip and run 1 settled at 900 ns against 400 ns. The longer runs add 0.8 to 1.4 CPU minutes to the bench at each corner. The stand-in has the lock range of the nominal strength throughout, as the product has after the step, so the product would slip as well. At 1200 MHz the code stays at 3 and run 1 is unchanged. The detector's output is disturbed when its code changes, and the cause inside the detector was not examined. Every acquisition and ratio change at 600, 800 and 1000 MHz passes through this step, and the model has no such transient, so settle_error_ps does not see it. Stepping the code while the loop is held open for the detector to settle, or a DAC whose code change leaves the detector's working point, would avoid it. This is open.
+
+Stale slip flag at the start of run 2
+   With the logic preloaded in LOCKED and released just before the first reference edge, it went to LOST 21 ns after that edge at both ratios (tt) and on to START, which switched injection off, and run 2 ended unlocked with the offset near +200 ps. The divider starts run 2 from no state of its own, so its slip flag is high until its first check after a restart, 13.5 ns after the first edge, and the logic sampled it. With the controls from sources the flag was never read, because the count check starts two periods in. The logic is now held in reset, with its outputs held at their preloaded levels, until 1.6 reference periods after the first edge. The divider restarts on the first rising-edge pulse and clears the flag at the second, the logic then restarts it once more and it counts freely from there. The lock bit stays high to the end of run 2 at both ratios.
+
+600 MHz lost on the drawn ring
+   Still open. With the re-centred drawn ring the injection bench puts the centred point 42.7 ps (tt) and 53.9 ps (ss_hot) from the output stage's crossing at 600 MHz, against 15.4 and 8.7 ps at 1200 MHz. In the loop bench's run 1 the detector's code step from 3 to 0 kicked Vctrl and the loop slipped once at tt, then settled 60 ps (tt) and 75 ps (ss_hot) from the centred point. Run 2 at tt held at −37 ps with the correction of the wrong sign over the last periods, and at ss_hot started 213 ps away, so locked is 0 at both corners, while ff_cold locks with a static error of 74.3 ps. 1200 MHz locks at every corner with 31.0, 26.0 and 24.0 ps. Raising the outn sink's share of the injection from a quarter to a third and to two fifths brought the 600 MHz centred offset at ss_hot to 36.9 and 29.1 ps in plain runs on the extraction, but neither was drawn and run in the loop.
 
 Model
 -----
@@ -521,3 +614,42 @@ Agreement without a margin at tt
 
 Agreement bench still over its CPU share at tt and ff_cold
    The start from node levels removes the operating point (about 35 s a run at ff_cold), and one trim step and the KLU solver shorten each run. Each transistor run now takes 81 to 93 CPU seconds at tt and 101 to 114 at ff_cold, against 140 to 217. The bench took 5.7 (tt), 4.9 (ss_hot) and 7.4 CPU minutes (ff_cold) at a load of about 5 on 8 cores, against 5. The block simulations and the fit take about 165 s at tt and 225 s at ff_cold, so a cut of the transistor runs alone cannot bring ff_cold within its share. This is open.
+
+Step run resumed from a snapshot
+   To halve the agreement's transistor time, the run with the step was resumed from an ngspice snapshot (snsave and snload) of the run without it, taken before the step. With the KLU option ngspice 45 crashed on resuming, because snload builds the matrix for the default solver. With the default solver the resumed run followed the original within 0.1 mV until the next reference edge, but the pulse after that edge came 2.9 ps early (600 MHz, tt), and the runs failed their 1 ps check before the step. The resumed run puts time points on the corners of the reference's PWL, while the original session, whose reference is altered after the transient has started, steps across its 100 ps edges at the 41.7 ps limit. The agreement keeps its two whole runs. This is open.
+
+Model and agreement benches over their CPU shares
+   The model's run-time code is now built at -O1, which cuts the model bench's build and run from 33 to 25 s, and the agreement no longer measures the bands of 800 and 1000 MHz (about 5 s). The model bench took 4.4, 4.2 and 5.9 CPU minutes and the agreement 4.2, 3.8 and 7.2 (tt, ss_hot, ff_cold), against 3.5, and the same decks vary by up to a fifth with the machine's load. The injection runs (about 155 s of the model bench and 85 s of the agreement), the jitter budget's kicked transient (40 to 70 s) and the agreement's two transistor runs (70 to 90 s each) make up most of it. Ending the pulse generator's edge runs 1.5 ns after the reference edge saved 3 s but moved the edge slopes by up to 0.4 %, because the switching level is taken over the whole run, and it was not kept. This is open.
+
+Datasheet benches
+-----------------
+
+Stage common mode did not settle at ss_hot
+   The lock-range terms take one ring stage at its balanced point, where its inputs sit at its own output common mode. A plain fixed-point step (inputs set to the last output common mode) converged at tt and ff_cold but still moved after 12 steps at ss_hot, because the output common mode falls as the input's rises with a slope near one there. Secant steps now settle it within 0.2 mV in six operating points or fewer at every corner.
+
+Lock-range equation below the injection bench
+   The article's equation, with R, Iinj and A measured on the schematic at 1200 MHz and strength 4, gives 1.09, 1.58 and 0.68 % a side (tt, ss_hot, ff_cold), 2.0 to 3.7 times less than the injection bench. The stage's gain at its balanced point (5.8 to 6.3) is lifted by the cross-coupled loads and compressed by the ring's swing. With the gain of a stage in steady oscillation (2) the equation comes within 5 % of the bench at tt, but 43 to 55 % above it at ss_hot and 21 to 36 % below it at ff_cold. No form of the equation that follows the bench at every corner has been found. This is open, and the lock-range rows stay on the injection bench.
+
+Corner crossings
+----------------
+
+Pulse width off at three crossings
+   The pulsegen deck gives 502 to 536 ps at ss_cold, 246 to 259 ps at ff_hot_low and 384 to 396 ps at ss_hot_passives_low against 276 to 324 ps, and 302.5 to 321.9 ps at ff_cold_passives_high. The starved and plain stages of the pulse line cancel only at the sign-off corners. At ss, 1.71 V and 125 °C the resistor corner alone moves the width from 297 to 312 ps (high) to 382 to 394 ps (low). This is open.
+
+Lock range and centred point at the crossings
+   The injection bench gives 1.53 % on the upper side at ss_cold against at least 2 %, and a wider side of 4.56 % (ff_hot_low), 3.80 % (ss_hot_passives_low) and 3.65 % (ff_cold_passives_high) against at most 3.2 %. The pulses are about 527, 259 and 395 ps wide at the first three, and the injector's current follows a bias current of 13.4, 31.7 and 33.9 µA. The centred point at 600 MHz lies 38.8, 45.2 and 66.8 ps from the output stage's crossing at ss_cold, ss_hot_passives_low and ff_cold_passives_high against 25 ps. This is open.
+
+Supply pushing at ss_cold
+   The ring bench gives 1.17 % per 10 mV near 1200 MHz against 1 %, in band 0, the fastest band, which reaches 1228 MHz at vmid. This is open.
+
+600 MHz out of reach at vmid at ff_hot_low
+   The ring's slowest band runs at 648 MHz at vmid (a copy of the ring bench with finer steps, outside signoff), 8 % above 600 MHz, so the band search would find no 600 MHz preset. This is open.
+
+Detector null at three crossings
+   The detector bench gives 2137.5 ps at ss_cold, 54.4 ps at ff_hot_low and 125.7 ps at ss_hot_passives_low against 50 ps. At ss_cold the detector has not settled after 150 ns at 0.9 V, with its current still moving by the equivalent of 4.0 ns a reference period, at a DAC current of 9.8 µA (code 3). At ss_hot_passives_low its own null moves from +8.1 ps at 0.9 V to −84.4 ps at 0.4 V at 24.3 µA, so the drain equalisation does not hold it there. At ff_hot_low 31.6 ps of the error is the input skew between the replica and the divided path. This is open.
+
+Ring bench stops at ff_hot_low
+   The bench stopped at band 32 with 49 time points in a cycle against 50, because a group's first band, started from the operating point, ran faster than the band before it had after its switch, and the group's step is set from that band. This is open, for the ring bench.
+
+Detector bench stops at ff_cold_passives_high
+   The bench's injection run stopped at 4.6 ns with too many iterations without convergence, and the bench ended on a single ring crossing. This is open, for the detector bench.

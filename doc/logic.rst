@@ -119,6 +119,8 @@ The analog controls match the digital ports of circuits/ilcm.sp. Every output is
 
 BAND_BITS is a parameter (6), so that a seventh bank bit needs no change of the logic.
 
+TRACK_CYCLES is a parameter too (128). The loop bench's settling run builds the logic through the test wrapper tb/ilcm_cosim_wrapper.sv with TRACK_CYCLES = 16, so that the strength and detector-code step falls inside the run.
+
 Registers
 ---------
 

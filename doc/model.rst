@@ -210,7 +210,7 @@ The injection runs take 40 time steps a ring cycle, as the loop decks do. At 16 
 Agreement bench
 ---------------
 
-The agreement bench repeats the fit, with the injection measured at 600 MHz only because nothing else is compared, and then drives a 100 ps reference phase step at 600 MHz into the model and into the transistor loop. The transistor loop (circuits/ilcm.sp whole, with the tile load) starts without an operating point, because at ff_cold gmin and source stepping fail on the whole top and the fallback transient cost about 35 s a run. Its nodes start from the initial solution of the fit's injection run at 600 MHz (bias, pulsegen, ring and outbuf), from the operating point of bias, detector and filter with pd_en low and the filter at the fit's Vctrl, and from the divider's own DC state. Every node that a source drives needs its level as well, because a supply left at zero under uic charges every capacitor to it in the first step. The ring's start imbalance and the filter are held by the bench's transconductors. The loop starts in the fit's band, and after a pre-run of 20 ns one secant step trims the held Vctrl until the ring free-runs at 600 MHz in the whole top. The first reference edge puts the ring at the fit's centred offset. The divider is restarted on the first rising-edge pulse and then counts freely, as in lock. The detector is enabled 2.5 ns after the first edge while the filter is still held. The filter is released at the first point from 7.5 ns after the first edge that lies midway between a div_out edge and the next ref_pd edge, where the 200 MHz ripple on C1 passes its mean (about 9.3 ns after the first edge). The step moves every edge from the rising edge 30 ns after the first one, so that the first moved pulse is a rising-edge one, and the run stops three ring periods after the fourth pulse after the step. The runs use the KLU solver.
+The agreement bench repeats the fit, with the injection measured at 600 MHz only and without the bands of 800 and 1000 MHz, because nothing else is compared, and then drives a 100 ps reference phase step at 600 MHz into the model and into the transistor loop. The transistor loop (circuits/ilcm.sp whole, with the tile load) starts without an operating point, because at ff_cold gmin and source stepping fail on the whole top and the fallback transient cost about 35 s a run. Its nodes start from the initial solution of the fit's injection run at 600 MHz (bias, pulsegen, ring and outbuf), from the operating point of bias, detector and filter with pd_en low and the filter at the fit's Vctrl, and from the divider's own DC state. Every node that a source drives needs its level as well, because a supply left at zero under uic charges every capacitor to it in the first step. The ring's start imbalance and the filter are held by the bench's transconductors. The loop starts in the fit's band, and after a pre-run of 20 ns one secant step trims the held Vctrl until the ring free-runs at 600 MHz in the whole top. The first reference edge puts the ring at the fit's centred offset. The divider is restarted on the first rising-edge pulse and then counts freely, as in lock. The detector is enabled 2.5 ns after the first edge while the filter is still held. The filter is released at the first point from 7.5 ns after the first edge that lies midway between a div_out edge and the next ref_pd edge, where the 200 MHz ripple on C1 passes its mean (about 9.3 ns after the first edge). The step moves every edge from the rising edge 30 ns after the first one, so that the first moved pulse is a rising-edge one, and the run stops three ring periods after the fourth pulse after the step. The runs use the KLU solver.
 
 The loop is not at rest when the step comes. It moves by 8 to 17 ps a pulse after its release, so it runs twice, with the step and without it. The error at each pulse is the stepped run's offset less the other run's, and the two runs must agree within 1 ps before the step. Both start from the same levels, so they are identical until the step. The model is started up as the logic starts it, at 600 MHz, and stepped by stopping its reference for 100 ps after a falling edge. Its error is taken against the mean of the last two pulses before the step. error_pct is the larger of the largest relative difference of the errors over the first four pulses, relative to the transistors', and the relative difference of the recovery per pulse fitted to them. The agreement bench does not run the jitter budget, which no figure of it needs. It logs the CPU seconds of each ngspice session and of all its finished runs.
 
@@ -222,7 +222,7 @@ Frequency step
 Results
 -------
 
-Figures are from the model fitted to the schematic at each corner by the model bench, in the runs of ``make model-params`` that gave the committed parameter sets, and from one agreement run at each corner. Jitter is an estimate. The lock ranges are those of the fitted mean pull, a f_ref / (π f), and stand for the injection bench's only through Adler's equation. CPU minutes are user and system time of the whole bench on a machine shared with other runs (load of 8 to 10 on 8 cores).
+Figures are from the model fitted to the schematic at each corner by the model bench, in the runs of ``make model-params`` that gave the committed parameter sets, and from one agreement run at each corner. Jitter is an estimate. The lock ranges are those of the fitted mean pull, a f_ref / (π f), and stand for the injection bench's only through Adler's equation. CPU minutes are user and system time of the whole bench on a machine shared with other runs (load of 6 to 8 on 8 cores), and the same decks vary by up to a fifth with the load.
 
 .. list-table::
    :header-rows: 1
@@ -273,10 +273,10 @@ Figures are from the model fitted to the schematic at each corner by the model b
      - 1.46
      - 3.87
    * - CPU of the model bench, minutes
-     - 5
-     - 4.8
-     - 3.9
-     - 7.5, and 4.6 in a later run at a load of about 2
+     - 3.5
+     - 4.4
+     - 4.2
+     - 5.9
    * - error_pct (agreement)
      - at most 20
      - 6.8
@@ -298,14 +298,14 @@ Figures are from the model fitted to the schematic at each corner by the model b
      - 0.623, 0.631
      - 0.683, 0.707
    * - CPU of the agreement bench, minutes
-     - 5
-     - 5.7
-     - 4.9
-     - 7.4
+     - 3.5
+     - 4.2
+     - 3.8
+     - 7.2
 
 The agreement figures come from the start from node levels with one trim step, in runs at a load of about 5 on 8 cores. The third pulse sets error_pct at tt, the second at ff_cold and the fourth at ss_hot. The transistor errors still depend on the start, because the loop moves by 8 to 17 ps a pulse when the step comes. A second pair of runs at each corner with the first edge 1 ps later (and at tt Vctrl 0.03 mV higher) gave −75.5, −51.5, −33.4 and −16.6 ps at tt (error_pct 34.3 %) and −73.2, −57.8, −34.6 and −22.6 ps at ff_cold (11.4 %). The fourth pulse at tt is therefore good to no better than about 7 ps, and the row is met at each corner in the bench's own start but without a margin.
 
-In the agreement at tt each transistor run takes 81 to 93 CPU seconds and at ff_cold 101 to 114, against 140 to 217 with an operating point and two trim steps. The block simulations and the fit take about 165 s at tt and 225 s at ff_cold, so the agreement at ff_cold stays over its share even with both runs cut further. The model bench at ff_cold spends 115 and 149 s in the injection runs and 98 s in the jitter budget when the machine is loaded.
+In the agreement at tt each transistor run takes 70 to 93 CPU seconds and at ff_cold 101 to 117, against 140 to 217 with an operating point and two trim steps. The block simulations and the fit take about 160 s at tt and 225 s at ff_cold, so the agreement at ff_cold stays over its share even with both runs cut further. The model bench at ff_cold spends 115 and 149 s in the injection runs and 98 s in the jitter budget when the machine is loaded.
 
 Drift between the extremes
 --------------------------

@@ -660,7 +660,8 @@ def operating_vctrl(parameters, code, target):
 def measure(folder, log=print, injection_outputs=INJECTION_OUTPUTS, drifts=True):
     """Every block simulation that the model needs at this corner, and the fitted parameters.
     With injection_outputs of 600 MHz alone, as the agreement needs, the other outputs' injection
-    is not measured; without drifts, neither is the ring at the other extremes (extreme_drifts).
+    is not measured, and neither are the bands of 800 and 1000 MHz, which lie outside the measured
+    codes that bracket 600 MHz; without drifts, neither is the ring at the other extremes (extreme_drifts).
 
     Returns the parameters, the settings that the jitter budget takes (without bandwidths) with the
     drifts under "drifts", and the measured figures by name.
@@ -674,7 +675,8 @@ def measure(folder, log=print, injection_outputs=INJECTION_OUTPUTS, drifts=True)
     # three bands at vmid, then the 1200 MHz band over Vctrl and supply and the other outputs' bands
     ring = Ring(folder / "ring")
     try:
-        rough = lambda code: 2.0e9 / (1 + 0.06 * code)
+        # below every corner's band 0 at vmid (1.23 GHz at ss_hot on the drawn ring), so that no first segment is short
+        rough = lambda code: 1.2e9 / (1 + 0.06 * code)
         measured = {}
         for code in BANK_CODES:
             measured[code, vmid, 0.0] = ring.run(code, [(vmid, 0.0, rough(code), ROUGH)])[0]
@@ -693,6 +695,8 @@ def measure(folder, log=print, injection_outputs=INJECTION_OUTPUTS, drifts=True)
         found = ring.run(top, [setting + (estimate, margin) for setting, margin in zip(settings, margins)])
         measured.update({(top,) + setting: value for setting, value in zip(settings, found)})
         for output in (1000, 800, 600):
+            if output != 600 and tuple(injection_outputs) == (600,):
+                continue
             code = guess[output]
             if (code, vmid, 0.0) not in measured:
                 measured[code, vmid, 0.0] = ring.run(code, [(vmid, 0.0, bank_frequency(table, code), 1.25)])[0]

@@ -477,12 +477,30 @@ def noise_body(setting, phases, ports):
     return body + control + [".endc"]
 
 
+def stage_schematic():
+    """The ring stage's subcircuit from circuits/ring.sp. An extracted ring is flat, so the stage
+    held at its bias points is the drawn stage's schematic, without the drawing's wiring, which
+    adds no noise of its own."""
+    lines, inside = [], False
+    for line in (Path(blocks.TOP).parent / "ring.sp").read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "ring_stage"]:
+            inside = True
+        if inside:
+            lines.append(line)
+            if words[:1] == [".ends"]:
+                return lines
+    raise MeasureError("no subcircuit ring_stage in circuits/ring.sp")
+
+
 def noise_run(header, netlist, setting, phases, ports, where):
     """Output densities (A^2/Hz) of every generator at every bias point, and the stage's transfer
     from nbias into outp and outn (A/V)."""
     where = Path(where)
-    log = ngspice.run(deck("ring stage noise at bias points over one cycle", header, netlist,
-                           noise_body(setting, phases, ports)), where, "noise")
+    body = noise_body(setting, phases, ports)
+    if ".subckt ring_stage" not in Path(netlist).read_text().lower():
+        body = stage_schematic() + body
+    log = ngspice.run(deck("ring stage noise at bias points over one cycle", header, netlist, body), where, "noise")
     found = {int(index): (float(plus), float(minus))
              for index, plus, minus in re.findall(r"(?m)^transfer (\d+) (\S+) (\S+)\s*$", log)}
     if sorted(found) != list(range(len(phases))):

@@ -11,6 +11,7 @@ module ilcm_frequency_counter #(
 
   logic [WIDTH-1:0] gray_synchronised;
   logic [WIDTH-1:0] edges;
+  logic [WIDTH-1:0] counted;
   logic [WIDTH-1:0] start;
   logic [7:0]       cycles;
 
@@ -28,7 +29,18 @@ module ilcm_frequency_counter #(
   end
 
   assign done  = cycles == 8'd255 && !restart;
-  assign count = edges - start;
+
+  // The window count is registered, so that the Gray decoding, the subtraction and the band
+  // search are not one path (it missed 10 ns at the slow corner). start keeps the decoded count
+  // of the same cycle, and start does not change in the cycle before done, so the count is exact.
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
+      counted <= '0;
+      count   <= '0;
+    end else begin
+      counted <= edges;
+      count   <= edges - start;
+    end
 
   // windows of 256 reference cycles, back to back from the last restart
   always_ff @(posedge ref_clk or negedge reset_n)
@@ -37,7 +49,7 @@ module ilcm_frequency_counter #(
       start  <= '0;
     end else begin
       cycles <= restart ? '0 : cycles + 1'b1;
-      if (restart || done) start <= edges;
+      if (restart || done) start <= counted;
     end
 
 endmodule

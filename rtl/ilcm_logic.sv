@@ -1,5 +1,6 @@
 module ilcm_logic #(
-  parameter int BAND_BITS = 6
+  parameter int BAND_BITS    = 6,
+  parameter int TRACK_CYCLES = 128
 ) (
   input  logic                 ref_clk,
   input  logic                 div_out,
@@ -137,7 +138,7 @@ module ilcm_logic #(
     .slow_residual (slow_residual)
   );
 
-  ilcm_sequencer #(.BAND_BITS(BAND_BITS)) sequencer (
+  ilcm_sequencer #(.BAND_BITS(BAND_BITS), .TRACK_CYCLES(TRACK_CYCLES)) sequencer (
     .ref_clk             (ref_clk),
     .reset_n             (ref_reset_n),
     .ratio_setting       (ratio_setting),

@@ -76,7 +76,9 @@ module ilcm_sequencer #(
   logic                 detector_enabled;
   logic                 clock_enabled;
 
+  logic [3:0][BAND_BITS-1:0] slow_band;
   logic [BAND_BITS-1:0] setting_fast_band;
+  logic [BAND_BITS-1:0] setting_slow_band;
   logic                 setting_single;
   logic [4:0]           setting_fast_residual;
   logic [4:0]           setting_slow_residual;
@@ -100,12 +102,18 @@ module ilcm_sequencer #(
     return value == START || value == SEARCH || value == FAILED;
   endfunction
 
+  // the slow bands are formed before the select, so that the choice ends in a mux rather than
+  // an increment (select, comparison and increment in one path missed 10 ns at the slow corner)
+  always_comb
+    for (int i = 0; i < 4; i++) slow_band[i] = fast_band[i] + 1'b1;
+
   // band choice, nearer the target after a search, or nearer the active band's residual on a ratio
   // change, which keeps Vctrl. The fast residual is never below the slow one, so their sum against
   // twice the reference decides. The choice is registered with the ratio it was made for, which
   // keeps the table's select and adder out of the paths to the outputs.
   always_comb begin
     setting_fast_band     = fast_band[ratio_setting];
+    setting_slow_band     = slow_band[ratio_setting];
     setting_single        = single[ratio_setting];
     setting_fast_residual = fast_residual[ratio_setting];
     setting_slow_residual = slow_residual[ratio_setting];
@@ -124,7 +132,7 @@ module ilcm_sequencer #(
       search_finished <= 1'b0;
     end else begin
       ratio_request   <= ratio_setting;
-      chosen_band     <= choose_fast ? setting_fast_band : setting_fast_band + 1'b1;
+      chosen_band     <= choose_fast ? setting_fast_band : setting_slow_band;
       chosen_residual <= choose_fast ? setting_fast_residual : setting_slow_residual;
       search_finished <= search_done;
     end

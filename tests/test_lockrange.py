@@ -85,6 +85,31 @@ class Verdict(unittest.TestCase):
             lockrange.verdict([1e-9], pulses(60e-9), 6, 20e-9, 1e-6, self.SPREAD)
 
 
+class PullPeak(unittest.TestCase):
+    """Tracks that drift at 0.048 cycles a pulse pair until 20 ns, slow to a given drift until
+    50 ns, and then drift at another, as a ring crawling past its strongest pull does."""
+
+    SPREAD = 6e-12 * RING
+
+    def verdict(self, slow, fast, stop):
+        rises, marks = crawling(RING, PULSES, stop, [(0.0, 4e-3 * np.sign(slow)), (20e-9, slow), (50e-9, fast)])
+        return lockrange.verdict(rises, marks, 6, 5e-9, 1e-6, self.SPREAD)
+
+    def test_growing_drift_fails_before_half_a_cycle(self):
+        self.assertIsNone(self.verdict(1e-3, 3e-3, 45e-9))
+        self.assertEqual(self.verdict(1e-3, 3e-3, 75e-9), "unlocked")
+
+    def test_either_side(self):
+        self.assertEqual(self.verdict(-1e-3, -3e-3, 75e-9), "unlocked")
+
+    def test_growth_under_the_threshold_is_undecided(self):
+        # 0.012 to 0.0132 cycles a pair against 1.15 x 0.012 + 0.0018
+        self.assertIsNone(self.verdict(1e-3, 1.1e-3, 75e-9))
+
+    def test_track_that_turns_back_is_not_failed(self):
+        self.assertIsNone(self.verdict(-2e-4, 3e-3, 75e-9))
+
+
 def crawling(frequency, pulse_rate, stop, segments):
     """Rising crossings of an oscillator whose frequency is frequency times (1 + g) over each
     segment (start time, g), as a ring pulled by pulses runs."""

@@ -3,7 +3,8 @@ import unittest
 
 import numpy as np
 
-import tests.context
+from tests.context import CASES
+import cosim
 import edges
 import loop
 import loopmeas
@@ -16,7 +17,7 @@ def run2(offsets):
     centres = np.arange(1, 13) * 5e-9
     error, drift, worst = loopmeas.final_window(centres, offsets, 10e-12, PERIOD, 10e-9, 60e-9, 10)
     return dict(error=error, drift=drift, worst=worst, count=dict(right=True), sign=dict(right=True),
-                spur=-40.0, power=6.5e-3)
+                spur=-40.0, power=6.5e-3, logic=dict(lock=1))
 
 
 class Figures(unittest.TestCase):
@@ -25,8 +26,15 @@ class Figures(unittest.TestCase):
     def test_locked_run_prints_its_figures(self):
         values = loop.figures(1200, dict(state=self.state, run2=run2(np.full(12, 14e-12))))
         self.assertEqual(values["locked"], 1)
+        self.assertEqual(values["logic_locked"], 1)
         self.assertAlmostEqual(values["phase_error_ps"], 4, delta=1e-6)
         self.assertAlmostEqual(values["power_mw"], 6.5)
+
+    def test_logic_lock_bit_is_its_own(self):
+        figures = run2(np.full(12, 14e-12))
+        figures["logic"]["lock"] = 0
+        values = loop.figures(1200, dict(state=self.state, run2=figures))
+        self.assertEqual((values["locked"], values["logic_locked"]), (1, 0))
 
     def test_slipping_track_prints_nan(self):
         slipping = edges.wrap(10e-12 + 70e-12 * np.arange(12), PERIOD)
@@ -40,7 +48,47 @@ class Figures(unittest.TestCase):
         values = loop.figures(600, dict(state=dict(settled=False, start=700e-12)))
         self.assertEqual(values["locked"], 0)
         self.assertTrue(math.isnan(values["phase_error_ps"]))
+        self.assertTrue(math.isnan(values["logic_locked"]))
         self.assertNotIn("spur_dbc", values)
+
+
+class Logic(unittest.TestCase):
+    def test_settling_run_follows_the_logic(self):
+        found = loop.settling_logic(cosim.vcd(CASES / "cosim_settling.vcd"), 400e-9)
+        self.assertEqual([name for _, name in found["states"]], ["LOAD", "RESTART", "TRACK", "DETECT"])
+        self.assertAlmostEqual(found["release"], 100.4e-9, delta=1e-15)
+        self.assertAlmostEqual(found["enable"], 100.4e-9, delta=1e-15)
+        self.assertAlmostEqual(found["step"], 260.4e-9, delta=1e-15)
+        self.assertEqual((found["strength"], found["first_code"], found["code"], found["end"]), (4, 3, 0, "DETECT"))
+        self.assertIn("from 3 to 0 at 260.4 ns", loop.settling_text(found))
+
+    def test_release_away_from_the_settling_test_fails(self):
+        changes = cosim.vcd(CASES / "cosim_settling.vcd")
+        for name in ("logic_preset", "logic_pd_en"):
+            moved = dict(changes)
+            moved[name] = [(moment + 20e-9 if moment > 50e-9 else moment, value) for moment, value in changes[name]]
+            with self.subTest(name=name), self.assertRaises(MeasureError):
+                loop.settling_logic(moved, 400e-9)
+        never = dict(changes, logic_pd_en=[(0.0, "0")])
+        with self.assertRaises(MeasureError):
+            loop.settling_logic(never, 400e-9)
+
+    def test_locked_run_reports_the_lock_bit_and_its_fall(self):
+        changes = cosim.vcd(CASES / "cosim_locked.vcd")
+        held = loop.locked_logic(changes, 10e-9, 60e-9)
+        self.assertEqual((held["lock"], held["fell"], held["end"]), (1, None, "LOCKED"))
+        self.assertAlmostEqual(held["restart"], 15.4e-9, delta=1e-15)
+        self.assertAlmostEqual(loop.locked_logic(changes, 1e-9, 60e-9)["start"], 2.001e-9, delta=1e-15)
+        lost = loop.locked_logic(changes, 10e-9, 75e-9)
+        self.assertEqual((lost["lock"], lost["end"]), (0, "LOST"))
+        self.assertAlmostEqual(lost["fell"], 70.4e-9, delta=1e-15)
+        self.assertIn("fell 60.40 ns after the first edge", loop.locked_text(lost))
+
+    def test_missing_dump_fails(self):
+        with self.assertRaises(MeasureError):
+            loop.locked_logic(cosim.vcd(CASES / "cosim_nokit.vcd"), 10e-9, 60e-9)
+        with self.assertRaises(MeasureError):
+            loop.locked_logic(cosim.vcd(CASES / "cosim_garbled.vcd"), 10e-9, 60e-9)
 
 
 class StandIn(unittest.TestCase):

@@ -316,6 +316,11 @@ class Pull(unittest.TestCase):
             self.assertAlmostEqual(loopmeas.pull_fraction(self.track(0.45, start), PERIOD), 0.45, delta=1e-6)
         self.assertAlmostEqual(loopmeas.pull_fraction(self.track(0.9, 0.1 * PERIOD), PERIOD), 0.9, delta=1e-6)
 
+    def test_start_near_centre_uses_the_larger_errors(self):
+        # 1.5 ps at the start: under the 2 ps floor, so the floor drops to a quarter of it
+        for start in (1.5e-12, -1.5e-12):
+            self.assertAlmostEqual(loopmeas.pull_fraction(self.track(0.3, start), PERIOD), 0.3, delta=1e-3)
+
     def test_pushing_or_settled_track_fails(self):
         with self.assertRaises(edges.MeasureError):
             loopmeas.pull_fraction(self.track(-0.3, 0.1 * PERIOD), PERIOD)

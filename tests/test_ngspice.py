@@ -1,4 +1,5 @@
 import os
+from pathlib import Path
 import tempfile
 import unittest
 from unittest import mock
@@ -75,6 +76,29 @@ class Workers(unittest.TestCase):
             with mock.patch.dict(os.environ, {"ILCM_BENCH_WORKERS": text}):
                 with self.assertRaises(MeasureError):
                     ngspice.workers()
+
+
+class Netlists(unittest.TestCase):
+    def check(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = os.path.join(folder, "cells.spice")
+            if text is not None:
+                Path(netlist).write_text(text)
+            environment = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": netlist}
+            with mock.patch.dict(os.environ, environment):
+                return ngspice.netlist_of("ring")
+
+    def test_extracted_ring_is_named(self):
+        self.assertEqual(self.check("* The cells\n* ring, extracted by the project\n.subckt ring a\n.ends\n"),
+                         "extracted layout")
+
+    def test_schematic_otherwise(self):
+        self.assertEqual(self.check("* The cells\n* outbuf, extracted by the project\n.subckt ring a\n.ends\n"),
+                         "schematic")
+
+    def test_missing_netlist_fails(self):
+        with self.assertRaises(OSError):
+            self.check(None)
 
 
 if __name__ == "__main__":

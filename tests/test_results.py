@@ -12,10 +12,14 @@ import results
 FOLDER = CASES / "results"
 
 
-def table_lines():
+def table_rows():
     values, netlists = results.read_values(FOLDER / "values.csv")
     table = results.read_table(FOLDER / "table.md")
-    return results.lines_of(values, netlists, table, results.specs([FOLDER / "ilcm.toml"]), "test run")
+    return results.rows_of(values, netlists, table, results.specs([FOLDER / "ilcm.toml"]))
+
+
+def table_lines():
+    return results.lines_of(table_rows(), "test run")
 
 
 class Table(unittest.TestCase):
@@ -40,6 +44,13 @@ class Table(unittest.TestCase):
                             "mismatch,tt sample 2,10,ps,schematic\n")
             values, _ = results.read_values(path)
             self.assertEqual(values, {"mismatch": {"tt": [40.0, 10.0]}})
+
+    def test_datasheet_table(self):
+        lines = results.rst_lines_of(table_rows(), "test run")
+        start = lines.index("   * - lock")
+        self.assertEqual(lines[start:start + 7], ["   * - lock", "     - at least 1", "     - 1", "     - 0 to 1",
+                                                  "     - ..", "     - schematic", "     - missed on the schematic"])
+        self.assertIn(".. list-table::", lines)
 
     def test_range_in_either_order(self):
         self.assertEqual(results.shown([3.0, 1.0, 2.0]), "1 to 3 (3)")
@@ -66,10 +77,10 @@ class Inputs(unittest.TestCase):
         values, netlists = results.read_values(FOLDER / "values.csv")
         table = results.read_table(FOLDER / "table.md")
         with self.assertRaises(results.ResultsError):
-            results.lines_of(values, netlists, table, [], "test run")
+            results.rows_of(values, netlists, table, [])
         names = results.specs([FOLDER / "ilcm.toml"])
         with self.assertRaises(results.ResultsError):
-            results.lines_of(values, netlists, table, [names[1], names[0], names[2]], "test run")
+            results.rows_of(values, netlists, table, [names[1], names[0], names[2]])
 
     def test_readme_markers(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -80,6 +91,10 @@ class Inputs(unittest.TestCase):
             readme.write_text("no markers\n")
             with self.assertRaises(results.ResultsError):
                 results.replace(readme, ["new"])
+            sheet = Path(folder) / "datasheet.rst"
+            sheet.write_text(f"intro\n{results.RST_BEGIN}\nold\n{results.RST_END}\nafter\n")
+            results.replace(sheet, ["new"], results.RST_BEGIN, results.RST_END)
+            self.assertEqual(sheet.read_text(), f"intro\n{results.RST_BEGIN}\nnew\n{results.RST_END}\nafter\n")
 
 
 if __name__ == "__main__":

@@ -13,6 +13,7 @@ import time
 from pathlib import Path
 
 CONFIG = "signoff/ilcm.toml"
+ONLY_1200 = ("reference_spur", "power", "power_stretch")
 
 
 def follow(process, path):
@@ -51,11 +52,17 @@ def main(corner, out):
     if not judged:
         print("no rows were judged: signoff printed no row")
         return 1
+    # spur and power are measured at 1200 MHz only
+    runs = os.environ.get("LOOP_RUNS", "1200,600").split(",")
+    elsewhere = () if "1200" in runs else ONLY_1200
     met = [row for row, status in judged if status.startswith("met")]
-    missed = [f"{row} ({status})" for row, status in judged if not status.startswith("met")]
+    unmeasured = [row for row, status in judged if status.startswith("not measured") and row in elsewhere]
+    missed = [f"{row} ({status})" for row, status in judged if not status.startswith("met") and row not in unmeasured]
     print(f"rows met at {corner}: {', '.join(met) or 'none'}")
     print(f"rows missed at {corner}: {', '.join(missed) or 'none'}")
-    return 1 if [row for row, status in judged if not status.startswith("met") and "stretch" not in status] else 0
+    if unmeasured:
+        print(f"rows that these runs do not measure: {', '.join(unmeasured)}")
+    return 1 if [row for row in missed if "stretch" not in row] else 0
 
 
 if __name__ == "__main__":

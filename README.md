@@ -12,13 +12,13 @@ ilcm is an injection-locked clock multiplier for the compute tiles of an acceler
  bias: ring and injector tails, pulse line, detector DAC, vmid
 ```
 
-Every analog block is a hand-written ngspice subcircuit on the SKY130 kit in circuits/, one block a file, with the analog top in circuits/ilcm.sp. The logic is synthesisable SystemVerilog in rtl/, and the real-number model of the loop is SystemVerilog in model/, fitted at each corner to block simulations. The ring's layout and the logic's flow are not built yet; signoff/pending lists them with every row that is not met.
+Every analog block is a hand-written ngspice subcircuit on the SKY130 kit in circuits/, one block a file, with the analog top in circuits/ilcm.sp. The logic is synthesisable SystemVerilog in rtl/, and the real-number model of the loop is SystemVerilog in model/, fitted at each corner to block simulations. The ring, with its injector and band bank, is drawn in Magic by layout/ring.tcl and simulated from its extraction in every bench that holds it. The logic goes through the kit's stock OpenROAD flow (flow/, doc/flow.rst), and the loop bench runs the logic's RTL inside ngspice. signoff/pending lists every row that is not met. The datasheet is doc/datasheet.rst.
 
 ## Results
 
 The figures below come from the schematic, or from the model fitted to it at the same corner, and the run named above the table. The closed loop runs in the specification's two-run form at every corner: run 1 settles the loop from preset codes and voltages with a phase-domain oscillator and divider fitted to transistor block runs at that corner (pulse generator replaced by its fitted timing, detector, filter and bias on transistors), and run 2 runs ten reference periods of the whole analog top on transistors, started in lock from run 1's state. locked needs run 1 settled and run 2 counting right with a correction of the right sign, start_error_ps comes from run 1, and phase_error_ps, spur_dbc and power_mw come from run 2 (doc/loop_full.rst). Jitter figures are estimates from ring .noise and the impulse sensitivity function (doc/jitter.rst). The terms of the static phase error at tt are broken down in doc/static_error.rst. Every row that is missed, and every part not built yet, stands on signoff/pending with its figure and reason.
 
-The whole transistor loop settling from preset at tt (`make loop-full`, schematic, run once with these blocks) locks at both ratios: at 1200 MHz from 333 ps on the adverse side, with one cycle slipped while it pulled in, to a static phase error of 1.05 ps, a spur of −34.5 dBc and 7.50 mW; at 600 MHz from 698 ps to 0.35 ps, with no slip (doc/loop_full.rst).
+The whole transistor loop settling from preset at tt (`make loop-full`, run once on the schematic ring before the ring was drawn and re-centred, without the logic in the run) locks at both ratios: at 1200 MHz from 333 ps on the adverse side, with one cycle slipped while it pulled in, to a static phase error of 1.05 ps, a spur of −34.5 dBc and 7.50 mW; at 600 MHz from 698 ps to 0.35 ps, with no slip (doc/loop_full.rst).
 
 The whole CI run took 194 CPU minutes on a clean clone (33 minutes of wall time on 8 cores), down from 221 but still over the 150 that it must fit: loop 45.3, injection 38.0, detector 33.2 over its 23 runs, agreement 19.3, model 19.1, ring 16.1, planted faults 14.8 and decks and logic 5.3. This stands on signoff/pending.
 
@@ -72,10 +72,28 @@ Run: the sign-off run of .ci/run on a clean clone of commit b3d3032, 2026-12-21 
 | supply_step_lock | at least 1 | 1 | 1 | 1 | model | met on the schematic |
 <!-- end of results -->
 
+## The drawn ring
+
+The ring, with its three stages, both injectors, the balancing drains, the keepers and the band bank on all six nodes, is drawn by layout/ring.tcl with the kit's own device generators (`make layout`, build/layout/ring.gds, doc/ring_layout.png). The cell measures 29,342 um² (161.6 by 181.6 um) and carries 1455 fF of extracted wiring (signoff's ring.area_um2 and ring.wiring_fF). It is DRC clean in Magic's full rules and the kit's KLayout deck and matches circuits/ring.sp in netgen, and signoff/ring.toml holds it to drawn_band_coverage at every corner. Every bench that holds the ring simulates its capacitance-only extraction (`make extraction`), in which tools/merge_parallel.py merges each device's fingers and each bank bit's MIM units into one instance, which halves the cost of a time point and leaves the figures unchanged to four digits.
+
+Each ring node carries 65 to 68 fF of wiring against the 15 fF that the schematic had estimated, so the first drawing ran at 0.62 to 0.67 of the schematic's fastest band. The stages were scaled 1.5 times, the tune devices widened and the bank unit enlarged before the drawing was final (doc/failures.rst, Ring). The figures below are at vmid unless noted, from the ring and injection benches.
+
+| figure | corner | schematic, before the layout | first drawing, extracted | drawn ring, extracted |
+|---|---|---|---|---|
+| fastest band (MHz) | tt / ss_hot / ff_cold | 1832.6 / 1480.7 / 2356.4 | 1191.4 / 974.9 / 1468.2 | 1506.7 / 1225.2 / 1961.3 |
+| slowest band (MHz) | tt / ss_hot / ff_cold | 373.9 / 271.4 / 551.1 | 325.0 / 238.4 / 462.7 | 363.2 / 266.7 / 544.7 |
+| K_v near 1200 MHz (MHz/V) | tt / ss_hot / ff_cold | −732 / −738 / −979 | not run | −1003 / −818 / −1114 |
+| lock range at strength 4, narrower / wider side (%) | tt | 2.67 / 3.07 | not run | 2.68 / 3.28 |
+| | ss_hot | 3.20 / 3.48 | not run | 2.40 / 2.72 |
+| | ff_cold | 2.50 / 3.07 | not run | 2.65 / 3.45 |
+
+The schematic column comes from the sign-off run of b3d3032, the first drawing's from the drawn coverage bench on its extraction (bands 0 to 7 and 56 to 63), and the drawn ring's from the sign-off run of the working tree that preceded the final commit.
+
 ## Running it
 
 On a new machine:
 
+    make build    # the ring's layout (Magic) and its extraction, which every bench needs
     make loop     # the main job: the closed loop at tt in the two-run form, 1200 and 600 MHz
     make test     # the tests of the project's own measurement code
 
@@ -84,18 +102,22 @@ On a new machine:
 | target | what it runs | record |
 |---|---|---|
 | `make loop-full` | the whole transistor loop settling from preset at tt, 1200 and 600 MHz (20 to 35 minutes of one core a ratio) | doc/loop_full.rst |
-| `make ratios` | the closed loop at 800 and 1000 MHz at tt | not run yet |
+| `make ratios` | the closed loop at 800 and 1000 MHz at tt | this README, below |
 | `make strength7` | the strength-7 acquisition trials at ±5 % at 1200 MHz, every corner | doc/acquisition.rst |
 | `make agreement-frequency` | the agreement's 0.5 % frequency step at tt | doc/model.rst |
 | `make model-extremes` | the model calibrated at one temperature and supply extreme and run at the other | doc/model.rst |
 | `make pulsegen-sweep` | pulse centres against reference duty and level at each corner | doc/pulsegen_sweep.rst |
-| `make crossings` | each block's shortest bench at the corner crossings | not run yet |
+| `make crossings` | each block's shortest bench at the corner crossings | doc/crossings.rst |
 | `make model-params` | the model's parameter sets in tests/cases/, from the model bench at each corner | tests/cases/model_*.params |
 | `make plots`, `make phase-noise` | doc/lock_1200.png and doc/phase_noise_1200.png | doc/ |
+| `make layout-plot` | doc/ring_layout.png from the built GDS | doc/ |
+| `make tuning-plot` | every eighth band's tuning curve at every corner, doc/tuning_curves.png | doc/ |
+| `make adler-terms` | the terms of the article's lock-range equation at every corner | doc/adler_terms.rst |
+| `make flow` | the logic's OpenROAD flow alone, in build/flow | doc/flow.rst |
 
 ## Tools
 
-The sign-off is `signoff`, a command installed on the machine (`signoff help`); the project needs it, together with ngspice 45, Verilator, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. `signoff run signoff/ilcm.toml` runs every bench at the three corners of signoff/ilcm.limits.toml and ends in one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints.
+The sign-off is `signoff`, a command installed on the machine (`signoff help`); the project needs it, together with ngspice 45, Verilator, Icarus Verilog, Magic, netgen, KLayout, OpenROAD with its flow scripts under `$FLOW_HOME` and the SKY130 kit under `$PDK_ROOT`. `signoff run signoff/ilcm.toml` runs every bench at the three corners of signoff/ilcm.limits.toml and ends in one verdict line, and `signoff run signoff/ring.toml` checks the drawn ring alone (DRC, LVS, extraction and its coverage row). Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI prints.
 
 CI (`.ci/run`) installs what it uses, runs `make test`, then `signoff run` on each configuration in signoff/, prints the CPU minutes of each bench (sampled from the running processes by tools/cpu_table.py) and signoff/pending.
 
@@ -107,7 +129,9 @@ CI (`.ci/run`) installs what it uses, runs `make test`, then `signoff run` on ea
 | rtl/, tb/ | the logic, its self-checking bench around the model and its reset test |
 | model/ | the real-number model, its fit, the jitter budget, and behavioural stand-ins for the loop's settling run |
 | benches/ | ngspice decks and the command benches with their measurement code; blocks.py builds every scripted deck from the top's lines |
-| signoff/ | ilcm.toml, the copies of the locked limits, pending |
-| doc/ | design review, design failures, model, jitter budget, logic, plots |
+| signoff/ | ilcm.toml, ring.toml, the copies of the locked limits, pending |
+| layout/ | the ring's Magic script |
+| flow/ | the logic's flow settings and constraints |
+| doc/ | datasheet, design review, design failures, model, jitter budget, logic, flow, crossings, plots |
 | tests/ | tests of the measurement code; cases/ holds inputs written for them, faults/ the planted faults |
 | tools/ | run and plot scripts, the CPU table and the results table |
