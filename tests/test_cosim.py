@@ -115,7 +115,7 @@ class Preload(unittest.TestCase):
 
 class Dump(unittest.TestCase):
     def test_states_skip_other_registers(self):
-        changes = cosim.vcd(CASES / "cosim_states.vcd")
+        changes = cosim.vcd(CASES / "cosim_states_vcd.txt")
         found = cosim.states(changes)
         self.assertEqual([state for _, state in found], ["START", "SEARCH", "FAILED", "LOCKED", "LOST"])
         self.assertAlmostEqual(found[1][0], 20.4e-9, delta=1e-15)
@@ -123,7 +123,7 @@ class Dump(unittest.TestCase):
         self.assertEqual([state for _, state in cosim.states(changes, since=61e-9)], ["LOCKED", "LOST"])
 
     def test_pulse_width_and_level(self):
-        changes = cosim.vcd(CASES / "cosim_states.vcd")
+        changes = cosim.vcd(CASES / "cosim_states_vcd.txt")
         [(rise, width)] = cosim.pulses(changes, "logic_div_sync")
         self.assertAlmostEqual(rise, 85.4e-9, delta=1e-15)
         self.assertAlmostEqual(width, 10e-9, delta=1e-15)
@@ -139,16 +139,16 @@ class Dump(unittest.TestCase):
 
     def test_garbled_or_missing_dump_fails(self):
         with self.assertRaises(MeasureError):
-            cosim.vcd(CASES / "cosim_garbled.vcd")
+            cosim.vcd(CASES / "cosim_garbled_vcd.txt")
         with self.assertRaises(MeasureError):
-            cosim.vcd(CASES / "cosim_nokit.vcd")
+            cosim.vcd(CASES / "cosim_nokit_vcd.txt")
         with self.assertRaises(MeasureError):
             cosim.level({}, "logic_lock", 0.0)
 
 
 class Outputs(unittest.TestCase):
     def setUp(self):
-        self.changes = cosim.vcd(CASES / "cosim_locked.vcd")
+        self.changes = cosim.vcd(CASES / "cosim_locked_vcd.txt")
 
     def test_lock_bit_and_its_fall(self):
         self.assertEqual(cosim.lock_bit(self.changes, 60e-9), (1, None))

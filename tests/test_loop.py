@@ -54,7 +54,7 @@ class Figures(unittest.TestCase):
 
 class Logic(unittest.TestCase):
     def test_settling_run_follows_the_logic(self):
-        found = loop.settling_logic(cosim.vcd(CASES / "cosim_settling.vcd"), 400e-9)
+        found = loop.settling_logic(cosim.vcd(CASES / "cosim_settling_vcd.txt"), 400e-9)
         self.assertEqual([name for _, name in found["states"]], ["LOAD", "RESTART", "TRACK", "DETECT"])
         self.assertAlmostEqual(found["release"], 100.4e-9, delta=1e-15)
         self.assertAlmostEqual(found["enable"], 100.4e-9, delta=1e-15)
@@ -63,7 +63,7 @@ class Logic(unittest.TestCase):
         self.assertIn("from 3 to 0 at 260.4 ns", loop.settling_text(found))
 
     def test_release_away_from_the_settling_test_fails(self):
-        changes = cosim.vcd(CASES / "cosim_settling.vcd")
+        changes = cosim.vcd(CASES / "cosim_settling_vcd.txt")
         for name in ("logic_preset", "logic_pd_en"):
             moved = dict(changes)
             moved[name] = [(moment + 20e-9 if moment > 50e-9 else moment, value) for moment, value in changes[name]]
@@ -74,7 +74,7 @@ class Logic(unittest.TestCase):
             loop.settling_logic(never, 400e-9)
 
     def test_locked_run_reports_the_lock_bit_and_its_fall(self):
-        changes = cosim.vcd(CASES / "cosim_locked.vcd")
+        changes = cosim.vcd(CASES / "cosim_locked_vcd.txt")
         held = loop.locked_logic(changes, 10e-9, 60e-9)
         self.assertEqual((held["lock"], held["fell"], held["end"]), (1, None, "LOCKED"))
         self.assertAlmostEqual(held["restart"], 15.4e-9, delta=1e-15)
@@ -86,9 +86,9 @@ class Logic(unittest.TestCase):
 
     def test_missing_dump_fails(self):
         with self.assertRaises(MeasureError):
-            loop.locked_logic(cosim.vcd(CASES / "cosim_nokit.vcd"), 10e-9, 60e-9)
+            loop.locked_logic(cosim.vcd(CASES / "cosim_nokit_vcd.txt"), 10e-9, 60e-9)
         with self.assertRaises(MeasureError):
-            loop.locked_logic(cosim.vcd(CASES / "cosim_garbled.vcd"), 10e-9, 60e-9)
+            loop.locked_logic(cosim.vcd(CASES / "cosim_garbled_vcd.txt"), 10e-9, 60e-9)
 
 
 class StandIn(unittest.TestCase):
