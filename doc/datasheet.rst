@@ -260,7 +260,7 @@ Operating conditions
      - 
      - 100 ps
      - 
-     - through 50 ohm, as the benches drive ref_in
+     - through 50 ohm, linear ramps of 100 ps from 0 to 100 % (80 ps from 10 to 90 %), as the benches drive ref_in
    * - clk_out load
      - 
      - 
@@ -275,9 +275,11 @@ Both edges of the reference make a pulse, so the rising-edge and falling-edge pu
 alternate pulses by ±s/2. Because the ring follows each pulse nearly in full at 1.2 GHz, the output
 then carries a spur at ±100 MHz of about 20·log10(π · f_out · s/2) dBc, which reaches the
 specification's −35 dBc at s = 9.4 ps. The pulse generator's own spacing error is 1.5 to 2.3 ps with
-a symmetric reference (pulsegen deck, schematic). Each 0.01 % of duty error adds 1 ps, and each
-10 mV between the reference's high level and the IP's supply adds 0.6 to 1.1 ps. The limits above
-(5 ps and 1.7 ps at most) keep the sum within 9.4 ps at every corner. In practice the reference
+a symmetric reference and the edges above (pulsegen deck, schematic). It grows as the edges slow,
+and with 100 ps from 10 to 90 % the duty and level limits in the table no longer keep the sum within
+9.4 ps. Each 0.01 % of duty error adds 1 ps, and each 10 mV between the reference's high level and
+the IP's supply adds 0.6 to 1.1 ps. The limits above (5 ps and 1.7 ps at most) keep the sum within
+9.4 ps at every corner with those edges. In practice the reference
 must be driven from the IP's own supply by a buffer with symmetric edges. The figures come from the
 pulse generator's sweep of duty and high level (the Reference duty and level document).
 

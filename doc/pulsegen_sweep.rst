@@ -3,7 +3,7 @@ Reference duty and level
 
 Both edges of the reference make a pulse, so the rising-edge and falling-edge pulses of a period land half a period apart only when the reference is symmetric about the input's threshold. Any error of that spacing moves alternate pulses by half of it in opposite directions and gives a spur at 100 MHz from the carrier.
 
-The spacing error below is the time from the rising-edge pulse centre to the falling-edge pulse centre, less 5 ns. The pulse generator's own part is the difference between the two centres' delays after their reference edges at the pad (centre_mismatch_ps). Both figures come from the pulsegen deck on the schematic, run by ``make pulsegen-sweep`` (``signoff sim`` with ``--at ref_duty`` and ``--at ref_high``). Each parameter is swept with the other at its nominal value, a duty of 50 % and a high level equal to the corner's supply. The reference is fed through 50 ohm with 100 ps edges. The runs were made once, with the pulse generator whose width is set by starved and plain stages, and are not part of CI.
+The spacing error below is the time from the rising-edge pulse centre to the falling-edge pulse centre, less 5 ns. The pulse generator's own part is the difference between the two centres' delays after their reference edges at the pad (centre_mismatch_ps). Both figures come from the pulsegen deck on the schematic, run by ``make pulsegen-sweep`` (``signoff sim`` with ``--at ref_duty`` and ``--at ref_high``). Each parameter is swept with the other at its nominal value, a duty of 50 % and a high level equal to the corner's supply. The reference is fed through 50 ohm with 100 ps edges (0 to 100 %). The runs were made once, with the pulse generator whose width is set by starved and plain stages, and are not part of CI.
 
 Duty
 ----
