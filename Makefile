@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ilcm.toml
 
-.PHONY: build layout extraction test signoff flow loop loop-full ratios crossings bench plots phase-noise model-params model agreement agreement-frequency pulsegen-sweep strength7 model-extremes layout-plot adler-terms tuning-plot clean
+.PHONY: build layout extraction test signoff flow loop loop-full ratios crossings vmid-crossings bench plots phase-noise model-params model agreement agreement-frequency pulsegen-sweep strength7 model-extremes layout-plot adler-terms tuning-plot clean
 
 build: layout extraction
 	@echo "nothing else to compile: circuits are SPICE netlists and the benches are Python"
@@ -70,6 +70,20 @@ crossings:
 	done; done; \
 	if [ -n "$$failed" ]; then echo "runs with no figures:$$failed" >&2; exit 1; fi
 
+# the vmid bench at both supply ends and both temperature ends of every process corner, passives with
+# the transistors and against them, where the band search must find every output; doc/crossings.rst
+VMID_CORNERS := tt ss_hot ff_cold ss_hot_passives_low ff_cold_passives_high
+vmid-crossings:
+	@mkdir -p build/vmid-crossings
+	@for corner in $(VMID_CORNERS); do \
+	  echo "vmid bench at $$corner, 1.71 and 1.89 V, -40 and 125 C"; \
+	  signoff sim benches/crossings.toml vmid --corner $$corner --at vdd=1.71,1.89 --at temp=-40,125 \
+	    --out build/vmid-crossings/$$corner > build/vmid-crossings/$$corner.txt 2>&1; \
+	  grep -E "^vmid " build/vmid-crossings/$$corner.txt | sed 's/^/  /'; \
+	  test "$$(grep -Ec "^vmid $$corner .*uncovered_vmid_outputs=" build/vmid-crossings/$$corner.txt)" = 4 || \
+	    { echo "  a run gave no figures; see build/vmid-crossings/$$corner.txt" >&2; exit 1; }; \
+	done
+
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
@@ -85,12 +99,19 @@ phase-noise:
 	signoff sim $(CONFIG) model --corner tt --out build/phase_noise
 	$(PYTHON) tools/phase_noise_plot.py build/phase_noise/spec/model/tt/model/jitter/phase_noise.txt doc/phase_noise_1200.png
 
-# the model's parameter sets, fitted at each corner by the model bench, committed in tests/cases
+# the model's parameter sets, fitted by the model bench at each corner and at the two crossings that the
+# vmid rows hold (ss_cold: ss_hot at -40 C, ff_hot: ff_cold at 125 C), committed in tests/cases
 MODEL_CORNERS := tt ss_hot ff_cold
+MODEL_CROSSINGS := ss_cold:ss_hot:-40 ff_hot:ff_cold:125
 model-params:
 	@for corner in $(MODEL_CORNERS); do \
 	  signoff sim $(CONFIG) model --corner $$corner --out build/model-params/$$corner; \
 	  cp build/model-params/$$corner/spec/model/$$corner/model/model_$$corner.params tests/cases/ || exit 1; \
+	done
+	@for crossing in $(MODEL_CROSSINGS); do \
+	  name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; temp=$${rest#*:}; \
+	  signoff sim $(CONFIG) model --corner $$corner --at temp=$$temp --out build/model-params/$$name; \
+	  cp build/model-params/$$name/spec/model/$${corner}_temp_*/model/model_$$corner.params tests/cases/model_$$name.params || exit 1; \
 	done
 
 # the model bench at one corner, for example make model CORNER=ss_hot

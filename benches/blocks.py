@@ -71,6 +71,9 @@ PULSE_EDGE = 1.5e-9
 LEAD_MOST = 1.5e-9
 FREE_FIRST = PULSE_EDGE + LEAD_MOST + 1e-9
 CENTRING_LEAD = 70e-12
+# a run that starts within CENTRING_START_LEAST of its centred point leaves only the offsets' noise, a
+# few picoseconds, to fit the pull by, so it runs again with twice the lead
+CENTRING_START_LEAST = 20e-12
 CENTRING_MATCH = 1e-12
 CENTRING_FIRST = {1200: 10, 1000: 10, 800: 12, 600: 12}
 CENTRING_MOST = {1200: 16, 1000: 20, 800: 20, 600: 24}
@@ -503,35 +506,19 @@ def ring_first(lines, last):
     return sorted(instances, key=lambda line: line.split()[-1] == last) + rest
 
 
-def centring(output, tuned, free, where):
-    """The ring injected at its own free-running frequency in a deck of ring, outbuf, pulsegen and
-    bias: the centred offset, the pull of one pulse, and the timing of the pulses, ref_pd and the
-    ring crossing that clocks div_out.
-
-    Both decks start alike, so the ring crosses where the free run does until the first pulse; the
-    one reference edge at PULSE_EDGE moves its phase by a measured shift, and every later pulse is
-    placed CENTRING_LEAD before a free-running crossing so moved, N crossings apart. The centred
-    point is then found whatever the ring's frequency error.
-    """
+def centring_run(output, free, body, where, lead, name):
+    """One centring session with its pulses placed lead before the free run's moved crossings."""
     target = output * 1e6
     n = RATIOS[output]["n"]
     tick = step(output)
     supply = vdd()
-    where = Path(where)
-    body = supply_source() + ring_first(blocks(["bias", "ring", "outbuf", "pulsegen"]), "pulsegen") + tile_load()
-    body += controls(output, band=tuned["band"], strength=STRENGTH) + kick(n % 2)
-    body += [f"vctrl vctrl 0 {tuned['vctrl']:.6f}", f"rref ref_source ref_in {SOURCE_OHMS}",
-             f"vref ref_source 0 pwl(0 0 {PULSE_EDGE:g} 0 {PULSE_EDGE + EDGE:g} {{vdd}})",
-             f".save {CENTRING_PROBES}"]
-    if ngspice.corner()[0] in CENTRING_SOURCE_STEPPING:
-        body.append(".option gminsteps=0")
     probes = ["p", "n", "pulse", "ref_pd", "ref_pd_b"]
-    with ngspice.Session(deck(f"centred injection at {output} MHz", body), where, "centring") as session:
+    with ngspice.Session(deck(f"centred injection at {output} MHz", body), where, name) as session:
         now = PULSE_EDGE + LEAD_MOST + 4 / target
         text = session.command(f"stop when time > {now:.6e}", f"tran {tick:.4e} {LIMIT:.4e} 0 {tick:.4e}")
         state = loopmeas.initial_solution(text)
-        session.command(f"wrdata centring.txt {CENTRING_PROBES}")
-        time, signals = edges.load(where / "centring.txt", probes)
+        session.command(f"wrdata {name}.txt {CENTRING_PROBES}")
+        time, signals = edges.load(where / f"{name}.txt", probes)
         crossings = loopmeas.stage_crossings(time, signals["p"], signals["n"])
         centres, _ = edges.pulse_centres(time, signals["pulse"], supply / 2)
         marks = free.until(now)
@@ -551,19 +538,19 @@ def centring(output, tuned, free, where):
         # placed pulses, N crossings apart, run two more at a time until the pairs stand still.
         # Every pulse goes into the source at once: an altered PWL that grows mid-run put later
         # pulses up to 130 ps off their edges at 600 MHz
-        start = now + delay + 2 * EDGE + CENTRING_LEAD - shift
+        start = now + delay + 2 * EDGE + lead - shift
         marks = free.until(start + 2 / target)
         first = int(np.searchsorted(marks, start))
         marks = free.until(marks[first] + (n * CENTRING_MOST[output] + n + 4) / target)
-        placed = loopmeas.placed_pulses(marks, first, CENTRING_MOST[output], n, shift, CENTRING_LEAD)
+        placed = loopmeas.placed_pulses(marks, first, CENTRING_MOST[output], n, shift, lead)
         times = np.append(PULSE_EDGE, placed - delay - EDGE / 2)
         session.command(f"alter @vref[pwl] = [ {edge_pwl(times, supply)} ]")
         count = CENTRING_FIRST[output]
         while True:
             stop = placed[count - 1] + (n / 2 + 1) / target + EDGE
             session.command("delete all", f"stop when time > {stop:.6e}", "resume")
-            session.command(f"wrdata centring.txt {CENTRING_PROBES}")
-            time, signals = edges.load(where / "centring.txt", probes)
+            session.command(f"wrdata {name}.txt {CENTRING_PROBES}")
+            time, signals = edges.load(where / f"{name}.txt", probes)
             crossings = loopmeas.stage_crossings(time, signals["p"], signals["n"])
             centres, widths = edges.pulse_centres(time, signals["pulse"], supply / 2)
             centres, widths = centres[1:], widths[1:]
@@ -579,9 +566,45 @@ def centring(output, tuned, free, where):
                     raise
             count += 2
         session.command("rusage all")
-    ring = float(np.mean(np.diff(marks[first:first + n * (count - 1) + 1])))
-    errors = edges.wrap(offsets - centred, ring)
+    return dict(time=time, signals=signals, crossings=crossings, centres=centres, widths=widths, offsets=offsets,
+                centred=centred, marks=marks, first=first, count=count, times=times, state=state, match=match,
+                shift=shift)
+
+
+def centring(output, tuned, free, where):
+    """The ring injected at its own free-running frequency in a deck of ring, outbuf, pulsegen and
+    bias: the centred offset, the pull of one pulse, and the timing of the pulses, ref_pd and the
+    ring crossing that clocks div_out.
+
+    Both decks start alike, so the ring crosses where the free run does until the first pulse; the
+    one reference edge at PULSE_EDGE moves its phase by a measured shift, and every later pulse is
+    placed CENTRING_LEAD before a free-running crossing so moved, N crossings apart. The centred
+    point is then found whatever the ring's frequency error. A run whose first pulse lands within
+    CENTRING_START_LEAST of the centred point runs again with twice the lead.
+    """
+    target = output * 1e6
+    n = RATIOS[output]["n"]
+    supply = vdd()
+    where = Path(where)
+    body = supply_source() + ring_first(blocks(["bias", "ring", "outbuf", "pulsegen"]), "pulsegen") + tile_load()
+    body += controls(output, band=tuned["band"], strength=STRENGTH) + kick(n % 2)
+    body += [f"vctrl vctrl 0 {tuned['vctrl']:.6f}", f"rref ref_source ref_in {SOURCE_OHMS}",
+             f"vref ref_source 0 pwl(0 0 {PULSE_EDGE:g} 0 {PULSE_EDGE + EDGE:g} {{vdd}})",
+             f".save {CENTRING_PROBES}"]
+    if ngspice.corner()[0] in CENTRING_SOURCE_STEPPING:
+        body.append(".option gminsteps=0")
+    for lead, name in ((CENTRING_LEAD, "centring"), (2 * CENTRING_LEAD, "centring_again")):
+        run = centring_run(output, free, body, where, lead, name)
+        ring = float(np.mean(np.diff(run["marks"][run["first"]:run["first"] + n * (run["count"] - 1) + 1])))
+        errors = edges.wrap(run["offsets"] - run["centred"], ring)
+        if abs(errors[0]) >= CENTRING_START_LEAST:
+            break
+    else:
+        raise MeasureError(f"the centring run starts {errors[0] * 1e12:.1f} ps from its centred point with twice "
+                           f"the lead, too close to fit the pull")
     pull = loopmeas.pull_fraction(errors[:-2], ring)
+    time, signals, crossings = run["time"], run["signals"], run["crossings"]
+    centres, widths, times, count, centred = run["centres"], run["widths"], run["times"], run["count"], run["centred"]
 
     # placed pulses alternate, the first after a falling reference edge
     rising, falling = centres[1::2], centres[0::2]
@@ -605,8 +628,9 @@ def centring(output, tuned, free, where):
     # the stand-in runs at the output in lock, so its counted crossing comes N/2 periods of the
     # output after the pulse, not N/2 of the centring ring's own
     locked = 1 / target
-    return dict(vctrl=tuned["vctrl"], free_running=1 / ring, ring=ring, centred=centred, shift=shift, match=match,
-                state=state, start=float(errors[0]), pull=pull, lock=pull * 2 * REFERENCE / (2 * np.pi), pulses=int(count),
+    return dict(vctrl=tuned["vctrl"], free_running=1 / ring, ring=ring, centred=centred, shift=run["shift"],
+                match=run["match"], state=run["state"], start=float(errors[0]), lead=lead, pull=pull,
+                lock=pull * 2 * REFERENCE / (2 * np.pi), pulses=int(count),
                 pulse_delay=float(np.mean(delays[1::2])), pulse_fall_delay=float(np.mean(delays[0::2])),
                 pulse_width=float(np.mean(widths)),
                 ref_pd=dict(delay=float(pd_rise_delay), high=float(0.5 / REFERENCE + pd_fall_delay - pd_rise_delay),

@@ -337,7 +337,8 @@ def measure(output):
         f"with vctrl {tuned['vctrl']:.4f} V; gain {blocks.fit(tuned)[0] / 1e6:.0f} MHz/V")
     log(f"{output} MHz blocks: centred offset {centre['centred'] * 1e12:.2f} ps after {centre['pulses']} pulses at the "
         f"ring's own {centre['free_running'] / 1e6:.3f} MHz (free run matched within {centre['match'] * 1e12:.2f} ps), "
-        f"pull {centre['pull']:.3f} of the error a pulse (lock range {centre['lock'] / 1e6:.1f} MHz); the free run "
+        f"pull {centre['pull']:.3f} of the error a pulse from a start {centre['start'] * 1e12:.1f} ps off with the "
+        f"pulses {centre['lead'] * 1e12:.0f} ps ahead (lock range {centre['lock'] / 1e6:.1f} MHz); the free run "
         f"slows by {centre['slowing'] / 1e6:.2f} MHz from run 2's trim to its window")
     log(f"{output} MHz blocks: pulse centre {centre['pulse_delay'] * 1e12:.1f} ps (falling edge "
         f"{centre['pulse_fall_delay'] * 1e12:.1f} ps) and width {centre['pulse_width'] * 1e12:.1f} ps, ref_pd "

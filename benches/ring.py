@@ -128,20 +128,21 @@ def probe(session, where):
     return frequency
 
 
-def run_group(session, where, bands, vmid, periods, ratios):
-    """The bands of one group in one transient, each with vctrl at 0.4 V, vmid and 1.4 V. Returns,
-    for each band, its three frequencies (same order) and its supply current, common mode and swing
-    at vmid, with the last band's periods and the ratio of each to the band before."""
-    levels = (VCTRL_LOW, vmid, VCTRL_HIGH)
+def run_group(session, where, bands, levels, periods, ratios):
+    """The bands of one group in one transient, each with vctrl at every level (0.4 V, vmid and 1.4 V,
+    or vmid alone). Returns, for each band, its frequencies (same order) and its supply current, common
+    mode and swing at vmid (the level after the first, or the only one), with the last band's periods
+    and the ratio of each to the band before."""
+    middle = min(1, len(levels) - 1)
     step = 1 / (probe(session, where) * MARGIN * STEPS_PER_CYCLE) if periods is None else periods[0] / STEPS_PER_CYCLE
-    guess = list(periods or [1 / 2e9, 1 / 1.6e9, 1 / 1.2e9])
+    guess = list(periods or ([1 / 2e9, 1 / 1.6e9, 1 / 1.2e9] if len(levels) == 3 else [1 / 1.6e9]))
     ratios = list(ratios)
     transient = Transient(session, where, f"group_{bands[0]:02d}.txt", step)
     results = {}
     for index, band in enumerate(bands):
         set_band(session, band)
         found = []
-        for level in range(3):
+        for level in range(len(levels)):
             session.command(f"alter vctrl dc = {levels[level]:.5f}")
             earliest = START_TIME if index == 0 and level == 0 else 0.0
             settle = BAND_SETTLE if level == 0 else SETTLE
@@ -150,7 +151,7 @@ def run_group(session, where, bands, vmid, periods, ratios):
             if periods is not None or index > 0:
                 ratios[level] = 1 / (guess[level] * frequency)
             guess[level] = 1 / frequency
-        supply, plus, minus = found[1][1]["supply"], found[1][1]["p"], found[1][1]["n"]
+        supply, plus, minus = (found[middle][1][key] for key in ("supply", "p", "n"))
         results[band] = ([frequency for frequency, _ in found],
                          dict(current=float(-np.mean(supply)), common_mode=float(np.mean(plus + minus) / 2),
                               swing=float(min(np.ptp(plus), np.ptp(minus)))))
@@ -180,19 +181,52 @@ def run_pushing(session, where, band, vmid, frequency):
     return found
 
 
+def start(session):
+    """vmid from the bias cell's operating point, checked against the tuning range."""
+    session.command("op")
+    vmid = session.value("v(vmid)")
+    session.command("destroy all")
+    if not VCTRL_LOW < vmid < VCTRL_HIGH:
+        raise edges.MeasureError(f"vmid is {vmid:.3f} V, outside the tuning range {VCTRL_LOW} to {VCTRL_HIGH} V")
+    return vmid
+
+
+def all_bands(session, where, levels):
+    results, periods, ratios = {}, None, [BAND_RATIO] * len(levels)
+    for first in range(0, BANDS, GROUP):
+        found, periods, ratios = run_group(session, where, list(range(first, first + GROUP)), levels, periods, ratios)
+        results.update(found)
+    return results
+
+
+def vmid_only():
+    """Every band at vmid alone, where the band search counts: the vmid bench."""
+    where = ngspice.folder("vmid")
+    with ngspice.Session(deck(), where, "bands") as session:
+        vmid = start(session)
+        results = all_bands(session, where, (vmid,))
+        session.command("rusage all")
+    middle = np.array([results[band][0][0] for band in range(BANDS)])
+    np.savetxt(where / "vmid.txt", np.column_stack([np.arange(BANDS), middle]), fmt=["%d", "%.6e"],
+               header=f"band  f(vctrl {vmid:.4f})")
+    print(f"uncovered_vmid_outputs = {len(tuning.unreached(middle, TARGETS, VMID_TOLERANCE))}")
+    print(f"vmid_v = {vmid:.4f}")
+    print(f"f_slowest_vmid_mhz = {middle.min() / 1e6:.1f}")
+    print(f"f_fastest_vmid_mhz = {middle.max() / 1e6:.1f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"CPU seconds of the ngspice runs: {used.ru_utime + used.ru_stime:.1f}", file=sys.stderr)
+
+
 def main():
     ngspice.corner()
+    if sys.argv[1:] == ["--vmid"]:
+        return vmid_only()
+    if sys.argv[1:]:
+        raise edges.MeasureError(f"unknown arguments {' '.join(sys.argv[1:])}; the bench takes --vmid or none")
     where = ngspice.folder("ring")
     with ngspice.Session(deck(), where, "bands") as session:
-        session.command("op")
-        vmid = session.value("v(vmid)")
-        session.command("destroy all")
-        if not 0.4 * blocks.vdd() < vmid < 0.6 * blocks.vdd():
-            raise edges.MeasureError(f"vmid is {vmid:.3f} V, far from half the supply")
-        results, periods, ratios = {}, None, [BAND_RATIO] * 3
-        for first in range(0, BANDS, GROUP):
-            found, periods, ratios = run_group(session, where, list(range(first, first + GROUP)), vmid, periods, ratios)
-            results.update(found)
+        vmid = start(session)
+        results = all_bands(session, where, (VCTRL_LOW, vmid, VCTRL_HIGH))
         low, middle, high = (np.array([results[band][0][level] for band in range(BANDS)]) for level in range(3))
         nearest = int(np.argmin(np.abs(middle - 1.2e9)))
         nominal, up, down, faster, slower = run_pushing(session, where, nearest, vmid, middle[nearest])

@@ -32,9 +32,11 @@ xmppd nbias_pd vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 xmnpd nbias_pd nbias_pd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ detector reference, 1.25 ua/um at l=1
 xmnpdoff nbias_pd enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ discharge while disabled
 
-* mid-supply divider
-xmpmid top enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ switch, well below the divider's 40 kohm
-xrtop top vmid vss sky130_fd_pr__res_high_po w=0.35 l=40 $ half of the divider
-xrbottom vmid vss vss sky130_fd_pr__res_high_po w=0.35 l=40 $ matches rtop
+* vmid, a pmos vsg multiplier that follows the ring's pmos threshold, temperature and supply, so that
+* the band search finds every output at vmid at every corner
+xmpmid vmid gmid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion at about 4 ua/um: its threshold and temperature slope move vmid as the ring's bands move
+xrmidtop vdd gmid vss sky130_fd_pr__res_high_po w=0.35 l=129 $ about 120 kohm, a quarter of the sink's current
+xrmidbottom gmid vmid vss sky130_fd_pr__res_high_po w=0.35 l=26 $ a fifth of xrmidtop, so vdd - vmid is 1.2 vsg; the ratio balances the slow corner's top band against the fast corner's bottom band, with room for 10 % of drift at ss and -40 c
+xmnmid vmid nbias_ring vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 ua sink, a copy of the ring tail reference; off with the bias, when vmid rises to vdd
 
 .ends bias

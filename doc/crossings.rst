@@ -85,14 +85,18 @@ signoff judges every row whose figure the bench prints, and exits 1 when any row
 Run
 ---
 
-``make crossings`` was run on 2026-12-21 from 09:28 to 10:25 UTC, on the schematic of the working tree, as two invocations side by side (SHORTEST=injection, and the other benches) on a machine at a load average of 6 to 8. The detector bench first started its 20 mismatch seeds eight at a time and was stopped, and it was then run again with the single nominal job that the target now asks for. The decks and the ring bench start one run each, so they were not affected. The ring was being re-centred for its drawn layout at the time. Every ring, detector and injection run used circuits/ring.sp as it stood from 08:25 UTC (degeneration resistors drawn at 0.69 by 1.76 µm), and the file did not change between 09:28 and 10:25 UTC. ``make crossings SHORTEST=ring`` reruns the ring on a later netlist.
+The decks (pulsegen, divider and outbuf) were run by ``make crossings`` on 2026-12-21 from 09:28 to 10:25 UTC, on the schematic of the working tree, as two invocations side by side on a machine at a load average of 6 to 8. They hold no ring and do not use vmid, so their figures stand for the present design. The pulsegen deck's power includes the bias cell, whose vmid generator has changed since and draws 4 µW less at tt.
 
-The runs took about 1.3 CPU minutes for the four decks together at each crossing, 3.5 to 4.9 for the ring bench, 1.0 to 1.2 for the detector bench and 10.8 to 13.4 for the injection bench (ngspice's CPU time as each command bench logs it).
+The bias deck and the ring, injection and detector benches were run again on 2026-12-21 from 22:26 to 22:36 UTC with the bias cell's present vmid generator, each bench and crossing as its own invocation of ``make crossings SHORTEST=... CROSSINGS=...``, sixteen side by side on 8 cores beside other runs. Every ring in them is the drawn ring's extraction (``make extraction``), and the other blocks are schematics.
+
+The runs took about 1.3 CPU minutes for the four decks together at each crossing (first run), and in the second 1.4 to 1.8 for the ring bench, 3.0 to 4.1 for the injection bench and 0.4 to 0.5 for the detector bench (ngspice's CPU time as each command bench logs it).
+
+``make vmid-crossings`` runs the vmid bench at 1.71 and 1.89 V and at −40 and 125 °C at tt, ss_hot, ff_cold and the two passives crossings, twenty points in all. It was run on 2026-12-21 at 22:27 UTC on the same files (section vmid at the supply and temperature ends).
 
 Results
 -------
 
-Every figure is from the schematic. Sign-off gives the range over tt, ss_hot and ff_cold in the last sign-off run.
+The decks' figures are from the schematic. The ring, injection and detector figures are from the drawn ring's extraction with the other blocks as schematics. Sign-off gives the range over tt, ss_hot and ff_cold in the sign-off run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -123,20 +127,20 @@ Every figure is from the schematic. Sign-off gives the range over tt, ss_hot and
      - met
      - met
    * - ring
-     - band_step_1200 7.09 % and supply_pushing 1.17 % per 10 mV, missed
-     - not measured
-     - band_step_1200 3.33 %, missed
-     - band_step_1200 5.43 %, missed
+     - band_step_1200 6.21 %, missed
+     - band_step_1200 4.91 %, missed
+     - band_step_1200 4.02 %, missed
+     - vmid_coverage 1 and band_step_1200 8.15 %, missed
    * - injector
-     - lock_range 1.53 % and centred_offset 38.8 ps, missed
-     - lock_range_wide 4.56 %, missed
-     - lock_range_wide 3.80 % and centred_offset 45.2 ps, missed
-     - lock_range_wide 3.65 % and centred_offset 66.8 ps, missed
+     - centred_offset 27.2 ps, missed
+     - lock_range_wide 4.58 % and centred_offset 43.3 ps, missed
+     - met
+     - lock_range_wide 3.52 % and centred_offset 73.2 ps, missed
    * - detector and filter
-     - detector_null_corners 2137.5 ps, missed
-     - detector_null_corners 54.4 ps, missed
-     - detector_null_corners 125.7 ps, missed
      - not measured
+     - detector_null_corners 61.1 ps, missed
+     - detector_null_corners 132.4 ps, missed
+     - detector_null_corners 111.1 ps, missed
 
 Bias deck
 ~~~~~~~~~
@@ -163,11 +167,11 @@ Bias deck
      - 3.35
      - 1.38
    * - vmid_v
-     - 0.852 to 0.941
-     - 0.851
-     - 0.851
-     - 0.850
-     - 0.942
+     - 0.847 to 0.895
+     - 0.579
+     - 0.993
+     - 0.799
+     - 0.929
    * - start after a fast supply ramp (µs)
      - 0.197 to 0.237
      - 0.223
@@ -323,39 +327,39 @@ Ring bench
      - 0
      - 0
      - 0
-     - not measured
+     - 0
      - 0
      - 0
    * - band_overlap
      - at least 20 %
-     - 88.05 and above
-     - 91.11
-     - not measured
-     - 91.56
-     - 91.05
+     - 87.22 and above
+     - 91.55
+     - 90.00
+     - 91.41
+     - 86.58
    * - vmid_coverage
      - 0
      - 0
      - 0
-     - not measured
      - 0
      - 0
+     - 1, missed
    * - band_step_1200
      - at most 3 %
-     - 3.75 to 5.60, missed
-     - 7.09, missed
-     - not measured
-     - 3.33, missed
-     - 5.43, missed
+     - 5.70 to 7.62, missed
+     - 6.21, missed
+     - 4.91, missed
+     - 4.02, missed
+     - 8.15, missed
    * - supply_pushing
      - at most 1 % per 10 mV
-     - 0.343 to 0.864
-     - 1.172, missed
-     - not measured
-     - 0.869
-     - 0.335
+     - 0.186 to 0.720
+     - 0.324
+     - 0.487
+     - 0.736
+     - 0.179
 
-At ff_hot_low the ring bench stopped at band 32, the first band of its fifth group of eight, with 49 time points in a cycle against the 50 that it requires. A group's step is a fiftieth of the previous band's period at 0.4 V, and band 32, started from the operating point, ran faster than band 31 had after its switch. Bands 0 to 31 ran from 2605 to 1269 MHz at 0.4 V and from 2228 to 1058 MHz at vmid. A copy of the bench whose later groups take steps 10 % shorter, run outside signoff with the same header and netlist, went through all 64 bands (236 CPU seconds). It reached every output over Vctrl 0.4 to 1.4 V with at least 90.68 % of overlap, a band step of 2.50 % near 1200 MHz and a pushing of 0.484 % per 10 mV, but its slowest band runs at 648 MHz at vmid, 8 % above 600 MHz, so uncovered_vmid_outputs is 1 and the band search cannot find a 600 MHz preset at ff_hot_low. These figures are from a changed bench and stand for no row. band_step_1200 already stands on the pending list for the sign-off corners.
+At ff_cold_passives_high 1200 MHz lies 3.05 % below band 7 (1236.6 MHz) and 4.2 % above band 8 (1150.1 MHz) at vmid, a step of 7.5 % where bit 3 takes over from bits 0 to 2, so no band is within the row's 3 %. The band search's window of 10 counts (3.9 %) still takes band 7. The step is the one that band_step_1200 holds, on the pending list.
 
 Detector bench
 ~~~~~~~~~~~~~~
@@ -372,34 +376,34 @@ Detector bench
      - ff_cold_passives_high
    * - phase_error_ps (row detector_null_corners)
      - at most 50 ps
-     - 2.92 to 5.40
-     - 2137.5, missed
-     - 54.4, missed
-     - 125.7, missed
+     - 5.42 to 24.1
      - not measured
+     - 61.1, missed
+     - 132.4, missed
+     - 111.1, missed
    * - detector_own_null_ps at 0.4, 0.9 and 1.4 V
      -
      -
-     - −286.6, −2115.5, −33.8
-     - −7.1, 2.0, −22.8
-     - −84.4, 8.1, −62.0
      -
+     - −7.7, 1.2, −23.1
+     - −83.8, 7.8, −60.8
+     - 30.3, −0.2, −0.7
    * - input_skew_ps
      -
      -
-     - 22.0
-     - 31.6
-     - 41.3
      -
+     - 38.0
+     - 48.6
+     - −80.8
    * - ipd_code3_ua
      - 15 (nominal)
      -
-     - 9.8
+     -
      - 24.4
      - 24.3
-     -
+     - 10.5
 
-At ss_cold the detector has not settled at the end of its 150 ns hold at 0.9 V. Its current still moves by the equivalent of 4.0 ns a reference period (null_drift_ps), so the null read there is not a rest point. At ff_cold_passives_high the bench's injection run stopped at 4.6 ns with "too many iterations without convergence", and the bench ended on one ring crossing where it needs several.
+The detector bench picks its band with the ring's Vctrl at half the supply, not at vmid. At ss_cold the drawn ring's fastest band runs at 940 MHz there, no band lies within 4 % of 1200 MHz, and the bench stops before it measures. At the other three crossings the input skew between the replica and the divided path, and at ss_hot_passives_low the detector's own null at 0.4 and 1.4 V, make most of the error.
 
 Injection bench
 ~~~~~~~~~~~~~~~
@@ -416,27 +420,164 @@ Injection bench
      - ff_cold_passives_high
    * - lock_range (narrower side)
      - at least 2 %
-     - 2.50 to 3.20
-     - 1.53, missed
-     - 2.75
-     - 3.06
-     - 3.00
+     - 2.40 to 2.68
+     - 2.70
+     - 2.94
+     - 2.24
+     - 2.89
    * - lock_range_wide
      - at most 3.2 %
-     - 3.07 to 3.48, missed at ss_hot
-     - 3.20
-     - 4.56, missed
-     - 3.80, missed
-     - 3.65, missed
+     - 2.71 to 3.44, missed at ff_cold
+     - 2.90
+     - 4.58, missed
+     - 2.97
+     - 3.52, missed
    * - centred_offset
      - at most 25 ps
-     - 4.58 to 14.97
-     - 38.78, missed
-     - 16.83
-     - 45.17, missed
-     - 66.82, missed
+     - 44.9 to 59.7, missed
+     - 27.2, missed
+     - 43.3, missed
+     - 13.0
+     - 73.2, missed
 
-lock_range_wide already stands on the pending list for ss_hot. The centred offsets above are those of 600 MHz, and at 1200 MHz they are −18.8, +4.6, −29.0 and +20.6 ps.
+lock_range_wide and centred_offset already stand on the pending list for the sign-off corners. The centred offsets above are the larger of the two outputs (600 MHz at every crossing but ss_hot_passives_low, where 1200 MHz sets it), and at 1200 MHz they are −11.0, +15.3, −13.0 and +32.4 ps.
+
+vmid at the supply and temperature ends
+---------------------------------------
+
+The band search counts every band at vmid, so every output must lie within 3 % of some band there at every combination of supply and temperature that the specification allows. The vmid bench (benches/ring.py --vmid, every band at vmid alone) was run by ``make vmid-crossings`` at both supply ends and both temperature ends of each process corner, with the passives on the transistors' side (tt, ss_hot, ff_cold) and against them (ss_hot_passives_low, ff_cold_passives_high). The rows vmid_coverage_slow_cold and vmid_coverage_fast_hot hold the two hardest points in the sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - transistors and passives
+     - supply, temperature
+     - vmid (V)
+     - slowest band (MHz)
+     - fastest band (MHz)
+     - outputs not reached
+   * - tt
+     - 1.71 V, −40 °C
+     - 0.643
+     - 363.1
+     - 1614.8
+     - 0
+   * - tt
+     - 1.89 V, −40 °C
+     - 0.816
+     - 377.9
+     - 1677.9
+     - 0
+   * - tt
+     - 1.71 V, 125 °C
+     - 0.929
+     - 380.2
+     - 1454.5
+     - 0
+   * - tt
+     - 1.89 V, 125 °C
+     - 1.103
+     - 404.3
+     - 1554.6
+     - 0
+   * - ss, high
+     - 1.71 V, −40 °C
+     - 0.579
+     - 249.2
+     - 1333.1
+     - 0
+   * - ss, high
+     - 1.89 V, −40 °C
+     - 0.752
+     - 261.3
+     - 1394.9
+     - 0
+   * - ss, high
+     - 1.71 V, 125 °C
+     - 0.867
+     - 263.1
+     - 1214.8
+     - 0
+   * - ss, high
+     - 1.89 V, 125 °C
+     - 1.041
+     - 284.1
+     - 1321.0
+     - 0
+   * - ff, low
+     - 1.71 V, −40 °C
+     - 0.721
+     - 545.4
+     - 1965.0
+     - 0
+   * - ff, low
+     - 1.89 V, −40 °C
+     - 0.895
+     - 564.3
+     - 2034.7
+     - 0
+   * - ff, low
+     - 1.71 V, 125 °C
+     - 0.993
+     - 569.4
+     - 1783.3
+     - 0
+   * - ff, low
+     - 1.89 V, 125 °C
+     - 1.166
+     - 600.5
+     - 1891.1
+     - 0
+   * - ss, low
+     - 1.71 V, −40 °C
+     - 0.541
+     - 399.0
+     - 1485.9
+     - 0
+   * - ss, low
+     - 1.89 V, −40 °C
+     - 0.714
+     - 440.9
+     - 1639.7
+     - 0
+   * - ss, low
+     - 1.71 V, 125 °C
+     - 0.799
+     - 396.4
+     - 1292.8
+     - 0
+   * - ss, low
+     - 1.89 V, 125 °C
+     - 0.971
+     - 446.7
+     - 1455.4
+     - 0
+   * - ff, high
+     - 1.71 V, −40 °C
+     - 0.754
+     - 314.8
+     - 1631.4
+     - 0
+   * - ff, high
+     - 1.89 V, −40 °C
+     - 0.929
+     - 325.8
+     - 1688.7
+     - 1 (1200 MHz, see Ring bench)
+   * - ff, high
+     - 1.71 V, 125 °C
+     - 1.056
+     - 351.8
+     - 1538.5
+     - 0
+   * - ff, high
+     - 1.89 V, 125 °C
+     - 1.231
+     - 361.1
+     - 1588.9
+     - 0
+
+The tightest ends are the fastest band at ss, 1.71 V and 125 °C (1214.8 MHz, the sign-off corner ss_hot) and the slowest at ff, 1.89 V and 125 °C (600.5 MHz). vmid spans 0.54 to 1.23 V over the twenty points, inside the 0.4 to 1.4 V over which band_coverage is judged.
 
 What a miss means
 -----------------

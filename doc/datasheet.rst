@@ -39,7 +39,8 @@ cannot hold, because the filter alone would then give a loop with no phase margi
      - Function
    * - bias
      - beta multiplier with start-up, giving the ring and injector tails (nbias_ring), the pulse line
-       bias (nbias_inj), the detector's current (nbias_pd) and vmid (about 0.9 V)
+       bias (nbias_inj), the detector's current (nbias_pd) and vmid, the band search's Vctrl, which
+       lies 1.2 times a PMOS threshold drop below vdd (0.85 V at tt)
    * - pulsegen
      - reference input, delay line in two equal halves and symmetric XOR (pulse, pulse_b). A replica
        path from the half tap through copies of the XOR, the output buffer and the divider's output
@@ -630,7 +631,11 @@ Tuning
    ``make tuning-plot`` (benches/tuning_curves.py in the ring bench's deck).
 
 Every output is reached in some band at every corner, with Vctrl at vmid as well as over the whole
-range (rows band_coverage and vmid_coverage).
+range (rows band_coverage and vmid_coverage). vmid is set 1.2 times the source-gate voltage of a
+PMOS below vdd, so it follows the threshold, temperature and supply that move the ring's bands. It
+runs from 0.58 V (ss, 1.71 V, −40 °C) to 1.17 V (ff, 1.89 V, 125 °C), and at both of those
+crossings every output is reached at vmid (rows vmid_coverage_slow_cold and vmid_coverage_fast_hot,
+vmid bench).
 
 Lock range
 ----------
@@ -800,7 +805,7 @@ bridge (section 3) do not occur. Firing on both edges doubles the injection rate
 duty limit on the reference (Operating conditions).
 
 The rate drops to what this ring reaches. With the band bank's load and its drawn wiring, the
-fastest band of this three-stage ring runs at 1225 MHz at vmid at ss_hot (ring bench, drawn ring
+fastest band of this three-stage ring runs at 1212 MHz at vmid at ss_hot (ring bench, drawn ring
 extracted), just above the 1.2 GHz output. The article's process reaches 3.2 GHz with
 transistors of about 45 GHz (section 4). The outputs are therefore the third to sixth harmonics of
 the 200 MHz pulse train.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had the requirements and the plan and nothing else. Each finding below is a failing case that they worked through by hand. The fix is part of the architecture that the circuits implement. A second reading of the plan found five more cases (S1 to S5), which were checked against the design as built. The first transistor loop was then read as built, with block runs and a whole sign-off run (L1 to L12), and the plan's changes that followed were read once more (P1 to P5).
+The plan was reviewed before any circuit was drawn, by reviewers who had the requirements and the plan and nothing else. Each finding below is a failing case that they worked through by hand. The fix is part of the architecture that the circuits implement. A second reading of the plan found five more cases (S1 to S5), which were checked against the design as built. The first transistor loop was then read as built, with block runs and a whole sign-off run (L1 to L12), and the plan's changes that followed were read once more (P1 to P6).
 
 The last column says what covers each case now. Figures in it come from the sign-off run named in the README. A case whose cover is not built yet, or whose row is still missed, stands on signoff/pending.
 
@@ -221,5 +221,11 @@ Plan changes
      - moderate
      - The agreement compares the injection-point error at each of the first pulses and the fitted recovery per pulse.
      - agreement bench (row model_agreement): 6.8, 9.8 and 7.5 % at tt, ss_hot and ff_cold, met. The figure is sensitive to the transistor loop's start (a start 1 ps later gave 34.3 % at tt), which stands on the pending list.
+
+   * - P6
+     - At ss, 1.71 V, −40 °C and ff, 1.89 V, 125 °C, calibration at half the supply missed 1200 and 600 MHz.
+     - serious
+     - vmid lies 1.2 PMOS source-gate voltages below vdd.
+     - vmid bench (rows vmid_coverage_slow_cold, vmid_coverage_fast_hot); row logic_bench_crossings.
 
 No limit of the specification was eased for any of these cases.

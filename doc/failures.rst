@@ -9,6 +9,9 @@ Bias
 Start-up stuck below 1.6 V
    The start-up kick first tied the PMOS gate line to the NMOS gate line. Below about 1.6 V of supply that created a second stable state with both lines near their rails. The kick now pulls the PMOS gate line to ground through a long NMOS, which releases once the NMOS line rises.
 
+Band search lost at two crossings
+   With vmid at half the supply, the drawn ring's fastest band ran at 958 MHz at vmid at ss, 1.71 V and −40 °C with high passives, and its slowest at 664 MHz at ff, 1.89 V and 125 °C with low ones. The ring bench left two outputs and one output out of reach at vmid there, and the logic bench around the model fitted at each crossing failed 46 checks, because the search ended in FAILED and nothing follows it. The ring's speed at a fixed vmid follows the PMOS loads' threshold, the temperature and the supply, and the constant-gm current (13.4 µA at the first crossing), which cancel only along the diagonal of the sign-off corners. vmid now lies 1.2 times the source-gate voltage of a PMOS in moderate inversion below vdd, from 0.58 V at the first crossing to 1.17 V at the second, and the vmid bench reaches every output there. Runs of bands 0 and 63 over Vctrl at every process corner, both supply ends and both temperature ends gave the choice: a plain PMOS diode left 21 to 32 mV of vmid to spare at the worst point, and a multiplier of 1.37 on a device in weak inversion left 73 mV, but its vmid of 0.48 V at ss and −40 °C left the model too little Vctrl to follow a 10 % drift (the logic bench's drift case lost lock at −7.3 %). The chosen multiplier leaves 53 mV.
+
 Pulse generator
 ---------------
 
@@ -86,6 +89,9 @@ Drawn ring too slow at vmid
 
 Extraction twice as dear as the schematic
    Magic writes every finger and every MIM unit as a device of its own, 261 transistors and 378 capacitors against 141 and 36 in the schematic, and the drawn coverage bench took 106 CPU seconds at tt against about half of that on the schematic. tools/merge_parallel.py merges the fingers of a device and the units of a bit into one instance with m, and sums the capacitors between the same two nets. The merged netlist gave the same coverage figures to four digits in 58 CPU seconds (drawn coverage bench, tt), and both configurations simulate it through the extracted key, which signoff checks against the schematic and Magic's own capacitance.
+
+Wider lock side over 3.2 % at tt with the tracking vmid
+   With vmid set by the PMOS multiplier (see Bias, Band search lost at two crossings) the 1200 MHz band at tt moved from band 6 at 0.909 V to band 7 at 0.879 V, and the wider side of the lock range grew from 3.09 to 3.30 % (injection bench, extraction), against the project's 3.2 %. Injector units 5 % smaller (finger widths 2.96 and 1.54 um in place of 3.12 and 1.62 um, drawn and extracted) gave 2.51 and 3.09 % at tt, 2.28 and 2.62 % at ss_hot and 2.50 and 3.28 % at ff_cold. The model fitted to that ring put the tracking bandwidth at 1200 MHz, ff_cold, at 2.97 MHz against the specification's 3 MHz, because its fitted lock range there fell from 1.44 to 1.24 %, so the units were kept as drawn. This is open.
 
 Ring bench
 ----------
@@ -401,6 +407,9 @@ A vvp that cannot start
 Acquisition far longer than the loop runs
    From a ratio write the logic locks after 4.07 us, and from reset after calibration of about 70 us, against about 0.7 us of the settling run and 0.1 us of the transistor run. Still open. The test wrapper can start the logic in LOAD or LOCKED with the table entry of one ratio, and the loop bench is to use it once its own changes have landed.
 
+Watchdog aliased at a sixth of the reference
+   Around the model fitted at ss, 1.71 V and −40 °C, the case of a calibration that cannot succeed never reached FAILED. Its 60 % downward shift runs band 32 at 169 MHz, and at N = 5 div_out then runs at 16.9 MHz, within 1.4 % of a sixth of ref_clk. The watchdog samples a six-state count of reference cycles on div_out, so the sampled count stood still for more than 8 div_out cycles, the watchdog held the logic as if the reference had stopped, and the sequencer waited in START. At vmid the slowest band runs at 249 MHz or more at the twenty points of make vmid-crossings, above the 200 MHz at which N = 6 would bring div_out to a sixth of ref_clk, so only the case's shift reaches it. This is open.
+
 Logic flow
 ----------
 
@@ -637,19 +646,22 @@ Pulse width off at three crossings
    The pulsegen deck gives 502 to 536 ps at ss_cold, 246 to 259 ps at ff_hot_low and 384 to 396 ps at ss_hot_passives_low against 276 to 324 ps, and 302.5 to 321.9 ps at ff_cold_passives_high. The starved and plain stages of the pulse line cancel only at the sign-off corners. At ss, 1.71 V and 125 °C the resistor corner alone moves the width from 297 to 312 ps (high) to 382 to 394 ps (low). This is open.
 
 Lock range and centred point at the crossings
-   The injection bench gives 1.53 % on the upper side at ss_cold against at least 2 %, and a wider side of 4.56 % (ff_hot_low), 3.80 % (ss_hot_passives_low) and 3.65 % (ff_cold_passives_high) against at most 3.2 %. The pulses are about 527, 259 and 395 ps wide at the first three, and the injector's current follows a bias current of 13.4, 31.7 and 33.9 µA. The centred point at 600 MHz lies 38.8, 45.2 and 66.8 ps from the output stage's crossing at ss_cold, ss_hot_passives_low and ff_cold_passives_high against 25 ps. This is open.
+   The injection bench gives 1.53 % on the upper side at ss_cold against at least 2 %, and a wider side of 4.56 % (ff_hot_low), 3.80 % (ss_hot_passives_low) and 3.65 % (ff_cold_passives_high) against at most 3.2 %. The pulses are about 527, 259 and 395 ps wide at the first three, and the injector's current follows a bias current of 13.4, 31.7 and 33.9 µA. The centred point at 600 MHz lies 38.8, 45.2 and 66.8 ps from the output stage's crossing at ss_cold, ss_hot_passives_low and ff_cold_passives_high against 25 ps. On the drawn ring with vmid set by the PMOS multiplier (see Bias, Band search lost at two crossings) the narrower side is 2.24 to 2.94 % at every crossing, the wider side 4.58 % at ff_hot_low and 3.52 % at ff_cold_passives_high, and the centred point 27.2, 43.3 and 73.2 ps off at ss_cold, ff_hot_low and ff_cold_passives_high (injection bench, extraction). The rest is open.
 
 Supply pushing at ss_cold
-   The ring bench gives 1.17 % per 10 mV near 1200 MHz against 1 %, in band 0, the fastest band, which reaches 1228 MHz at vmid. This is open.
+   The ring bench gives 1.17 % per 10 mV near 1200 MHz against 1 %, in band 0, the fastest band, which reaches 1228 MHz at vmid. On the drawn ring with vmid set by the PMOS multiplier the 1200 MHz band is band 2 at vmid 0.58 V, and the pushing is 0.324 % per 10 mV.
 
 600 MHz out of reach at vmid at ff_hot_low
-   The ring's slowest band runs at 648 MHz at vmid (a copy of the ring bench with finer steps, outside signoff), 8 % above 600 MHz, so the band search would find no 600 MHz preset. This is open.
+   The ring's slowest band runs at 648 MHz at vmid (a copy of the ring bench with finer steps, outside signoff), 8 % above 600 MHz, so the band search would find no 600 MHz preset. vmid now follows the PMOS threshold (see Bias, Band search lost at two crossings), and on the drawn ring the slowest band runs at 574 MHz at vmid 0.99 V there.
 
 Detector null at three crossings
-   The detector bench gives 2137.5 ps at ss_cold, 54.4 ps at ff_hot_low and 125.7 ps at ss_hot_passives_low against 50 ps. At ss_cold the detector has not settled after 150 ns at 0.9 V, with its current still moving by the equivalent of 4.0 ns a reference period, at a DAC current of 9.8 µA (code 3). At ss_hot_passives_low its own null moves from +8.1 ps at 0.9 V to −84.4 ps at 0.4 V at 24.3 µA, so the drain equalisation does not hold it there. At ff_hot_low 31.6 ps of the error is the input skew between the replica and the divided path. This is open.
+   The detector bench gives 2137.5 ps at ss_cold, 54.4 ps at ff_hot_low and 125.7 ps at ss_hot_passives_low against 50 ps. At ss_cold the detector has not settled after 150 ns at 0.9 V, with its current still moving by the equivalent of 4.0 ns a reference period, at a DAC current of 9.8 µA (code 3). At ss_hot_passives_low its own null moves from +8.1 ps at 0.9 V to −84.4 ps at 0.4 V at 24.3 µA, so the drain equalisation does not hold it there. At ff_hot_low 31.6 ps of the error is the input skew between the replica and the divided path. On the drawn ring the bench gives 61.1 ps at ff_hot_low, 132.4 ps at ss_hot_passives_low and 111.1 ps at ff_cold_passives_high, with input skews of 38.0, 48.6 and −80.8 ps. This is open.
 
 Ring bench stops at ff_hot_low
-   The bench stopped at band 32 with 49 time points in a cycle against 50, because a group's first band, started from the operating point, ran faster than the band before it had after its switch, and the group's step is set from that band. This is open, for the ring bench.
+   The bench stopped at band 32 with 49 time points in a cycle against 50, because a group's first band, started from the operating point, ran faster than the band before it had after its switch, and the group's step is set from that band. On the drawn ring with the present vmid the bench runs through all 64 bands there. The step rule is unchanged, so this is open, for the ring bench.
 
 Detector bench stops at ff_cold_passives_high
-   The bench's injection run stopped at 4.6 ns with too many iterations without convergence, and the bench ended on a single ring crossing. This is open, for the detector bench.
+   The bench's injection run stopped at 4.6 ns with too many iterations without convergence, and the bench ended on a single ring crossing. On the drawn ring it runs there (111.1 ps, missed). This is open, for the detector bench.
+
+Detector bench without a band at ss_cold
+   On the drawn ring the detector bench stops at ss_cold, because it picks its band with Vctrl at half the supply, where the fastest band runs at 940 MHz and none lies within 4 % of 1200 MHz. The band search itself counts at vmid (0.58 V there). This is open, for the detector bench.

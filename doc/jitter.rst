@@ -16,9 +16,13 @@ The ring, outbuf and bias cell are built as in the analog top, with the tile's c
 replaced by its input capacitance from the standard cell library (7.4 fF) to save its devices. The
 ring runs free at the band and Vctrl that the model bench gives for 1.2 GHz.
 
-One transient at 200 steps a cycle gives both the ISF and the bias points. After 16 quiet cycles,
-24 triangular current kicks of 1 fC, 1/40 of a cycle wide and of alternating sign, are injected
-into ring_p, one every 2 1/24 cycles, so that their phases step across the cycle. The delay of
+A short quiet run of the lead-in at 50 steps a cycle first measures the ring's own period, in
+which the kicks are then placed. One transient at 200 steps a cycle gives both the ISF and the bias
+points. After 16 quiet cycles, 24 triangular current kicks of 1 fC, 1/40 of a cycle wide and of
+alternating sign, are injected into ring_p, one every 2 1/16 periods, so that their phases step
+over one and a half cycles. Kicks placed in the carrier's period instead swept only part of the
+cycle when the ring ran a few tenths of a percent off it, and the fit then ran wild in the gap, so
+a gap wider than half a period of the highest harmonic stops the budget. The delay of
 every later crossing of ring_p − ring_n against the quiet lead-in, extended at its own period, is
 fitted by
 
@@ -28,7 +32,7 @@ fitted by
    \qquad (1)
 
 where h(x) is the ISF of ring_p in s/C (time advance per unit charge, a Fourier series of five
-harmonics), x_k the kick's phase after the last rising crossing, d a piecewise-linear drift with a
+harmonics), x_k the kick's phase after the last rising crossing, d a cubic spline drift with a
 knot every 8 cycles and o an offset between rising and falling crossings. The kicks of both signs
 keep the drift, which comes from the bank's floating plates settling over microseconds, apart from
 the ISF's DC value. Crossings within 3/4 of a cycle after a kick are left out. The ISF of ring_n is
@@ -179,8 +183,8 @@ setting, a failed simulation or an unreadable output raises MeasureError.
 
 The runs cost 50 to 65 CPU seconds a corner on the loaded development machine, within the 1.5
 minutes that the budget may take of the model bench. The kicked transient (about 13,600 time
-points of about 200 devices) takes about two thirds of it, the pulse generator's two short
-transients about 10 seconds and the stage noise about 5.
+points of about 200 devices) takes about two thirds of it, the quiet period run about 2 seconds,
+the pulse generator's two short transients about 10 seconds and the stage noise about 5.
 
 Results
 -------
@@ -190,7 +194,8 @@ with typed loop settings. The ring was at the band and Vctrl that the shared tun
 1.2 GHz at the corner. The other settings were typed in: a lock range of 2.5 % of the output, a
 tracking bandwidth of 1.2 MHz, K_v of −0.3 of the output per volt, and C1 = 1 pF, Rz = 1 kΩ,
 R3 = 40 kΩ, C3 = 0.2 pF. The model bench replaces them with its own measurements at each corner.
-Every figure is an estimate.
+Every figure is an estimate. These runs placed the kicks in the carrier's period, with a
+piecewise-linear drift, before the period run and the spline drift replaced them.
 
 .. list-table::
    :header-rows: 1

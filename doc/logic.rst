@@ -312,6 +312,6 @@ The logic bench (benches/logic.py, bench logic) lints the RTL with ``verilator -
      - 0
      - logic_reset, at most 0
 
-The bench takes about 50 CPU seconds, most of it in Verilator's C++ build. Other parameter sets can be given on its command line, and each then gets its own figure (failures_model_ss_hot, for example). The planted fault tests/faults/logic_binary_count.patch carries the count across in binary. The bench then prints failures = 3: two table residuals are wrong and the crossing monitor finds the count jumping.
+The bench takes about 50 CPU seconds, most of it in Verilator's C++ build. Other parameter sets can be given on its command line, and each then gets its own figure (failures_model_ss_hot, for example). The bench logic_crossings runs it around the sets fitted at ss, 1.71 V, −40 °C and at ff, 1.89 V, 125 °C (tests/cases/model_ss_cold.params and model_ff_hot.params), where vmid lies nearest the ends of the tuning range, and the row logic_bench_crossings holds its failures to 0. The planted fault tests/faults/logic_binary_count.patch carries the count across in binary. The bench then prints failures = 3: two table residuals are wrong and the crossing monitor finds the count jumping.
 
 Yosys with the flow's ABC speed script maps the logic onto about 1,280 sky130_fd_sc_hd cells, 307 of them flip-flops (1,340 with BAND_BITS = 7). This synthesis was run outside the flow, with the typical library. OpenSTA on the same netlist mapped to the slow library (ss, 100 °C, 1.60 V), unplaced and unbuffered, with a 5 % derate, leaves 1.5 ns of setup slack on ref_clk at 10 ns and 3.4 ns on div_out at 7 ns. Its reset and watchdog nets still need the flow's buffering, and the routed figures are the flow's.

@@ -28,12 +28,14 @@ NOISE_START = 1e3
 NOISE_STOP = 1e8
 ANALYSIS = np.logspace(3, 8, 501)
 
-# ISF run, counted in ring cycles at the carrier
+# ISF run, counted in ring cycles at the carrier; the kicks are counted in the ring's own period
 STEPS_PER_CYCLE = 200
+PERIOD_STEPS_PER_CYCLE = 50
 SETTLE_CYCLES = 12
 REFERENCE_CYCLES = 4
 KICKS = 24
 KICK_SPACING = 2
+KICK_STEP = 1 / 16
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 1 / 40
 READ_AFTER = 0.75
@@ -167,7 +169,7 @@ def read_kicks(time, kicked, reference, kick_times, charges, read_after, harmoni
                drift_cycles=DRIFT_CYCLES):
     """ISF from the delays of a kicked waveform's crossings against an unkicked one.
 
-    Every crossing's delay is modelled as a slow drift of the run (piecewise linear, a knot every
+    Every crossing's delay is modelled as a slow drift of the run (a cubic spline, a knot every
     drift_cycles periods), an offset between rising and falling crossings, and the sum of the
     steps that the kicks before it left, each step being -charge * isf(phase). A kick's phase is
     read from the kicked waveform's last rising crossing before it. Crossings inside a kick's
@@ -175,6 +177,8 @@ def read_kicks(time, kicked, reference, kick_times, charges, read_after, harmoni
     """
     time, kicked = np.asarray(time, float), np.asarray(kicked, float)
     kick_times, charges = np.asarray(kick_times, float), np.asarray(charges, float)
+    if harmonics < 1:
+        raise MeasureError("the ISF needs one harmonic or more")
     if kick_times.shape != charges.shape or kick_times.size == 0 or np.any(np.diff(kick_times) <= 0):
         raise MeasureError("kick times must be given in order, one charge each")
     if np.all(charges > 0) or np.all(charges < 0):
@@ -187,6 +191,10 @@ def read_kicks(time, kicked, reference, kick_times, charges, read_after, harmoni
     if np.any(before < 0):
         raise MeasureError("a kick comes before the first rising crossing")
     phases = ((kick_times - rises[before]) / period) % 1.0
+    gap = largest_gap(phases)
+    if gap > 1 / (2 * harmonics):
+        raise MeasureError(f"the kick phases leave {gap:.3f} of a cycle unsampled, more than half a period of "
+                           f"harmonic {harmonics}: the ring runs at {1e-6 / period:.1f} MHz, off the kicks' schedule")
 
     times, rows, delay = [], [], []
     for direction, crossings in (("rise", rises), ("fall", falls)):
@@ -200,8 +208,8 @@ def read_kicks(time, kicked, reference, kick_times, charges, read_after, harmoni
             delay.append(crossing - (first + np.rint((crossing - first) / period) * period))
     times, delay = np.array(times), np.array(delay)
     after = np.array([row[1] for row in rows], float)
-    knots = np.linspace(times.min(), times.max(), max(2, int(np.ceil(np.ptp(times) / (drift_cycles * period))) + 1))
-    if times.size < 2 * harmonics + knots.size + 8 or np.any(after.sum(axis=0) == 0):
+    drift = drift_basis(times, drift_cycles * period)
+    if times.size < 2 * harmonics + drift.shape[1] + 8 or np.any(after.sum(axis=0) == 0):
         raise MeasureError(f"{times.size} crossings, too few to read {kick_times.size} kicks")
 
     scale = np.max(np.abs(charges))
@@ -209,8 +217,7 @@ def read_kicks(time, kicked, reference, kick_times, charges, read_after, harmoni
     columns = [weights.sum(axis=1)]
     for n in range(1, harmonics + 1):
         columns += [weights @ np.cos(2 * np.pi * n * phases), weights @ np.sin(2 * np.pi * n * phases)]
-    spacing = knots[1] - knots[0]
-    columns += [np.maximum(0.0, 1 - np.abs(times - knot) / spacing) for knot in knots]
+    columns += list(drift.T)
     columns.append(np.array([row[0] for row in rows], float))
     matrix = np.column_stack(columns)
     solution, _, rank, _ = np.linalg.lstsq(matrix, delay, rcond=None)
@@ -221,6 +228,31 @@ def read_kicks(time, kicked, reference, kick_times, charges, read_after, harmoni
     cosines = np.concatenate([[solution[0]], solution[1:2 * harmonics + 1:2]])
     sines = np.concatenate([[0.0], solution[2:2 * harmonics + 1:2]])
     return Isf(cosines, sines, residual), phases
+
+
+def drift_basis(times, spacing):
+    """Uniform cubic B-splines over the span of times, a knot about every spacing, one column each.
+
+    A piecewise-linear drift leaves a settling ring's curvature in the delays, some tenths of a
+    picosecond between knots, and the fit reads part of it as ISF; a cubic spline follows it.
+    """
+    times = np.asarray(times, float)
+    if times.size < 2 or not spacing > 0 or np.ptp(times) <= 0:
+        raise MeasureError("a drift needs two distinct times and a positive knot spacing")
+    intervals = max(1, int(np.ceil(np.ptp(times) / spacing)))
+    step = np.ptp(times) / intervals
+    centres = times.min() + step * np.arange(-1, intervals + 2)
+    distance = np.abs(times[:, None] - centres[None, :]) / step
+    return np.where(distance < 1, (4 - 6 * distance ** 2 + 3 * distance ** 3) / 6,
+                    np.where(distance < 2, (2 - distance) ** 3 / 6, 0.0))
+
+
+def largest_gap(phases):
+    """Widest stretch of the cycle, as a fraction, that holds none of the phases."""
+    ordered = np.sort(np.asarray(phases, float) % 1.0)
+    if ordered.size == 0:
+        raise MeasureError("no phases")
+    return float(np.max(np.diff(np.concatenate([ordered, [ordered[0] + 1]]))))
 
 
 class Isf:
@@ -388,10 +420,13 @@ def ring_body(output, setting):
 
 
 def kick_schedule(period):
-    """Kick centres and charges: phases step by 1/KICKS of a cycle and signs alternate."""
+    """Kick centres and charges for a ring of the given period: phases step by KICK_STEP of a
+    cycle, 1.5 cycles over the kicks, and signs alternate."""
+    if not period > 0:
+        raise MeasureError(f"ring period {period:g} s")
     first = (SETTLE_CYCLES + REFERENCE_CYCLES) * period
     index = np.arange(KICKS)
-    centres = first + index * (KICK_SPACING + 1 / KICKS) * period
+    centres = first + index * (KICK_SPACING + KICK_STEP) * period
     charges = KICK_CHARGE * np.where(index % 2 == 0, 1.0, -1.0)
     return centres, charges
 
@@ -400,7 +435,7 @@ def kick_source(centres, charges, width):
     points = ["0 0"]
     for centre, charge in zip(centres, charges):
         peak = 2 * charge / width
-        points += [f"{centre - width / 2:.6e} 0", f"{centre:.6e} {peak:.6e}", f"{centre + width / 2:.6e} 0"]
+        points += [f"{centre - width / 2:.9e} 0", f"{centre:.9e} {peak:.6e}", f"{centre + width / 2:.9e} 0"]
     return f"ikick 0 ring_p pwl({' '.join(points)})"
 
 
@@ -408,14 +443,50 @@ def noise_sweep(summary=True):
     return f"dec {NOISE_DECADE_POINTS} {NOISE_START:g} {NOISE_STOP:g}" + (" 1" if summary else "")
 
 
-def isf_run(header, netlist, setting, where):
+def quiet_period(time, positive, negative):
+    """Period of the ring's differential rising crossings over the lead-in's reference cycles."""
+    nominal = 1 / (CARRIER * 1e6)
+    time, positive, negative = (np.asarray(values, float) for values in (time, positive, negative))
+    if not time.shape == positive.shape == negative.shape:
+        raise MeasureError("the ring's two sides and time differ in length")
+    difference = positive - negative
+    quiet = (time > SETTLE_CYCLES * nominal) & (time < (SETTLE_CYCLES + REFERENCE_CYCLES) * nominal)
+    if time.size == 0 or time[-1] < (SETTLE_CYCLES + REFERENCE_CYCLES) * nominal * (1 - 1e-6):
+        raise MeasureError("the quiet run ends before its reference cycles")
+    return reference_train(time[quiet], difference[quiet])["rise"][1]
+
+
+def period_run(header, netlist, setting, where):
+    """The ring's period over the lead-in of the kicked run, from a quiet run of that lead-in alone.
+
+    The kicks are scheduled in this period: a ring some tenths of a percent off the carrier,
+    scheduled in the carrier's period, sweeps only part of the cycle with its kicks, and the
+    fitted harmonics then swing without bound over the phases that no kick sampled.
+    """
+    where = Path(where)
+    nominal = 1 / (CARRIER * 1e6)
+    stop = (SETTLE_CYCLES + REFERENCE_CYCLES + 1) * nominal
+    step = nominal / PERIOD_STEPS_PER_CYCLE
+    body = ring_body(CARRIER, setting)
+    body += [".option sparse", ".control", "save v(ring_p) v(ring_n)", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+             "wrdata period.txt v(ring_p) v(ring_n)", ".endc"]
+    ngspice.run(deck("ring free-running over the lead-in of the kicked run", header, netlist, body), where, "period")
+    return read_period(where / "period.txt")
+
+
+def read_period(path):
+    time, signals = edges.load(path, ["p", "n"])
+    return quiet_period(time, signals["p"], signals["n"])
+
+
+def isf_run(header, netlist, setting, where, ring_period):
     """One transient of the free-running ring with charge kicks into ring_p after a quiet lead-in,
-    then the bias line's noise at the ring's operating point."""
+    then the bias line's noise at the ring's operating point. The kicks follow ring_period."""
     where = Path(where)
     period = 1 / (CARRIER * 1e6)
-    centres, charges = kick_schedule(period)
+    centres, charges = kick_schedule(ring_period)
     width = KICK_WIDTH * period
-    stop = centres[-1] + (KICK_SPACING + 1) * period
+    stop = centres[-1] + (KICK_SPACING + 1) * ring_period
     step = period / STEPS_PER_CYCLE
     body = ring_body(CARRIER, setting) + ["* charge kicks", kick_source(centres, charges, width)]
     saved = "v(ring_p) v(ring_n) v(xring.b_p) v(xring.b_n) v(nbias_ring)"
@@ -432,15 +503,15 @@ def isf_run(header, netlist, setting, where):
 
 
 def read_isf(time, signals, centres, charges, width):
-    """ISF of ring_p from the kicked run, and the phase reference of its unkicked lead-in."""
+    """ISF of ring_p from the kicked run, the phase reference of its unkicked lead-in and the kicks' phases."""
     period = 1 / (CARRIER * 1e6)
     difference = signals["p"] - signals["n"]
     quiet = (time > SETTLE_CYCLES * period) & (time < centres[0] - width)
     reference = reference_train(time[quiet], difference[quiet])
     settled = time > SETTLE_CYCLES * period
-    isf, _ = read_kicks(time[settled], difference[settled], reference, centres, charges,
-                        width / 2 + READ_AFTER * period)
-    return isf, reference
+    isf, phases = read_kicks(time[settled], difference[settled], reference, centres, charges,
+                             width / 2 + READ_AFTER * period)
+    return isf, reference, phases
 
 
 def bias_points(time, signals, first, period, count=BIAS_POINTS):
@@ -721,6 +792,12 @@ def shaped(frequency, ring, setting, filter_values, temperature_c, pulse_sigma, 
             "pulse_bias": pulse_bias * lowpass(frequency, setting["lock_range"])}
 
 
+def off_carrier(period, setting):
+    if abs(period * CARRIER * 1e6 - 1) > FREQUENCY_TOLERANCE:
+        raise MeasureError(f"the ring free-runs at {1e-6 / period:.1f} MHz at the {CARRIER} MHz setting "
+                           f"(band {setting['band']:.0f}, Vctrl {setting['vctrl']:.3f} V)")
+
+
 def budget(header, netlist, corner, settings, folder):
     """Random jitter at every ratio, free-running and locked, with tables of phase noise by source.
 
@@ -740,14 +817,15 @@ def budget(header, netlist, corner, settings, folder):
     def progress(text):
         print(f"jitter budget at {corner}: {text}", file=sys.stderr, flush=True)
 
+    progress(f"ring period over the lead-in, {CARRIER} MHz setting")
+    ring_period = period_run(header, netlist, ratios[CARRIER], folder / "period")
+    off_carrier(ring_period, ratios[CARRIER])
     progress(f"ring kicked {KICKS} times, {CARRIER} MHz setting")
-    run, (bias_frequency, bias_line) = isf_run(header, netlist, ratios[CARRIER], folder / "isf")
+    run, (bias_frequency, bias_line) = isf_run(header, netlist, ratios[CARRIER], folder / "isf", ring_period)
     time, signals, centres, charges, width = run
-    isf, reference = read_isf(*run)
+    isf, reference, kick_phases = read_isf(*run)
     first, period = reference["rise"]
-    if abs(period * CARRIER * 1e6 - 1) > FREQUENCY_TOLERANCE:
-        raise MeasureError(f"the ring free-runs at {1e-6 / period:.1f} MHz at the {CARRIER} MHz setting "
-                           f"(band {ratios[CARRIER]['band']:.0f}, Vctrl {ratios[CARRIER]['vctrl']:.3f} V)")
+    off_carrier(period, ratios[CARRIER])
     first += (math.floor((centres[0] - width - first) / period) - 1) * period
     phases, ports = bias_points(time, signals, first, period)
 
@@ -770,7 +848,8 @@ def budget(header, netlist, corner, settings, folder):
         pulse_bias = pulse_sensitivity ** 2 * loglog(*pulse_bias_line, ANALYSIS)
 
     result = {"estimate": ESTIMATE, "corner": corner, "isf_rms": isf.rms, "isf_dc": isf.dc,
-              "isf_residual": isf.residual, "period": period, "pulse_sigma": pulse_sigma,
+              "isf_residual": isf.residual, "isf_phase_gap": largest_gap(kick_phases), "period": period,
+              "pulse_sigma": pulse_sigma,
               "pulse_sensitivity": pulse_sensitivity,
               "free_ps": {}, "locked_ps": {}, "sources_ps": {}}
     for output in RATIOS:
@@ -821,7 +900,9 @@ def write_devices(path, frequency, devices, corner):
 def write_summary(path, result, isf, pulse_rows):
     lines = [f"# random jitter 10 kHz to 50 MHz, corner {result['corner']}, schematic; {ESTIMATE}",
              f"isf_rms_ps_per_fc = {isf.rms * 1e-3:.4f}", f"isf_dc_ps_per_fc = {isf.dc * 1e-3:.4f}",
-             f"isf_fit_residual_ps = {isf.residual * 1e12:.4f}", f"pulse_centre_jitter_ps = {result['pulse_sigma'] * 1e12:.4f}",
+             f"isf_fit_residual_ps = {isf.residual * 1e12:.4f}", f"isf_phase_gap_cycles = {result['isf_phase_gap']:.4f}",
+             f"ring_period_ps = {result['period'] * 1e12:.3f}",
+             f"pulse_centre_jitter_ps = {result['pulse_sigma'] * 1e12:.4f}",
              f"pulse_centre_ps_per_v_nbias_inj = {result['pulse_sensitivity'] * 1e12:.3f}",
              f"phase_noise_free_1mhz_dbc = {result['free_1mhz_dbc']:.2f}",
              f"phase_noise_locked_1mhz_dbc = {result['locked_1mhz_dbc']:.2f}"]

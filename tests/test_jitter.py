@@ -1,6 +1,8 @@
 import math
 import sys
+import tempfile
 import unittest
+from pathlib import Path
 
 import numpy as np
 
@@ -80,32 +82,91 @@ class Shaping(unittest.TestCase):
 
 class ImpulseSensitivity(unittest.TestCase):
     period = 1 / CARRIER
+    known = staticmethod(lambda phase: 1e3 * (0.2 + np.cos(2 * np.pi * phase) - 0.5 * np.sin(4 * np.pi * phase)))
 
-    def pair(self, isf, drift=0.0):
-        """A sine and its copy delayed by every kick's step, -charge * isf(phase), plus a slow drift."""
-        kicks = (16 + np.arange(32) * (2 + 1 / 32)) * self.period
-        charges = 1e-15 * np.where(np.arange(32) % 2 == 0, 1.0, -1.0)
-        time = np.arange(0, kicks[-1] + 3 * self.period, self.period / 200)
-        delay = drift * (time / time[-1]) ** 2
+    def pair(self, isf, drift=0.0, schedule=None, ring=None):
+        """A sine of period ring and its copy delayed by a slow drift and by every kick's step,
+        -charge * isf(phase), where the phase is the delayed sine's at the kick."""
+        ring = ring or self.period
+        if schedule is None:
+            kicks = (16 + np.arange(32) * (2 + 1 / 32)) * self.period
+            charges = 1e-15 * np.where(np.arange(32) % 2 == 0, 1.0, -1.0)
+        else:
+            kicks, charges = schedule
+        time = np.arange(0, kicks[-1] + 3 * ring, ring / 200)
+        slow = lambda at: drift * (at / time[-1]) ** 2
+        delay, steps = slow(time), 0.0
         for kick, charge in zip(kicks, charges):
-            delay = delay + np.where(time > kick, -charge * isf((kick / self.period) % 1), 0.0)
-        unkicked = np.sin(2 * np.pi * time / self.period)
-        kicked = np.sin(2 * np.pi * (time - delay) / self.period)
+            step = -charge * isf(((kick - slow(kick) - steps) / ring) % 1)
+            steps += step
+            delay = delay + np.where(time > kick, step, 0.0)
+        unkicked = np.sin(2 * np.pi * time / ring)
+        kicked = np.sin(2 * np.pi * (time - delay) / ring)
         quiet = time < kicks[0]
         reference = jitter.reference_train(time[quiet], unkicked[quiet])
-        return jitter.read_kicks(time, kicked, reference, kicks, charges, 0.5 * self.period)[0]
+        return jitter.read_kicks(time, kicked, reference, kicks, charges, 0.5 * self.period)
 
     def test_known_function_and_sign(self):
-        known = lambda phase: 1e3 * (0.2 + np.cos(2 * np.pi * phase) - 0.5 * np.sin(4 * np.pi * phase))
-        isf = self.pair(known, drift=3e-12)
+        isf, _ = self.pair(self.known, drift=3e-12)
         self.assertAlmostEqual(isf.dc / 1e3, 0.2, delta=0.02)
         self.assertAlmostEqual(isf.cosines[1] / 1e3, 1.0, delta=0.02)
         self.assertAlmostEqual(isf.sines[2] / 1e3, -0.5, delta=0.02)
 
     def test_advance_is_positive(self):
-        isf = self.pair(lambda phase: np.full(np.shape(phase), 1e3))
+        isf, _ = self.pair(lambda phase: np.full(np.shape(phase), 1e3))
         self.assertAlmostEqual(isf.dc / 1e3, 1.0, places=3)
         self.assertAlmostEqual(isf.rms / 1e3, 1.0, places=3)
+
+    def test_slow_ring_kicked_in_its_own_period(self):
+        # 0.5 % below the carrier, slowing by a further 0.4 % over the kicks, as band 0 at ss_hot
+        ring = 1.005 * self.period
+        isf, phases = self.pair(self.known, drift=100e-12, schedule=jitter.kick_schedule(ring), ring=ring)
+        self.assertLess(jitter.largest_gap(phases), 0.07)
+        self.assertAlmostEqual(isf.dc / 1e3, 0.2, delta=0.01)
+        self.assertAlmostEqual(isf.cosines[1] / 1e3, 1.0, delta=0.01)
+        self.assertAlmostEqual(isf.sines[2] / 1e3, -0.5, delta=0.01)
+        self.assertAlmostEqual(isf.rms / 1e3, math.sqrt(0.04 + 0.5 + 0.125), delta=0.01)
+
+    def test_slow_ring_kicked_in_the_carrier_period_fails(self):
+        # kicks every 2 1/24 carrier periods sweep 0.6 of this ring's cycle
+        ring = 1.005 * self.period
+        index = np.arange(jitter.KICKS)
+        schedule = (16 + index * (2 + 1 / 24)) * self.period, 1e-15 * np.where(index % 2 == 0, 1.0, -1.0)
+        with self.assertRaises(MeasureError):
+            self.pair(self.known, drift=100e-12, schedule=schedule, ring=ring)
+
+    def test_schedule_in_the_ring_period(self):
+        ring = 1.005 * self.period
+        centres, charges = jitter.kick_schedule(ring)
+        phases = (centres / ring) % 1
+        self.assertTrue(np.allclose(np.diff(phases) % 1, jitter.KICK_STEP))
+        self.assertAlmostEqual(centres[0] / ring, jitter.SETTLE_CYCLES + jitter.REFERENCE_CYCLES)
+        for drift in (0.99, 1.01):
+            self.assertLessEqual(jitter.largest_gap((centres / (drift * ring)) % 1), 1 / (2 * jitter.HARMONICS))
+        for period in (0.0, -ring, float("nan")):
+            with self.assertRaises(MeasureError):
+                jitter.kick_schedule(period)
+
+    def test_drift_basis_follows_a_cubic(self):
+        times = np.linspace(3e-9, 50e-9, 400)
+        basis = jitter.drift_basis(times, 8 * self.period)
+        self.assertEqual(basis.shape, (400, int(np.ceil(47e-9 / (8 * self.period))) + 3))
+        self.assertTrue(np.allclose(basis.sum(axis=1), 1.0))
+        curve = 1e-12 * (2 + 5 * (times / 50e-9) ** 2 - 3 * (times / 50e-9) ** 3)
+        fitted = basis @ np.linalg.lstsq(basis, curve, rcond=None)[0]
+        self.assertLess(np.max(np.abs(fitted - curve)), 1e-18)
+        for bad in (times[:1], np.full(5, 1e-9)):
+            with self.assertRaises(MeasureError):
+                jitter.drift_basis(bad, 8 * self.period)
+        with self.assertRaises(MeasureError):
+            jitter.drift_basis(times, 0.0)
+
+    def test_largest_gap(self):
+        self.assertAlmostEqual(jitter.largest_gap([0.1, 0.2, 0.9]), 0.7)
+        self.assertAlmostEqual(jitter.largest_gap([0.95, 1.05]), 0.9)
+        self.assertAlmostEqual(jitter.largest_gap([0.3]), 1.0)
+        with self.assertRaises(MeasureError):
+            jitter.largest_gap([])
 
     def test_kicks_of_one_sign_fail(self):
         time = np.arange(0, 40 * self.period, self.period / 200)
@@ -114,6 +175,32 @@ class ImpulseSensitivity(unittest.TestCase):
         kicks = (16 + np.arange(8) * 2) * self.period
         with self.assertRaises(MeasureError):
             jitter.read_kicks(time, wave, reference, kicks, np.full(8, 1e-15), 0.5 * self.period)
+
+    def lead_in(self, ring, cycles):
+        time = np.arange(0, cycles * self.period, ring / 50)
+        return time, 0.9 + 0.3 * np.sin(2 * np.pi * time / ring), 0.9 - 0.3 * np.sin(2 * np.pi * time / ring)
+
+    def test_lead_in_period(self):
+        ring = 1.005 * self.period
+        self.assertAlmostEqual(jitter.quiet_period(*self.lead_in(ring, 17)) / ring, 1.0, places=5)
+        with tempfile.TemporaryDirectory() as folder:
+            time, positive, negative = self.lead_in(ring, 17)
+            path = Path(folder) / "period.txt"
+            np.savetxt(path, np.column_stack([time, positive, time, negative]))
+            self.assertAlmostEqual(jitter.read_period(path) / ring, 1.0, places=5)
+
+    def test_lead_in_short_flat_or_garbled_fails(self):
+        ring = 1.005 * self.period
+        with self.assertRaises(MeasureError):
+            jitter.quiet_period(*self.lead_in(ring, 14))
+        time, positive, _ = self.lead_in(ring, 17)
+        with self.assertRaises(MeasureError):
+            jitter.quiet_period(time, np.full(time.size, 0.9), np.full(time.size, 0.9))
+        with self.assertRaises(MeasureError):
+            jitter.quiet_period(time, positive, positive[:-1])
+        for name in ("jitter_garbled_raw.txt", "no_such_file.txt"):
+            with self.assertRaises(MeasureError):
+                jitter.read_period(CASES / name)
 
     def test_half_period_shift(self):
         isf = jitter.Isf([0.1, 1.0, 0.3], [0.0, 0.5, -0.2], 0.0)

@@ -111,7 +111,8 @@ On a new machine:
 | `make model-extremes` | the model calibrated at one temperature and supply extreme and run at the other | doc/model.rst |
 | `make pulsegen-sweep` | pulse centres against reference duty and level at each corner | doc/pulsegen_sweep.rst |
 | `make crossings` | each block's shortest bench at the corner crossings | doc/crossings.rst |
-| `make model-params` | the model's parameter sets in tests/cases/, from the model bench at each corner | tests/cases/model_*.params |
+| `make model-params` | the model's parameter sets in tests/cases/, from the model bench at each corner and at the two crossings of the vmid rows | tests/cases/model_*.params |
+| `make vmid-crossings` | the vmid bench at both supply ends and both temperature ends of every process corner, passives with and against the transistors | doc/crossings.rst |
 | `make plots`, `make phase-noise` | doc/lock_1200.png and doc/phase_noise_1200.png | doc/ |
 | `make layout-plot` | doc/ring_layout.png from the built GDS | doc/ |
 | `make tuning-plot` | every eighth band's tuning curve at every corner, doc/tuning_curves.png | doc/ |
