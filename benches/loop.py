@@ -39,6 +39,11 @@ TUNE_TOLERANCE = 5e-4
 # run hunts by tens of picoseconds
 SETTLE_STEP = 20e-12
 
+# run 2 starts the detector's working-point integrator from run 1's level, so run 1 is settled only
+# once that level also rests (volts from one check to the next): after a code step it moves for
+# about a microsecond, and run 2 would drift with it
+DETECTOR_REST = 4e-3
+
 FULL = os.environ.get("LOOP_FULL") == "1"
 FULL_RELEASE = 200e-9
 DRIFT = 2e-12
@@ -112,6 +117,7 @@ def settling(output, tuned, centre, where):
     pulses = FIRST + centre["pulse_delay"] + np.arange(int(LIMIT * 2 * REFERENCE) + 4) / (2 * REFERENCE)
     state = None
     phases = []
+    integrator = None
     with ngspice.Session(blocks.deck(f"settling at {output} MHz, behavioural oscillator", body, [STANDIN]), where,
                          "settling") as session:
         session.command(*cosim.commands(), f"stop when time > {HOLD_CONTROLS:.6e}",
@@ -124,14 +130,20 @@ def settling(output, tuned, centre, where):
             found = session.measures([f"meas tran phase{k} find v(phase) at={time:.12g}"
                                       for k, time in enumerate(fresh, len(phases))])
             phases += [found[f"phase{k}"] for k in range(len(phases), len(phases) + fresh.size)]
-            vctrl = session.measures([f"meas tran vctrl_mean avg v(vctrl) from={now - SPAN:.12g} to={now:.12g}"])["vctrl_mean"]
+            means = session.measures([f"meas tran vctrl_mean avg v(vctrl) from={now - SPAN:.12g} to={now:.12g}",
+                                      f"meas tran integrator_mean avg v({blocks.DETECTOR_STATE}) from={now - SPAN:.12g} "
+                                      f"to={now:.12g}"])
+            vctrl, previous, integrator = means["vctrl_mean"], integrator, means["integrator_mean"]
             centres = pulses[:len(phases)]
             offsets = -loopmeas.fold(np.array(phases)) * period
             ready, _ = loopmeas.settled(centres, offsets, 0.0, period, RELEASE, SPAN, TOLERANCE, LEAST)
+            resting = previous is not None and abs(integrator - previous) < DETECTOR_REST
+            ready = ready and resting
             slipped = loopmeas.slips(centres, offsets, period, RELEASE)
             error = float(np.mean(offsets[centres >= now - SPAN]))
             log(f"{output} MHz run 1 check at {now * 1e9:.0f} ns: offset {error * 1e12:+.2f} ps, "
-                f"vctrl {vctrl:.4f} V, {slipped} slips after release, {'settled' if ready else 'settling'}")
+                f"vctrl {vctrl:.4f} V, detector integrator {integrator:.4f} V, {slipped} slips after release, "
+                f"{'settled' if ready else 'settling'}")
             if ready or now >= LIMIT or slipped >= SLIP_LIMIT:
                 # run 2 releases the loop state at the mid-point of a detector phase, where the
                 # 200 MHz ripple passes its mean, so the state is taken as the mean of the last period
@@ -362,7 +374,8 @@ def measure(output):
         log(f"{output} MHz run 2: offset {run2['error'] * 1e12:+.2f} ps, drift {run2['drift'] * 1e12:+.2f} ps, "
             f"worst {run2['worst'] * 1e12:.1f} ps; div_out {run2['count']['frequency'] / 1e6:.4f} MHz, slip "
             f"{'high' if run2['count']['slip'] else 'low'}; offset moving at most {run2['sign']['largest'] * 1e12:.2f} and "
-            f"last {run2['sign']['last'] * 1e12:.2f} ps a period ({'right' if run2['sign']['right'] else 'wrong'} sign); "
+            f"last {run2['sign']['last'] * 1e12:.2f} ps a period, {'in one direction' if run2['sign']['one_way'] else 'both ways'} "
+            f"over the second half ({'right' if run2['sign']['right'] else 'wrong'} sign); "
             "period means " + ", ".join(f"{value * 1e12:+.1f}" for value in run2["sign"]["means"]) + " ps"
             + ("; sidebands at 100 and 200 MHz {:.1f} and {:.1f} dBc".format(*run2["sidebands"]) if "sidebands" in run2 else ""))
         log(f"{output} MHz run 2 logic: {locked_text(run2['logic'])}")

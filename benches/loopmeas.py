@@ -343,8 +343,9 @@ def correction(centres, offsets, centred, period, first, frequency, periods, noi
 
     The offsets (from the centred point) are averaged over each reference period in periods,
     counted from first. A loop of the right sign brings the offset to rest: its last change a
-    period is under 0.8 of the largest one in the window, or none exceeds noise. One of the wrong
-    sign moves it away ever faster, so that its last change is the largest.
+    period is under 0.8 of the largest one in the window, or none exceeds noise, or the changes
+    of the window's second half do not all go one way. One of the wrong sign moves it away ever
+    faster and in one direction, so that its last change is the largest.
     """
     centres, offsets = finite(centres, offsets)
     periods = list(periods)
@@ -358,8 +359,9 @@ def correction(centres, offsets, centred, period, first, frequency, periods, noi
         means.append(float(np.mean(edges.wrap(offsets[keep] - centred, period))))
     rates = np.diff(means)
     largest, last = float(np.max(np.abs(rates))), float(abs(rates[-1]))
-    right = largest <= noise or last < 0.8 * largest
-    return dict(largest=largest, last=last, means=means, right=bool(right))
+    one_way = bool(np.all(np.sign(rates[len(rates) // 2:]) == np.sign(rates[-1])))
+    right = largest <= noise or last < 0.8 * largest or not one_way
+    return dict(largest=largest, last=last, one_way=one_way, means=means, right=bool(right))
 
 
 def locked(settled, count, sign, worst, period):

@@ -206,15 +206,19 @@ def vmid_only():
         vmid = start(session)
         results = all_bands(session, where, (vmid,))
         session.command("rusage all")
-    middle = np.array([results[band][0][0] for band in range(BANDS)])
+    vmid_figures(where, vmid, np.array([results[band][0][0] for band in range(BANDS)]))
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"CPU seconds of the ngspice runs: {used.ru_utime + used.ru_stime:.1f}", file=sys.stderr)
+
+
+def vmid_figures(where, vmid, middle):
+    """The bands at vmid, written to vmid.txt, and their figures."""
     np.savetxt(where / "vmid.txt", np.column_stack([np.arange(BANDS), middle]), fmt=["%d", "%.6e"],
                header=f"band  f(vctrl {vmid:.4f})")
     print(f"uncovered_vmid_outputs = {len(tuning.unreached(middle, TARGETS, VMID_TOLERANCE))}")
     print(f"vmid_v = {vmid:.4f}")
     print(f"f_slowest_vmid_mhz = {middle.min() / 1e6:.1f}")
     print(f"f_fastest_vmid_mhz = {middle.max() / 1e6:.1f}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"CPU seconds of the ngspice runs: {used.ru_utime + used.ru_stime:.1f}", file=sys.stderr)
 
 
 def main():
@@ -234,14 +238,12 @@ def main():
 
     table = np.column_stack([np.arange(BANDS), low, high])
     np.savetxt(where / "bands.txt", table, fmt=["%d", "%.6e", "%.6e"], header="band  f(vctrl 0.4)  f(vctrl 1.4)")
-    np.savetxt(where / "vmid.txt", np.column_stack([np.arange(BANDS), middle]), fmt=["%d", "%.6e"],
-               header=f"band  f(vctrl {vmid:.4f})")
     low, high = tuning.load(where / "bands.txt")
 
     print(f"uncovered_outputs = {len(tuning.uncovered(low, high, TARGETS))}")
     for overlap in tuning.overlaps_pct(low, high):
         print(f"overlap_pct = {overlap:.2f}")
-    print(f"uncovered_vmid_outputs = {len(tuning.unreached(middle, TARGETS, VMID_TOLERANCE))}")
+    vmid_figures(where, vmid, middle)
     steps = np.concatenate([tuning.steps_pct(low, high).ravel(), tuning.steps_pct(middle, middle)[0]])
     print(f"step_max_pct = {steps.max():.3f}")
     print(f"step_1200_pct = {tuning.step_near(middle, 1.2e9, NEAR_1200):.3f}")
@@ -254,9 +256,6 @@ def main():
     print(f"f_1200_vmid_mhz = {nominal / 1e6:.2f}")
 
     figures = [results[band][1] for band in range(BANDS)]
-    print(f"vmid_v = {vmid:.4f}")
-    print(f"f_slowest_vmid_mhz = {middle.min() / 1e6:.1f}")
-    print(f"f_fastest_vmid_mhz = {middle.max() / 1e6:.1f}")
     print(f"f_low_mhz = {min(low.min(), high.min()) / 1e6:.1f}")
     print(f"f_high_mhz = {max(low.max(), high.max()) / 1e6:.1f}")
     print(f"common_mode_min_v = {min(figure['common_mode'] for figure in figures):.3f}")

@@ -509,11 +509,26 @@ Full run without its reference
 Divided delay read from single edges at 600 MHz
    The divided path's delay, which times the stand-in's div_out in run 1, is read from one rising and one falling edge. At 600 MHz, with the step limit of 41.7 ps, it moves from edge to edge by up to 8 ps (592.6 to 600.5 ps over nine edges, tt, schematic), and with half that step by 2.4 ps (594.6 to 597.0 ps). A tuned Vctrl 0.3 mV higher, well inside the tuning tolerance, read the rising edge as 592.8 ps against 600.2 ps, and run 1 then settled at −0.34 ps against −2.76 ps and phase_error_ps at 600 MHz came out at 2.98 ps against 1.12 ps (1200 MHz: 1.48 against 1.28 ps, spur −34.6 against −34.2 dBc). The static phase error at 600 MHz is therefore good to about 2 ps. A mean over several edges, or a finer step in the divided run, would narrow it at some cost in CPU and would move the figures. This is open.
 
+Pull fitted from noise at 600 MHz
+   With vmid set by the PMOS multiplier, the centring run at 600 MHz, tt, started 2.4 ps from its centred point, because its pulses are placed 70 ps ahead of the free-running crossing and the centred point lay 43 ps behind it. Its errors stayed within 3.2 ps, and the fit gave a pull of 1.106 a pulse (a lock range of 35 MHz, against 12 to 21 MHz at the other runs). Run 1's stand-in pulled too hard and run 2 stood at −69.3 ps. A centring run whose first error is under 20 ps now runs again with twice the lead, which gave a pull of 0.395 from a start 58.4 ps off.
+
+Run 2 started from a moving detector
+   At 600 MHz, tt, run 1 was judged settled 540 ns after the detector's code step, while the detector's working-point integrator still moved (1.117 V, on its way to about 1.5 V in a detector-alone step at ss_hot). Run 2 starts the integrator from run 1's level, so its offset drifted by 16.7 ps across its window, from −37.1 to −22.9 ps, and the correction was judged of the wrong sign because its last change was 0.9 of its largest. Run 1 is now settled only once the integrator's mean also moves less than 4 mV from one check to the next.
+
+Resting loop judged of the wrong sign
+   At 600 MHz, ff_cold, run 2's period means lay within 1.7 ps of −12.5 ps (−12.0, −12.4, −13.8, −11.3, −10.9, −13.0, −12.0, −14.3 ps), but the last change (2.35 ps) was 0.93 of the largest and above the 2 ps of noise, so the correction was judged of the wrong sign and the run counted as unlocked. One noisy change decided it. A loop of the wrong sign moves the offset away in one direction, so the correction is now judged wrong only when, besides, every change of the window's second half goes the same way as the last.
+
 Loop bench over its CPU share in the two-run form
    Run 2 alone takes 317 CPU seconds at tt and 492 at ff_cold (both ratios, load average 6 to 7), and run 1 another 96 and 71, against a share of 480 a corner. The whole bench took 11.9 CPU minutes at tt and 15.5 at ff_cold. Tune trials read over 6 cycles in place of 10, and the centred run checked first after 8 pulses at 1200 MHz, cut 13 ns from the 1200 MHz tuning deck and 27 ns from the 600 MHz one, but the CPU stayed within the machine's noise (11.92 against 11.87 minutes at tt) because the centred run still needed 10 pulses, and the figures moved as described above, so both were withdrawn. Shorter band trials were not tried, because with the ring still drifting 6 ns after a switch a read of 3 cycles in place of 5 would move each band's reading by an estimated 1.5 MHz, where bands 9 and 10 lie 22.0 and 26.1 MHz from 1200 MHz (tt). About a fifth of run 2's time points come before its first edge. Its trim needs them, because a fresh ring is still starting there (the tuning deck's free run at 1200 MHz, tt, runs at 1171 MHz over its first 4 ns and at 1202.6 MHz from 16 ns). On this machine the share cannot be met at ff_cold while run 2 is ten reference periods of this top. This is open.
 
 Vctrl kicked by the detector's code step
    With the logic driving run 1, the detector code steps from 3 to the ratio's code together with the strength step, 160 ns after the release. At 600 MHz Vctrl stood at 0.8979 V before the step and rose to 0.9380 V within 48 ns after it (tt, schematic detector and filter, behavioural oscillator). At −371 MHz/V that is 14.9 MHz against a lock range of 9.4 MHz, so the ring slipped one cycle, and run 1 settled at 1100 ns against 500 ns with the bench's fixed code 0. At ss_hot Vctrl rose by 59 mV (23 MHz against 11.4), the ring slipped three cycles and run 1 settled at 1500 ns against 700 ns. At ff_cold it rose by 36 mV (16 MHz against 11.5), the offset swung to ±175 ps without a slip and run 1 settled at 900 ns against 400 ns. The longer runs add 0.8 to 1.4 CPU minutes to the bench at each corner. The stand-in has the lock range of the nominal strength throughout, as the product has after the step, so the product would slip as well. At 1200 MHz the code stays at 3 and run 1 is unchanged. The detector's output is disturbed when its code changes, and the cause inside the detector was not examined. Every acquisition and ratio change at 600, 800 and 1000 MHz passes through this step, and the model has no such transient, so settle_error_ps does not see it. Stepping the code while the loop is held open for the detector to settle, or a DAC whose code change leaves the detector's working point, would avoid it. This is open.
+
+Code step moved to the band load
+   With the detector taking the ratio's code at LOAD, while the loop is open, the 600 MHz run 1 no longer slipped, but its working-point integrator was still on the move when run 1 settled, and run 2 drifted by 92 ps at tt and 380 ps at ss_hot across its window (loop bench, drawn ring). The sequence was kept, and the code step still kicks Vctrl at DETECT. This is open.
+
+Idle DAC bits chopped between the cascodes
+   Each cell's idle DAC bits were steered to the two cascodes in turn by ref_pd and ref_pd_b, the two cells in opposite phase, so that a code step would change the cells' differential current but not the mirror's working point. In a detector-alone step from code 3 to 0 at ss_hot the mirror gate then stayed at 0.512 V (0.511 to 0.604 V without) and the working-point integrator at 1.052 V (1.046 to 1.52 V without), but at quadrature the output moved from +0.015 to −0.112 µA at code 3 and from +0.006 to −0.192 µA at code 0, about 18 and 61 ps of null. The two choppers of a pair both conduct while ref_pd and ref_pd_b cross, which would join the cascodes at every reference edge, but that cause was not checked. The change was withdrawn. This is open.
 
 Stale slip flag at the start of run 2
    With the logic preloaded in LOCKED and released just before the first reference edge, it went to LOST 21 ns after that edge at both ratios (tt) and on to START, which switched injection off, and run 2 ended unlocked with the offset near +200 ps. The divider starts run 2 from no state of its own, so its slip flag is high until its first check after a restart, 13.5 ns after the first edge, and the logic sampled it. With the controls from sources the flag was never read, because the count check starts two periods in. The logic is now held in reset, with its outputs held at their preloaded levels, until 1.6 reference periods after the first edge. The divider restarts on the first rising-edge pulse and clears the flag at the second, the logic then restarts it once more and it counts freely from there. The lock bit stays high to the end of run 2 at both ratios.

@@ -30,14 +30,14 @@ Each ratio first measures its blocks on transistors at the corner, in three deck
      - ring, outbuf, divider and bias, started from the free run's initial levels
      - delay from that crossing to div_out's rising and falling edges, div_out's rise time
 
-The centred run injects the ring at its own free-running frequency, as the detector bench does. It starts exactly as the free run does, and the free run's crossings match its own within 1 ps until its first pulse. One reference edge at 1.5 ns gives the pulse delay and moves the ring's phase by a measured shift. Every later pulse is placed 70 ps before a free-running crossing so moved, N crossings apart. The ring is pulled from there to the centred point, whatever its frequency error, and the pull of one pulse is fitted from the same track. Pulses are added a reference period at a time until the means of the last three pulse pairs lie within 3 ps, and their mean is the centred point. Pair means of a settled ring still scatter by about 3 ps at 600 MHz, so the centred point is good to about 2 ps there. Every pulse goes into the reference source at once, because a PWL source altered to a longer one mid-run put later pulses up to 130 ps off their edges. The ring in these decks runs within 0.2 % of the target over the pulses, which moves the centred point by well under a picosecond. At ff_cold gmin stepping fails on the centred deck, so there it finds its operating point by source stepping alone, which gives the same levels about 15 s sooner.
+The centred run injects the ring at its own free-running frequency, as the detector bench does. It starts exactly as the free run does, and the free run's crossings match its own within 1 ps until its first pulse. One reference edge at 1.5 ns gives the pulse delay and moves the ring's phase by a measured shift. Every later pulse is placed 70 ps before a free-running crossing so moved, N crossings apart. The ring is pulled from there to the centred point, whatever its frequency error, and the pull of one pulse is fitted from the same track. When the first pulse lands within 20 ps of the centred point, the track holds only the offsets' noise, and the run is made again with the pulses 140 ps ahead. Pulses are added a reference period at a time until the means of the last three pulse pairs lie within 3 ps, and their mean is the centred point. Pair means of a settled ring still scatter by about 3 ps at 600 MHz, so the centred point is good to about 2 ps there. Every pulse goes into the reference source at once, because a PWL source altered to a longer one mid-run put later pulses up to 130 ps off their edges. The ring in these decks runs within 0.2 % of the target over the pulses, which moves the centred point by well under a picosecond. At ff_cold gmin stepping fails on the centred deck, so there it finds its operating point by source stepping alone, which gives the same levels about 15 s sooner.
 
 The divided path starts without an operating point (uic), because the divider's dynamic stages leave the deck without one at ff_cold. The divider counts from its power-up state, and every divided edge after 4 ns is timed from the ring crossing that clocked it, through the counted clock (clk_ring for even N, clk_ring_b for odd N). The stand-in's div_out delay is the counted crossing of the centred run (N/2 ring periods after the pulse) plus this delay.
 
 Run 1
 -----
 
-The stand-in model/behavioural/oscillator.sp takes the fitted gain and curvature, the lock range from the pull of one pulse, and the measured delays and duty of ref_pd and div_out. Bias, detector and filter are transistors. The stand-in runs at the band search's frequency at vmid, because the logic starts the loop in the bank state that the search leaves. The run starts with Vctrl preset to vmid and the ring 0.42 of a ring period from the centred point. At 1200 MHz it starts on the side that injection must pull against the drift (the adverse side), and at 600 MHz on the other. The preset is released and pd_en rises 100 ns after the first pulse. A settling check runs every ten reference periods, and the run stops when the offset has settled, after 5 us or after 20 slips. It runs at a 20 ps step limit, because coarser steps leave the detector's input edges between time points and the run hunts.
+The stand-in model/behavioural/oscillator.sp takes the fitted gain and curvature, the lock range from the pull of one pulse, and the measured delays and duty of ref_pd and div_out. Bias, detector and filter are transistors. The stand-in runs at the band search's frequency at vmid, because the logic starts the loop in the bank state that the search leaves. The run starts with Vctrl preset to vmid and the ring 0.42 of a ring period from the centred point. At 1200 MHz it starts on the side that injection must pull against the drift (the adverse side), and at 600 MHz on the other. The preset is released and pd_en rises 100 ns after the first pulse. A settling check runs every ten reference periods, and the run stops when the offset has settled and the detector's working-point integrator moves less than 4 mV from one check to the next, after 5 us or after 20 slips. Run 2 starts that integrator from run 1's level, and after the detector's code step it moves for about a microsecond. It runs at a 20 ps step limit, because coarser steps leave the detector's input edges between time points and the run hunts.
 
 Run 2
 -----
@@ -52,7 +52,7 @@ The whole top starts in lock, without an operating point, from the centring deck
      - definition
    * - locked
      - 1 and 2
-     - run 1 settled, and in run 2 div_out is within 0.1 % of 100 MHz, slip stays low, the period-averaged offset comes to rest (its last change under 0.8 of the largest, or none over 2 ps) and every pulse lies within a quarter ring period of the centred point
+     - run 1 settled, and in run 2 div_out is within 0.1 % of 100 MHz, slip stays low, the period-averaged offset comes to rest (its last change under 0.8 of the largest, none over 2 ps, or the changes of the window's second half not all one way) and every pulse lies within a quarter ring period of the centred point
    * - start_error_ps
      - 1
      - offset of the ring from the centred point at the first pulse
@@ -71,7 +71,7 @@ A run that is not locked prints nan for its phase error, spur and power. Every f
 Results
 -------
 
-Each corner was run once through signoff sim with the present bench and blocks, on the shared machine. Figures come from the schematic. The centred offset is the centring run's, the offset at settling is run 1's against the centred point, and drift is the change of a straight-line fit across run 2's window.
+Each corner was run once through ``signoff sim signoff/ilcm.toml loop`` on the working tree of the commit that added the run-1 rest test, on the shared machine. The ring is the drawn ring's extraction and the other blocks are schematics. The centred offset is the centring run's, the offset at settling is run 1's against the centred point, and drift is the change of a straight-line fit across run 2's window.
 
 .. list-table::
    :header-rows: 1
@@ -90,71 +90,71 @@ Each corner was run once through signoff sim with the present bench and blocks, 
      - 1200 MHz
      - yes
      - 350 ps
-     - −7.9 ps
-     - +2.5 ps
-     - 3.6 ps
-     - +8.0 ps
-     - −34.4 dBc
-     - 7.50 mW
+     - +12.9 ps
+     - +6.1 ps
+     - 4.6 ps
+     - +1.9 ps
+     - −34.3 dBc
+     - 9.57 mW
    * - tt
      - 600 MHz
      - yes
      - 700 ps
-     - −4.5 ps
-     - −1.4 ps
-     - 1.0 ps
-     - +21.0 ps
+     - +42.7 ps
+     - −29.9 ps
+     - 24.3 ps
+     - +11.9 ps
      - 
      - 
    * - ss_hot
      - 1200 MHz
      - yes
      - 350 ps
-     - −12.7 ps
-     - +1.0 ps
-     - 2.5 ps
-     - +7.5 ps
-     - −34.8 dBc
-     - 6.69 mW
+     - +5.3 ps
+     - −2.6 ps
+     - 0.9 ps
+     - +8.2 ps
+     - −37.8 dBc
+     - 8.58 mW
    * - ss_hot
      - 600 MHz
      - yes
      - 700 ps
-     - −1.4 ps
-     - −6.5 ps
-     - 3.6 ps
-     - +19.0 ps
+     - +35.5 ps
+     - −36.2 ps
+     - 34.9 ps
+     - +24.9 ps
      - 
      - 
    * - ff_cold
      - 1200 MHz
      - yes
      - 350 ps
-     - +10.9 ps
-     - +0.0 ps
-     - 3.2 ps
-     - +5.6 ps
-     - −32.7 dBc
-     - 8.48 mW
+     - +25.9 ps
+     - +15.9 ps
+     - 12.5 ps
+     - +5.5 ps
+     - −30.4 dBc
+     - 10.76 mW
    * - ff_cold
      - 600 MHz
      - yes
      - 700 ps
-     - +20.6 ps
-     - −2.3 ps
-     - 0.4 ps
-     - +5.6 ps
+     - +59.8 ps
+     - −17.2 ps
+     - 12.5 ps
+     - −0.4 ps
      - 
-     -
+     - 
 
-All six runs lock from their start errors, 350 ps on the adverse side at 1200 MHz and 700 ps at 600 MHz. Run 2 starts within 2 ps of run 1's settled offset. The fresh ring still slows through the window, by about 1.5 MHz at 1200 MHz (ss_hot), so the offset drifts by 5.6 to 8.0 ps across the window at 1200 MHz and by up to 21 ps at 600 MHz, and the static phase error is the mean over the window.
+All six runs lock from their start errors, 350 ps on the adverse side at 1200 MHz and 700 ps at 600 MHz. At 600 MHz run 1 takes 1.1 to 1.4 µs to settle, because the detector's working-point integrator moves for about a microsecond after the code step. The fresh ring still slows through run 2's window, so the offset drifts by 1.9 to 8.2 ps at 1200 MHz and by up to 24.9 ps at 600 MHz, and the static phase error is the mean over the window.
 
-The reference spur misses −35 dBc at every corner. It is set by the ring crossing under each pulse, whose clk_out edge comes about 20 ps early against the other five of the 200 MHz cycle, because the injected current pulls that crossing. The lines at ±200 MHz (−34.4, −34.8 and −32.7 dBc at tt, ss_hot and ff_cold) and ±400 MHz are nearly equal, as a short disturbance once a cycle gives. The ±100 MHz lines from the rising- against falling-edge pulses lie at −51.0 to −53.4 dBc, the static offset of 3 to 4 ps alone would give about −48 dBc, and the Vctrl ripple is 1.7 to 1.9 mV peak to peak. The attempts are recorded under Loop bench in the design failures.
+The reference spur misses −35 dBc at tt and ff_cold. It is set by the ring crossing under each pulse, whose clk_out edge comes about 20 ps early against the other five of the 200 MHz cycle, because the injected current pulls that crossing. In the earlier runs on the schematic the lines at ±200 MHz (−34.4, −34.8 and −32.7 dBc at tt, ss_hot and ff_cold) and ±400 MHz were nearly equal, as a short disturbance once a cycle gives. In the runs above the ±100 MHz lines from the rising- against falling-edge pulses lie at −46.9 to −53.5 dBc and the ±200 MHz lines at −30.4 to −38.6 dBc. The attempts are recorded under Loop bench in the design failures.
 
 CPU
 ---
 
-CPU seconds of each ngspice session, measured by the bench, and the whole bench's user and system time, on the shared machine with two ratios side by side and five to eight runs on its eight cores. The ss_hot column is from the previous bench, whose decks at that corner are unchanged.
+CPU seconds of each ngspice session, measured by an earlier bench on the schematic ring, and the whole bench's user and system time, on the shared machine with two ratios side by side and five to eight runs on its eight cores. The ss_hot column is from the previous bench, whose decks at that corner are unchanged.
 
 .. list-table::
    :header-rows: 1

@@ -222,7 +222,7 @@ Frequency step
 Results
 -------
 
-Figures are from the model fitted to the schematic at each corner by the model bench, in the runs of ``make model-params`` that gave the committed parameter sets, and from one agreement run at each corner. Jitter is an estimate. The lock ranges are those of the fitted mean pull, a f_ref / (π f), and stand for the injection bench's only through Adler's equation. CPU minutes are user and system time of the whole bench on a machine shared with other runs (load of 6 to 8 on 8 cores), and the same decks vary by up to a fifth with the load.
+Figures are from the model fitted at each corner by the model bench in the runs that gave the committed parameter sets (``make model-params``, drawn ring extracted, the other blocks as schematics), and from one agreement run at each corner on the same files (``signoff sim signoff/ilcm.toml agreement``). Jitter is an estimate. The lock ranges are those of the fitted mean pull, a f_ref / (π f), and stand for the injection bench's only through Adler's equation.
 
 .. list-table::
    :header-rows: 1
@@ -234,83 +234,80 @@ Figures are from the model fitted to the schematic at each corner by the model b
      - ff_cold
    * - lock range at 1200 MHz, strength 4
      -
-     - 2.16 %
-     - 3.86 %
-     - 2.16 %
+     - 1.57 %
+     - 2.22 %
+     - 1.44 %
    * - lock range at 600 MHz, strength 4 and 7
      -
-     - 1.85 %, 4.22 %
-     - 2.31 %, 4.34 %
-     - 1.76 %, 4.13 %
+     - 2.14 %, 3.47 %
+     - 3.06 %, 3.50 %
+     - 1.89 %, 3.97 %
    * - falling- over rising-edge pull, 1200 and 600 MHz
      -
-     - 1.22, 1.34
-     - 1.74, 1.25
-     - 1.18, 1.15
+     - 1.38, 1.06
+     - 1.23, 1.37
+     - 1.35, 1.10
    * - bandwidth_mhz, 600 to 1200 MHz
      - 0.5 to 3
-     - 1.36 to 1.54
-     - 0.72 to 0.96
-     - 2.02 to 2.58
+     - 1.40 to 1.91
+     - 0.73 to 1.14
+     - 2.09 to 2.62
    * - phase_margin_deg
      - at least 50
-     - 79.8 to 84.9
-     - 84.1 to 87.8
-     - 73.0 to 82.8
+     - 79.6 to 80.7
+     - 84.2 to 85.6
+     - 75.4 to 76.8
    * - settle_error_ps, 19 changes
      - at most 20
-     - at most 0.06
-     - at most 0.16
-     - at most 0.07
+     - at most 0.03
+     - at most 0.05
+     - at most 0.05
    * - supply_step_locked
      - 1
      - 1
      - 1
-     - 1
+     - 0
    * - jitter_ps (estimate)
      - at most 8
-     - 4.31
-     - 1.46
-     - 3.87
-   * - CPU of the model bench, minutes
-     - 3.5
-     - 4.4
-     - 4.2
-     - 5.9
+     - 4.23
+     - 1.62
+     - 4.63
    * - error_pct (agreement)
      - at most 20
-     - 6.8
-     - 9.8
-     - 7.5
+     - 745
+     - 34.4
+     - 480
    * - errors at the first four pulses after the step, model (ps)
      -
-     - −74.6, −49.7, −35.7, −22.3
-     - −68.4, −42.0, −27.8, −16.2
-     - −74.0, −51.2, −35.6, −22.1
+     - −68.1, −44.7, −29.4, −18.0
+     - −62.0, −31.7, −19.0, −9.1
+     - −71.8, −49.1, −33.6, −21.1
    * - the same, transistors (ps)
      -
-     - −77.2, −49.8, −33.4, −23.1
-     - −69.1, −45.5, −27.3, −14.7
-     - −74.0, −55.3, −36.2, −23.8
+     - −56.7, −26.0, −13.2, −2.1
+     - −64.2, −29.9, −14.5, −6.8
+     - −61.1, −29.8, −12.5, −3.6
    * - fitted recovery a pulse, model and transistors
      -
-     - 0.674, 0.657
-     - 0.623, 0.631
-     - 0.683, 0.707
-   * - CPU of the agreement bench, minutes
+     - 0.651, 0.454
+     - 0.526, 0.469
+     - 0.676, 0.468
+   * - CPU of the agreement bench's finished runs, minutes
      - 3.5
-     - 4.2
-     - 3.8
-     - 7.2
+     - 2.25
+     - 1.82
+     - 2.92
 
-The agreement figures come from the start from node levels with one trim step, in runs at a load of about 5 on 8 cores. The third pulse sets error_pct at tt, the second at ff_cold and the fourth at ss_hot. The transistor errors still depend on the start, because the loop moves by 8 to 17 ps a pulse when the step comes. A second pair of runs at each corner with the first edge 1 ps later (and at tt Vctrl 0.03 mV higher) gave −75.5, −51.5, −33.4 and −16.6 ps at tt (error_pct 34.3 %) and −73.2, −57.8, −34.6 and −22.6 ps at ff_cold (11.4 %). The fourth pulse at tt is therefore good to no better than about 7 ps, and the row is met at each corner in the bench's own start but without a margin.
+At ff_cold the model holds lock at every ratio through the 20 mV supply step, but the injection point reaches 219 to 276 ps, more than a quarter ring period, because the fitted pushing there (1.07 % per 10 mV) moves the ring by more than its fitted lock range (1.44 %). The agreement misses at tt and ff_cold, where the transistor loop recovers about 0.46 of the error a pulse against the model's 0.65 to 0.68, and both stand on the pending list.
+
+Earlier agreement runs on the schematic ring, from the same start from node levels with one trim step, in runs at a load of about 5 on 8 cores, met the row at each corner (6.8, 9.8 and 7.5 %). In those runs the third pulse set error_pct at tt, the second at ff_cold and the fourth at ss_hot. The transistor errors depend on the start, because the loop moves by 8 to 17 ps a pulse when the step comes. A second pair of runs at each corner with the first edge 1 ps later (and at tt Vctrl 0.03 mV higher) gave −75.5, −51.5, −33.4 and −16.6 ps at tt (error_pct 34.3 %) and −73.2, −57.8, −34.6 and −22.6 ps at ff_cold (11.4 %). The fourth pulse at tt was therefore good to no better than about 7 ps.
 
 In the agreement at tt each transistor run takes 70 to 93 CPU seconds and at ff_cold 101 to 117, against 140 to 217 with an operating point and two trim steps. The block simulations and the fit take about 160 s at tt and 225 s at ff_cold, so the agreement at ff_cold stays over its share even with both runs cut further. The model bench at ff_cold spends 115 and 149 s in the injection runs and 98 s in the jitter budget when the machine is loaded.
 
 Drift between the extremes
 --------------------------
 
-``make model-extremes`` runs the model bench with MODEL_EXTREMES=1 at each corner. The drift is the larger of the 1200 and 600 MHz bands', and the 600 MHz band drifts more at every corner (model, schematic).
+``make model-extremes`` runs the model bench with MODEL_EXTREMES=1 at each corner. The drift is the larger of the 1200 and 600 MHz bands', and the 600 MHz band drifts more at every corner (model, schematic). The table comes from a run made while vmid was half the supply, and the target has not been run since vmid follows the PMOS threshold.
 
 .. list-table::
    :header-rows: 1

@@ -437,6 +437,19 @@ class Correction(unittest.TestCase):
     def test_still_track_is_right(self):
         self.assertTrue(self.judge(*self.track(lambda t: 0 * t))["right"])
 
+    def test_scatter_at_rest_is_right_though_its_last_step_is_largest(self):
+        means = np.array([0.0, 0.4, -0.6, 0.5, -0.3, 0.2, -0.5, 1.8]) * 1e-12
+        found = self.judge(*self.track(lambda t: means[np.clip(((t - 10e-9) // 10e-9).astype(int) - 1, 0, 7)]))
+        self.assertAlmostEqual(found["last"], found["largest"])
+        self.assertTrue(found["right"])
+
+    def test_slow_departure_is_wrong(self):
+        # a loop rate of 1 MHz: the distance grows 1.65 times over the 80 ns window
+        departure = self.judge(*self.track(lambda t: 10e-12 * np.exp(t / 160e-9)))
+        self.assertFalse(departure["right"])
+        self.assertTrue(departure["one_way"])
+        self.assertAlmostEqual(departure["last"] * 1e12, 10 * (np.exp(95 / 160) - np.exp(85 / 160)), delta=0.05)
+
     def test_short_or_garbled_track_fails(self):
         centres, offsets = self.track(lambda t: 0 * t)
         with self.assertRaises(edges.MeasureError):
