@@ -52,6 +52,20 @@ class Table(unittest.TestCase):
                                                   "     - ..", "     - schematic", "     - missed on the schematic"])
         self.assertIn(".. list-table::", lines)
 
+    def test_points_of_a_row_are_named_under_their_corner(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "values.csv"
+            path.write_text("row,where,value,unit,netlist\ncold,ss_hot temp=-40,2,,schematic\nhot,ff_cold temp=125,0,,schematic\n"
+                            "plain,ss_hot,1,,schematic\n")
+            values, netlists = results.read_values(path)
+            self.assertEqual(values, {"cold": {"ss_hot": [2.0]}, "hot": {"ff_cold": [0.0]}, "plain": {"ss_hot": [1.0]}})
+            table = [dict(about=name, limit="at most 0", unit="", status="met") for name in ("cold", "hot", "plain")]
+            rows = results.rows_of(values, netlists, table, [("cold", "cold", "vmid"), ("hot", "hot", "vmid"),
+                                                             ("plain", "plain", "logic_crossings")])
+            self.assertEqual(rows[0][2:5], ["", "2 at temp=-40", ""])
+            self.assertEqual(rows[1][2:5], ["", "", "0 at temp=125"])
+            self.assertEqual(rows[2][2:6], ["", "1", "", "model"])
+
     def test_range_in_either_order(self):
         self.assertEqual(results.shown([3.0, 1.0, 2.0]), "1 to 3 (3)")
         self.assertEqual(results.shown([1.0, 3.0]), "1 to 3")
