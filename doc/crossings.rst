@@ -332,7 +332,7 @@ Ring bench
      - 0
    * - band_overlap
      - at least 20 %
-     - 87.22 and above
+     - 87.23 and above
      - 91.55
      - 90.00
      - 91.41
@@ -346,14 +346,14 @@ Ring bench
      - 1, missed
    * - band_step_1200
      - at most 3 %
-     - 5.70 to 7.62, missed
+     - 5.72 to 7.54, missed
      - 6.21, missed
      - 4.91, missed
      - 4.02, missed
      - 8.15, missed
    * - supply_pushing
      - at most 1 % per 10 mV
-     - 0.186 to 0.720
+     - 0.180 to 0.702
      - 0.324
      - 0.487
      - 0.736
@@ -376,7 +376,7 @@ Detector bench
      - ff_cold_passives_high
    * - phase_error_ps (row detector_null_corners)
      - at most 50 ps
-     - 5.42 to 24.1
+     - 5.42 to 22.8
      - not measured
      - 61.1, missed
      - 132.4, missed
@@ -420,21 +420,21 @@ Injection bench
      - ff_cold_passives_high
    * - lock_range (narrower side)
      - at least 2 %
-     - 2.40 to 2.68
+     - 2.40 to 2.70
      - 2.70
      - 2.94
      - 2.24
      - 2.89
    * - lock_range_wide
      - at most 3.2 %
-     - 2.71 to 3.44, missed at ff_cold
+     - 2.71 to 3.47, missed at tt and ff_cold
      - 2.90
      - 4.58, missed
      - 2.97
      - 3.52, missed
    * - centred_offset
      - at most 25 ps
-     - 44.9 to 59.7, missed
+     - 27.4 to 51.5, missed
      - 27.2, missed
      - 43.3, missed
      - 13.0
