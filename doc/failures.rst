@@ -678,5 +678,8 @@ Ring bench stops at ff_hot_low
 Detector bench stops at ff_cold_passives_high
    The bench's injection run stopped at 4.6 ns with too many iterations without convergence, and the bench ended on a single ring crossing. On the drawn ring it runs there (111.1 ps, missed). This is open, for the detector bench.
 
+Detector working point oscillating at ss_cold
+   A detector-alone run at ss, 1.71 V, −40 °C with high passives (bias cell on transistors, output held at 0.85 V, inputs at quadrature through 200 ohm, code 3) never settled over 4.5 µs: the output's mean over a reference period swung between −9.5 and +14.9 µA with a period of about 0.6 to 0.8 µs, the mirror gate between 0.26 and 0.54 V, and the working-point integrator stayed near 0.1 V, at the low end of its range. The same run at ss_hot settles, its output within about 350 ns of a code step from 3 to 0 and the integrator within about a microsecond. The bias current there is 13.4 µA against 20 to 21 µA at the sign-off corners, so the detector's own currents are two thirds of their design values. No closed loop on transistors was run at this crossing. This is open.
+
 Detector bench without a band at ss_cold
    On the drawn ring the detector bench stops at ss_cold, because it picks its band with Vctrl at half the supply, where the fastest band runs at 940 MHz and none lies within 4 % of 1200 MHz. The band search itself counts at vmid (0.58 V there). This is open, for the detector bench.
