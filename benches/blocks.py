@@ -72,7 +72,7 @@ LEAD_MOST = 1.5e-9
 FREE_FIRST = PULSE_EDGE + LEAD_MOST + 1e-9
 CENTRING_LEAD = 70e-12
 # a run that starts within CENTRING_START_LEAST of its centred point leaves only the offsets' noise, a
-# few picoseconds, to fit the pull by, so it runs again with twice the lead
+# few picoseconds, to fit the pull by, so it runs again with its pulses twice as far ahead
 CENTRING_START_LEAST = 20e-12
 CENTRING_MATCH = 1e-12
 CENTRING_FIRST = {1200: 10, 1000: 10, 800: 12, 600: 12}
@@ -580,7 +580,7 @@ def centring(output, tuned, free, where):
     one reference edge at PULSE_EDGE moves its phase by a measured shift, and every later pulse is
     placed CENTRING_LEAD before a free-running crossing so moved, N crossings apart. The centred
     point is then found whatever the ring's frequency error. A run whose first pulse lands within
-    CENTRING_START_LEAST of the centred point runs again with twice the lead.
+    CENTRING_START_LEAST of the centred point runs again with its pulses twice as far ahead.
     """
     target = output * 1e6
     n = RATIOS[output]["n"]
@@ -600,8 +600,8 @@ def centring(output, tuned, free, where):
         if abs(errors[0]) >= CENTRING_START_LEAST:
             break
     else:
-        raise MeasureError(f"the centring run starts {errors[0] * 1e12:.1f} ps from its centred point with twice "
-                           f"the lead, too close to fit the pull")
+        raise MeasureError(f"the centring run starts {errors[0] * 1e12:.1f} ps from its centred point with its pulses "
+                           f"{2 * CENTRING_LEAD * 1e12:.0f} ps ahead, too close to fit the pull")
     pull = loopmeas.pull_fraction(errors[:-2], ring)
     time, signals, crossings = run["time"], run["signals"], run["crossings"]
     centres, widths, times, count, centred = run["centres"], run["widths"], run["times"], run["count"], run["centred"]

@@ -510,7 +510,7 @@ Divided delay read from single edges at 600 MHz
    The divided path's delay, which times the stand-in's div_out in run 1, is read from one rising and one falling edge. At 600 MHz, with the step limit of 41.7 ps, it moves from edge to edge by up to 8 ps (592.6 to 600.5 ps over nine edges, tt, schematic), and with half that step by 2.4 ps (594.6 to 597.0 ps). A tuned Vctrl 0.3 mV higher, well inside the tuning tolerance, read the rising edge as 592.8 ps against 600.2 ps, and run 1 then settled at −0.34 ps against −2.76 ps and phase_error_ps at 600 MHz came out at 2.98 ps against 1.12 ps (1200 MHz: 1.48 against 1.28 ps, spur −34.6 against −34.2 dBc). The static phase error at 600 MHz is therefore good to about 2 ps. A mean over several edges, or a finer step in the divided run, would narrow it at some cost in CPU and would move the figures. This is open.
 
 Pull fitted from noise at 600 MHz
-   With vmid set by the PMOS multiplier, the centring run at 600 MHz, tt, started 2.4 ps from its centred point, because its pulses are placed 70 ps ahead of the free-running crossing and the centred point lay 43 ps behind it. Its errors stayed within 3.2 ps, and the fit gave a pull of 1.106 a pulse (a lock range of 35 MHz, against 12 to 21 MHz at the other runs). Run 1's stand-in pulled too hard and run 2 stood at −69.3 ps. A centring run whose first error is under 20 ps now runs again with twice the lead, which gave a pull of 0.395 from a start 58.4 ps off.
+   With vmid set by the PMOS multiplier, the centring run at 600 MHz, tt, started 2.4 ps from its centred point, because its pulses are placed 70 ps ahead of the free-running crossing and the centred point lay 43 ps behind it. Its errors stayed within 3.2 ps, and the fit gave a pull of 1.106 a pulse (a lock range of 35 MHz, against 12 to 21 MHz at the other runs). Run 1's stand-in pulled too hard and run 2 stood at −69.3 ps. A centring run whose first error is under 20 ps now runs again with its pulses 140 ps ahead, which gave a pull of 0.395 from a start 58.4 ps off.
 
 Run 2 started from a moving detector
    At 600 MHz, tt, run 1 was judged settled 540 ns after the detector's code step, while the detector's working-point integrator still moved (1.117 V, on its way to about 1.5 V in a detector-alone step at ss_hot). Run 2 starts the integrator from run 1's level, so its offset drifted by 16.7 ps across its window, from −37.1 to −22.9 ps, and the correction was judged of the wrong sign because its last change was 0.9 of its largest. Run 1 is now settled only once the integrator's mean also moves less than 4 mV from one check to the next.

@@ -16,7 +16,7 @@ The ring, outbuf and bias cell are built as in the analog top, with the tile's c
 replaced by its input capacitance from the standard cell library (7.4 fF) to save its devices. The
 ring runs free at the band and Vctrl that the model bench gives for 1.2 GHz.
 
-A short quiet run of the lead-in at 50 steps a cycle first measures the ring's own period, in
+A short quiet run of the first cycles at 50 steps a cycle first measures the ring's own period, in
 which the kicks are then placed. One transient at 200 steps a cycle gives both the ISF and the bias
 points. After 16 quiet cycles, 24 triangular current kicks of 1 fC, 1/40 of a cycle wide and of
 alternating sign, are injected into ring_p, one every 2 1/16 periods, so that their phases step

@@ -444,7 +444,7 @@ def noise_sweep(summary=True):
 
 
 def quiet_period(time, positive, negative):
-    """Period of the ring's differential rising crossings over the lead-in's reference cycles."""
+    """Period of the ring's differential rising crossings over the quiet cycles before the kicks."""
     nominal = 1 / (CARRIER * 1e6)
     time, positive, negative = (np.asarray(values, float) for values in (time, positive, negative))
     if not time.shape == positive.shape == negative.shape:
@@ -457,7 +457,7 @@ def quiet_period(time, positive, negative):
 
 
 def period_run(header, netlist, setting, where):
-    """The ring's period over the lead-in of the kicked run, from a quiet run of that lead-in alone.
+    """The ring's period over the quiet cycles of the kicked run, from a run of those cycles alone.
 
     The kicks are scheduled in this period: a ring some tenths of a percent off the carrier,
     scheduled in the carrier's period, sweeps only part of the cycle with its kicks, and the
@@ -470,7 +470,7 @@ def period_run(header, netlist, setting, where):
     body = ring_body(CARRIER, setting)
     body += [".option sparse", ".control", "save v(ring_p) v(ring_n)", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
              "wrdata period.txt v(ring_p) v(ring_n)", ".endc"]
-    ngspice.run(deck("ring free-running over the lead-in of the kicked run", header, netlist, body), where, "period")
+    ngspice.run(deck("ring free-running over the quiet cycles of the kicked run", header, netlist, body), where, "period")
     return read_period(where / "period.txt")
 
 
@@ -817,7 +817,7 @@ def budget(header, netlist, corner, settings, folder):
     def progress(text):
         print(f"jitter budget at {corner}: {text}", file=sys.stderr, flush=True)
 
-    progress(f"ring period over the lead-in, {CARRIER} MHz setting")
+    progress(f"ring period over the quiet cycles, {CARRIER} MHz setting")
     ring_period = period_run(header, netlist, ratios[CARRIER], folder / "period")
     off_carrier(ring_period, ratios[CARRIER])
     progress(f"ring kicked {KICKS} times, {CARRIER} MHz setting")
