@@ -37,13 +37,15 @@ class Table(unittest.TestCase):
         jitter = next(line for line in table_lines() if line.startswith("| jitter |"))
         self.assertIn("| model |", jitter)
 
-    def test_samples_go_under_their_corner(self):
+    def values_of(self, lines):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "values.csv"
-            path.write_text("row,where,value,unit,netlist\nmismatch,tt sample 1,40,ps,schematic\n"
-                            "mismatch,tt sample 2,10,ps,schematic\n")
-            values, _ = results.read_values(path)
-            self.assertEqual(values, {"mismatch": {"tt": [40.0, 10.0]}})
+            path.write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
+            return results.read_values(path)
+
+    def test_samples_go_under_their_corner(self):
+        values, _ = self.values_of(["mismatch,tt sample 1,40,ps,schematic", "mismatch,tt sample 2,10,ps,schematic"])
+        self.assertEqual(values, {"mismatch": {"tt": [40.0, 10.0]}})
 
     def test_datasheet_table(self):
         lines = results.rst_lines_of(table_rows(), "test run")
@@ -53,18 +55,15 @@ class Table(unittest.TestCase):
         self.assertIn(".. list-table::", lines)
 
     def test_points_of_a_row_are_named_under_their_corner(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "values.csv"
-            path.write_text("row,where,value,unit,netlist\ncold,ss_hot temp=-40,2,,schematic\nhot,ff_cold temp=125,0,,schematic\n"
-                            "plain,ss_hot,1,,schematic\n")
-            values, netlists = results.read_values(path)
-            self.assertEqual(values, {"cold": {"ss_hot": [2.0]}, "hot": {"ff_cold": [0.0]}, "plain": {"ss_hot": [1.0]}})
-            table = [dict(about=name, limit="at most 0", unit="", status="met") for name in ("cold", "hot", "plain")]
-            rows = results.rows_of(values, netlists, table, [("cold", "cold", "vmid"), ("hot", "hot", "vmid"),
-                                                             ("plain", "plain", "logic_crossings")])
-            self.assertEqual(rows[0][2:5], ["", "2 at temp=-40", ""])
-            self.assertEqual(rows[1][2:5], ["", "", "0 at temp=125"])
-            self.assertEqual(rows[2][2:6], ["", "1", "", "model"])
+        values, netlists = self.values_of(["cold,ss_hot temp=-40,2,,schematic", "hot,ff_cold temp=125,0,,schematic",
+                                           "plain,ss_hot,1,,schematic"])
+        self.assertEqual(values, {"cold": {"ss_hot": [2.0]}, "hot": {"ff_cold": [0.0]}, "plain": {"ss_hot": [1.0]}})
+        table = [dict(about=name, limit="at most 0", unit="", status="met") for name in ("cold", "hot", "plain")]
+        rows = results.rows_of(values, netlists, table, [("cold", "cold", "vmid"), ("hot", "hot", "vmid"),
+                                                         ("plain", "plain", "logic_crossings")])
+        self.assertEqual(rows[0][2:5], ["", "2 at temp=-40", ""])
+        self.assertEqual(rows[1][2:5], ["", "", "0 at temp=125"])
+        self.assertEqual(rows[2][2:6], ["", "1", "", "model"])
 
     def test_range_in_either_order(self):
         self.assertEqual(results.shown([3.0, 1.0, 2.0]), "1 to 3 (3)")
