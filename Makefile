@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ilcm.toml
 
-.PHONY: build layout extraction test signoff flow loop loop-full ratios crossings vmid-crossings bench plots phase-noise model-params model agreement agreement-frequency pulsegen-sweep strength7 model-extremes layout-plot adler-terms tuning-plot clean
+.PHONY: build layout extraction test signoff flow loop loop-full ratios crossings loop-crossings vmid-crossings bench plots phase-noise model-params model agreement agreement-frequency pulsegen-sweep strength7 model-extremes layout-plot adler-terms tuning-plot clean
 
 build: layout extraction
 	@echo "nothing else to compile: circuits are SPICE netlists and the benches are Python"
@@ -53,6 +53,8 @@ ratios:
 # because the detector bench would otherwise start its 20 mismatch seeds side by side. signoff
 # exits 1 when a row is missed or not measured at a crossing, so its row lines are shown, and
 # the target fails only for a run whose bench printed no figures.
+comma := ,
+space := $(empty) $(empty)
 CROSSINGS := ss_cold ff_hot_low ss_hot_passives_low ff_cold_passives_high
 SHORTEST := bias pulsegen divider outbuf ring detector injection
 crossings:
@@ -69,6 +71,18 @@ crossings:
 	  else echo "  no figures, exit $$status; see $$out.txt"; failed="$$failed $$corner-$$bench"; fi; \
 	done; done; \
 	if [ -n "$$failed" ]; then echo "runs with no figures:$$failed" >&2; exit 1; fi
+
+# the transistor loop at the crossings and at fast, hot and high supply, side by side, outside the
+# sign-off; doc/crossings.rst. signoff exits 1 when a row is missed at a crossing, so the target
+# fails only for a run that printed no figures
+LOOP_CROSSINGS := ss_cold ff_hot_high ff_hot_low ss_hot_passives_low ff_cold_passives_high
+loop-crossings:
+	@mkdir -p build/loop-crossings
+	@signoff sim benches/crossings.toml loop -j $(words $(LOOP_CROSSINGS)) --samples 0 \
+	  --corner $(subst $(space),$(comma),$(LOOP_CROSSINGS)) --out build/loop-crossings/runs \
+	  | tee build/loop-crossings/loop.txt; \
+	test "$$(grep -Ec '^loop [a-z_]+: locked=' build/loop-crossings/loop.txt)" = $(words $(LOOP_CROSSINGS)) || \
+	  { echo "a run gave no figures; see build/loop-crossings/loop.txt" >&2; exit 1; }
 
 # the vmid bench at both supply ends and both temperature ends of every process corner, passives with
 # the transistors and against them, where the band search must find every output; doc/crossings.rst

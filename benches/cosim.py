@@ -122,7 +122,7 @@ def levels(parameters, vdd):
     codes = dict(en=1, inj_en=1, preset=int(not locked), pd_en=int(locked), clk_en=int(locked), lock=int(locked),
                  div_sync=parameters["PRELOAD_RESTART"])
     for name, width, value in (("band", BAND_BITS, band), ("strength", 3, NOMINAL if locked else ACQUISITION),
-                               ("ratio", 2, ratio), ("ipd_code", 2, ratio if locked else 3)):
+                               ("ratio", 2, ratio), ("ipd_code", 2, ratio)):
         codes.update({bit: (value >> index) & 1 for bit, index in zip(bus(name, width), reversed(range(width)))})
     return {name: vdd * codes[name] for name in CONTROLS + ["lock"]}
 

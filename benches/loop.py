@@ -58,8 +58,7 @@ SIDEBANDS = 11
 FOLLOW = ("xdetector.a", "xdetector.o2")
 
 # run 1 starts the logic in LOAD, PRELOAD_TIMER cycles in, so that it releases the preset and
-# enables the detector on the edge at RELEASE; the short TRACK puts the strength and detector-code
-# step inside the run
+# enables the detector on the edge at RELEASE; the short TRACK puts the strength step inside the run
 PRELOAD_TIMER = 10
 TRACK_CYCLES = 16
 LOGIC_SLACK = 1e-9

@@ -82,20 +82,21 @@ xmnd2 nd2 nd2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.5
 xmnd2m pd1 nd2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies mpb into pd1
 
 * slow trim of the working point
-* a copy of the equaliser's output current is integrated on ci, and the integral is turned
-* back into a current into o, so that the fast path needs no standing error
+* a copy of the equaliser's output current is integrated on ci, and the integral sets the far
+* end of rp through two followers, so that the fast path needs no standing error; o rests at
+* vi - vgs + vsg, which follows the supply and temperature as the mirror gate needs, with vi
+* 1.05 to 1.64 v over 1.71 to 1.89 v and -40 to 125 c, close to o, so that the copies see
+* about the drain voltage of the devices that they copy
 xmpd1i vi pd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of mpd1m for the integrator
 xmnd1i vi nd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of mnd1m for the integrator
-xci vi vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ about 1.2 pf, keeps the trim well below the fast path
-xmi1 ni vi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, keeps the integral slow against the fast path
-xmi2 ni ni vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode
-xmi3 o ni vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ adds the integral into o
+xci vi vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ about 2.3 pf, keeps the trim well below the fast path and its tail after a 1 v output step small
+xmvs vdd vi vy vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower, vy = vi - vgs
+xmvss vy nbias_pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2.5 ua
+xmvr1 vr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 4 ua, the follower's current, saturated up to vdd - 0.4 v
+xmvrf vss vy vr vr sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower, vr = vy + vsg; own well against the body effect
 
 * gate driver
 xrp o vr vss sky130_fd_pr__res_high_po w=0.35 l=6 $ about 6 kohm, the equaliser's proportional gain
-xmvr1 vr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 4 ua
-xmvr2 vr vr vr2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference below the follower's input level
-xmvr3 vr2 vr2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference below the follower's input level
 xmf vdd o g vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ follower, keeps the pole at g above the loop
 xmfs g nbias_pd vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ about 30 ua, for the larger mirror gate
 

@@ -71,9 +71,12 @@ Blocks and benches
      - yes, nominal only
    * - logic
      - logic bench
-     - no
+     - around the models fitted at ss_cold and ff_hot_high (row logic_bench_crossings)
+   * - closed loop
+     - loop bench
+     - yes, by its own target, also at ff_hot_high
 
-The injector is one of the three blocks that the specification keeps from the published design, and the ring bench holds it idle, so its shortest bench is the injection bench. The detector and the filter have no deck of their own, and the detector bench, which also carries the pulse generator's replica path and the divided path, is their shortest bench. At a crossing it runs the nominal circuit only, because the mismatch row is judged at tt. The logic has no crossing run, because no analog corner bears on its bench, which runs around the model, and its timing is checked by the flow at the kit's own slow and fast Liberty corners. The closed loop and the model are assemblies of these blocks, not blocks, and are not run at the crossings.
+The injector is one of the three blocks that the specification keeps from the published design, and the ring bench holds it idle, so its shortest bench is the injection bench. The detector and the filter have no deck of their own, and the detector bench, which also carries the pulse generator's replica path and the divided path, is their shortest bench. At a crossing it runs the nominal circuit only, because the mismatch row is judged at tt. The logic's own timing is checked by the flow at the kit's own slow and fast Liberty corners, and its bench also runs around the models fitted at ss, 1.71 V, −40 °C and at ff, 1.89 V, 125 °C (row logic_bench_crossings), because the calibration's outcome depends on the analog corner. The closed loop is run at the crossings by its own target (see Closed loop at the crossings).
 
 Running
 -------
@@ -138,9 +141,9 @@ The decks' figures are from the schematic. The ring, injection and detector figu
      - lock_range_wide 3.52 % and centred_offset 73.2 ps, missed
    * - detector and filter
      - not measured
-     - detector_null_corners 61.1 ps, missed
-     - detector_null_corners 132.4 ps, missed
-     - detector_null_corners 111.1 ps, missed
+     - met
+     - met
+     - detector_null_corners 89.4 ps, missed
 
 Bias deck
 ~~~~~~~~~
@@ -376,18 +379,18 @@ Detector bench
      - ff_cold_passives_high
    * - phase_error_ps (row detector_null_corners)
      - at most 50 ps
-     - 5.42 to 22.8
+     - 11.6 to 24.3
      - not measured
-     - 61.1, missed
-     - 132.4, missed
-     - 111.1, missed
+     - 36.1
+     - 43.6
+     - 89.4, missed
    * - detector_own_null_ps at 0.4, 0.9 and 1.4 V
      -
      -
      -
-     - −7.7, 1.2, −23.1
-     - −83.8, 7.8, −60.8
-     - 30.3, −0.2, −0.7
+     - 10.1, 1.9, 6.6
+     - 14.4, 5.8, 5.1
+     - 8.6, 1.5, 1.7
    * - input_skew_ps
      -
      -
@@ -399,11 +402,11 @@ Detector bench
      - 15 (nominal)
      -
      -
-     - 24.4
-     - 24.3
+     - 25.7
+     - 25.5
      - 10.5
 
-The detector bench picks its band with the ring's Vctrl at half the supply, not at vmid. At ss_cold the drawn ring's fastest band runs at 940 MHz there, no band lies within 4 % of 1200 MHz, and the bench stops before it measures. At the other three crossings the input skew between the replica and the divided path, and at ss_hot_passives_low the detector's own null at 0.4 and 1.4 V, make most of the error.
+The detector figures are from a run of the detector bench at the four crossings on 2026-12-22 at 02:45 UTC (``signoff sim benches/crossings.toml detector --samples 0``), with the working-point trim that drives rp through two followers. The detector bench picks its band with the ring's Vctrl at half the supply, not at vmid. At ss_cold the drawn ring's fastest band runs at 940 MHz there, no band lies within 4 % of 1200 MHz, and the bench stops before it measures. At the other three crossings most of the error is the input skew between the replica and the divided path, and the detector's own null stays within 14.4 ps. With the earlier trim, which could only source current into the equaliser's output, the own null reached −83.8 ps at ss_hot_passives_low and the row read 61.1, 132.4 and 111.1 ps.
 
 Injection bench
 ~~~~~~~~~~~~~~~
@@ -578,6 +581,47 @@ The band search counts every band at vmid, so every output must lie within 3 % o
      - 0
 
 The tightest ends are the fastest band at ss, 1.71 V and 125 °C (1214.8 MHz, the sign-off corner ss_hot) and the slowest at ff, 1.89 V and 125 °C (600.5 MHz). vmid spans 0.54 to 1.23 V over the twenty points, inside the 0.4 to 1.4 V over which band_coverage is judged.
+
+Closed loop at the crossings
+----------------------------
+
+``make loop-crossings`` runs the loop bench (the two-run form of ``make loop``, 1200 and 600 MHz) at the four crossings and at ff, 1.89 V, 125 °C with low passives (ff_hot_high in benches/crossings.toml), where the band search once failed. It was run on 2026-12-22 from 02:54 to 03:03 UTC, five runs side by side, on the drawn ring's extraction with the other blocks as schematics, and each run took 5.3 to 8.5 CPU minutes of ngspice. The logic is the shipped RTL with the loop bench's short tracking time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - lock at 1200 / 600 MHz
+     - static phase error, 1200 / 600 MHz (at most 50 ps)
+     - reference spur at 1200 MHz (at most −35 dBc)
+     - power at 1200 MHz
+   * - ss_cold
+     - no / yes
+     - not measured / 52.0 ps
+     - not measured
+     - not measured
+   * - ff_hot_high
+     - yes / yes
+     - 8.0 / 26.3 ps
+     - −34.5 dBc
+     - 14.0 mW
+   * - ff_hot_low
+     - yes / yes
+     - 31.3 / 60.9 ps
+     - −27.5 dBc
+     - 11.2 mW
+   * - ss_hot_passives_low
+     - yes / yes
+     - 44.9 / 59.5 ps
+     - −27.8 dBc
+     - 10.7 mW
+   * - ff_cold_passives_high
+     - yes / yes
+     - 52.1 / 52.6 ps
+     - −20.5 dBc
+     - 8.1 mW
+
+At ss_cold the 1200 MHz run 1 settles 7.7 ps from the centred point, but on transistors (run 2) the offset grows from +7 ps to +320 ps over the first four reference periods while Vctrl rises by 9 mV, the ring slips, and the logic loses lock and searches again. The pulses there are 508 ps wide, 0.61 of the ring period, against 300 ps, and the detector bench cannot measure the null at that crossing (see Detector bench), so the pulse width and the detector's null are not yet told apart as the cause. Elsewhere the static errors above 50 ps follow the centred offsets and input skews in the injection and detector tables. The power limit holds at tt only; ff_hot_high draws 14.0 mW.
 
 What a miss means
 -----------------

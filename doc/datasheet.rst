@@ -54,8 +54,9 @@ cannot hold, because the filter alone would then give a loop with no phase margi
      - TSPC divider by N and then by 2, counting clk_ring_b for N = 3 and 5. It restarts on a
        rising-edge pulse and flags a slip
    * - detector
-     - two Gilbert cells and a PMOS mirror with drain equalisation, a 2-bit current code set per
-       ratio, and an enable
+     - two Gilbert cells and a PMOS mirror with drain equalisation, whose working point a slow trim
+       holds over the whole supply and temperature range, a 2-bit current code set per ratio, and an
+       enable
    * - filter
      - C1 (cap_mim_m3_1) with series Rz (res_high_po), a ripple pole and a preset to vmid. The filter
        returns to vdd, so that Vctrl follows the supply as the PMOS loads do
@@ -207,9 +208,11 @@ The register block, the sequencer and the band search are described in full in t
 
 After reset the sequencer waits 256 reference cycles for the bias and the preset, then searches a
 band for each of the four ratios by counting div_out over 256 reference cycles (about 70 µs in
-all). It loads the band of the selected ratio with injection at the acquisition strength, restarts
-the divider on one rising-edge pulse, releases the preset and enables the detector. After 1.28 µs
-the strength steps to its nominal code, and lock is asserted once 64 samples of div_out agree and
+all). It loads the band of the selected ratio, with injection at the acquisition strength and the
+detector at the ratio's code, restarts the divider on one rising-edge pulse, releases the preset and
+enables the detector. The detector's code changes only at that load, with the loop open, because a
+code step re-settles the detector's output mirror and working-point trim for about 200 ns and would
+kick Vctrl in a closed loop. After 1.28 µs the strength steps to its nominal code, and lock is asserted once 64 samples of div_out agree and
 the frequency count is within one in 256. clk_en, and with it clk_out, stays low until then. A write
 of the ratio runs the same acquisition from the new ratio's band, keeps Vctrl and keeps clk_en high.
 A slip, unequal samples or a stopped reference leads to loss of lock, which opens the loop, sets the

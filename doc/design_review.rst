@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had the requirements and the plan and nothing else. Each finding below is a failing case that they worked through by hand. The fix is part of the architecture that the circuits implement. A second reading of the plan found five more cases (S1 to S5), which were checked against the design as built. The first transistor loop was then read as built, with block runs and a whole sign-off run (L1 to L12), and the plan's changes that followed were read once more (P1 to P6).
+The plan was reviewed before any circuit was drawn, by reviewers who had the requirements and the plan and nothing else. Each finding below is a failing case that they worked through by hand. The fix is part of the architecture that the circuits implement. A second reading of the plan found five more cases (S1 to S5), which were checked against the design as built. The first transistor loop was then read as built, with block runs and a whole sign-off run (L1 to L12), and the plan's changes that followed were read once more (P1 to P7).
 
 The last column says what covers each case now. Figures in it come from the sign-off run named in the README. A case whose cover is not built yet, or whose row is still missed, stands on signoff/pending.
 
@@ -209,7 +209,7 @@ Plan changes
    * - P3
      - Ratio changes settled at the acquisition strength's bandwidth, about 2.5 times lower.
      - serious
-     - The detector runs at its top code during acquisition.
+     - The detector ran at its top code during acquisition, until P7.
      - logic bench ratio-change cases; model bench settle_error_ps for all 12 changes.
    * - P4
      - The pulse width's spread alone exceeded the lock-range window.
@@ -227,5 +227,11 @@ Plan changes
      - serious
      - vmid lies 1.2 PMOS source-gate voltages below vdd.
      - vmid bench (rows vmid_coverage_slow_cold, vmid_coverage_fast_hot); row logic_bench_crossings.
+
+   * - P7
+     - The detector's code step kicked Vctrl, leaving a change into 600 MHz at ss_hot 31 ps off after 2 µs.
+     - serious
+     - The code steps at the band load, loop open.
+     - model bench with a fitted code-step transient (row ratio_settling).
 
 No limit of the specification was eased for any of these cases.

@@ -408,7 +408,7 @@ Acquisition far longer than the loop runs
    From a ratio write the logic locks after 4.07 us, and from reset after calibration of about 70 us, against about 0.7 us of the settling run and 0.1 us of the transistor run. Still open. The test wrapper can start the logic in LOAD or LOCKED with the table entry of one ratio, and the loop bench is to use it once its own changes have landed.
 
 Watchdog aliased at a sixth of the reference
-   Around the model fitted at ss, 1.71 V and −40 °C, the case of a calibration that cannot succeed never reached FAILED. Its 60 % downward shift runs band 32 at 169 MHz, and at N = 5 div_out then runs at 16.9 MHz, within 1.4 % of a sixth of ref_clk. The watchdog samples a six-state count of reference cycles on div_out, so the sampled count stood still for more than 8 div_out cycles, the watchdog held the logic as if the reference had stopped, and the sequencer waited in START. At vmid the slowest band runs at 249 MHz or more at the twenty points of make vmid-crossings, above the 200 MHz at which N = 6 would bring div_out to a sixth of ref_clk, so only the case's shift reaches it. This is open.
+   Around the model fitted at ss, 1.71 V and −40 °C, the case of a calibration that cannot succeed never reached FAILED. Its 60 % downward shift runs band 32 at 169 MHz, and at N = 5 div_out then runs at 16.9 MHz, within 1.4 % of a sixth of ref_clk. The watchdog samples a six-state count of reference cycles on div_out, so the sampled count stood still for more than 8 div_out cycles, the watchdog held the logic as if the reference had stopped, and the sequencer waited in START. At vmid the slowest band runs at 249 MHz or more at the twenty points of make vmid-crossings, above the 200 MHz at which N = 6 would bring div_out to a sixth of ref_clk, so only the case's shift reaches it. The watchdog now keeps a flag that the next ref_clk edge clears and that the div_out domain sets again from a flip-flop once it has read it clear through a synchroniser, so no ratio or phase can hide a running reference, and hold still follows about 100 ns after the last reference edge at 100 MHz. The new case divided_reference runs div_out at exactly a sixth and a twelfth of ref_clk and failed 3 checks with the old watchdog; with the new one the logic bench and logic_crossings each fail 0 of 923 checks, as do the ss_hot and ff_cold sets. A run of reads with the flag set lasts at most three div_out cycles and one reference period while the reference runs, so hold cannot assert while div_out runs below four times ref_clk. The flow first left −0.128 ns of hold slack on the removal check of the set into the flag, which the constraints did not yet bound, and bounding it like the reference_lost path gives 0.100 ns (fast) and 0.298 ns (slow), with 0.066 ns of setup slack at the slow corner (flow bench).
 
 Logic flow
 ----------
@@ -522,10 +522,10 @@ Loop bench over its CPU share in the two-run form
    Run 2 alone takes 317 CPU seconds at tt and 492 at ff_cold (both ratios, load average 6 to 7), and run 1 another 96 and 71, against a share of 480 a corner. The whole bench took 11.9 CPU minutes at tt and 15.5 at ff_cold. Tune trials read over 6 cycles in place of 10, and the centred run checked first after 8 pulses at 1200 MHz, cut 13 ns from the 1200 MHz tuning deck and 27 ns from the 600 MHz one, but the CPU stayed within the machine's noise (11.92 against 11.87 minutes at tt) because the centred run still needed 10 pulses, and the figures moved as described above, so both were withdrawn. Shorter band trials were not tried, because with the ring still drifting 6 ns after a switch a read of 3 cycles in place of 5 would move each band's reading by an estimated 1.5 MHz, where bands 9 and 10 lie 22.0 and 26.1 MHz from 1200 MHz (tt). About a fifth of run 2's time points come before its first edge. Its trim needs them, because a fresh ring is still starting there (the tuning deck's free run at 1200 MHz, tt, runs at 1171 MHz over its first 4 ns and at 1202.6 MHz from 16 ns). On this machine the share cannot be met at ff_cold while run 2 is ten reference periods of this top. This is open.
 
 Vctrl kicked by the detector's code step
-   With the logic driving run 1, the detector code steps from 3 to the ratio's code together with the strength step, 160 ns after the release. At 600 MHz Vctrl stood at 0.8979 V before the step and rose to 0.9380 V within 48 ns after it (tt, schematic detector and filter, behavioural oscillator). At −371 MHz/V that is 14.9 MHz against a lock range of 9.4 MHz, so the ring slipped one cycle, and run 1 settled at 1100 ns against 500 ns with the bench's fixed code 0. At ss_hot Vctrl rose by 59 mV (23 MHz against 11.4), the ring slipped three cycles and run 1 settled at 1500 ns against 700 ns. At ff_cold it rose by 36 mV (16 MHz against 11.5), the offset swung to ±175 ps without a slip and run 1 settled at 900 ns against 400 ns. The longer runs add 0.8 to 1.4 CPU minutes to the bench at each corner. The stand-in has the lock range of the nominal strength throughout, as the product has after the step, so the product would slip as well. At 1200 MHz the code stays at 3 and run 1 is unchanged. The detector's output is disturbed when its code changes, and the cause inside the detector was not examined. Every acquisition and ratio change at 600, 800 and 1000 MHz passes through this step, and the model has no such transient, so settle_error_ps does not see it. Stepping the code while the loop is held open for the detector to settle, or a DAC whose code change leaves the detector's working point, would avoid it. This is open.
+   With the logic driving run 1, the detector code steps from 3 to the ratio's code together with the strength step, 160 ns after the release. At 600 MHz Vctrl stood at 0.8979 V before the step and rose to 0.9380 V within 48 ns after it (tt, schematic detector and filter, behavioural oscillator). At −371 MHz/V that is 14.9 MHz against a lock range of 9.4 MHz, so the ring slipped one cycle, and run 1 settled at 1100 ns against 500 ns with the bench's fixed code 0. At ss_hot Vctrl rose by 59 mV (23 MHz against 11.4), the ring slipped three cycles and run 1 settled at 1500 ns against 700 ns. At ff_cold it rose by 36 mV (16 MHz against 11.5), the offset swung to ±175 ps without a slip and run 1 settled at 900 ns against 400 ns. The longer runs add 0.8 to 1.4 CPU minutes to the bench at each corner. The stand-in has the lock range of the nominal strength throughout, as the product has after the step, so the product would slip as well. At 1200 MHz the code stays at 3 and run 1 is unchanged. The detector's output is disturbed when its code changes, and the cause inside the detector was not examined. Every acquisition and ratio change at 600, 800 and 1000 MHz passes through this step, and the model has no such transient, so settle_error_ps does not see it. Stepping the code while the loop is held open for the detector to settle, or a DAC whose code change leaves the detector's working point, would avoid it. The logic now steps the code at the band load, with the loop open (see Code step moved to the band load).
 
 Code step moved to the band load
-   With the detector taking the ratio's code at LOAD, while the loop is open, the 600 MHz run 1 no longer slipped, but its working-point integrator was still on the move when run 1 settled, and run 2 drifted by 92 ps at tt and 380 ps at ss_hot across its window (loop bench, drawn ring). The sequence was kept, and the code step still kicks Vctrl at DETECT. This is open.
+   With the detector taking the ratio's code at LOAD, while the loop is open, the 600 MHz run 1 no longer slipped, but run 2 drifted by 92 ps at tt and 380 ps at ss_hot across its window (loop bench, drawn ring). The loop bench's wrapper still preloaded LOAD with the top code, which the logic then kept through run 1, so run 2 started at the ratio's code from a detector settled at code 3. With the wrapper preloading the ratio's code, and run 1 waiting for the working-point integrator (see Run 2 started from a moving detector), the 600 MHz runs settled at 500 to 600 ns and locked at every corner, 11.1 to 34.5 ps from the centred point, and the model put every ratio change within 1.21 ps of its final phase at 2 µs (earlier working-point trim). The logic now takes the ratio's code at the band load. With the trim rebuilt (see Working-point trim out of range over supply and temperature), the loop bench locks both ratios at every corner, 600 MHz at 23.7, 34.2 and 13.6 ps (tt, ss_hot, ff_cold), and the model's worst ratio change is 0.011, 0.277 and 0.012 ps, and 0.67 ps at ss, 1.71 V, −40 °C (make model-params). A whole-transistor ratio change with the shipped TRACK_CYCLES was not rerun.
 
 Idle DAC bits chopped between the cascodes
    Each cell's idle DAC bits were steered to the two cascodes in turn by ref_pd and ref_pd_b, the two cells in opposite phase, so that a code step would change the cells' differential current but not the mirror's working point. In a detector-alone step from code 3 to 0 at ss_hot the mirror gate then stayed at 0.512 V (0.511 to 0.604 V without) and the working-point integrator at 1.052 V (1.046 to 1.52 V without), but at quadrature the output moved from +0.015 to −0.112 µA at code 3 and from +0.006 to −0.192 µA at code 0, about 18 and 61 ps of null. The two choppers of a pair both conduct while ref_pd and ref_pd_b cross, which would join the cascodes at every reference edge, but that cause was not checked. The change was withdrawn. This is open.
@@ -645,6 +645,9 @@ Step run resumed from a snapshot
 Model and agreement benches over their CPU shares
    The model's run-time code is now built at -O1, which cuts the model bench's build and run from 33 to 25 s, and the agreement no longer measures the bands of 800 and 1000 MHz (about 5 s). The model bench took 4.4, 4.2 and 5.9 CPU minutes and the agreement 4.2, 3.8 and 7.2 (tt, ss_hot, ff_cold), against 3.5, and the same decks vary by up to a fifth with the machine's load. The injection runs (about 155 s of the model bench and 85 s of the agreement), the jitter budget's kicked transient (40 to 70 s) and the agreement's two transistor runs (70 to 90 s each) make up most of it. Ending the pulse generator's edge runs 1.5 ns after the reference edge saved 3 s but moved the edge slopes by up to 0.4 %, because the switching level is taken over the whole run, and it was not kept. This is open.
 
+Ratio change judged at the acquisition settings
+   The model bench's ratio change kept strength 7 and the detector's top code through its whole measurement and stepped to the nominal settings only after 8 µs, while the sequencer steps at 1.48 µs, and the model's detector had no transient on a code change. A transistor run at ss_hot stood 31.0 ps from its final phase 2 µs after a change into 600 MHz, and the model gave 0.04 ps. The bench now follows the sequencer cycle for cycle, and the fit measures the detector's current after every ordered code step (output held at vmid, inputs at quadrature) and gives the model two exponentials for each. With the top code in acquisition the model then puts a change into 600 MHz at ss_hot 51.4 to 54.7 ps off at 2 µs, more than the transistors, because the fitted step still delivers more charge after the detector is enabled than they do (1.3 to 1.9 times at 200 ns).
+
 Datasheet benches
 -----------------
 
@@ -670,7 +673,7 @@ Supply pushing at ss_cold
    The ring's slowest band runs at 648 MHz at vmid (a copy of the ring bench with finer steps, outside signoff), 8 % above 600 MHz, so the band search would find no 600 MHz preset. vmid now follows the PMOS threshold (see Bias, Band search lost at two crossings), and on the drawn ring the slowest band runs at 574 MHz at vmid 0.99 V there.
 
 Detector null at three crossings
-   The detector bench gives 2137.5 ps at ss_cold, 54.4 ps at ff_hot_low and 125.7 ps at ss_hot_passives_low against 50 ps. At ss_cold the detector has not settled after 150 ns at 0.9 V, with its current still moving by the equivalent of 4.0 ns a reference period, at a DAC current of 9.8 µA (code 3). At ss_hot_passives_low its own null moves from +8.1 ps at 0.9 V to −84.4 ps at 0.4 V at 24.3 µA, so the drain equalisation does not hold it there. At ff_hot_low 31.6 ps of the error is the input skew between the replica and the divided path. On the drawn ring the bench gives 61.1 ps at ff_hot_low, 132.4 ps at ss_hot_passives_low and 111.1 ps at ff_cold_passives_high, with input skews of 38.0, 48.6 and −80.8 ps. This is open.
+   The detector bench gives 2137.5 ps at ss_cold, 54.4 ps at ff_hot_low and 125.7 ps at ss_hot_passives_low against 50 ps. At ss_cold the detector has not settled after 150 ns at 0.9 V, with its current still moving by the equivalent of 4.0 ns a reference period, at a DAC current of 9.8 µA (code 3). At ss_hot_passives_low its own null moves from +8.1 ps at 0.9 V to −84.4 ps at 0.4 V at 24.3 µA, so the drain equalisation does not hold it there. At ff_hot_low 31.6 ps of the error is the input skew between the replica and the divided path. On the drawn ring the bench gives 61.1 ps at ff_hot_low, 132.4 ps at ss_hot_passives_low and 111.1 ps at ff_cold_passives_high, with input skews of 38.0, 48.6 and −80.8 ps. With the rebuilt working-point trim (see Working-point trim out of range over supply and temperature) the own null stays within 14.4 ps at those three crossings, and the bench gives 36.1 and 43.6 ps at ff_hot_low and ss_hot_passives_low, met, and 89.4 ps at ff_cold_passives_high, where the input skew makes most of it. That crossing is open in the replica path.
 
 Ring bench stops at ff_hot_low
    The bench stopped at band 32 with 49 time points in a cycle against 50, because a group's first band, started from the operating point, ran faster than the band before it had after its switch, and the group's step is set from that band. On the drawn ring with the present vmid the bench runs through all 64 bands there. The step rule is unchanged, so this is open, for the ring bench.
@@ -679,7 +682,13 @@ Detector bench stops at ff_cold_passives_high
    The bench's injection run stopped at 4.6 ns with too many iterations without convergence, and the bench ended on a single ring crossing. On the drawn ring it runs there (111.1 ps, missed). This is open, for the detector bench.
 
 Detector working point oscillating at ss_cold
-   A detector-alone run at ss, 1.71 V, −40 °C with high passives (bias cell on transistors, output held at 0.85 V, inputs at quadrature through 200 ohm, code 3) never settled over 4.5 µs: the output's mean over a reference period swung between −9.5 and +14.9 µA with a period of about 0.6 to 0.8 µs, the mirror gate between 0.26 and 0.54 V, and the working-point integrator stayed near 0.1 V, at the low end of its range. The same run at ss_hot settles, its output within about 350 ns of a code step from 3 to 0 and the integrator within about a microsecond. The bias current there is 13.4 µA against 20 to 21 µA at the sign-off corners, so the detector's own currents are two thirds of their design values. No closed loop on transistors was run at this crossing. This is open.
+   A detector-alone run at ss, 1.71 V, −40 °C with high passives (bias cell on transistors, output held at 0.85 V, inputs at quadrature through 200 ohm, code 3) never settled over 4.5 µs: the output's mean over a reference period swung between −9.5 and +14.9 µA with a period of about 0.6 to 0.8 µs, the mirror gate between 0.26 and 0.54 V, and the working-point integrator stayed near 0.1 V, at the low end of its range. The same run at ss_hot settles, its output within about 350 ns of a code step from 3 to 0 and the integrator within about a microsecond. The bias current there is 13.4 µA against 20 to 21 µA at the sign-off corners, so the detector's own currents are two thirds of their design values. No closed loop on transistors was run at this crossing. The cause was the working-point trim at the end of its range, and the trim was rebuilt (see Working-point trim out of range over supply and temperature).
+
+Working-point trim out of range over supply and temperature
+   With the four inputs held high, so that the cells split evenly, and the output held at 0.4, 0.9 and 1.4 V, the detector's working-point integrator sat at its low end (0.003 to 0.04 V) at −40 °C and 1.71 V with tt, ss and ff transistors, and at its high end (1.88 to 1.89 V) at 125 °C and 1.89 V with tt and ss, where the output held at 0.9 V then carried 1.9 to 2.8 µA (detector-alone operating points at 18 process, supply and temperature points, bias cell on transistors). The trim could only source current into the equaliser's output node o, which drove rp into a reference of two diodes to ground. o must stand a follower's gate-source voltage above the mirror gate, which lies a mirror source-gate voltage below vdd, so the current that the trim had to give moved with the supply one for one, and the current that it gave also lifted the diodes' reference. The integrator now sets rp's far end itself, through an NMOS and then a PMOS follower, so that o rests near the integrator's level: the integrator spans 1.05 to 1.64 V at the 18 points, and the held output carries at most 0.04 µA at 0.9 and 1.4 V. A single PMOS follower first left the integrator 0.6 V below o; two followers bring it within 0.25 V, so that the integrator's current copies work near the drain voltage of the devices that they copy. With either, the trim answered the detector bench's 1 V step to 0.4 V with a tail that moved the 0.4 V own null to 17.4, 38.4 and 11.9 ps (tt, ss_hot, ff_cold) against 8.0, 11.5 and 9.8 ps before. A trim capacitor of 2.3 pF in place of 1.2 pF brings it to 10.8, 17.7 and 11.3 ps, and detector_null_corners to 12.1, 11.6 and 24.3 ps against 9.2, 5.4 and 22.8 ps before (detector bench, schematic). An rp 2.7 times longer rang at ff_cold (own null −75.6 ps at 0.9 V), and integrator copies of half the width moved the 1.4 V own null at ss_hot to 29.4 ps; neither was kept. At ss, 1.71 V, −40 °C the detector-alone run now settles within about 200 ns of a code step from 3 to 0, as at tt, ss_hot and ff_cold, where it took about 350 ns before.
 
 Detector bench without a band at ss_cold
    On the drawn ring the detector bench stops at ss_cold, because it picks its band with Vctrl at half the supply, where the fastest band runs at 940 MHz and none lies within 4 % of 1200 MHz. The band search itself counts at vmid (0.58 V there). This is open, for the detector bench.
+
+1200 MHz lost on transistors at ss_cold
+   In the loop bench at ss_cold (make loop-crossings, drawn ring) run 1 settles at 1200 MHz 7.7 ps from the centred point, but in run 2, the whole top on transistors, the offset moves +7, +12, +105 and +320 ps over the first four reference periods while Vctrl rises from 0.583 to 0.592 V, which slows the ring by about 10 MHz at −1154 MHz/V. The ring slips, the divider flags it, and the logic loses lock and searches again. 600 MHz locks there, 52.0 ps from the centred point. The pulses at ss_cold are 508 ps wide, 0.61 of the 1200 MHz period, against 300 ps (see Pulse width off at three crossings), and the detector bench cannot measure the detector's null at that crossing, so which of the two moves the loop's rest point beyond the injection's hold is not known. Running the detector bench there with its ring at vmid stopped on the bench's own check of the free run. This is open.

@@ -112,10 +112,14 @@ No crossing is cut. Each is bounded by set_max_delay -ignore_clock_latency, and 
      - frequency_counter.synchroniser.first
      - 7 ns
      - the bits arrive within one div_out period
-   * - ref_clk (Johnson count)
+   * - ref_clk (reference flag)
      - watchdog.synchroniser.first
      - 7 ns
      - as the Gray count, one period of the faster clock
+   * - watchdog.idle_set_n
+     - watchdog.reference_idle (set)
+     - 7 ns
+     - the flag is set without ref_clk and read back only through the synchroniser
    * - watchdog.reference_lost
      - watchdog.hold_pipe (set)
      - 7 ns
@@ -143,18 +147,18 @@ Result
      - 0
      - flow_violations, at most 0
    * - setup_slack_ns
-     - 0.099 (slow)
+     - 0.066 (slow)
      - flow_setup_slack, at least 0
    * - hold_slack_ns
-     - 0.113 (fast)
+     - 0.100 (fast)
      - flow_hold_slack, at least 0
    * - div_sync_slow_ns
-     - 2.63 ns
+     - 2.54 ns
      - 4 ns from the falling edge
    * - div_sync_fast_ns
-     - 0.97 ns
+     - 0.94 ns
      - 4 ns from the falling edge
 
-The figures come from the bench flow run through ``signoff sim`` on the present RTL. Yosys maps the logic onto 1,244 cells, and the routed block is 198 µm square with 18,209 µm² of cells (48 % after the flow's buffering). The other corner leaves 0.756 ns of setup slack (fast) and 0.319 ns of hold slack (slow).
+The figures come from the bench flow run through ``signoff sim`` on the present RTL. Yosys maps the logic onto 1,277 cells, and the routed block is 197 µm square with 18,042 µm² of cells (48 % after the flow's buffering). The other corner leaves 0.681 ns of setup slack (fast) and 0.298 ns of hold slack (slow).
 
-The run took 9.0 CPU minutes on one thread (signoff's environment gives nproc as 1), against the flow's share of 6 CPU minutes in CI. Global routing took 3.8 minutes, almost all of it pin access, and detailed routing 2.9. This is open.
+An earlier run took 9.0 CPU minutes on one thread (signoff's environment gives nproc as 1), against the flow's share of 6 CPU minutes in CI, with 3.8 minutes in global routing, almost all of it pin access, and 2.9 in detailed routing. The run above took 3.6 CPU minutes, user and system time of the command and its children, on a machine that other runs shared.

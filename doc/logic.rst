@@ -15,7 +15,7 @@ The logic calibrates the ring's band bank, runs every acquisition and ratio chan
      - 10-bit count of div_out edges, registered in Gray code
    * - ilcm_watchdog
      - both
-     - asserts hold when a Johnson count of reference cycles stops changing on div_out
+     - asserts hold when a flag that every reference edge clears stays set on div_out
    * - ilcm_frequency_counter
      - ref_clk
      - synchronises the Gray count and counts div_out edges over windows of 256 reference cycles
@@ -211,7 +211,7 @@ Sequencer
      - only by reset
    * - 3
      - LOAD
-     - chosen band, inj_en, acquisition strength, detector code 3, detector off
+     - chosen band, the ratio's detector code, inj_en, acquisition strength, detector off
      - to RESTART after 16 cycles
    * - 4
      - RESTART
@@ -223,7 +223,7 @@ Sequencer
      - to DETECT after 128 cycles
    * - 6
      - DETECT
-     - nominal strength, the ratio's detector code
+     - nominal strength
      - to LOCKED when lock holds, to LOST after 2,048 cycles without it
    * - 7
      - LOCKED
@@ -252,11 +252,11 @@ After a search the band of the pair nearer the target is loaded. On a ratio chan
 Timing
 ------
 
-Acquisition. The band is loaded with injection at the acquisition strength and the detector at code 3. After 16 cycles, div_sync rises on a falling edge of ref_clk and stays high for one reference period, so the divider restarts on exactly one rising-edge pulse. Four cycles after the restart begins, the preset is released and the detector is enabled. After 128 more cycles (1.28 µs) the strength steps to its nominal code and the detector to the ratio's code, and lock detection starts. Lock is asserted when 64 consecutive samples of div_out on ref_clk are equal and the last window counted 255 to 257 edges. The first window ends 256 cycles after the step, so lock follows a ratio write by 4.07 µs in the bench.
+Acquisition. The band is loaded with injection at the acquisition strength and the detector at the ratio's code. The code changes only here, while the loop is open, because a code step re-settles the detector's output mirror and its working-point trim for about 200 ns, which in a closed loop kicked Vctrl by 36 to 59 mV at 600 MHz. After 16 cycles, div_sync rises on a falling edge of ref_clk and stays high for one reference period, so the divider restarts on exactly one rising-edge pulse. Four cycles after the restart begins, the preset is released and the detector is enabled. After 128 more cycles (1.28 µs) the strength steps to its nominal code, and lock detection starts. Lock is asserted when 64 consecutive samples of div_out on ref_clk are equal and the last window counted 255 to 257 edges. The first window ends 256 cycles after the step, so lock follows a ratio write by 4.07 µs in the bench.
 
 Ratio change. A register write loads the new ratio's band two cycles later and runs the same acquisition without the preset. clk_en stays high through a ratio change made in lock.
 
-Loss of lock. In LOCKED, a slip flag, or a fourth unequal sample within any 64 consecutive cycles, leads to LOST one or two cycles later. The lock detector keeps the cycle numbers of the last three unequal samples for this, and drops each one 64 cycles after it. The watchdog asserts hold after 8 div_out cycles without a reference edge, about 100 ns at 100 MHz with its synchroniser. hold clears lock, pd_en and clk_en and shows the sticky flag at once, without a ref_clk edge. It is released two ref_clk cycles after the watchdog sees the reference again, and the sequencer then passes through LOST. clk_en stays low from reset or loss of lock until the selected ratio is locked again.
+Loss of lock. In LOCKED, a slip flag, or a fourth unequal sample within any 64 consecutive cycles, leads to LOST one or two cycles later. The lock detector keeps the cycle numbers of the last three unequal samples for this, and drops each one 64 cycles after it. The watchdog keeps a flag in the ref_clk domain that the next reference edge clears. The div_out domain reads it through a synchroniser and sets it again, from a flip-flop and without a clock, once it has read it clear, so the ratio and phase of the two clocks cannot hide a running reference. hold is asserted when the flag has been read set in 8 consecutive div_out cycles, about 100 ns after the last reference edge at 100 MHz. While the reference runs, no run of reads with the flag set lasts longer than three div_out cycles and one reference period, so hold cannot assert with div_out below four times ref_clk. hold clears lock, pd_en and clk_en and shows the sticky flag at once, without a ref_clk edge. It is released two ref_clk cycles after the watchdog sees the reference again, and the sequencer then passes through LOST. clk_en stays low from reset or loss of lock until the selected ratio is locked again.
 
 Note that the synchronisers put two to three cycles between div_out and the lock detector, so a slip is seen about 30 ns after the divider flags it.
 
@@ -295,6 +295,8 @@ The logic bench (benches/logic.py, bench logic) lints the RTL with ``verilator -
      - ring 35 % fast, so no band reaches 600 MHz: status bit set, loop open, FAILED within the calibration time, register port alive
    * - reset_in_STATE
      - reset in each of the ten states: outputs at their reset values at once, and a clean restart
+   * - divided_reference
+     - div_out from the bench at a sixth and at a twelfth of ref_clk, rising 0.2 ns after ref_clk and then midway between its edges, for 64 cycles each: hold never rises. With the reference then stopped and div_out still at a sixth, hold and the sticky flag are set within 16 div_out cycles, and hold is released within 8 after the restart
    * - monitors
      - count crossing, clk_en before lock, pd_en without injection
 
@@ -314,4 +316,4 @@ The logic bench (benches/logic.py, bench logic) lints the RTL with ``verilator -
 
 The bench takes about 50 CPU seconds, most of it in Verilator's C++ build. Other parameter sets can be given on its command line, and each then gets its own figure (failures_model_ss_hot, for example). The bench logic_crossings runs it around the sets fitted at ss, 1.71 V, −40 °C and at ff, 1.89 V, 125 °C (tests/cases/model_ss_cold.params and model_ff_hot.params), where vmid lies nearest the ends of the tuning range, and the row logic_bench_crossings holds its failures to 0. The planted fault tests/faults/logic_binary_count.patch carries the count across in binary. The bench then prints failures = 3: two table residuals are wrong and the crossing monitor finds the count jumping.
 
-Yosys with the flow's ABC speed script maps the logic onto about 1,280 sky130_fd_sc_hd cells, 307 of them flip-flops (1,340 with BAND_BITS = 7). This synthesis was run outside the flow, with the typical library. OpenSTA on the same netlist mapped to the slow library (ss, 100 °C, 1.60 V), unplaced and unbuffered, with a 5 % derate, leaves 1.5 ns of setup slack on ref_clk at 10 ns and 3.4 ns on div_out at 7 ns. Its reset and watchdog nets still need the flow's buffering, and the routed figures are the flow's.
+Yosys with the flow's ABC speed script maps the logic onto about 1,280 sky130_fd_sc_hd cells, 307 of them flip-flops (1,340 with BAND_BITS = 7). This synthesis was run outside the flow, with the typical library, before the watchdog was rebuilt on a reference flag, which has 8 flip-flops fewer than the count it replaced. OpenSTA on the same netlist mapped to the slow library (ss, 100 °C, 1.60 V), unplaced and unbuffered, with a 5 % derate, leaves 1.5 ns of setup slack on ref_clk at 10 ns and 3.4 ns on div_out at 7 ns. Its reset and watchdog nets still need the flow's buffering, and the routed figures are the flow's.

@@ -37,12 +37,12 @@ The divided path starts without an operating point (uic), because the divider's 
 Run 1
 -----
 
-The stand-in model/behavioural/oscillator.sp takes the fitted gain and curvature, the lock range from the pull of one pulse, and the measured delays and duty of ref_pd and div_out. Bias, detector and filter are transistors. The stand-in runs at the band search's frequency at vmid, because the logic starts the loop in the bank state that the search leaves. The run starts with Vctrl preset to vmid and the ring 0.42 of a ring period from the centred point. At 1200 MHz it starts on the side that injection must pull against the drift (the adverse side), and at 600 MHz on the other. The preset is released and pd_en rises 100 ns after the first pulse. A settling check runs every ten reference periods, and the run stops when the offset has settled and the detector's working-point integrator moves less than 4 mV from one check to the next, after 5 us or after 20 slips. Run 2 starts that integrator from run 1's level, and after the detector's code step it moves for about a microsecond. It runs at a 20 ps step limit, because coarser steps leave the detector's input edges between time points and the run hunts.
+The stand-in model/behavioural/oscillator.sp takes the fitted gain and curvature, the lock range from the pull of one pulse, and the measured delays and duty of ref_pd and div_out. Bias, detector and filter are transistors. The stand-in runs at the band search's frequency at vmid, because the logic starts the loop in the bank state that the search leaves. The run starts with Vctrl preset to vmid and the ring 0.42 of a ring period from the centred point. At 1200 MHz it starts on the side that injection must pull against the drift (the adverse side), and at 600 MHz on the other. The preset is released and pd_en rises 100 ns after the first pulse. A settling check runs every ten reference periods, and the run stops when the offset has settled and the detector's working-point integrator moves less than 4 mV from one check to the next, after 5 us or after 20 slips. Run 2 starts that integrator from run 1's level. It runs at a 20 ps step limit, because coarser steps leave the detector's input edges between time points and the run hunts.
 
 Run 2
 -----
 
-The whole top starts in lock, without an operating point, from the centring deck's initial levels with the divider from its power-up state. The filter (ipd and vctrl) and every inner node of the detector are held by the bench's own transconductors at their mean levels over the last reference period of run 1. The detector's working-point integrator (1.2 pF) settles over microseconds, so it must start from run 1's state like the filter. The two detector nodes that sit at the output's level (a and o2) are moved with the held Vctrl. Vctrl is held where the free run's ring would run, over run 2's window, at the frequency that the stand-in had at run 1's settled Vctrl, because the stand-in runs at the band search's frequency at vmid and the fresh ring of run 2 does not (up to 50 mV apart at 1200 MHz). After 20 ns of free running, one secant step on the held Vctrl corrects the remaining difference between the tuning deck and the top. A fresh ring keeps slowing as its bank settles, by about 2 MHz at 1200 MHz between 12 ns and run 2's window, so the step aims at the frequency of the last 8 ns plus the free run's own slowing from then to the window. Run 2 therefore carries run 1's frequency error and offset. The first reference edge is placed so that the first pulse finds the ring at run 1's offset, and the divider restarts on that pulse. The detector is enabled throughout, and the loop state is released midway between the first divided edge and the next ref_pd edge, where the 200 MHz ripple on C1 passes its mean. Periods 2 to 9 are the steady window. Run 2 uses the KLU solver, which saves about 16 % of its time.
+The whole top starts in lock, without an operating point, from the centring deck's initial levels with the divider from its power-up state. The filter (ipd and vctrl) and every inner node of the detector are held by the bench's own transconductors at their mean levels over the last reference period of run 1. The detector's working-point integrator (2.3 pF) settles over hundreds of nanoseconds, so it must start from run 1's state like the filter. The two detector nodes that sit at the output's level (a and o2) are moved with the held Vctrl. Vctrl is held where the free run's ring would run, over run 2's window, at the frequency that the stand-in had at run 1's settled Vctrl, because the stand-in runs at the band search's frequency at vmid and the fresh ring of run 2 does not (up to 50 mV apart at 1200 MHz). After 20 ns of free running, one secant step on the held Vctrl corrects the remaining difference between the tuning deck and the top. A fresh ring keeps slowing as its bank settles, by about 2 MHz at 1200 MHz between 12 ns and run 2's window, so the step aims at the frequency of the last 8 ns plus the free run's own slowing from then to the window. Run 2 therefore carries run 1's frequency error and offset. The first reference edge is placed so that the first pulse finds the ring at run 1's offset, and the divider restarts on that pulse. The detector is enabled throughout, and the loop state is released midway between the first divided edge and the next ref_pd edge, where the 200 MHz ripple on C1 passes its mean. Periods 2 to 9 are the steady window. Run 2 uses the KLU solver, which saves about 16 % of its time.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ A run that is not locked prints nan for its phase error, spur and power. Every f
 Results
 -------
 
-Each corner was run once through ``signoff sim signoff/ilcm.toml loop`` on the working tree of the commit that added the run-1 rest test, on the shared machine. The ring is the drawn ring's extraction and the other blocks are schematics. The centred offset is the centring run's, the offset at settling is run 1's against the centred point, and drift is the change of a straight-line fit across run 2's window.
+Each corner was run once through ``signoff sim signoff/ilcm.toml loop`` on the working tree of the commit that rebuilt the detector's working-point trim, on the shared machine. The ring is the drawn ring's extraction and the other blocks are schematics. The centred offset is the centring run's, the offset at settling is run 1's against the centred point, and drift is the change of a straight-line fit across run 2's window.
 
 .. list-table::
    :header-rows: 1
@@ -91,9 +91,9 @@ Each corner was run once through ``signoff sim signoff/ilcm.toml loop`` on the w
      - yes
      - 350 ps
      - +12.9 ps
-     - +6.1 ps
-     - 4.6 ps
-     - +1.9 ps
+     - +6.4 ps
+     - 4.8 ps
+     - +2.1 ps
      - −34.3 dBc
      - 9.57 mW
    * - tt
@@ -101,9 +101,9 @@ Each corner was run once through ``signoff sim signoff/ilcm.toml loop`` on the w
      - yes
      - 700 ps
      - +42.7 ps
-     - −29.9 ps
-     - 24.3 ps
-     - +11.9 ps
+     - −28.7 ps
+     - 23.7 ps
+     - +11.1 ps
      - 
      - 
    * - ss_hot
@@ -111,8 +111,8 @@ Each corner was run once through ``signoff sim signoff/ilcm.toml loop`` on the w
      - yes
      - 350 ps
      - +5.3 ps
-     - −2.6 ps
-     - 0.9 ps
+     - −1.7 ps
+     - 1.6 ps
      - +8.2 ps
      - −37.8 dBc
      - 8.58 mW
@@ -121,9 +121,9 @@ Each corner was run once through ``signoff sim signoff/ilcm.toml loop`` on the w
      - yes
      - 700 ps
      - +35.5 ps
-     - −36.2 ps
-     - 34.9 ps
-     - +24.9 ps
+     - −35.6 ps
+     - 34.2 ps
+     - +25.5 ps
      - 
      - 
    * - ff_cold
@@ -131,25 +131,25 @@ Each corner was run once through ``signoff sim signoff/ilcm.toml loop`` on the w
      - yes
      - 350 ps
      - +25.9 ps
-     - +15.9 ps
-     - 12.5 ps
-     - +5.5 ps
-     - −30.4 dBc
+     - +16.2 ps
+     - 13.0 ps
+     - +5.2 ps
+     - −30.3 dBc
      - 10.76 mW
    * - ff_cold
      - 600 MHz
      - yes
      - 700 ps
      - +59.8 ps
-     - −17.2 ps
-     - 12.5 ps
-     - −0.4 ps
+     - −16.7 ps
+     - 13.6 ps
+     - −2.7 ps
      - 
      - 
 
-All six runs lock from their start errors, 350 ps on the adverse side at 1200 MHz and 700 ps at 600 MHz. At 600 MHz run 1 takes 1.1 to 1.4 µs to settle, because the detector's working-point integrator moves for about a microsecond after the code step. The fresh ring still slows through run 2's window, so the offset drifts by 1.9 to 8.2 ps at 1200 MHz and by up to 24.9 ps at 600 MHz, and the static phase error is the mean over the window.
+All six runs lock from their start errors, 350 ps on the adverse side at 1200 MHz and 700 ps at 600 MHz, and run 1 settles within 500 to 600 ns at both ratios. The fresh ring still slows through run 2's window, so the offset drifts by 2.1 to 8.2 ps at 1200 MHz and by up to 25.5 ps at 600 MHz, and the static phase error is the mean over the window.
 
-The reference spur misses −35 dBc at tt and ff_cold. It is set by the ring crossing under each pulse, whose clk_out edge comes about 20 ps early against the other five of the 200 MHz cycle, because the injected current pulls that crossing. In the earlier runs on the schematic the lines at ±200 MHz (−34.4, −34.8 and −32.7 dBc at tt, ss_hot and ff_cold) and ±400 MHz were nearly equal, as a short disturbance once a cycle gives. In the runs above the ±100 MHz lines from the rising- against falling-edge pulses lie at −46.9 to −53.5 dBc and the ±200 MHz lines at −30.4 to −38.6 dBc. The attempts are recorded under Loop bench in the design failures.
+The reference spur misses −35 dBc at tt and ff_cold. It is set by the ring crossing under each pulse, whose clk_out edge comes about 20 ps early against the other five of the 200 MHz cycle, because the injected current pulls that crossing. In the earlier runs on the schematic the lines at ±200 MHz (−34.4, −34.8 and −32.7 dBc at tt, ss_hot and ff_cold) and ±400 MHz were nearly equal, as a short disturbance once a cycle gives. In the runs above the ±100 MHz lines from the rising- against falling-edge pulses lie at −46.7 to −53.2 dBc and the ±200 MHz lines at −30.3 to −38.7 dBc. The attempts are recorded under Loop bench in the design failures.
 
 CPU
 ---

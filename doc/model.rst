@@ -94,7 +94,13 @@ Rising- and falling-edge pulses do not pull equally on transistors, so the mean 
 
 A pair of pulses pulls by 2 a, so the lock range and the loop gain keep the mean.
 
-Detector. The XOR of the reference and div_out drives ±I_pd(code) into the filter, negative while the XOR is high, which lowers Vctrl and speeds the ring up. Its average gain is K_pd = 2 I_pd / π. A detector whose measured sign is reversed gets the opposite sign, and the loop is then unstable in the model as in the circuit.
+Detector. The XOR of the reference and div_out drives ±I_pd(code) into the filter, negative while the XOR is high, which lowers Vctrl and speeds the ring up. Its average gain is K_pd = 2 I_pd / π. A detector whose measured sign is reversed gets the opposite sign, and the loop is then unstable in the model as in the circuit. A change of code from a to b adds
+
+.. math::
+
+   i_{ab}(t) = \frac{Q_f}{\tau_f} e^{-t/\tau_f} + \frac{Q_s}{\tau_s} e^{-t/\tau_s}
+
+to the detector's current, with a fast and a slow charge and time constant fitted for each ordered pair of codes, because the detector's output mirror and its working-point trim re-settle to the new DAC current for about 200 ns. While pd_en is low nothing reaches ipd, and after it rises the remainder does.
 
 Filter. C1 in series with Rz, and R3 into C3, all returned to vdd. With i the detector current the state (v1, v3) across C1 and C3 obeys
 
@@ -152,6 +158,9 @@ benches/model.py measures the blocks at its corner through the corner's header a
    * - detector_current0 to 3, detector_sign
      - detector and bias at their operating points with the inputs held in each XOR state, output at vmid
      - half the difference of the two currents, and its sign
+   * - detector_step_A_B_charge_fast, _time_fast, _charge_slow, _time_slow
+     - detector and bias with the output held at vmid and the inputs at quadrature through 200 ohm with the replica's edge, the code stepped through every ordered pair of codes in one run
+     - two exponentials fitted by least squares to the charge of each reference period less the new steady current
    * - c1, rz, r3, c3
      - AC analysis of the filter at ipd, with the ring's control input as its load
      - R3 C3 from the transfer to vctrl, then C1, C3 and Rz C1 by least squares on the admittance
@@ -164,9 +173,9 @@ Model bench
 
 The model bench fits the parameters, builds the model and its bench (model/model_bench.sv), and runs the following sequence.
 
-1. Start-up at 1200 MHz: band search at vmid over the model's frequency output, then acquisition as the logic runs it (strength 7, detector at its top code, divider restarted after 16 reference cycles, preset released) and the step to strength 4 and the ratio's detector code.
+1. Start-up at 1200 MHz: band search at vmid over the model's frequency output, then acquisition cycle by cycle as the logic's sequencer runs it: LOAD for 16 reference cycles with the band, strength 7 and the ratio's detector code and the loop open, div_sync for one period from a falling edge, the preset released and the detector enabled 20 cycles after the load, and at 148 cycles the step to strength 4.
 2. At each ratio, from 1200 MHz down: the loop gain with a sine of 0.1 % on drift, broken at the ring's frequency, L = −r / (r + d), where r is the share of the ring's fractional frequency that comes from Vctrl. The period is searched for a loop gain of magnitude 1, and the phase margin is 180° + arg L there. Then a supply step of 20 mV with a 1 ns edge, up and back down.
-3. All 12 ratio changes once (an Euler circuit), and 600 to 1200 MHz and back after a drift of +10 % and −10 % ramped at 0.1 % a 400 ns step. A change writes the new ratio and the band whose residual best matches the active one, keeps Vctrl, and runs the acquisition without the preset. The settling error is the largest distance from the final phase over the pulses from 2 µs to 6 µs after the change, and the final phase is the mean over 6 to 8 µs. The acquisition settings stay for those 8 µs.
+3. All 12 ratio changes once (an Euler circuit), and 600 to 1200 MHz and back after a drift of +10 % and −10 % ramped at 0.1 % a 400 ns step. A change writes the new ratio and the band whose residual best matches the active one, keeps Vctrl, and runs the acquisition without the preset. The settling error is the largest distance from the final phase over the pulses from 2 µs to 6 µs after the change, and the final phase is the mean over 6 to 8 µs, at the nominal strength that the sequencer steps to 1.48 µs after the change.
 4. With MODEL_EXTREMES=1 (``make model-extremes``, outside the sign-off because the bench has no CPU time to spare), the drift between the temperature and supply extremes that the corners pair (125 °C at 1.71 V and −40 °C at 1.89 V), for a table calibrated at one and a ring run at the other. The fit runs the 1200 and 600 MHz bands at vmid at the other extreme, with Vctrl moved by the supply difference as the filter moves it, or at both extremes at tt. The larger drift of the two bands is ramped in at 0.1 % a 400 ns step, lock is checked over 64 pulses at 600 MHz, and 600 to 1200 MHz and back are run with the table from before the drift. The model keeps its own corner's tuning law there.
 5. The jitter budget (model/jitter.py) with each ratio's band, Vctrl, lock range, K_v and bandwidth.
 

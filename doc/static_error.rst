@@ -116,6 +116,8 @@ The detector's own null is the least certain term, because it depends strongly o
 
 At code 0, which the 600 MHz ratio uses, the own null moves from +24.3 ps at 0.4 V through +2.8 ps at 0.9 V to −6.8 ps at 1.4 V (detector-alone deck at tt, the loop's 600 MHz edges, schematic), against 8.0, 2.2 and 4.9 ps at code 3. The 0.4 V point had not settled and still moved by 11.3 ps over its last reference period. The ilcm architecture (section Blocks and ports) allows the null to move by less than 3 ps over 0.4 to 1.4 V. The detector bench runs at code 3 alone, so no row sees this.
 
+The terms on this page were measured before the detector's working-point trim was rebuilt to drive rp through two followers, and the decomposition was not rerun since. With that trim the detector bench gives own nulls of 10.8, 2.3 and 3.8 ps at 0.4, 0.9 and 1.4 V (code 3, tt).
+
 Run 1's stand-in timed div_out from the centring run's counted crossing, N/2 periods of the ring's own free-running frequency after the pulse. In lock the ring runs at exactly N × 200 MHz, so run 1 settled late by N/2 times the difference of the two periods (3.56 ps and 1.33 ps at tt), and run 2 started from there. The tables above are from that bench. The counted crossing is now placed N/2 periods of the output after the pulse, and the loop bench at tt then gives run 1 settled at −0.97 and −2.76 ps and run 2 at +1.28 and +1.12 ps (1200 and 600 MHz, schematic), against the rest points of +0.4 and −1.5 ps that the terms give.
 
 The 600 MHz figure is the mean of a window in which the offset moves by 21 ps, and the 1200 MHz figure one in which it moves by 8 ps. They meet the 50 ps limit of the specification with a wide margin either way, but neither is the loop's rest point, which the sum of the terms gives to within the null's sensitivity to its edges.

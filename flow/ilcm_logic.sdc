@@ -35,10 +35,16 @@ set gray_first [get_pins -of_objects [get_cells {frequency_counter.synchroniser.
 set_max_delay 7.0 -ignore_clock_latency -from [get_clocks div_out] -to $gray_first
 set_false_path -hold -from [get_clocks div_out] -to $gray_first
 
-# unit-distance reference count into the watchdog's synchroniser, bounded like the Gray count
+# the watchdog's reference flag into its synchroniser, a single bit, bounded like the Gray count
 set reference_first [get_pins -of_objects [get_cells {watchdog.synchroniser.first*}] -filter "direction == input && name == D"]
 set_max_delay 7.0 -ignore_clock_latency -from [get_clocks ref_clk] -to $reference_first
 set_false_path -hold -from [get_clocks ref_clk] -to $reference_first
+
+# the div_out domain sets the reference flag without ref_clk; the flag is only read back through
+# the synchroniser, so the set is bounded rather than timed against ref_clk
+set idle_flag [get_cells {watchdog.reference_idle*}]
+set_max_delay 7.0 -ignore_clock_latency -from [get_cells {watchdog.idle_set_n*}] -to $idle_flag
+set_false_path -hold -from [get_cells {watchdog.idle_set_n*}] -to $idle_flag
 
 # the watchdog sets hold_pipe without ref_clk; its release is resynchronised by the pipe itself
 set hold_pipe [get_cells {watchdog.hold_pipe*}]

@@ -2,6 +2,7 @@
 
 import math
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -10,9 +11,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import blocks
+import detector as detector_bench
 import edges
 import loopmeas
 import ngspice
+import null
 from edges import MeasureError
 
 OUTPUTS = (600, 800, 1000, 1200)
@@ -49,6 +52,26 @@ PLANS = {1200: [(4, -0.01, 15e-9), (4, 0.01, 15e-9), (4, 0.0, 10e-9), (4, 0.0, 1
 
 FILTER_FREQUENCIES = np.logspace(4, 9, 26)
 
+# detector code steps, every ordered pair of codes once on an Euler circuit from the top code. The
+# working-point trim re-settles for some hundreds of nanoseconds after a step, and each code is
+# held 1.2 us so that every step starts from a settled detector
+CODE_SEQUENCE = (3, 0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3)
+CODE_STEPS = tuple(zip(CODE_SEQUENCE, CODE_SEQUENCE[1:]))
+STEP_FIRST = 2e-6
+STEP_HOLD = 1.2e-6
+STEP_TICK = 200e-12
+# the solver's step leaves a few periods tens of nanoamperes off once the detector is quiet, so the
+# steady current is a median
+STEP_STEADY_PERIODS = 20
+STEP_UNSETTLED = 0.1
+# two exponentials follow every step within about 5 % of its largest charge, except the step from
+# code 0 to 3 at ff_cold, within 13.4 %
+STEP_MISFIT = 0.15
+STEP_PARTS = ("fast", "slow")
+STEP_KINDS = ("charge", "time")
+# the charge is read once a reference period, so a shorter time constant gives only its charge
+STEP_SHORTEST = 2e-9
+
 # temperature and supply of the two corners that the specification's ranges pair, hot at the low
 # supply and cold at the high one
 EXTREMES = ((125.0, 1.71), (-40.0, 1.89))
@@ -59,6 +82,16 @@ PARAMETER_NAMES = ("vdd", "vmid", "reference_hz", "tuning_linear",
                    "fall_pull_ratio_n3", "fall_pull_ratio_n4", "fall_pull_ratio_n5", "fall_pull_ratio_n6",
                    "lock_strength7", "detector_sign", "detector_current0", "detector_current1", "detector_current2",
                    "detector_current3", "c1", "rz", "r3", "c3")
+
+
+def step_name(start, end, kind, part):
+    """Parameter name of a charge or time constant of the transient after a change of the detector
+    code from start to end."""
+    return f"detector_step_{start}_{end}_{kind}_{part}"
+
+
+PARAMETER_NAMES += tuple(step_name(start, end, kind, part) for start, end in CODE_STEPS for part in STEP_PARTS
+                         for kind in STEP_KINDS)
 
 
 # parameter files
@@ -463,8 +496,8 @@ def injection_run(output, band, vctrl, free, plan, folder):
     """Offsets of the injection point at every pulse, with pulsegen's pulses, through a plan of
     segments (strength, detuning, length, step). In each segment the pulses' harmonic lies that
     fraction above the free-running ring. Returns the offsets of each segment in cycles, read once each
-    pulse has acted in full, with the edge (RISING or FALLING) of each pulse, the pulse width and the
-    pulse centre's delay from its reference edge."""
+    pulse has acted in full, with the edge (RISING or FALLING) of each pulse, the pulse width, the
+    pulse centre's delay from its reference edge and ref_pd's 10 to 90 % edge time."""
     n = blocks.RATIOS[output]["n"]
     segments, strengths, time = [], [], FIRST_EDGE
     for strength, detuning, length, step in map(segment, plan):
@@ -481,10 +514,10 @@ def injection_run(output, band, vctrl, free, plan, folder):
     source, reference_edges = reference_pwl(segments, FIRST_EDGE)
     body += blocks.kick(n % 2) + [f"vctrl vctrl 0 {vctrl:.6f}"] + source
     tick = 1 / (free * INJECTION_STEPS_PER_CYCLE)
-    body += [".control", f"tran {tick:.4g} {stop:g} 0 {tick:.4g}", "wrdata injection.txt v(ring_p) v(ring_n) v(pulse)",
-             ".endc"]
+    body += [".control", f"tran {tick:.4g} {stop:g} 0 {tick:.4g}",
+             "wrdata injection.txt v(ring_p) v(ring_n) v(pulse) v(ref_pd)", ".endc"]
     simulate(f"injection at {output} MHz", body, folder, "injection")
-    time, signals = edges.load(Path(folder) / "injection.txt", ["p", "n", "pulse"])
+    time, signals = edges.load(Path(folder) / "injection.txt", ["p", "n", "pulse", "ref_pd"])
     crossings = loopmeas.stage_crossings(time, signals["p"], signals["n"])
     centres, widths = edges.pulse_centres(time, signals["pulse"], blocks.vdd() / 2)
     period = 1 / free
@@ -498,8 +531,10 @@ def injection_run(output, band, vctrl, free, plan, folder):
     if np.any(latest < 0):
         raise MeasureError("a pulse came before the first reference edge")
     edge_tracks = segment_offsets(centres, latest % 2, bounds)
+    supply = blocks.vdd()
     return dict(tracks=tracks, edges=[track.astype(int) for track in edge_tracks], period=period, n=n,
                 width=float(np.median(widths)), pulse_delay=float(np.median(centres - reference_edges[latest])),
+                edge=null.edge_time(time, signals["ref_pd"], 0.1 * supply, 0.9 * supply, centres[0], centres[-1]),
                 widths={side: float(np.median(widths[latest % 2 == side])) for side in (RISING, FALLING)})
 
 
@@ -584,6 +619,126 @@ def static_detector(vmid, folder):
     if len(set(signs)) != 1:
         raise MeasureError(f"the detector's sign differs between codes: {signs}")
     return currents, signs[0]
+
+
+def detector_steps(vmid, edge, folder):
+    """The detector's current into ipd through the code steps of CODE_STEPS, with bias and detector
+    on transistors, ipd held at vmid and the inputs in quadrature. edge is ref_pd's 10 to 90 % time.
+    Returns the time of each step, the time points and the current."""
+    period = 1 / blocks.REFERENCE
+    body = blocks.supply_source() + blocks.blocks(["bias", "detector"])
+    body += [line for line in blocks.controls(ipd_code=None) if line.split()[1] in ("en", "pd_en")]
+    # the replica path ends in a copy of the divider's output flop, so its edge stands in for div_out's
+    ramp = edge / 0.8
+    first = 1e-9
+    body += ["* quadrature inputs through a gate's output resistance"]
+    body += detector_bench.clock("ref", "ref_pd", first, period, ramp, False)
+    body += detector_bench.clock("ref_b", "ref_pd_b", first, period, ramp, True)
+    body += detector_bench.clock("div", "div_out", first + period / 4, period, ramp, False)
+    body += detector_bench.clock("div_b", "div_out_b", first + period / 4, period, ramp, True)
+    times = [STEP_FIRST + index * STEP_HOLD for index in range(len(CODE_STEPS))]
+    codes = [(0, CODE_STEPS[0][0])] + [(time, end) for time, (_, end) in zip(times, CODE_STEPS)]
+    for bit in (1, 0):
+        body.append(blocks.source(f"ipd_code{bit}", [(time, (code >> bit) & 1) for time, code in codes]))
+    stop = times[-1] + STEP_HOLD + period
+    body += [f"vout ipd 0 {vmid:.6f}", ".option klu", ".control", f"tran {STEP_TICK:g} {stop:g} 0 {STEP_TICK:g}",
+             "wrdata steps.txt i(vout)", "rusage all", ".endc"]
+    simulate("detector code steps", body, folder, "steps")
+    time, signals = edges.load(Path(folder) / "steps.txt", ["current"])
+    return times, time, signals["current"]
+
+
+def period_charges(time, current, start, period, count):
+    """Charge of the current from start to each of the next count whole periods, by trapezoidal
+    integration."""
+    time, current = edges.track(time, current)
+    ends = start + period * np.arange(count + 1)
+    if ends[0] < time[0] or ends[-1] > time[-1]:
+        raise MeasureError(f"{count} periods from {start:.4g} s reach beyond the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    cumulative = np.concatenate([[0.0], np.cumsum((current[1:] + current[:-1]) * np.diff(time) / 2)])
+    charges = np.interp(ends, time, cumulative)
+    return charges[1:] - charges[0]
+
+
+def step_transient(time, current, start, period, count, steady=STEP_STEADY_PERIODS):
+    """Charge of a code step's transient, the current less the new steady current, at each whole
+    period after the step, and the steady current, the median of the means over the last steady
+    periods. Its change from the median over the steady periods before them, over the whole count,
+    must stay within STEP_UNSETTLED of the largest charge. Returns the times after the step, the
+    charges and the steady current."""
+    if count < 3 * steady:
+        raise MeasureError(f"{count} periods, too few to read the steady current from the last {steady}")
+    charges = period_charges(time, current, start, period, count)
+    means = np.diff(np.concatenate([[0.0], charges])) / period
+    final = float(np.median(means[-steady:]))
+    before = float(np.median(means[-2 * steady:-steady]))
+    times = period * np.arange(1, count + 1)
+    transient = charges - final * times
+    largest = float(np.max(np.abs(transient)))
+    if not math.isfinite(largest) or abs(final - before) * times[-1] > STEP_UNSETTLED * largest:
+        raise MeasureError(f"the detector has not settled after the step: {before * 1e9:.2f} nA and then "
+                           f"{final * 1e9:.2f} nA, against a transient of {largest * 1e15:.2f} fC")
+    return times, transient, final
+
+
+def transient_fit(times, charges, shortest=STEP_SHORTEST):
+    """A fast and a slow exponential through the charge that a transient has delivered by each time,
+    q_fast (1 - exp(-t / tau_fast)) + q_slow (1 - exp(-t / tau_slow)), with tau_slow at least twice
+    tau_fast. For each pair of time constants the charges follow by linear least squares; the pair
+    is searched on a grid and refined. A misfit above STEP_MISFIT of the largest charge fails."""
+    times, charges = np.asarray(times, float), np.asarray(charges, float)
+    if times.size < 6 or times.shape != charges.shape:
+        raise MeasureError("the transient fit needs six or more times, each with a charge")
+    if np.any(~np.isfinite(times)) or np.any(~np.isfinite(charges)) or times[0] <= 0 or np.any(np.diff(times) <= 0):
+        raise MeasureError("the transient's times must be positive and rising, and its charges finite")
+    longest = 3 * times[-1]
+
+    def solve(fast, slow):
+        basis = np.column_stack([1 - np.exp(-times / fast), 1 - np.exp(-times / slow)])
+        values, *_ = np.linalg.lstsq(basis, charges, rcond=None)
+        return float(np.sum((basis @ values - charges) ** 2)), values
+
+    grid = np.geomspace(shortest, longest, 61)
+    cost, fast, slow = min((solve(fast, slow)[0], fast, slow) for index, fast in enumerate(grid)
+                           for slow in grid[index + 1:] if slow >= 2 * fast)
+    step = math.log(grid[1] / grid[0])
+    while step > 1e-5:
+        trials = [(fast * math.exp(up), slow * math.exp(across))
+                  for up, across in ((step, 0), (-step, 0), (0, step), (0, -step))]
+        trials = [(solve(one, other)[0], one, other) for one, other in trials
+                  if one >= shortest and longest >= other >= 2 * one]
+        better = min(trials, default=(math.inf, fast, slow))
+        if better[0] < cost:
+            cost, fast, slow = better
+        else:
+            step /= 2
+    _, (charge_fast, charge_slow) = solve(fast, slow)
+    residual = math.sqrt(cost / times.size)
+    scale = float(np.max(np.abs(charges)))
+    if residual > STEP_MISFIT * scale:
+        raise MeasureError(f"the transient does not follow two exponentials: residual {residual * 1e15:.2f} fC "
+                           f"against {scale * 1e15:.2f} fC")
+    return dict(charge_fast=float(charge_fast), time_fast=float(fast), charge_slow=float(charge_slow),
+                time_slow=float(slow), residual=residual)
+
+
+def code_steps(vmid, edge, folder, log=print):
+    """The transient of every code step of CODE_STEPS (transient_fit), by step."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    times, time, current = detector_steps(vmid, edge, folder)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    steps = {}
+    for start, (first, end) in zip(times, CODE_STEPS):
+        after, charges, steady = step_transient(time, current, start, 1 / blocks.REFERENCE,
+                                                round(STEP_HOLD * blocks.REFERENCE))
+        found = steps[first, end] = transient_fit(after, charges)
+        log(f"detector code {first} to {end}: {found['charge_fast'] * 1e15:+.1f} fC in {found['time_fast'] * 1e9:.1f} ns "
+            f"and {found['charge_slow'] * 1e15:+.1f} fC in {found['time_slow'] * 1e9:.1f} ns, "
+            f"{(found['charge_fast'] + found['charge_slow']) * 1e15:+.1f} fC in all against {charges[-1] * 1e15:+.1f} fC "
+            f"measured over {STEP_HOLD * 1e9:.0f} ns, residual {found['residual'] * 1e15:.2f} fC, then {steady * 1e9:+.2f} nA")
+    seconds = used.ru_utime + used.ru_stime - before.ru_utime - before.ru_stime
+    log(f"detector code steps with ref_pd edges of {edge * 1e12:.1f} ps: {seconds:.1f} CPU seconds")
+    return steps
 
 
 def read_print(path):
@@ -742,13 +897,14 @@ def measure(folder, log=print, injection_outputs=INJECTION_OUTPUTS, drifts=True)
     # each output's injection is measured in the band that the search picks for it, at the Vctrl
     # that the tuning law gives for the output, because the pull follows the band's capacitance and
     # the pulses' harmonic at the ring's frequency
-    fractions, widths, ratios = {}, [], {}
+    fractions, widths, ratios, reference_edges = {}, [], {}, []
     for output in injection_outputs:
         code, vctrl, free = injected[output]
         log(f"{output} MHz: band {code} free-runs at {free / 1e6:.2f} MHz with Vctrl {vctrl:.4f} V")
         plan = PLANS[output]
         run = injection_run(output, code, vctrl, free, plan, folder / f"injection{output}")
         widths.append(run["width"])
+        reference_edges.append(run["edge"])
         found = pulls(plan, run)
         if NOMINAL_STRENGTH not in found or (output == 600 and ACQUISITION_STRENGTH not in found):
             raise MeasureError(f"the injection run at {output} MHz gave pulls at strengths {sorted(found)} only")
@@ -779,6 +935,10 @@ def measure(folder, log=print, injection_outputs=INJECTION_OUTPUTS, drifts=True)
     log("detector current by code: " + ", ".join(f"{value * 1e6:.2f} uA" for value in currents)
         + ("" if sign > 0 else "; its sign is reversed: the xor high drives current into the filter"))
 
+    steps = code_steps(vmid, float(np.mean(reference_edges)), folder / "steps", log)
+    for (first, end), found in steps.items():
+        figures[f"detector_step_{first}_{end}_fc"] = (found["charge_fast"] + found["charge_slow"]) * 1e15
+
     frequency, impedance, transfer = filter_response(vmid, folder / "filter")
     values = filter_values(frequency, impedance, transfer)
     log(f"filter: C1 {values['c1'] * 1e12:.3f} pF, Rz {values['rz'] / 1e3:.3f} kohm, R3 {values['r3'] / 1e3:.2f} kohm, "
@@ -796,6 +956,10 @@ def measure(folder, log=print, injection_outputs=INJECTION_OUTPUTS, drifts=True)
     for code, value in enumerate(currents):
         parameters[f"detector_current{code}"] = value
     parameters["detector_sign"] = sign
+    for (first, end), found in steps.items():
+        for part in STEP_PARTS:
+            for kind in STEP_KINDS:
+                parameters[step_name(first, end, kind, part)] = found[f"{kind}_{part}"]
     for code, value in table.items():
         parameters[f"bank_hz_{code}"] = value
 

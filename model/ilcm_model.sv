@@ -40,6 +40,8 @@ module ilcm_model #(parameter int BAND_BITS = 6) (
   real lock_strength7;
   real detector_current[4];
   real detector_sign;
+  real step_charge[4][4][2];
+  real step_time[4][4][2];
   real c1, rz, r3, c3;
 
   // filter matrix; its eigenvalues are 0 and lambda
@@ -51,6 +53,9 @@ module ilcm_model #(parameter int BAND_BITS = 6) (
   real ring_frequency;
   real capacitor1, capacitor3;
   real current;
+  real step_amplitude[4][4][2];
+  logic [1:0] code_held;
+  bit stepping, delivering;
   real reference_clock, reference_next;
   real divider_next;
   real half_next;
@@ -121,6 +126,9 @@ module ilcm_model #(parameter int BAND_BITS = 6) (
     lock_strength7 = value_of("lock_strength7");
     for (int code = 0; code < 4; code++) detector_current[code] = value_of($sformatf("detector_current%0d", code));
     detector_sign = value_of("detector_sign");
+    for (int from = 0; from < 4; from++)
+      for (int to = 0; to < 4; to++)
+        if (from != to) read_step(from, to);
     c1 = value_of("c1");
     rz = value_of("rz");
     r3 = value_of("r3");
@@ -140,6 +148,22 @@ module ilcm_model #(parameter int BAND_BITS = 6) (
       assert (detector_current[code] > 0.0) else $fatal(1, "ilcm_model: detector current %g A at code %0d", detector_current[code], code);
     assert (detector_sign == 1.0 || detector_sign == -1.0) else $fatal(1, "ilcm_model: detector sign %g", detector_sign);
     assert (c1 > 0.0 && rz >= 0.0 && r3 > 0.0 && c3 > 0.0) else $fatal(1, "ilcm_model: filter %g F %g ohm %g ohm %g F", c1, rz, r3, c3);
+  endtask
+
+  // transient of a detector code step, a fast and a slow part with a charge and a time constant each
+  task automatic read_step(int from, int to);
+    string name;
+    for (int part = 0; part < 2; part++) begin
+      name = part == 0 ? "fast" : "slow";
+      step_charge[from][to][part] = value_of($sformatf("detector_step_%0d_%0d_charge_%s", from, to, name));
+      step_time[from][to][part] = value_of($sformatf("detector_step_%0d_%0d_time_%s", from, to, name));
+      assert (step_charge[from][to][part] > -1e-11 && step_charge[from][to][part] < 1e-11)
+        else $fatal(1, "ilcm_model: %s charge %g C of the detector step from code %0d to %0d", name,
+                    step_charge[from][to][part], from, to);
+      assert (step_time[from][to][part] > 0.0 && step_time[from][to][part] < 1e-5)
+        else $fatal(1, "ilcm_model: %s time %g s of the detector step from code %0d to %0d", name,
+                    step_time[from][to][part], from, to);
+    end
   endtask
 
   // the bank's period between measured bands is interpolated linearly in the code, as equal units
@@ -218,7 +242,7 @@ module ilcm_model #(parameter int BAND_BITS = 6) (
     lambda = a11 + a22;
   endtask
 
-  task automatic integrate_filter(real span);
+  task automatic integrate_filter(real span, real drive);
     real x, e, g, ax1, ax2, ab1, ab2;
     x = lambda * span;
     if (x > -1e-3) begin
@@ -232,8 +256,8 @@ module ilcm_model #(parameter int BAND_BITS = 6) (
     ax2 = a21 * capacitor1 + a22 * capacitor3;
     ab1 = a11 * b1 + a12 * b2;
     ab2 = a21 * b1 + a22 * b2;
-    capacitor1 += e * ax1 + (span * b1 + g * ab1) * current;
-    capacitor3 += e * ax2 + (span * b2 + g * ab2) * current;
+    capacitor1 += e * ax1 + (span * b1 + g * ab1) * drive;
+    capacitor3 += e * ax2 + (span * b2 + g * ab2) * drive;
     capacitor1 = within_rails(capacitor1);
     capacitor3 = within_rails(capacitor3);
   endtask
@@ -244,6 +268,40 @@ module ilcm_model #(parameter int BAND_BITS = 6) (
     low = filter_to_supply != 0.0 ? -(vdd_nominal + supply_step) : 0.0;
     high = filter_to_supply != 0.0 ? 0.0 : vdd_nominal + supply_step;
     return across < low ? low : across > high ? high : across;
+  endfunction
+
+  // detector code steps
+  task automatic code_step(int from, int to);
+    for (int part = 0; part < 2; part++)
+      step_amplitude[from][to][part] += step_charge[from][to][part] / step_time[from][to][part];
+    stepping = 1;
+  endtask
+
+  task automatic clear_steps();
+    for (int from = 0; from < 4; from++)
+      for (int to = 0; to < 4; to++)
+        for (int part = 0; part < 2; part++) step_amplitude[from][to][part] = 0.0;
+    stepping = 0;
+  endtask
+
+  // mean transient current over the span, with every part decayed to its end
+  function automatic real step_current(real span);
+    real charge, decay;
+    charge = 0.0;
+    stepping = 0;
+    for (int from = 0; from < 4; from++)
+      for (int to = 0; to < 4; to++)
+        for (int part = 0; part < 2; part++)
+          if (step_amplitude[from][to][part] != 0.0) begin
+            decay = $exp(-span / step_time[from][to][part]);
+            charge += step_amplitude[from][to][part] * step_time[from][to][part] * (1.0 - decay);
+            step_amplitude[from][to][part] *= decay;
+            if (step_amplitude[from][to][part] < 1e-14 && step_amplitude[from][to][part] > -1e-14)
+              step_amplitude[from][to][part] = 0.0;
+            else
+              stepping = 1;
+          end
+    return charge / span;
   endfunction
 
   function automatic real detector();
@@ -261,13 +319,18 @@ module ilcm_model #(parameter int BAND_BITS = 6) (
 
   // state over the time since the last event, with the inputs of that interval
   task automatic advance(real moment);
-    real span;
+    real span, drive, transient;
     span = moment - now;
     assert (span >= -1e-15) else $fatal(1, "ilcm_model: time ran backwards by %g s", -span);
     if (span <= 0.0) return;
     if (reference_running) reference_clock += span;
     if (running) phase += ring_frequency * span;
-    integrate_filter(span);
+    drive = current;
+    if (stepping) begin
+      transient = step_current(span);
+      if (delivering) drive += transient;
+    end
+    integrate_filter(span, drive);
     now = moment;
   endtask
 
@@ -340,6 +403,14 @@ module ilcm_model #(parameter int BAND_BITS = 6) (
     reference_running = ref_run;
     hold_preset();
     running = en;
+    if (!en) clear_steps();
+    else if (ipd_code != code_held)
+      code_step(int'(code_held), int'(ipd_code));
+    code_held = ipd_code;
+    // with pd_en low the output switch turns the mirror's output into its own input, so a code step
+    // re-settles all the same and only its remainder after pd_en rises reaches ipd. On transistors
+    // at ss_hot that remainder, 200 ns after the step, was 1.3 to 1.9 times smaller than here
+    delivering = en && pd_en;
     free = en ? free_running() : 0.0;
     assert (!en || free > 0.0) else $fatal(1, "ilcm_model: free-running frequency %g Hz", free);
     ring_frequency = free;
@@ -412,6 +483,9 @@ module ilcm_model #(parameter int BAND_BITS = 6) (
     offset_after = 0.0;
     running = 0;
     reference_running = 0;
+    clear_steps();
+    delivering = 0;
+    code_held = ipd_code;
     fire();
     ready = 1;
     forever begin

@@ -6,7 +6,9 @@ module ilcm_model_bench;
   localparam real SETTLE_NS = 2000.0;
   localparam real FINAL_FROM_NS = 6000.0;
   localparam real FINAL_TO_NS = 8000.0;
-  localparam real RECOVER_NS = 3000.0;
+  localparam int LOAD_CYCLES = 16;
+  localparam int RESTART_CYCLES = 4;
+  localparam int TRACK_CYCLES = 128;
 
   logic       en = 0;
   logic [5:0] band = 0;
@@ -72,49 +74,49 @@ module ilcm_model_bench;
     active_residual = code == fast_band[r] ? fast_residual[r] : slow_residual[r];
   endtask
 
-  // acquisition as the logic runs it: injection at code 7, detector at its top code, the divider
-  // restarted on a rising-edge pulse after 16 reference cycles, then the loop closed
-  task automatic acquire(int r, int code, bit from_preset);
+  // the sequencer's acquisition cycle for cycle, from a rising reference edge: LOAD (band, strength 7,
+  // the ratio's detector code, loop open), RESTART (div_sync for one period from a falling edge),
+  // TRACK (loop closed), then DETECT (nominal strength). The detector takes its code at LOAD so that
+  // its step re-settles while the loop is open, 200 ns before TRACK closes it
+  task automatic acquire(int r, int code, bit from_preset, output real closing);
     pd_en = 0;
     ratio = r[1:0];
     load_band(r, code);
     strength = 7;
-    ipd_code = 3;
+    ipd_code = r[1:0];
     inj_en = 1;
-    repeat (16) @(posedge ref_clk);
-    #1 div_sync = 1;
-    @(posedge ref_clk);
-    #1 div_sync = 0;
+    repeat (LOAD_CYCLES) @(posedge ref_clk);
+    @(negedge ref_clk) div_sync = 1;
+    @(negedge ref_clk) div_sync = 0;
+    repeat (RESTART_CYCLES - 1) @(posedge ref_clk);
     if (from_preset) preset = 0;
     pd_en = 1;
-  endtask
-
-  task automatic nominal(int r);
+    closing = offset;
+    repeat (TRACK_CYCLES) @(posedge ref_clk);
     strength = nominal_strength[2:0];
-    ipd_code = r[1:0];
   endtask
 
   task automatic start_up(int r);
+    real closing;
     en = 1;
     preset = 1;
     #200;
     for (int k = 0; k < 4; k++) band_search(k);
-    acquire(r, nearest_band(r), 1);
-    #(FINAL_TO_NS);
-    nominal(r);
+    @(posedge ref_clk);
+    acquire(r, nearest_band(r), 1, closing);
     #(FINAL_TO_NS);
   endtask
 
-  // ratio changes: the worst distance from the final phase over the pulses from 2 us after the
-  // change to the start of the final window
+  // ratio changes: the worst distance from the final phase over the pulses from 2 us after the band
+  // is loaded to the start of the final window, which lies in the nominal state
   task automatic ratio_change(int from, int to, real drifted);
     real start, worst, final_sum, deviation, first;
     real offsets[$];
     int count;
     bit slipped;
+    @(posedge ref_clk);
     start = $realtime;
-    acquire(to, matching_band(to), 0);
-    first = offset;
+    acquire(to, matching_band(to), 0, first);
     slipped = 0;
     while ($realtime - start < FINAL_TO_NS) begin
       @(ref_clk);
@@ -132,8 +134,6 @@ module ilcm_model_bench;
     end
     $display("SETTLE %0d %0d drift %.3f band %0d error_ps %.4f final_ps %.4f slip %0d vctrl %.4f start_ps %.3f", target(from) / 1e6,
              target(to) / 1e6, drifted, active_band, worst * 1e12, final_sum / count * 1e12, slipped, vctrl, first * 1e12);
-    nominal(to);
-    #(RECOVER_NS);
   endtask
 
   // loop gain, broken at the ring's frequency: drift d is injected and the share r of the ring's

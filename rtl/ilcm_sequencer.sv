@@ -60,8 +60,6 @@ module ilcm_sequencer #(
     HOLD    = 4'd9
   } state_t;
 
-  localparam logic [1:0] TOP_CODE = 2'd3;
-
   state_t               state;
   state_t               next_state;
   logic [11:0]          timer;
@@ -258,21 +256,19 @@ module ilcm_sequencer #(
     end else begin
       en <= 1'b1;
 
+      // the detector takes the ratio's code with the band, while the loop is open, because a code
+      // step re-settles its output mirror for some hundreds of nanoseconds and would kick Vctrl in
+      // a closed loop
       if (next_state == SEARCH) begin
         band  <= search_band;
         ratio <= search_ratio;
       end else if (load_nearest || load_matched) begin
-        band  <= chosen_band;
-        ratio <= ratio_request;
+        band     <= chosen_band;
+        ratio    <= ratio_request;
+        ipd_code <= ratio_request;
       end
 
-      if (acquiring(next_state)) begin
-        strength <= acquisition_strength;
-        ipd_code <= TOP_CODE;
-      end else begin
-        strength <= nominal_strength;
-        ipd_code <= active_ratio;
-      end
+      strength <= acquiring(next_state) ? acquisition_strength : nominal_strength;
 
       inj_en           <= injecting(next_state);
       detector_enabled <= pd_allowed;

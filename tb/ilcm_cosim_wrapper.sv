@@ -100,9 +100,9 @@ module ilcm_cosim_wrapper #(
       logic_core.sequencer.ratio            = 2'(PRELOAD_RATIO);
       logic_core.sequencer.inj_en           = 1'b1;
       logic_core.sequencer.div_sync         = PRELOAD_RESTART != 0;
+      logic_core.sequencer.ipd_code         = 2'(PRELOAD_RATIO);
       if (PRELOAD == LOCKED) begin
         logic_core.sequencer.strength         = logic_core.registers.nominal_strength;
-        logic_core.sequencer.ipd_code         = 2'(PRELOAD_RATIO);
         logic_core.sequencer.detector_enabled = logic_core.registers.nominal_strength >= 3'd2;
         logic_core.sequencer.preset           = 1'b0;
         logic_core.sequencer.clock_enabled    = 1'b1;
@@ -111,7 +111,6 @@ module ilcm_cosim_wrapper #(
         logic_core.lock_detector.frequency_good = 1'b1;
       end else begin
         logic_core.sequencer.strength = logic_core.registers.acquisition_strength;
-        logic_core.sequencer.ipd_code = 2'd3;
       end
     end
   end

@@ -59,6 +59,9 @@ module ilcm_logic_bench;
   logic       clk_out;
   real        drift       = 0.0;
   logic       ref_run     = 1'b1;
+  logic       bench_div   = 1'b0;
+  logic       div_source  = 1'b0;
+  logic       logic_div;
   real        supply_step = 0.0;
   real        vctrl;
   real        offset;
@@ -66,7 +69,7 @@ module ilcm_logic_bench;
 
   ilcm_logic dut (
     .ref_clk (ref_clk),
-    .div_out (div_out),
+    .div_out (logic_div),
     .rst_n   (rst_n),
     .slip    ((model_slip && !mask_slip) || forced_slip),
     .addr    (addr),
@@ -108,6 +111,9 @@ module ilcm_logic_bench;
     .offset     (offset),
     .frequency  (frequency)
   );
+
+  // the logic's div_out comes from the model, or from the bench for the divided_reference case
+  assign logic_div = div_source ? bench_div : div_out;
 
   // results
   int    failures = 0;
@@ -246,6 +252,10 @@ module ilcm_logic_bench;
 
   always @(posedge model_slip) slip_seen = 1'b1;
 
+  int hold_rises = 0;
+
+  always @(posedge dut.hold) hold_rises++;
+
   // div_sync launch and width
   real sync_rise = 0.0;
   real sync_fall = 0.0;
@@ -355,7 +365,7 @@ module ilcm_logic_bench;
     loaded = entered[LOAD];
     check("load_band", band == 6'(expected_band), $sformatf("band %0d, expected %0d", band, expected_band));
     check("load_ratio", ratio == 2'(ratio_index), $sformatf("ratio %0d", ratio));
-    check("load_injection", inj_en && strength == 3'(ACQUISITION) && ipd_code == 2'd3,
+    check("load_injection", inj_en && strength == 3'(ACQUISITION) && ipd_code == 2'(ratio_index),
           $sformatf("inj_en %0d strength %0d ipd_code %0d", inj_en, strength, ipd_code));
     check("load_loop_open", !pd_en);
     check("load_preset", preset == expect_preset, $sformatf("preset %0d", preset));
@@ -514,6 +524,16 @@ module ilcm_logic_bench;
     check("restarted", state() == START && en && preset && !inj_en, $sformatf("state %0d", state()));
   endtask
 
+  // div_out from the bench, free-running so that it goes on through a stopped reference
+  task automatic bench_cycles(input realtime half, input int count);
+    repeat (count) begin
+      bench_div = 1'b1;
+      #(half);
+      bench_div = 1'b0;
+      #(half);
+    end
+  endtask
+
   // ratio change by register write, from lock to lock
   task automatic change_ratio(input int to, input bit auto_recovery, input bit keep_clock);
     int  from, active, expected;
@@ -556,6 +576,9 @@ module ilcm_logic_bench;
     bit  reached;
     int  value;
     real unlock_step;
+    real   reference_ns;
+    int    divisions[2] = '{6, 12};
+    string placed;
 
     begin_case("power_up");
     #50;
@@ -762,6 +785,32 @@ module ilcm_logic_bench;
     check("port_alive", value == 1);
     reset_in(FAILED, "failed");
     drift = 0.0;
+
+    // div_out at a sixth and a twelfth of ref_clk, where a count of reference cycles sampled on
+    // div_out would stand still. It rises 0.2 ns after ref_clk, where the bench's synchroniser takes
+    // a changing bit either way, and then midway between ref_clk edges.
+    begin_case("divided_reference");
+    reference_ns = 1.0e9 / model.reference_hz;
+    @(negedge div_out);
+    div_source = 1'b1;
+    foreach (divisions[i])
+      for (int midway = 0; midway < 2; midway++) begin
+        placed = midway ? "midway" : "near_edge";
+        @(posedge ref_clk);
+        #(midway ? 0.5 * reference_ns : 0.2);
+        hold_rises = 0;
+        bench_cycles(0.5 * divisions[i] * reference_ns, 64);
+        check($sformatf("running_%0d_%s", divisions[i], placed), hold_rises == 0 && !dut.hold,
+              $sformatf("hold rose %0d times", hold_rises));
+      end
+    ref_run = 1'b0;
+    bench_cycles(3.0 * reference_ns, 16);
+    check("stopped_6", dut.hold && dut.registers.loss_of_lock,
+          $sformatf("hold %0d loss_of_lock %0d", dut.hold, dut.registers.loss_of_lock));
+    ref_run = 1'b1;
+    bench_cycles(3.0 * reference_ns, 8);
+    check("released_6", !dut.hold, "hold still high 8 div_out cycles after the reference restarted");
+    div_source = 1'b0;
 
     finish();
   end

@@ -104,7 +104,7 @@ class Preload(unittest.TestCase):
         self.assertEqual(locked["ipd_code1"] + locked["ipd_code0"] + locked["ratio1"] + locked["ratio0"], 0)
         load = cosim.levels(cosim.preload("LOAD", 1, 9), 1.71)
         self.assertEqual([load[name] for name in ("preset", "pd_en", "clk_en", "lock", "div_sync")], [1.71, 0, 0, 0, 0])
-        self.assertEqual([load[name] for name in ("ratio1", "ratio0", "ipd_code1", "ipd_code0")], [0, 1.71, 1.71, 1.71])
+        self.assertEqual([load[name] for name in ("ratio1", "ratio0", "ipd_code1", "ipd_code0")], [0, 1.71, 0, 1.71])
         self.assertEqual([load[f"strength{bit}"] for bit in (2, 1, 0)], [1.71] * 3)
 
     def test_states_out_of_reach_fail(self):

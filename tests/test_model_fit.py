@@ -318,3 +318,111 @@ class Extremes(unittest.TestCase):
         self.frequencies = {**self.frequencies, (-40.0, 9): 900e6}
         found = self.drifts(125, 1.71, {9: 1365e6, 34: 686e6})
         self.assertAlmostEqual(found[0], 900 / 1365 - 1, places=6)
+
+
+class CodeSteps(unittest.TestCase):
+    period = 10e-9
+    fast, slow = (200e-15, 20e-9), (-150e-15, 100e-9)
+
+    def charge(self, times, fast=None, slow=None):
+        return sum(q * (1 - np.exp(-np.asarray(times) / tau)) for q, tau in (fast or self.fast, slow or self.slow))
+
+    def current(self, start=20e-9, periods=120, steady=15e-9):
+        """The detector's current into ipd: a 200 MHz ripple with unequal halves about the steady
+        current, and the transient after a step at start."""
+        points = 200
+        index = np.arange(round((start + periods * self.period) / self.period * points) + points)
+        time = index * self.period / points
+        ripple = np.array([6e-6, -5e-6, 5.5e-6, -6.5e-6])[(index % points) * 4 // points]
+        after = np.clip(time - start, 0, None)
+        transient = sum(q / tau * np.exp(-after / tau) for q, tau in (self.fast, self.slow)) * (time >= start)
+        return time, ripple + steady + transient
+
+    def test_known_transient_is_recovered(self):
+        times = self.period * np.arange(1, 121)
+        found = fit.transient_fit(times, self.charge(times))
+        self.assertAlmostEqual(found["charge_fast"] / self.fast[0], 1, delta=0.01)
+        self.assertAlmostEqual(found["time_fast"] / self.fast[1], 1, delta=0.01)
+        self.assertAlmostEqual(found["charge_slow"] / self.slow[0], 1, delta=0.01)
+        self.assertAlmostEqual(found["time_slow"] / self.slow[1], 1, delta=0.01)
+
+    def test_swapped_sign_and_doubled_charge_show(self):
+        times = self.period * np.arange(1, 121)
+        swapped = fit.transient_fit(times, -self.charge(times))
+        self.assertAlmostEqual(swapped["charge_fast"] / self.fast[0], -1, delta=0.01)
+        self.assertAlmostEqual(swapped["charge_slow"] / self.slow[0], -1, delta=0.01)
+        doubled = fit.transient_fit(times, self.charge(times, slow=(2 * self.slow[0], self.slow[1])))
+        self.assertAlmostEqual(doubled["charge_slow"] / self.slow[0], 2, delta=0.02)
+        self.assertAlmostEqual(doubled["charge_fast"] / self.fast[0], 1, delta=0.02)
+
+    def test_step_is_read_through_the_ripple(self):
+        time, current = self.current()
+        times, charges, steady = fit.step_transient(time, current, 20e-9, self.period, 120)
+        self.assertAlmostEqual(steady * 1e9, 15, delta=0.05)
+        self.assertTrue(np.allclose(times, self.period * np.arange(1, 121)))
+        self.assertTrue(np.allclose(charges, self.charge(times), atol=0.2e-15))
+        found = fit.transient_fit(times, charges)
+        self.assertAlmostEqual(found["charge_fast"] / self.fast[0], 1, delta=0.02)
+        self.assertAlmostEqual(found["charge_slow"] / self.slow[0], 1, delta=0.02)
+        self.assertAlmostEqual(found["time_slow"] / self.slow[1], 1, delta=0.02)
+
+    def test_unsettled_detector_fails(self):
+        time, current = self.current()
+        drifting = np.clip(time - 20e-9, 0, None) * 0.2
+        with self.assertRaises(MeasureError):
+            fit.step_transient(time, current + drifting, 20e-9, self.period, 120)
+
+    def test_a_few_disturbed_periods_leave_the_steady_current(self):
+        time, current = self.current()
+        disturbed = (time > 1.1e-6) & (time < 1.14e-6)
+        _, _, steady = fit.step_transient(time, current - 20e-9 * disturbed, 20e-9, self.period, 120)
+        self.assertAlmostEqual(steady * 1e9, 15, delta=0.05)
+
+    def test_run_shorter_than_the_hold_fails(self):
+        time, current = self.current(periods=60)
+        with self.assertRaises(MeasureError):
+            fit.step_transient(time, current, 20e-9, self.period, 120)
+
+    def test_garbled_or_short_transient_fails(self):
+        times = self.period * np.arange(1, 121)
+        charges = self.charge(times)
+        charges[30] = float("nan")
+        with self.assertRaises(MeasureError):
+            fit.transient_fit(times, charges)
+        with self.assertRaises(MeasureError):
+            fit.transient_fit(times[:4], self.charge(times[:4]))
+        with self.assertRaises(MeasureError):
+            fit.transient_fit(times[::-1], self.charge(times))
+
+    def test_ringing_is_not_two_exponentials(self):
+        times = self.period * np.arange(1, 121)
+        ringing = 100e-15 * np.sin(2 * np.pi * times / 200e-9) * np.exp(-times / 400e-9)
+        with self.assertRaises(MeasureError):
+            fit.transient_fit(times, ringing)
+
+    def test_parameters_name_every_step(self):
+        self.assertEqual(sorted(fit.CODE_STEPS), [(start, end) for start in range(4) for end in range(4) if start != end])
+        self.assertEqual(fit.CODE_STEPS[0][0], 3)
+        names = [name for name in fit.PARAMETER_NAMES if name.startswith("detector_step_")]
+        self.assertEqual(len(set(names)), 4 * 12)
+        self.assertIn("detector_step_3_0_charge_fast", names)
+        self.assertIn("detector_step_0_3_time_slow", names)
+
+    def test_missing_step_parameter_is_not_written(self):
+        import tempfile
+        values = {name: 1.0 for name in fit.PARAMETER_NAMES}
+        values.update(bank_hz_0=2e9, bank_hz_63=0.5e9)
+        with tempfile.TemporaryDirectory() as folder:
+            path = f"{folder}/model.params"
+            fit.write_parameters(path, values, "test")
+            self.assertEqual(fit.read_parameters(path)["detector_step_3_2_charge_slow"], 1.0)
+            del values["detector_step_3_2_charge_slow"]
+            with self.assertRaises(MeasureError):
+                fit.write_parameters(path, values, "test")
+            text = open(path).read().replace("detector_step_1_3_time_fast = 1\n", "")
+            open(path, "w").write(text)
+            with self.assertRaises(MeasureError):
+                fit.read_parameters(path)
+            open(path, "w").write(text + "detector_step_1_3_time_fast = fast\n")
+            with self.assertRaises(MeasureError):
+                fit.read_parameters(path)
