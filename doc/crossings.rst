@@ -621,7 +621,7 @@ Closed loop at the crossings
      - −20.5 dBc
      - 8.1 mW
 
-At ss_cold the 1200 MHz run 1 settles 7.7 ps from the centred point, but on transistors (run 2) the offset grows from +7 ps to +320 ps over the first four reference periods while Vctrl rises by 9 mV, the ring slips, and the logic loses lock and searches again. The pulses there are 508 ps wide, 0.61 of the ring period, against 300 ps, and the detector bench cannot measure the null at that crossing (see Detector bench), so the pulse width and the detector's null are not yet told apart as the cause. Elsewhere the static errors above 50 ps follow the centred offsets and input skews in the injection and detector tables. The power limit holds at tt only; ff_hot_high draws 14.0 mW.
+At ss_cold the 1200 MHz run 1 settles 7.7 ps from the centred point, but in run 2, on transistors, the divider's first restart does not set div_out. The slip flag is still set when the logic takes over, the logic loses lock and searches again, and the ring's offset runs away. The rising-edge pulse there is 0.50 ns wide against 0.20 ns at ff_hot_high, which moves the restart against the counter's wrap (Design failures, 1200 MHz lost on transistors at ss_cold). Elsewhere the static errors above 50 ps follow the centred offsets and input skews in the injection and detector tables. The power limit holds at tt only; ff_hot_high draws 14.0 mW.
 
 What a miss means
 -----------------

@@ -691,4 +691,4 @@ Detector bench without a band at ss_cold
    On the drawn ring the detector bench stops at ss_cold, because it picks its band with Vctrl at half the supply, where the fastest band runs at 940 MHz and none lies within 4 % of 1200 MHz. The band search itself counts at vmid (0.58 V there). This is open, for the detector bench.
 
 1200 MHz lost on transistors at ss_cold
-   In the loop bench at ss_cold (make loop-crossings, drawn ring) run 1 settles at 1200 MHz 7.7 ps from the centred point, but in run 2, the whole top on transistors, the offset moves +7, +12, +105 and +320 ps over the first four reference periods while Vctrl rises from 0.583 to 0.592 V, which slows the ring by about 10 MHz at −1154 MHz/V. The ring slips, the divider flags it, and the logic loses lock and searches again. 600 MHz locks there, 52.0 ps from the centred point. The pulses at ss_cold are 508 ps wide, 0.61 of the 1200 MHz period, against 300 ps (see Pulse width off at three crossings), and the detector bench cannot measure the detector's null at that crossing, so which of the two moves the loop's rest point beyond the injection's hold is not known. Running the detector bench there with its ring at vmid stopped on the bench's own check of the free run. This is open.
+   In the loop bench at ss_cold (make loop-crossings, drawn ring) run 1 settles at 1200 MHz 7.7 ps from the centred point, but in run 2, the whole top on transistors, the logic loses lock 41 ns after the first reference edge and searches again, and the offset then moves +105 and +320 ps in the third and fourth reference periods of the window. 600 MHz locks there, 52.0 ps from the centred point. A replay of run 2 with the divider's nodes saved shows how. The logic, preloaded in LOCKED, restarts the divider at each rising-edge pulse while div_sync is high. At ss_cold the first restart (load high from 27.50 to 28.19 ns) did not set div_out, which toggled low at 27.83 ns instead, so the check at 37.11 ns found div_out high and kept the slip flag set, and the logic, out of reset at 39.4 ns, took it as a slip. The second restart set div_out and cleared the flag at 47.9 ns, too late. At ff_hot_high the first restart set div_out at 27.31 ns and the flag cleared at 37.34 ns. The rising-edge pulse is 0.50 ns wide at ss_cold against 0.20 ns at ff_hot_high, which moves the check and the restart against the counter's own wrap, so the cause lies in the pulse width at that crossing (see Pulse width off at three crossings). The product restarts the divider once in each acquisition, so a missed restart there would leave div_out a half period off. This is open.
