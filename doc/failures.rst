@@ -691,4 +691,4 @@ Detector bench without a band at ss_cold
    On the drawn ring the detector bench stops at ss_cold, because it picks its band with Vctrl at half the supply, where the fastest band runs at 940 MHz and none lies within 4 % of 1200 MHz. The band search itself counts at vmid (0.58 V there). This is open, for the detector bench.
 
 1200 MHz lost on transistors at ss_cold
-   In the loop bench at ss_cold (make loop-crossings, drawn ring) run 1 settles at 1200 MHz 7.7 ps from the centred point, but in run 2, the whole top on transistors, the logic loses lock 41 ns after the first reference edge and searches again, and the offset then moves +105 and +320 ps in the third and fourth reference periods of the window. 600 MHz locks there, 52.0 ps from the centred point. A replay of run 2 with the divider's nodes saved shows how. The logic, preloaded in LOCKED, restarts the divider at each rising-edge pulse while div_sync is high. At ss_cold the first restart (load high from 27.50 to 28.19 ns) did not set div_out, which toggled low at 27.83 ns instead, so the check at 37.11 ns found div_out high and kept the slip flag set, and the logic, out of reset at 39.4 ns, took it as a slip. The second restart set div_out and cleared the flag at 47.9 ns, too late. At ff_hot_high the first restart set div_out at 27.31 ns and the flag cleared at 37.34 ns. The rising-edge pulse is 0.50 ns wide at ss_cold against 0.20 ns at ff_hot_high, which moves the check and the restart against the counter's own wrap, so the cause lies in the pulse width at that crossing (see Pulse width off at three crossings). The product restarts the divider once in each acquisition, so a missed restart there would leave div_out a half period off. This is open.
+   In the loop bench at ss_cold (make loop-crossings, drawn ring) run 1 settles at 1200 MHz 7.7 ps from the centred point, but in run 2, the whole top on transistors, the logic loses lock 41 ns after the first reference edge and searches again, and the offset then moves +105 and +320 ps in the third and fourth reference periods of the window. 600 MHz locks there, 52.0 ps from the centred point. A replay of run 2 with the divider's nodes saved shows how. The logic, preloaded in LOCKED, restarts the divider at each rising-edge pulse while div_sync is high. At ss_cold the first restart (load high from 27.50 to 28.19 ns) did not set div_out, which toggled low at 27.83 ns instead, so the check at 37.11 ns found div_out high and kept the slip flag set, and the logic, out of reset at 39.4 ns, took it as a slip. The second restart set div_out and cleared the flag at 47.9 ns, too late. At ff_hot_high the first restart set div_out at 27.31 ns and the flag cleared at 37.34 ns. The rising-edge pulse is 0.50 ns wide at ss_cold against 0.20 ns at ff_hot_high, which moves the check and the restart against the counter's own wrap, so the cause lies in the pulse width at that crossing (see Pulse width off at three crossings). The product restarts the divider once in each acquisition, so a missed restart there would leave div_out a half period off. The restart's set reaches dq through a 1 µm PMOS (xmt1) within the counted clock's low phase. In replays of that run, xmt1 at 2 µm still missed the first restart and at 4 µm made it (slip clear at 37.9 ns), but at 4 µm the divider deck's count at N = 6 failed at ff_cold (5.06 periods against 0.1, counted clock at 3.89 GHz), and at 3 µm it read 0.057 against 0.020 before, so widening the set was not kept. The divider deck restarts with 300 ps pulses only, which is why it meets its rows at ss_cold. This is open.
