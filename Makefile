@@ -73,14 +73,20 @@ crossings:
 	if [ -n "$$failed" ]; then echo "runs with no figures:$$failed" >&2; exit 1; fi
 
 # the transistor loop at the crossings and at fast, hot and high supply, side by side, outside the
-# sign-off; doc/crossings.rst. signoff exits 1 when a row is missed at a crossing, so the target
-# fails only for a run that printed no figures
+# sign-off; doc/crossings.rst. Each run's steps are shown as its loop.log grows. signoff exits 1
+# when a row is missed at a crossing, so the target fails only for a run that printed no figures
 LOOP_CROSSINGS := ss_cold ff_hot_high ff_hot_low ss_hot_passives_low ff_cold_passives_high
 loop-crossings:
-	@mkdir -p build/loop-crossings
+	@rm -rf build/loop-crossings; mkdir -p build/loop-crossings
 	@signoff sim benches/crossings.toml loop -j $(words $(LOOP_CROSSINGS)) --samples 0 \
 	  --corner $(subst $(space),$(comma),$(LOOP_CROSSINGS)) --out build/loop-crossings/runs \
-	  | tee build/loop-crossings/loop.txt; \
+	  > build/loop-crossings/loop.txt 2>&1 & \
+	pid=$$!; while kill -0 $$pid 2>/dev/null; do sleep 10; \
+	  for corner in $(LOOP_CROSSINGS); do log=build/loop-crossings/runs/spec/loop/$$corner/loop.log; \
+	    seen=build/loop-crossings/$$corner.shown; test -f $$log || continue; \
+	    tail -n +$$(( $$(cat $$seen 2>/dev/null || echo 0) + 1 )) $$log | sed "s/^/$$corner: /"; \
+	    wc -l < $$log > $$seen; done; done; \
+	wait $$pid; grep -E "^(loop|row) " build/loop-crossings/loop.txt; \
 	test "$$(grep -Ec '^loop [a-z_]+: locked=' build/loop-crossings/loop.txt)" = $(words $(LOOP_CROSSINGS)) || \
 	  { echo "a run gave no figures; see build/loop-crossings/loop.txt" >&2; exit 1; }
 

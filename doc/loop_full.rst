@@ -147,7 +147,7 @@ Each corner was run once through ``signoff sim signoff/ilcm.toml loop`` on the w
      - 
      - 
 
-All six runs lock from their start errors, 350 ps on the adverse side at 1200 MHz and 700 ps at 600 MHz, and run 1 settles within 500 to 600 ns at both ratios. The fresh ring still slows through run 2's window, so the offset drifts by 2.1 to 8.2 ps at 1200 MHz and by up to 25.5 ps at 600 MHz, and the static phase error is the mean over the window.
+All six runs lock from their start errors, 350 ps on the adverse side at 1200 MHz and 700 ps at 600 MHz, and run 1 settles within 500 to 600 ns at both ratios. At ss_hot, 1200 MHz, run 1 slips two ring cycles while it pulls in against a drift of −27.5 MHz at vmid, and slips no more after 300 ns. The fresh ring still slows through run 2's window, so the offset drifts by 2.1 to 8.2 ps at 1200 MHz and by up to 25.5 ps at 600 MHz, and the static phase error is the mean over the window.
 
 The reference spur misses −35 dBc at tt and ff_cold. It is set by the ring crossing under each pulse, whose clk_out edge comes about 20 ps early against the other five of the 200 MHz cycle, because the injected current pulls that crossing. In the earlier runs on the schematic the lines at ±200 MHz (−34.4, −34.8 and −32.7 dBc at tt, ss_hot and ff_cold) and ±400 MHz were nearly equal, as a short disturbance once a cycle gives. In the runs above the ±100 MHz lines from the rising- against falling-edge pulses lie at −46.7 to −53.2 dBc and the ±200 MHz lines at −30.3 to −38.7 dBc. The attempts are recorded under Loop bench in the design failures.
 

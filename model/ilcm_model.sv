@@ -408,8 +408,8 @@ module ilcm_model #(parameter int BAND_BITS = 6) (
       code_step(int'(code_held), int'(ipd_code));
     code_held = ipd_code;
     // with pd_en low the output switch turns the mirror's output into its own input, so a code step
-    // re-settles all the same and only its remainder after pd_en rises reaches ipd. On transistors
-    // at ss_hot that remainder, 200 ns after the step, was 1.3 to 1.9 times smaller than here
+    // re-settles all the same and only its remainder after pd_en rises reaches ipd. The two fitted
+    // exponentials return more slowly than the transistors, so the remainder here is pessimistic
     delivering = en && pd_en;
     free = en ? free_running() : 0.0;
     assert (!en || free > 0.0) else $fatal(1, "ilcm_model: free-running frequency %g Hz", free);
