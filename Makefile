@@ -74,21 +74,23 @@ crossings:
 
 # the transistor loop at the crossings and at fast, hot and high supply, side by side, outside the
 # sign-off; doc/crossings.rst. Each run's steps are shown as its loop.log grows. signoff exits 1
-# when a row is missed at a crossing, so the target fails only for a run that printed no figures
+# when a row is missed at a crossing, so the target fails only for a run that printed no figures.
+# LOOP_RUNS=800,1000 runs the other two ratios; give it its own LOOP_CROSSINGS_OUT to keep both
 LOOP_CROSSINGS := ss_cold ff_hot_high ff_hot_low ss_hot_passives_low ff_cold_passives_high
+LOOP_CROSSINGS_OUT := build/loop-crossings
 loop-crossings:
-	@rm -rf build/loop-crossings; mkdir -p build/loop-crossings
+	@rm -rf $(LOOP_CROSSINGS_OUT); mkdir -p $(LOOP_CROSSINGS_OUT)
 	@signoff sim benches/crossings.toml loop -j $(words $(LOOP_CROSSINGS)) --samples 0 \
-	  --corner $(subst $(space),$(comma),$(LOOP_CROSSINGS)) --out build/loop-crossings/runs \
-	  > build/loop-crossings/loop.txt 2>&1 & \
+	  --corner $(subst $(space),$(comma),$(LOOP_CROSSINGS)) --out $(LOOP_CROSSINGS_OUT)/runs \
+	  > $(LOOP_CROSSINGS_OUT)/loop.txt 2>&1 & \
 	pid=$$!; while kill -0 $$pid 2>/dev/null; do sleep 10; \
-	  for corner in $(LOOP_CROSSINGS); do log=build/loop-crossings/runs/spec/loop/$$corner/loop.log; \
-	    seen=build/loop-crossings/$$corner.shown; test -f $$log || continue; \
+	  for corner in $(LOOP_CROSSINGS); do log=$(LOOP_CROSSINGS_OUT)/runs/spec/loop/$$corner/loop.log; \
+	    seen=$(LOOP_CROSSINGS_OUT)/$$corner.shown; test -f $$log || continue; \
 	    tail -n +$$(( $$(cat $$seen 2>/dev/null || echo 0) + 1 )) $$log | sed "s/^/$$corner: /"; \
 	    wc -l < $$log > $$seen; done; done; \
-	wait $$pid; grep -E "^(loop|row) " build/loop-crossings/loop.txt; \
-	test "$$(grep -Ec '^loop [a-z_]+: locked=' build/loop-crossings/loop.txt)" = $(words $(LOOP_CROSSINGS)) || \
-	  { echo "a run gave no figures; see build/loop-crossings/loop.txt" >&2; exit 1; }
+	wait $$pid; grep -E "^(loop|row) " $(LOOP_CROSSINGS_OUT)/loop.txt; \
+	test "$$(grep -Ec '^loop [a-z_]+: locked=' $(LOOP_CROSSINGS_OUT)/loop.txt)" = $(words $(LOOP_CROSSINGS)) || \
+	  { echo "a run gave no figures; see $(LOOP_CROSSINGS_OUT)/loop.txt" >&2; exit 1; }
 
 # the vmid bench at both supply ends and both temperature ends of every process corner, passives with
 # the transistors and against them, where the band search must find every output; doc/crossings.rst

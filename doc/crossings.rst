@@ -88,7 +88,7 @@ signoff judges every row whose figure the bench prints, and exits 1 when any row
 Run
 ---
 
-The decks (pulsegen, divider and outbuf) were run by ``make crossings`` on 2026-12-21 from 09:28 to 10:25 UTC, on the schematic of the working tree, as two invocations side by side on a machine at a load average of 6 to 8. They hold no ring and do not use vmid, so their figures stand for the present design. The pulsegen deck's power includes the bias cell, whose vmid generator has changed since and draws 4 µW less at tt.
+The decks (pulsegen, divider and outbuf) were run by ``make crossings`` on 2026-12-21 from 09:28 to 10:25 UTC, on the schematic of the working tree, as two invocations side by side on a machine at a load average of 6 to 8. They hold no ring and do not use vmid, so their figures stand for the present design. The divider deck was run again after the divider's check changed (Divider deck); the outbuf deck's divider presents the same clock inputs as before, and was not rerun. The pulsegen deck's power includes the bias cell, whose vmid generator has changed since and draws 4 µW less at tt.
 
 The bias deck and the ring, injection and detector benches were run again on 2026-12-21 from 22:26 to 22:36 UTC with the bias cell's present vmid generator, each bench and crossing as its own invocation of ``make crossings SHORTEST=... CROSSINGS=...``, sixteen side by side on 8 cores beside other runs. Every ring in them is the drawn ring's extraction (``make extraction``), and the other blocks are schematics.
 
@@ -123,7 +123,7 @@ The decks' figures are from the schematic. The ring, injection and detector figu
      - met
      - met
      - met
-     - met (divider_power 0.872 mW over its tt budget)
+     - met (divider_power 0.871 mW over its tt budget)
    * - output buffer
      - met
      - met
@@ -208,7 +208,9 @@ Pulsegen deck
 Divider deck
 ~~~~~~~~~~~~
 
-Every row is met at every crossing except divider_power at ff_cold_passives_high.
+Every row is met at every crossing except divider_power at ff_cold_passives_high. These figures are from the divider with the check flop (Design failures, 1200 MHz lost on transistors at ss_cold), run on 2026-12-22 at 06:08 UTC by ``signoff sim benches/crossings.toml divider`` at the four crossings and ff_hot_high side by side, the same bench that make crossings runs.
+
+At ff_hot_high, which make crossings does not run, every row is met but the count at N = 6 (1.03 periods against 0.1; 0.023 at N = 3), before and after the check flop. The deck picks its counted clock by the supply alone, so there it counts at 3.89 GHz, 1.2 times the ring's top frequency at ff_cold, not at ff_hot_high's own.
 
 .. list-table::
    :header-rows: 1
@@ -221,9 +223,9 @@ Every row is met at every crossing except divider_power at ff_cold_passives_high
      - ff_cold_passives_high
    * - divider_count_n6
      - at most 0.1 periods
-     - 0.053
+     - 0.054
      - 0.0014
-     - 0.0085
+     - 0.0086
      - 0.023
    * - divider_count_n3
      - at most 0.1 periods
@@ -234,45 +236,45 @@ Every row is met at every crossing except divider_power at ff_cold_passives_high
    * - divider_restart_late_n6
      - ±100 ps
      - −10.62
-     - −0.46
-     - 0.90
-     - −1.21
+     - −1.36
+     - 1.05
+     - −4.25
    * - divider_restart_early_n6
      - ±100 ps
      - −10.56
-     - −0.46
-     - 0.87
-     - −0.48
+     - −1.36
+     - 1.02
+     - 3.08
    * - divider_restart_late_n5
      - ±100 ps
-     - −4.99
-     - 5.68
-     - 3.35
-     - 0.95
+     - −3.30
+     - 5.67
+     - 3.53
+     - −3.02
    * - divider_restart_early_n5
      - ±100 ps
-     - −5.19
-     - 15.30
-     - 3.26
-     - 5.20
+     - −2.87
+     - 0.35
+     - 2.17
+     - 3.22
    * - divider_slip_clean
      - ±0.1
      - −0.0002
      - 0.0016
-     - 0.0003
-     - 0.0086
+     - 0.0004
+     - 0.0078
    * - divider_slip_flagged
      - at least 0.9
-     - 0.998
+     - 0.999
      - 0.999
      - 0.998
      - 1.000
    * - divider_power (tt only)
      - at most 0.8 mW
-     - 0.659
+     - 0.660
      - 0.782
-     - 0.713
-     - 0.872
+     - 0.715
+     - 0.871
 
 Outbuf deck
 ~~~~~~~~~~~
@@ -585,43 +587,45 @@ The tightest ends are the fastest band at ss, 1.71 V and 125 °C (1214.8 MHz, th
 Closed loop at the crossings
 ----------------------------
 
-``make loop-crossings`` runs the loop bench (the two-run form of ``make loop``, 1200 and 600 MHz) at the four crossings and at ff, 1.89 V, 125 °C with low passives (ff_hot_high in benches/crossings.toml), where the band search once failed. It was run on 2026-12-22 from 02:54 to 03:03 UTC, five runs side by side, on the drawn ring's extraction with the other blocks as schematics, and each run took 5.3 to 8.5 CPU minutes of ngspice. The logic is the shipped RTL with the loop bench's short tracking time.
+``make loop-crossings`` runs the loop bench (the two-run form of ``make loop``, 1200 and 600 MHz) at the four crossings and at ff, 1.89 V, 125 °C with low passives (ff_hot_high in benches/crossings.toml), where the band search once failed. ``LOOP_RUNS=800,1000 make loop-crossings LOOP_CROSSINGS_OUT=build/loop-crossings-800-1000`` runs the other two ratios. Both were run on 2026-12-22 with the divider's check flop (Design failures, 1200 MHz lost on transistors at ss_cold), 1200 and 600 MHz from 06:13 to 06:23 UTC and 800 and 1000 MHz from 06:23 to 06:33 UTC, five runs side by side each time, on the drawn ring's extraction with the other blocks as schematics. Each run took 5.9 to 9.8 (1200 and 600 MHz) and 4.6 to 7.9 (800 and 1000 MHz) CPU minutes of ngspice, from the bench's own logs. The logic is the shipped RTL with the loop bench's short tracking time.
+
+Every ratio locks at every one of the five points: run 1 settles, run 2 on transistors keeps the count and the sign, and the logic's lock bit is high at the end of run 2. The spur and the power are measured at 1200 MHz only.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - lock at 1200 / 600 MHz
-     - static phase error, 1200 / 600 MHz (at most 50 ps)
+     - lock at 1200 / 1000 / 800 / 600 MHz
+     - static phase error, 1200 / 1000 / 800 / 600 MHz (at most 50 ps)
      - reference spur at 1200 MHz (at most −35 dBc)
      - power at 1200 MHz
    * - ss_cold
-     - no / yes
-     - not measured / 52.0 ps
-     - not measured
-     - not measured
+     - yes / yes / yes / yes
+     - 3.5 / 4.3 / 9.1 / 41.1 ps
+     - −28.3 dBc
+     - 7.0 mW
    * - ff_hot_high
-     - yes / yes
-     - 8.0 / 26.3 ps
+     - yes / yes / yes / yes
+     - 7.9 / 11.9 / 20.1 / 26.9 ps
      - −34.5 dBc
      - 14.0 mW
    * - ff_hot_low
-     - yes / yes
-     - 31.3 / 60.9 ps
+     - yes / yes / yes / yes
+     - 31.3 / 34.2 / 46.8 / 59.4 ps
      - −27.5 dBc
      - 11.2 mW
    * - ss_hot_passives_low
-     - yes / yes
-     - 44.9 / 59.5 ps
+     - yes / yes / yes / yes
+     - 44.9 / 51.1 / 52.7 / 60.6 ps
      - −27.8 dBc
      - 10.7 mW
    * - ff_cold_passives_high
-     - yes / yes
-     - 52.1 / 52.6 ps
+     - yes / yes / yes / yes
+     - 52.0 / 43.9 / 44.4 / 52.0 ps
      - −20.5 dBc
      - 8.1 mW
 
-At ss_cold the 1200 MHz run 1 settles 7.7 ps from the centred point, but in run 2, on transistors, the divider's first restart does not set div_out. The slip flag is still set when the logic takes over, the logic loses lock and searches again, and the ring's offset runs away. The rising-edge pulse there is 0.50 ns wide against 0.20 ns at ff_hot_high, which moves the restart against the counter's wrap (Design failures, 1200 MHz lost on transistors at ss_cold). Elsewhere the static errors above 50 ps follow the centred offsets and input skews in the injection and detector tables. The power limit holds at tt only; ff_hot_high draws 14.0 mW.
+The static errors above 50 ps follow the centred offsets and input skews in the injection and detector tables, and the spurs the same pulse and bias spread (What a miss means). The power limit holds at tt only; ff_hot_high draws 14.0 mW.
 
 What a miss means
 -----------------

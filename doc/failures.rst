@@ -691,4 +691,10 @@ Detector bench without a band at ss_cold
    On the drawn ring the detector bench stops at ss_cold, because it picks its band with Vctrl at half the supply, where the fastest band runs at 940 MHz and none lies within 4 % of 1200 MHz. The band search itself counts at vmid (0.58 V there). This is open, for the detector bench.
 
 1200 MHz lost on transistors at ss_cold
-   In the loop bench at ss_cold (make loop-crossings, drawn ring) run 1 settles at 1200 MHz 7.7 ps from the centred point, but in run 2, the whole top on transistors, the logic loses lock 41 ns after the first reference edge and searches again, and the offset then moves +105 and +320 ps in the third and fourth reference periods of the window. 600 MHz locks there, 52.0 ps from the centred point. A replay of run 2 with the divider's nodes saved shows how. The logic, preloaded in LOCKED, restarts the divider at each rising-edge pulse while div_sync is high. At ss_cold the first restart (load high from 27.50 to 28.19 ns) did not set div_out, which toggled low at 27.83 ns instead, so the check at 37.11 ns found div_out high and kept the slip flag set, and the logic, out of reset at 39.4 ns, took it as a slip. The second restart set div_out and cleared the flag at 47.9 ns, too late. At ff_hot_high the first restart set div_out at 27.31 ns and the flag cleared at 37.34 ns. The rising-edge pulse is 0.50 ns wide at ss_cold against 0.20 ns at ff_hot_high, which moves the check and the restart against the counter's own wrap, so the cause lies in the pulse width at that crossing (see Pulse width off at three crossings). The product restarts the divider once in each acquisition, so a missed restart there would leave div_out a half period off. The restart's set reaches dq through a 1 µm PMOS (xmt1) within the counted clock's low phase. In replays of that run, xmt1 at 2 µm still missed the first restart and at 4 µm made it (slip clear at 37.9 ns), but at 4 µm the divider deck's count at N = 6 failed at ff_cold (5.06 periods against 0.1, counted clock at 3.89 GHz), and at 3 µm it read 0.057 against 0.020 before, so widening the set was not kept. The divider deck restarts with 300 ps pulses only, which is why it meets its rows at ss_cold. This is open.
+   In the loop bench at ss_cold (make loop-crossings, drawn ring) run 1 settled at 1200 MHz 7.7 ps from the centred point, but in run 2, the whole top on transistors, the logic lost lock 41 ns after the first reference edge and searched again, and the offset then moved +105 and +320 ps in the third and fourth reference periods of the window. A replay of run 2 with the divider's nodes saved showed how. The logic, preloaded in LOCKED, restarts the divider at each rising-edge pulse while div_sync is high. The first restart (load high from 27.50 to 28.19 ns) did not set div_out, which toggled low at 27.83 ns instead, so the next check found div_out high and kept the slip flag set, and the logic, out of reset at 39.4 ns, took it as a slip.
+
+   The cause was the restart's timing path, not the pulse width, which only picks the ring edge that samples the mark. On the counted edge at which m2 took the new mark, check rose through m2's flop and a pass-gate XOR with a further flop m3, 0.37 ns after the edge, and load rose 0.32 ns later, through a NAND whose two 0.84 µm NMOS in series drove about 16 µm of gates on load_b, and load's inverter. That left 0.08 ns of the 0.83 ns ring period for the set to reach dq through a 1 µm PMOS (xmt1) before the output flop's next clock edge, and it missed. Widening xmt1 to 4 µm made that restart but failed the divider deck's N = 6 count at ff_cold (5.06 periods against 0.1, counted clock at 3.89 GHz), and 2 µm still missed. In the divider deck at ss_cold the same path took 0.47 ns from the edge to load_b, leaving 0.31 ns, so the deck met its rows there (a plain ngspice run of its restart part with the nodes saved). What makes the path slower in the loop's run 2, where the edge to load took 0.58 to 0.69 ns, was not traced.
+
+   check is now a flop of its own. On the same edge it takes whether m2 is about to change (feed equal to m2, as m2 inverts), so it rises one flop delay after the edge. m3 and the XOR are gone, and the NAND's NMOS are 2.5 µm. Two forms were not kept. A flop whose output was load_b itself discharged its precharged node on every clock while no restart was due, and the divider drew 0.875 mW at tt against 0.8. A flop with its clocked PMOS at the top of the stack passed the stack's inner charge to its stage-one node while the clock was high, rose a period early, and set the slip flag after a clean check at ff_cold; that form, whose clocked NMOS was 0.84 µm, also failed the N = 6 count at ss_hot (4.9 periods), where the counted clock at 2.21 GHz reaches only 1.47 V. The clocked PMOS now sits next to that node, as in the other flops, and the flop's clocked devices are as large as m3's, so the counted clock carries the same load.
+
+   In the replay, load now rises 0.31 ns after the edge and dq is set 0.30 ns before the output flop's clock edge. The divider deck meets every row at tt, ss_hot and ff_cold, with 0.786 mW at tt, and 1200 MHz locks at ss_cold in make loop-crossings, 3.5 ps from the centred point (Closed loop at the crossings, in Corner crossings).

@@ -116,7 +116,7 @@ On a new machine:
 | `make pulsegen-sweep` | pulse centres against reference duty and level at each corner | doc/pulsegen_sweep.rst |
 | `make crossings` | each block's shortest bench at the corner crossings | doc/crossings.rst |
 | `make model-params` | the model's parameter sets in tests/cases/, from the model bench at each corner and at the two crossings of the vmid rows | tests/cases/model_*.params |
-| `make loop-crossings` | the closed loop at 1200 and 600 MHz at the corner crossings and at ff, 1.89 V, 125 °C, five runs side by side (5 to 9 CPU minutes of ngspice each) | doc/crossings.rst |
+| `make loop-crossings` | the closed loop at 1200 and 600 MHz (800 and 1000 MHz with LOOP_RUNS=800,1000) at the corner crossings and at ff, 1.89 V, 125 °C, five runs side by side (5 to 10 CPU minutes of ngspice each) | doc/crossings.rst |
 | `make vmid-crossings` | the vmid bench at both supply ends and both temperature ends of every process corner, passives with and against the transistors | doc/crossings.rst |
 | `make plots`, `make phase-noise` | doc/lock_1200.png and doc/phase_noise_1200.png | doc/ |
 | `make layout-plot` | doc/ring_layout.png from the built GDS | doc/ |
