@@ -408,7 +408,7 @@ Detector bench
      - 25.5
      - 10.5
 
-The detector figures are from a run of the detector bench at the four crossings on 2026-12-22 at 02:45 UTC (``signoff sim benches/crossings.toml detector --samples 0``), with the working-point trim that drives rp through two followers. The detector bench picks its band with the ring's Vctrl at half the supply, not at vmid. At ss_cold the drawn ring's fastest band runs at 940 MHz there, no band lies within 4 % of 1200 MHz, and the bench stops before it measures. At the other three crossings most of the error is the input skew between the replica and the divided path, and the detector's own null stays within 14.4 ps. With the earlier trim, which could only source current into the equaliser's output, the own null reached −83.8 ps at ss_hot_passives_low and the row read 61.1, 132.4 and 111.1 ps.
+The detector figures are from a run of the detector bench at the four crossings on 2026-12-22 at 02:45 UTC (``signoff sim benches/crossings.toml detector --samples 0``), with the working-point trim that drives rp through two followers, before the divider's check flop. The bench carries the divider in its divided path, and in the sign-off run of d452a01 the flop moved detector_null_corners by at most 0.8 ps (24.30 to 23.49 ps at ff_cold); the crossings were not rerun. The detector bench picks its band with the ring's Vctrl at half the supply, not at vmid. At ss_cold the drawn ring's fastest band runs at 940 MHz there, no band lies within 4 % of 1200 MHz, and the bench stops before it measures. At the other three crossings most of the error is the input skew between the replica and the divided path, and the detector's own null stays within 14.4 ps. With the earlier trim, which could only source current into the equaliser's output, the own null reached −83.8 ps at ss_hot_passives_low and the row read 61.1, 132.4 and 111.1 ps.
 
 Injection bench
 ~~~~~~~~~~~~~~~

@@ -71,7 +71,7 @@ A run that is not locked prints nan for its phase error, spur and power. Every f
 Results
 -------
 
-Each corner was run once through ``signoff sim signoff/ilcm.toml loop`` on the working tree of the commit that rebuilt the detector's working-point trim, on the shared machine. The ring is the drawn ring's extraction and the other blocks are schematics. The centred offset is the centring run's, the offset at settling is run 1's against the centred point, and drift is the change of a straight-line fit across run 2's window.
+Each corner was run once through ``signoff sim signoff/ilcm.toml loop`` on the working tree of the commit that gave the divider its check flop (d452a01), on 2026-12-22, the three corners side by side; the CI run of that commit printed the same static phase errors, spurs and powers. The ring is the drawn ring's extraction and the other blocks are schematics. The centred offset is the centring run's, the offset at settling is run 1's against the centred point, and drift is the change of a straight-line fit across run 2's window.
 
 .. list-table::
    :header-rows: 1
@@ -92,18 +92,18 @@ Each corner was run once through ``signoff sim signoff/ilcm.toml loop`` on the w
      - 350 ps
      - +12.9 ps
      - +6.4 ps
-     - 4.8 ps
+     - 4.7 ps
      - +2.1 ps
-     - −34.3 dBc
-     - 9.57 mW
+     - −34.0 dBc
+     - 9.56 mW
    * - tt
      - 600 MHz
      - yes
      - 700 ps
      - +42.7 ps
-     - −28.7 ps
-     - 23.7 ps
-     - +11.1 ps
+     - −25.9 ps
+     - 22.0 ps
+     - +8.8 ps
      - 
      - 
    * - ss_hot
@@ -115,15 +115,15 @@ Each corner was run once through ``signoff sim signoff/ilcm.toml loop`` on the w
      - 1.6 ps
      - +8.2 ps
      - −37.8 dBc
-     - 8.58 mW
+     - 8.57 mW
    * - ss_hot
      - 600 MHz
      - yes
      - 700 ps
      - +35.5 ps
      - −35.6 ps
-     - 34.2 ps
-     - +25.5 ps
+     - 34.4 ps
+     - +25.0 ps
      - 
      - 
    * - ff_cold
@@ -131,23 +131,23 @@ Each corner was run once through ``signoff sim signoff/ilcm.toml loop`` on the w
      - yes
      - 350 ps
      - +25.9 ps
-     - +16.2 ps
-     - 13.0 ps
-     - +5.2 ps
-     - −30.3 dBc
-     - 10.76 mW
+     - +16.6 ps
+     - 13.7 ps
+     - +6.0 ps
+     - −30.1 dBc
+     - 10.75 mW
    * - ff_cold
      - 600 MHz
      - yes
      - 700 ps
      - +59.8 ps
-     - −16.7 ps
-     - 13.6 ps
-     - −2.7 ps
+     - −16.9 ps
+     - 11.5 ps
+     - −1.8 ps
      - 
      - 
 
-All six runs lock from their start errors, 350 ps on the adverse side at 1200 MHz and 700 ps at 600 MHz, and run 1 settles within 500 to 600 ns at both ratios. At ss_hot, 1200 MHz, run 1 slips two ring cycles while it pulls in against a drift of −27.5 MHz at vmid, and slips no more after 300 ns. The fresh ring still slows through run 2's window, so the offset drifts by 2.1 to 8.2 ps at 1200 MHz and by up to 25.5 ps at 600 MHz, and the static phase error is the mean over the window.
+All six runs lock from their start errors, 350 ps on the adverse side at 1200 MHz and 700 ps at 600 MHz, and run 1 settles within 500 to 600 ns at both ratios. At ss_hot, 1200 MHz, run 1 slips two ring cycles while it pulls in against a drift of −27.5 MHz at vmid, and slips no more after 300 ns. The fresh ring still slows through run 2's window, so the offset drifts by 2.1 to 8.2 ps at 1200 MHz and by up to 25.0 ps at 600 MHz, and the static phase error is the mean over the window.
 
 The reference spur misses −35 dBc at tt and ff_cold. It is set by the ring crossing under each pulse, whose clk_out edge comes about 20 ps early against the other five of the 200 MHz cycle, because the injected current pulls that crossing. In the earlier runs on the schematic the lines at ±200 MHz (−34.4, −34.8 and −32.7 dBc at tt, ss_hot and ff_cold) and ±400 MHz were nearly equal, as a short disturbance once a cycle gives. In the runs above the ±100 MHz lines from the rising- against falling-edge pulses lie at −46.7 to −53.2 dBc and the ±200 MHz lines at −30.3 to −38.7 dBc. The attempts are recorded under Loop bench in the design failures.
 
