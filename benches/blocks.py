@@ -76,7 +76,9 @@ CENTRING_LEAD = 70e-12
 CENTRING_START_LEAST = 20e-12
 CENTRING_MATCH = 1e-12
 CENTRING_FIRST = {1200: 10, 1000: 10, 800: 12, 600: 12}
-CENTRING_MOST = {1200: 16, 1000: 20, 800: 20, 600: 24}
+# the pull of one pulse is weakest at ss, 1.89 V, 125 C, where 16 pulses at 1200 MHz still left the
+# pair means moving 2 ps a pair
+CENTRING_MOST = {1200: 40, 1000: 40, 800: 40, 600: 48}
 CENTRED_PAIRS = 3
 CENTRED_SPREAD = 3e-12
 DIVIDED_SETTLE = 4e-9

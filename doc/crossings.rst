@@ -627,6 +627,60 @@ Every ratio locks at every one of the five points: run 1 settles, run 2 on trans
 
 The static errors above 50 ps follow the centred offsets and input skews in the injection and detector tables, and the spurs the same pulse and bias spread (What a miss means). The power limit holds at tt only; ff_hot_high draws 14.0 mW.
 
+The other supply and temperature ends of each process, with the passives on the transistors' side, are the seven further corners at the end of benches/crossings.toml. ``make loop-crossings LOOP_CROSSINGS="ss_cold_high ss_hot_high ff_cold_low tt_cold_low tt_cold_high tt_hot_low tt_hot_high" LOOP_CROSSINGS_OUT=build/loop-crossings-ends`` ran 1200 and 600 MHz there on 2026-12-22 from 07:45 to 07:50 UTC (3.9 to 5.3 CPU minutes a run). At ss_hot_high the centring run did not settle within the 16 pulses that the bench then placed at 1200 MHz, and that corner was run again from 09:17 to 09:31 UTC, all four ratios, after the bench was given up to 40 pulses (48 at 600 MHz). Every ratio locks at these ends except 1200 MHz at ss_hot_high, where the pulses are 131 ps wide and one pulse pulls 0.158 of the error, a lock range of 5.0 MHz against the band's 30.6 MHz at vmid, and run 1 slips 20 times (Design failures, 1200 MHz lost at ss, 1.89 V, 125 °C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - lock at 1200 / 600 MHz
+     - static phase error, 1200 / 600 MHz (at most 50 ps)
+     - reference spur at 1200 MHz (at most −35 dBc)
+     - power at 1200 MHz
+     - pulse width at 1200 MHz (276 to 324 ps)
+   * - ss_cold_high (ss, 1.89 V, −40 °C)
+     - yes / yes
+     - 21.9 / 7.4 ps
+     - −30.2 dBc
+     - 8.5 mW
+     - 307 ps
+   * - ss_hot_high (ss, 1.89 V, 125 °C)
+     - no / yes (800 and 1000 MHz yes)
+     - not measured / 13.7 ps (800 / 1000 MHz 6.3 / 8.4 ps)
+     - not measured
+     - not measured
+     - 131 ps
+   * - ff_cold_low (ff, 1.71 V, −40 °C)
+     - yes / yes
+     - 16.3 / 12.2 ps
+     - −25.7 dBc
+     - 8.9 mW
+     - 443 ps
+   * - tt_cold_low (tt, 1.71 V, −40 °C)
+     - yes / yes
+     - 18.3 / 26.3 ps
+     - −25.7 dBc
+     - 7.7 mW
+     - 483 ps
+   * - tt_cold_high (tt, 1.89 V, −40 °C)
+     - yes / yes
+     - 23.3 / 3.1 ps
+     - −27.9 dBc
+     - 9.4 mW
+     - 307 ps
+   * - tt_hot_low (tt, 1.71 V, 125 °C)
+     - yes / yes
+     - 8.4 / 40.7 ps
+     - −35.1 dBc
+     - 9.6 mW
+     - 273 ps
+   * - tt_hot_high (tt, 1.89 V, 125 °C)
+     - yes / yes
+     - 5.4 / 23.0 ps
+     - −39.0 dBc
+     - 11.9 mW
+     - 157 ps
+
 What a miss means
 -----------------
 

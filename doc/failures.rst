@@ -698,3 +698,6 @@ Detector bench without a band at ss_cold
    check is now a flop of its own. On the same edge it takes whether m2 is about to change (feed equal to m2, as m2 inverts), so it rises one flop delay after the edge. m3 and the XOR are gone, and the NAND's NMOS are 2.5 µm. Two forms were not kept. A flop whose output was load_b itself discharged its precharged node on every clock while no restart was due, and the divider drew 0.875 mW at tt against 0.8. A flop with its clocked PMOS at the top of the stack passed the stack's inner charge to its stage-one node while the clock was high, rose a period early, and set the slip flag after a clean check at ff_cold; that form, whose clocked NMOS was 0.84 µm, also failed the N = 6 count at ss_hot (4.9 periods), where the counted clock at 2.21 GHz reaches only 1.47 V. The clocked PMOS now sits next to that node, as in the other flops, and the flop's clocked devices are as large as m3's, so the counted clock carries the same load.
 
    In the replay, load now rises 0.31 ns after the edge and dq is set 0.30 ns before the output flop's clock edge. The divider deck meets every row at tt, ss_hot and ff_cold, with 0.786 mW at tt, and 1200 MHz locks at ss_cold in make loop-crossings, 3.5 ps from the centred point (Closed loop at the crossings, in Corner crossings).
+
+1200 MHz lost at ss, 1.89 V, 125 °C
+   make loop-crossings at the other supply and temperature ends (ss_hot_high in benches/crossings.toml: ss, 1.89 V, 125 °C, passives high) first stopped in the centring run, which measures the centred point of the ring injected at its own frequency: after 16 pulses at 1200 MHz the pair means still moved about 2 ps a pair, against 3 ps over the last three pairs. The bench now places up to 40 pulses (48 at 600 MHz). With them the centring settles after 18 pulses at 33.9 ps, but the pull of one pulse is 0.158 of the error, a lock range of 5.0 MHz, because the pulses are 131 ps wide there against 276 to 324 ps. The band search's band at vmid runs 30.6 MHz fast (band 1, 1230.6 MHz), and run 1 slipped 20 ring cycles in 1.3 µs while the tracking loop moved Vctrl from 1.041 V towards the 1.128 V that 1200 MHz needs, so 1200 MHz does not lock there. 1000, 800 and 600 MHz lock, with pulses 138 to 163 ps wide. At tt, 1.89 V, 125 °C the pulses are 157 ps wide at 1200 MHz and the lock range is 10.8 MHz, and that point locks. The pulse line narrows at high supply and high temperature (Pulse width off at three crossings). This is open.
