@@ -1,13 +1,13 @@
 .subckt pulsegen vdd vss ref_in pulse pulse_b pulse_rise ref_clk ref_pd ref_pd_b nbias_inj
 
 * reference input, dc coupled
-* gp follows ref_in at 0.3 of its swing around 3/4 vdd; gn sits at 3/4 vdd, raised by 1 % of the supply,
-* which cancels the skew that the one-sided drive gives the two edges
+* gp follows ref_in at 0.3 of its swing around 3/4 vdd; gn sits at 3/4 vdd, where the rising- and
+* falling-edge pulse centres come within 0.8 to 2.9 ps of each other at the three corners
 xrinput_series ref_in gp vss sky130_fd_pr__res_high_po w=0.35 l=17.9487 $ input divider, scales the pad swing to 0.55 v
 xrinput_top vdd gp vss sky130_fd_pr__res_high_po w=0.35 l=8.9744 $ input divider, scales the pad swing to 0.55 v
 xrinput_bottom gp vss vss sky130_fd_pr__res_high_po w=0.35 l=53.8462 $ input divider, scales the pad swing to 0.55 v
-xrgate_top vdd gn vss sky130_fd_pr__res_high_po w=0.35 l=14.17 $ reference divider, 0.76 of the supply
-xrgate_bottom gn vss vss sky130_fd_pr__res_high_po w=0.35 l=44.8718 $ reference divider, 0.76 of the supply
+xrgate_top vdd gn vss sky130_fd_pr__res_high_po w=0.35 l=14.9 $ reference divider, 0.751 of the supply
+xrgate_bottom gn vss vss sky130_fd_pr__res_high_po w=0.35 l=44.8718 $ reference divider, 0.751 of the supply
 xcgate gn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ holds the reference gate against the pair's kick
 xrreference vdd nd vss sky130_fd_pr__res_high_po w=0.35 l=70 $ tail reference, about 13 ua
 xmreference nd nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail reference
@@ -23,106 +23,119 @@ xmsecond_tail tail2 nd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87
 xrsecond_a vdd on vss sky130_fd_pr__res_high_po w=0.35 l=37 $ load, 1.35 v swing
 xrsecond_b vdd op vss sky130_fd_pr__res_high_po w=0.35 l=37 $ load, 1.35 v swing
 
-* line bias
-* each half of a line holds two stages starved from nbias_inj between two plain ones: the starved
-* delay grows from ss_hot to ff_cold and the plain delay shrinks, so the width holds within 2 %.
-* the plain stages at both ends keep the half tap on the pulse centre
+* bias of the replica's starved stage
 xmstarve_reference starve_p nbias_inj vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 ua at the bias cell's density
-xmstarve_p starve_p starve_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, a seventh of the starving devices
+xmstarve_p starve_p starve_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, short like the starved devices it sets
 xmstarve_mirror starve_n starve_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies the reference to the nmos diode
-xmstarve_n starve_n starve_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode, a seventh of the starving devices
-xcstarve_p starve_p vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ holds the gates against the stages' kicks
-xcstarve_n starve_n vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ holds the gates against the stages' kicks
+xmstarve_n starve_n starve_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode, short like the starved devices it sets
+xcstarve_p starve_p vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ holds the gates against the stage's kicks
+xcstarve_n starve_n vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ holds the gates against the stage's kicks
 
-* two mirror-image lines: b follows ref_in, a is its complement; taps 1 to 9
+* line bias
+* the width is the delay from tap 3 to tap 6 of one line: two stages starved from nbias_inj with one plain
+* stage between them. The starved delay goes as vdd over the bias current, which grows from ss_hot to
+* ff_cold, while the plain delay shrinks, so the width holds within 4 % at the three corners; long
+* devices keep the starving current from rising with the supply
+xmline_reference line_p nbias_inj vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 ua at the bias cell's density
+xmline_p line_p line_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, 10 ua/um at l=0.5 like the starving pmos
+xmline_mirror line_n line_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the reference to the nmos diode
+xmline_n line_n line_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, 20 ua/um at l=0.5 like the starving nmos
+xcline_p line_p vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ holds the gates against the stages' kicks
+xcline_n line_n vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ holds the gates against the stages' kicks
+
+* two mirror-image lines: b follows ref_in, a is its complement; taps 1 to 7. On the rising edge line b
+* takes the pair's faster output edge, on the falling edge line a, so each pulse is timed by the same
+* transitions of one line, and the skew between the lines, 30 to 260 ps over supply and temperature,
+* does not enter the width
 xma1p a1 op vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ skewed to the pair's output levels
 xma1n a1 op vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ skewed to the pair's output levels
 xmb1p b1 on vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ skewed to the pair's output levels
 xmb1n b1 on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ skewed to the pair's output levels
-xma2p a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.21 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain stage
-xma2n a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain stage
-xmb2p b2 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.21 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain stage
-xmb2n b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain stage
-xma3p a3 a2 a3_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starved stage
-xma3ps a3_pull_up starve_p vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ starved stage, 140 ua
-xma3n a3 a2 a3_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage
-xma3ns a3_pull_down starve_n vss vss sky130_fd_pr__nfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526 pd=6.46 ps=6.46 $ starved stage, 140 ua
-xmb3p b3 b2 b3_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starved stage
-xmb3ps b3_pull_up starve_p vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ starved stage, 140 ua
-xmb3n b3 b2 b3_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage
-xmb3ns b3_pull_down starve_n vss vss sky130_fd_pr__nfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526 pd=6.46 ps=6.46 $ starved stage, 140 ua
+xma2p a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain stage, minimum length
+xma2n a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain stage, minimum length
+xmb2p b2 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain stage, minimum length
+xmb2n b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain stage, minimum length
+xma3p a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain stage, minimum length
+xma3n a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain stage, minimum length
+xmb3p b3 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain stage, minimum length
+xmb3n b3 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain stage, minimum length
+xmtie3_ap b3 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tie, as strong as a line stage: pulls the two lines' edges together
+xmtie3_an b3 a3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tie, as strong as a line stage: pulls the two lines' edges together
+xmtie3_bp a3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tie, as strong as a line stage: pulls the two lines' edges together
+xmtie3_bn a3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tie, as strong as a line stage: pulls the two lines' edges together
 xma4p a4 a3 a4_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starved stage
-xma4ps a4_pull_up starve_p vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ starved stage, 140 ua
+xma4ps a4_pull_up line_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starving pmos, 30 ua; sets the other line's pulse_b edges
 xma4n a4 a3 a4_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage
-xma4ns a4_pull_down starve_n vss vss sky130_fd_pr__nfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526 pd=6.46 ps=6.46 $ starved stage, 140 ua
+xma4ns a4_pull_down line_n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ starving nmos, 32 ua: with the taps' loads it sets the width, 292 ps at tt
 xmb4p b4 b3 b4_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starved stage
-xmb4ps b4_pull_up starve_p vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ starved stage, 140 ua
+xmb4ps b4_pull_up line_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starving pmos, 30 ua; sets the other line's pulse_b edges
 xmb4n b4 b3 b4_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage
-xmb4ns b4_pull_down starve_n vss vss sky130_fd_pr__nfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526 pd=6.46 ps=6.46 $ starved stage, 140 ua
-xma5p a5 a4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.21 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain stage
-xma5n a5 a4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain stage
-xmb5p b5 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.21 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain stage
-xmb5n b5 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain stage
-xma6p a6 a5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.21 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain stage
-xma6n a6 a5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain stage
-xmb6p b6 b5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.21 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain stage
-xmb6n b6 b5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain stage
-xma7p a7 a6 a7_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starved stage
-xma7ps a7_pull_up starve_p vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ starved stage, 140 ua
-xma7n a7 a6 a7_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage
-xma7ns a7_pull_down starve_n vss vss sky130_fd_pr__nfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526 pd=6.46 ps=6.46 $ starved stage, 140 ua
-xmb7p b7 b6 b7_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starved stage
-xmb7ps b7_pull_up starve_p vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ starved stage, 140 ua
-xmb7n b7 b6 b7_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage
-xmb7ns b7_pull_down starve_n vss vss sky130_fd_pr__nfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526 pd=6.46 ps=6.46 $ starved stage, 140 ua
-xma8p a8 a7 a8_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starved stage
-xma8ps a8_pull_up starve_p vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ starved stage, 140 ua
-xma8n a8 a7 a8_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage
-xma8ns a8_pull_down starve_n vss vss sky130_fd_pr__nfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526 pd=6.46 ps=6.46 $ starved stage, 140 ua
-xmb8p b8 b7 b8_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starved stage
-xmb8ps b8_pull_up starve_p vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ starved stage, 140 ua
-xmb8n b8 b7 b8_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage
-xmb8ns b8_pull_down starve_n vss vss sky130_fd_pr__nfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526 pd=6.46 ps=6.46 $ starved stage, 140 ua
-xma9p a9 a8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.21 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain stage
-xma9n a9 a8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain stage
-xmb9p b9 b8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.21 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain stage
-xmb9n b9 b8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain stage
-
+xmb4ns b4_pull_down line_n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ starving nmos, 32 ua: with the taps' loads it sets the width, 292 ps at tt
+xma5p a5 a4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain stage, minimum length
+xma5n a5 a4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain stage, minimum length
+xmb5p b5 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain stage, minimum length
+xmb5n b5 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain stage, minimum length
+xma6p a6 a5 a6_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starved stage
+xma6ps a6_pull_up line_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starving pmos, 30 ua; sets the other line's pulse_b edges
+xma6n a6 a5 a6_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage
+xma6ns a6_pull_down line_n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ starving nmos, 32 ua: with the taps' loads it sets the width, 292 ps at tt
+xmb6p b6 b5 b6_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starved stage
+xmb6ps b6_pull_up line_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starving pmos, 30 ua; sets the other line's pulse_b edges
+xmb6n b6 b5 b6_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage
+xmb6ns b6_pull_down line_n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ starving nmos, 32 ua: with the taps' loads it sets the width, 292 ps at tt
+xma7p a7 a6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain stage, minimum length
+xma7n a7 a6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain stage, minimum length
+xmb7p b7 b6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain stage, minimum length
+xmb7n b7 b6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain stage, minimum length
 * pulse and pulse_b
-xmxor_p1 xp a1 xp_p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulse xor
-xmxor_p2 xp_p1 b9 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulse xor
-xmxor_p3 xp b1 xp_p2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulse xor
-xmxor_p4 xp_p2 a9 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulse xor
-xmxor_n1 xp b1 xp_n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulse xor
-xmxor_n2 xp_n1 b9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulse xor
-xmxor_n3 xp a1 xp_n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulse xor
-xmxor_n4 xp_n2 a9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulse xor
-xmxnor_p1 xn a1 xn_p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulse_b xnor
-xmxnor_p2 xn_p1 a9 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulse_b xnor
-xmxnor_p3 xn b1 xn_p2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulse_b xnor
-xmxnor_p4 xn_p2 b9 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulse_b xnor
-xmxnor_n1 xn b1 xn_n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulse_b xnor
-xmxnor_n2 xn_n1 a9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulse_b xnor
-xmxnor_n3 xn a1 xn_n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulse_b xnor
-xmxnor_n4 xn_n2 b9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulse_b xnor
-xmpulse_buffer_p po_b xp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output buffer
-xmpulse_buffer_n po_b xp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ output buffer
-xmpulse_driver_p pulse po_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives both injectors
-xmpulse_driver_n pulse po_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives both injectors
-xmpulse_b_buffer_p pn_b xn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output buffer
-xmpulse_b_buffer_n pn_b xn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ output buffer
-xmpulse_b_driver_p pulse_b pn_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives both injectors
-xmpulse_b_driver_n pulse_b pn_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives both injectors
-
-* pulse_rise = ref and not delayed ref; the dummy loads the other line's taps alike
-xmrise_nor_pa pr_s a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor
-xmrise_nor_pb pr_x b9 pr_s vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor
-xmrise_nor_na pr_x a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor
-xmrise_nor_nb pr_x b9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor
-xmdummy_nor_pa prd_s b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy nor, balances the line loads
-xmdummy_nor_pb prd_x a9 prd_s vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy nor, balances the line loads
-xmdummy_nor_na prd_x b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy nor, balances the line loads
-xmdummy_nor_nb prd_x a9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy nor, balances the line loads
+* pulse = b3 b6 + a3 a6: line b's window on the rising edge, line a's on the falling edge. pulse_b is low
+* over b2 to b7 (a2 to a7), one stage wider on each side, so the injector's current always has a path.
+* Each gate holds its series network twice, in both orders, so that both lines see the same gate
+xmpulse_gate_n1 xp b3 pulse_gate_n1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ aoi22, small: its input load is part of the starved stages' load
+xmpulse_gate_n2 pulse_gate_n1 b6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ aoi22, small: its input load is part of the starved stages' load
+xmpulse_gate_n3 xp a3 pulse_gate_n2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ aoi22, small: its input load is part of the starved stages' load
+xmpulse_gate_n4 pulse_gate_n2 a6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ aoi22, small: its input load is part of the starved stages' load
+xmpulse_gate_p1 xp b3 pulse_gate_p vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ aoi22, half of each pmos in each order
+xmpulse_gate_p2 xp b6 pulse_gate_p vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ aoi22, half of each pmos in each order
+xmpulse_gate_p3 pulse_gate_p a3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ aoi22, half of each pmos in each order
+xmpulse_gate_p4 pulse_gate_p a6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ aoi22, half of each pmos in each order
+xmpulse_gate_p5 xp a3 pulse_gate_q vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ aoi22, half of each pmos in each order
+xmpulse_gate_p6 xp a6 pulse_gate_q vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ aoi22, half of each pmos in each order
+xmpulse_gate_p7 pulse_gate_q b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ aoi22, half of each pmos in each order
+xmpulse_gate_p8 pulse_gate_q b6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ aoi22, half of each pmos in each order
+xmpulse_b_gate_p1 xn b2 pulse_b_gate_p1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ oai22, as strong as a line stage
+xmpulse_b_gate_p2 pulse_b_gate_p1 b7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ oai22, as strong as a line stage
+xmpulse_b_gate_p3 xn a2 pulse_b_gate_p2 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ oai22, as strong as a line stage
+xmpulse_b_gate_p4 pulse_b_gate_p2 a7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ oai22, as strong as a line stage
+xmpulse_b_gate_n1 xn b2 pulse_b_gate_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ oai22, minimum nmos in each order
+xmpulse_b_gate_n2 xn b7 pulse_b_gate_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ oai22, minimum nmos in each order
+xmpulse_b_gate_n3 pulse_b_gate_n a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ oai22, minimum nmos in each order
+xmpulse_b_gate_n4 pulse_b_gate_n a7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ oai22, minimum nmos in each order
+xmpulse_b_gate_n5 xn a2 pulse_b_gate_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ oai22, minimum nmos in each order
+xmpulse_b_gate_n6 xn a7 pulse_b_gate_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ oai22, minimum nmos in each order
+xmpulse_b_gate_n7 pulse_b_gate_m b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ oai22, minimum nmos in each order
+xmpulse_b_gate_n8 pulse_b_gate_m b7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ oai22, minimum nmos in each order
+xmpulse_inv_p po1 xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first buffer, light load on the gate
+xmpulse_inv_n po1 xp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ first buffer, light load on the gate
+xmpulse_buffer_p po2 po1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output buffer
+xmpulse_buffer_n po2 po1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ output buffer
+xmpulse_driver_p pulse po2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives both injectors
+xmpulse_driver_n pulse po2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives both injectors
+xmpulse_b_inv_p pn1 xn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first buffer, light load on the gate
+xmpulse_b_inv_n pn1 xn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ first buffer, light load on the gate
+xmpulse_b_buffer_p pn2 pn1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output buffer
+xmpulse_b_buffer_n pn2 pn1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ output buffer
+xmpulse_b_driver_p pulse_b pn2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives both injectors
+xmpulse_b_driver_n pulse_b pn2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives both injectors
+* pulse_rise = ref and not delayed ref, from a3 to b7; the dummy loads the other line's taps alike
+xmrise_nor_pa pr_s a3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor
+xmrise_nor_pb pr_x b7 pr_s vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor
+xmrise_nor_na pr_x a3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor
+xmrise_nor_nb pr_x b7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor
+xmdummy_nor_pa prd_s b3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy nor, balances the line loads
+xmdummy_nor_pb prd_x a7 prd_s vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy nor, balances the line loads
+xmdummy_nor_na prd_x b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy nor, balances the line loads
+xmdummy_nor_nb prd_x a7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy nor, balances the line loads
 xmrise_buffer_p pr_b pr_x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output buffer
 xmrise_buffer_n pr_b pr_x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output buffer
 xmrise_driver_p pulse_rise pr_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the divider's restart input
@@ -136,19 +149,19 @@ xmclock_dummy_n rcd_b a3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 xmclock_driver_p ref_clk rc_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the logic clock input
 xmclock_driver_n ref_clk rc_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the logic clock input
 
-* reference replica: from the half tap through copies of the pulse buffers, outbuf and the
-* divider's clock and output path
-* the later half tap leads the pulse centre by a nearly constant 130 to 150 ps at every corner, which a
-* copy of the pulse xor would not follow, so a stage starved from the line bias takes its place and
-* its width sets the replica's total delay
-xmreplica_delay_a_p rx a5 rx_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starved stage, same input load as the pulse xor
-xmreplica_delay_a_ps rx_pull_up starve_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.48 l=0.15 ad=0.7192 as=0.7192 pd=5.54 ps=5.54 $ 50 ua; width sets the replica delay, narrowed for the drawn ring's 45 ps longer divided path
-xmreplica_delay_a_n rx a5 rx_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage, same input load as the pulse xor
-xmreplica_delay_a_ns rx_pull_down starve_n vss vss sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 ad=0.3016 as=0.3016 pd=2.66 ps=2.66 $ 50 ua; width sets the replica delay, narrowed for the drawn ring's 45 ps longer divided path
+* reference replica: from tap 5 through copies of the pulse buffers, outbuf and the divider's clock and
+* output path
+* tap 5 leads the pulse centre by a nearly constant time, which a copy of the pulse gate would not
+* follow, so a stage starved from the replica's bias takes its place and its width sets the replica's
+* total delay
+xmreplica_delay_a_p rx a5 rx_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starved stage, a light load on tap 5
+xmreplica_delay_a_ps rx_pull_up starve_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ width sets the replica delay: ref_pd 650 ps after the pulse centre at tt
+xmreplica_delay_a_n rx a5 rx_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage, a light load on tap 5
+xmreplica_delay_a_ns rx_pull_down starve_n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ width sets the replica delay: ref_pd 650 ps after the pulse centre at tt
 xmreplica_delay_b_p ry b5 ry_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as line a
-xmreplica_delay_b_ps ry_pull_up starve_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.48 l=0.15 ad=0.7192 as=0.7192 pd=5.54 ps=5.54 $ as line a
+xmreplica_delay_b_ps ry_pull_up starve_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ as line a
 xmreplica_delay_b_n ry b5 ry_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as line a
-xmreplica_delay_b_ns ry_pull_down starve_n vss vss sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 ad=0.3016 as=0.3016 pd=2.66 ps=2.66 $ as line a
+xmreplica_delay_b_ns ry_pull_down starve_n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ as line a
 xmreplica_buffer_a_p rxm rx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the pulse buffer
 xmreplica_buffer_a_n rxm rx vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the pulse buffer
 xmreplica_buffer_b_p rym ry vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the pulse buffer
@@ -285,3 +298,4 @@ xmref_pd_driver_n ref_pd rpub vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0
 xmref_pd_b_driver_p ref_pd_b rpu vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the detector's gates, copy of the divider's
 xmref_pd_b_driver_n ref_pd_b rpu vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ drives the detector's gates, copy of the divider's
 .ends pulsegen
+
