@@ -587,9 +587,9 @@ The tightest ends are the fastest band at ss, 1.71 V and 125 °C (1214.8 MHz, th
 Closed loop at the crossings
 ----------------------------
 
-``make loop-crossings`` runs the loop bench (the two-run form of ``make loop``, 1200 and 600 MHz) at the four crossings and at ff, 1.89 V, 125 °C with low passives (ff_hot_high in benches/crossings.toml), where the band search once failed. ``LOOP_RUNS=800,1000 make loop-crossings LOOP_CROSSINGS_OUT=build/loop-crossings-800-1000`` runs the other two ratios. Both were run on 2026-12-22 with the divider's check flop (Design failures, 1200 MHz lost on transistors at ss_cold), 1200 and 600 MHz from 06:13 to 06:23 UTC and 800 and 1000 MHz from 06:23 to 06:33 UTC, five runs side by side each time, on the drawn ring's extraction with the other blocks as schematics. Each run took 5.9 to 9.8 (1200 and 600 MHz) and 4.6 to 7.9 (800 and 1000 MHz) CPU minutes of ngspice, from the bench's own logs. The logic is the shipped RTL with the loop bench's short tracking time.
+``make loop-crossings`` runs the loop bench (the two-run form of ``make loop``, 1200 and 600 MHz) side by side at the corners that LOOP_CROSSINGS names: by default the four crossings and ff, 1.89 V, 125 °C with low passives (ff_hot_high in benches/crossings.toml), where the band search once failed. ``LOOP_RUNS=800,1000`` runs the other two ratios, into the folder that LOOP_CROSSINGS_OUT names. With the pulse generator whose pulses are timed by one line (Design failures, Lock range under 2 % at 1.89 V and 125 °C, commit 23c280c), both were run on 2026-12-22 at the nine supply and temperature ends other than the sign-off corners, with the passives on the transistors' side, and at the three other crossings, twelve runs side by side each time: 1200 and 600 MHz from 15:38 to 15:49 UTC (``LOOP_CROSSINGS="ss_cold ff_hot_high ff_hot_low ss_hot_passives_low ff_cold_passives_high ss_cold_high ss_hot_high ff_cold_low tt_cold_low tt_cold_high tt_hot_low tt_hot_high" LOOP_CROSSINGS_OUT=build/lc-1200-600``) and 800 and 1000 MHz from 15:50 to 16:04 UTC (the same with ``LOOP_RUNS=800,1000`` into build/lc-800-1000). They ran on the drawn ring's extraction with the other blocks as schematics, and each run took 3.9 to 8.5 CPU minutes of ngspice, from the bench's own logs. The logic is the shipped RTL with the loop bench's short tracking time. The sign-off corners' 1200 and 600 MHz runs are the sign-off's own (README).
 
-Every ratio locks at every one of the five points: run 1 settles, run 2 on transistors keeps the count and the sign, and the logic's lock bit is high at the end of run 2. The spur and the power are measured at 1200 MHz only.
+A ratio locks when run 1 settles, run 2 on transistors keeps the count and the sign, and the logic's lock bit is high at the end of run 2. The spur and the power are measured at 1200 MHz only, and the pulse width is the loop bench's own reading at 1200 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -599,87 +599,81 @@ Every ratio locks at every one of the five points: run 1 settles, run 2 on trans
      - static phase error, 1200 / 1000 / 800 / 600 MHz (at most 50 ps)
      - reference spur at 1200 MHz (at most −35 dBc)
      - power at 1200 MHz
-   * - ss_cold
-     - yes / yes / yes / yes
-     - 3.5 / 4.3 / 9.1 / 41.1 ps
-     - −28.3 dBc
-     - 7.0 mW
-   * - ff_hot_high
-     - yes / yes / yes / yes
-     - 7.9 / 11.9 / 20.1 / 26.9 ps
-     - −34.5 dBc
-     - 14.0 mW
-   * - ff_hot_low
-     - yes / yes / yes / yes
-     - 31.3 / 34.2 / 46.8 / 59.4 ps
-     - −27.5 dBc
-     - 11.2 mW
-   * - ss_hot_passives_low
-     - yes / yes / yes / yes
-     - 44.9 / 51.1 / 52.7 / 60.6 ps
-     - −27.8 dBc
-     - 10.7 mW
-   * - ff_cold_passives_high
-     - yes / yes / yes / yes
-     - 52.0 / 43.9 / 44.4 / 52.0 ps
-     - −20.5 dBc
-     - 8.1 mW
-
-The static errors above 50 ps follow the centred offsets and input skews in the injection and detector tables, and the spurs the same pulse and bias spread (What a miss means). The power limit holds at tt only; ff_hot_high draws 14.0 mW.
-
-The other supply and temperature ends of each process, with the passives on the transistors' side, are the seven further corners at the end of benches/crossings.toml. ``make loop-crossings LOOP_CROSSINGS="ss_cold_high ss_hot_high ff_cold_low tt_cold_low tt_cold_high tt_hot_low tt_hot_high" LOOP_CROSSINGS_OUT=build/loop-crossings-ends`` ran 1200 and 600 MHz there on 2026-12-22 from 07:45 to 07:50 UTC (3.9 to 5.3 CPU minutes a run). At ss_hot_high the centring run did not settle within the 16 pulses that the bench then placed at 1200 MHz, and that corner was run again from 09:17 to 09:31 UTC, all four ratios, after the bench was given up to 40 pulses (48 at 600 MHz). Every ratio locks at these ends except 1200 MHz at ss_hot_high, where the pulses are 131 ps wide and one pulse pulls 0.158 of the error, a lock range of 5.0 MHz against the band's 30.6 MHz at vmid, and run 1 slips 20 times (Design failures, 1200 MHz lost at ss, 1.89 V, 125 °C).
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - lock at 1200 / 600 MHz
-     - static phase error, 1200 / 600 MHz (at most 50 ps)
-     - reference spur at 1200 MHz (at most −35 dBc)
-     - power at 1200 MHz
      - pulse width at 1200 MHz (276 to 324 ps)
-   * - ss_cold_high (ss, 1.89 V, −40 °C)
-     - yes / yes
-     - 21.9 / 7.4 ps
-     - −30.2 dBc
-     - 8.5 mW
-     - 307 ps
-   * - ss_hot_high (ss, 1.89 V, 125 °C)
-     - no / yes (800 and 1000 MHz yes)
-     - not measured / 13.7 ps (800 / 1000 MHz 6.3 / 8.4 ps)
-     - not measured
-     - not measured
-     - 131 ps
-   * - ff_cold_low (ff, 1.71 V, −40 °C)
-     - yes / yes
-     - 16.3 / 12.2 ps
-     - −25.7 dBc
+   * - ss_cold (ss, 1.71 V, −40 °C, passives high)
+     - yes / yes / yes / yes
+     - 12.2 / 2.8 / 3.4 / 29.4 ps
+     - −28.5 dBc
+     - 7.0 mW
+     - 436 ps
+   * - ss_cold_high (ss, 1.89 V, −40 °C, passives high)
+     - yes / yes / yes / yes
+     - 20.6 / 15.1 / 6.8 / 5.0 ps
+     - −26.8 dBc
+     - 8.6 mW
+     - 396 ps
+   * - ss_hot_high (ss, 1.89 V, 125 °C, passives high)
+     - yes / yes / yes / yes
+     - 18.8 / 7.5 / 5.1 / 3.1 ps
+     - −33.7 dBc
+     - 10.7 mW
+     - 288 ps
+   * - ff_cold_low (ff, 1.71 V, −40 °C, passives low)
+     - yes / yes / yes / yes
+     - 22.3 / 15.4 / 9.4 / 6.2 ps
+     - −27.7 dBc
      - 8.9 mW
-     - 443 ps
+     - 302 ps
+   * - ff_hot_low (ff, 1.71 V, 125 °C, passives low)
+     - yes / yes / yes / yes
+     - 11.1 / 20.5 / 32.3 / 43.1 ps
+     - −33.1 dBc
+     - 11.3 mW
+     - 206 ps
+   * - ff_hot_high (ff, 1.89 V, 125 °C, passives low)
+     - yes / yes / yes / yes
+     - 1.7 / 3.9 / 13.6 / 25.4 ps
+     - −33.9 dBc
+     - 14.2 mW
+     - 194 ps
    * - tt_cold_low (tt, 1.71 V, −40 °C)
-     - yes / yes
-     - 18.3 / 26.3 ps
-     - −25.7 dBc
-     - 7.7 mW
-     - 483 ps
+     - yes / yes / yes / yes
+     - 25.3 / 18.7 / 12.8 / 5.1 ps
+     - −26.0 dBc
+     - 7.8 mW
+     - 368 ps
    * - tt_cold_high (tt, 1.89 V, −40 °C)
-     - yes / yes
-     - 23.3 / 3.1 ps
-     - −27.9 dBc
+     - yes / yes / yes / yes
+     - 22.2 / 20.7 / 12.9 / 2.8 ps
+     - −26.1 dBc
      - 9.4 mW
-     - 307 ps
+     - 340 ps
    * - tt_hot_low (tt, 1.71 V, 125 °C)
-     - yes / yes
-     - 8.4 / 40.7 ps
-     - −35.1 dBc
-     - 9.6 mW
-     - 273 ps
+     - yes / yes / yes / yes
+     - 1.0 / 12.5 / 18.0 / 34.2 ps
+     - −36.6 dBc
+     - 9.8 mW
+     - 255 ps
    * - tt_hot_high (tt, 1.89 V, 125 °C)
-     - yes / yes
-     - 5.4 / 23.0 ps
-     - −39.0 dBc
-     - 11.9 mW
-     - 157 ps
+     - yes / yes / yes / yes
+     - 7.5 / 3.0 / 0.3 / 10.2 ps
+     - −34.3 dBc
+     - 12.1 mW
+     - 237 ps
+   * - ss_hot_passives_low (ss, 1.71 V, 125 °C, passives low)
+     - no / yes / yes / yes
+     - not measured / 42.3 / 42.2 / 43.1 ps
+     - not measured
+     - not measured
+     - 282 ps
+   * - ff_cold_passives_high (ff, 1.89 V, −40 °C, passives high)
+     - yes / yes / yes / yes
+     - 51.5 / 40.0 / 42.7 / 31.9 ps
+     - −19.1 dBc
+     - 8.1 mW
+     - 383 ps
+
+Every ratio locks at every supply and temperature end with the passives on the transistors' side, 1200 MHz at ss, 1.89 V, 125 °C included, and at ff_cold_passives_high. At ss_hot_passives_low, ss transistors at 1.71 V and 125 °C with low passives, 1000, 800 and 600 MHz lock but 1200 MHz does not: the band that the search loads runs 20.4 MHz (1.7 %) below 1200 MHz at vmid, the centring run's pull gives a lock range of 11.9 MHz, and run 1 slipped 20 times in 1.1 µs. The injection bench gives 1.93 % on the upper side there (Design failures, 1200 MHz lost at ss_hot_passives_low). The static error exceeds 50 ps at ff_cold_passives_high (51.5 ps at 1200 MHz), and the spur misses −35 dBc at every point but tt_hot_low (What a miss means). The power limit holds at tt only; ff_hot_high draws 14.2 mW.
 
 What a miss means
 -----------------

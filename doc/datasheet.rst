@@ -42,9 +42,11 @@ cannot hold, because the filter alone would then give a loop with no phase margi
        bias (nbias_inj), the detector's current (nbias_pd) and vmid, the band search's Vctrl, which
        lies 1.2 times a PMOS threshold drop below vdd (0.85 V at tt)
    * - pulsegen
-     - reference input, delay line in two equal halves and symmetric XOR (pulse, pulse_b). A replica
-       path from the half tap through copies of the XOR, the output buffer and the divider's output
-       flop gives ref_pd, so that the corner drift of these delays cancels at the detector
+     - reference input, two complementary delay lines and a symmetric XOR of tap 3 and its delayed
+       copy at tap 6, built as an AOI22 on the two lines, so that each pulse is timed by one line
+       (pulse, pulse_b). A replica path from tap 5 through a starved stage in place of the XOR and
+       copies of the output buffer and the divider's output flop gives ref_pd, so that the corner
+       drift of these delays cancels at the detector
    * - ring
      - three differential stages with PMOS active loads on Vctrl, the band bank on all six nodes,
        and two injectors whose 3-bit strength code switches units mirrored from the ring's tail

@@ -20,7 +20,7 @@ First review
    * - R1
      - The detector's reference marked the pulse's leading edge and had no replica of outbuf or of the divider's clock-to-output. About 300 ps stayed uncancelled, which fails the 50 ps row at ss_hot and gives a spur near −19 dBc at tt.
      - serious
-     - The reference path starts at the half tap of a delay line built in two equal halves and passes through a replica XOR, replicas of the loaded outbuf stages and a replica of the divider's output flop.
+     - The reference path starts at a tap of the pulse line that leads the pulse centre by a nearly constant time and passes through a stage in place of the pulse gate, replicas of the loaded outbuf stages and a replica of the divider's output flop.
      - loop bench, phase_error_ps at every corner and both ratios (row static_phase_error), spur_dbc (row reference_spur); detector bench (row static_phase_error_mismatch).
    * - R2
      - At N = 3 and 5 the divided edge falls half a ring period from every tap, outside Adler's ±T/4, so the odd ratios had no stable lock point.
@@ -233,5 +233,11 @@ Plan changes
      - serious
      - The code steps at the band load, loop open.
      - model bench with a fitted code-step transient (row ratio_settling).
+
+   * - P8
+     - At 1.89 V and 125 °C the pulses narrowed to 102 to 170 ps and the lock range fell under 2 %.
+     - serious
+     - Each pulse is timed by one line's taps.
+     - injection bench (row lock_range_hot_high).
 
 No limit of the specification was eased for any of these cases.

@@ -98,8 +98,9 @@ phase offset through Adler's pole at Δf_L, and the loop suppresses it in turn:
 The pulse generator's contribution is an estimate from its devices. One reference edge is
 simulated, and each node of the pulse path adds kT/C edge noise with an excess factor of 4 for
 channel noise over the transition, weighted by how much of it moves the pulse centre (a quarter
-for each side of the input pairs, a half for the first taps and after the XOR, a quarter for taps
-2 to 9, which time only the second edge). C is the node's gate and drain area at 8.4 fF/µm² and
+for each side of the input pairs, the whole for taps 1 to 3 of the line that times the pulse, which
+come before both of its edges, a quarter for taps 4 to 6, which time only the second edge, and a half
+for the gate and the buffers after it). C is the node's gate and drain area at 8.4 fF/µm² and
 1 fF/µm², s its slope at the crossing. The pulses are independent at f_p = 200 MHz and pass the
 injection as a low-pass:
 
@@ -108,8 +109,8 @@ injection as a low-pass:
    \sigma_p^2 = \sum_n w_n \frac{4 k T}{C_n s_n^2}, \qquad
    S_\mathrm{pulse}(f) = \frac{2 \sigma_p^2}{f_p}\, \frac{\Delta f_L^2}{f^2 + \Delta f_L^2} \qquad (9)
 
-Two of the pulse generator's line stages in each half are starved from nbias_inj, so the bias
-line's noise also moves the pulse centre. A second run with nbias_inj raised by 10 mV gives the
+Two of the pulse generator's line stages are starved from nbias_inj, so the bias line's noise
+also moves the pulse centre. A second run with nbias_inj raised by 10 mV gives the
 centre's sensitivity τ_b (s/V), and .noise of the bias cell gives the density S_i of nbias_inj:
 
 .. math::

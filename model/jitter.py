@@ -50,9 +50,10 @@ GATE_CAPACITANCE = 8.4e-3
 JUNCTION_CAPACITANCE = 1.0e-3
 NOISE_EXCESS = 4.0
 BIAS_SHIFT = 0.01
-PULSE_LINE = [f"b{tap}" for tap in range(2, 10)]
-PULSE_WEIGHTS = {**{node: 0.25 for node in ("an", "ap", "on", "op")}, **{node: 0.5 for node in ("a1", "b1")},
-                 **{node: 0.25 for node in PULSE_LINE}, **{node: 0.5 for node in ("xp", "po_b", "pulse")}}
+PULSE_START = ["b1", "b2", "b3"]
+PULSE_END = ["b4", "b5", "b6"]
+PULSE_WEIGHTS = {**{node: 0.25 for node in ("an", "ap", "on", "op")}, **{node: 1.0 for node in PULSE_START},
+                 **{node: 0.25 for node in PULSE_END}, **{node: 0.5 for node in ("xp", "po1", "po2", "pulse")}}
 
 # tile clock buffer's input, taken from the standard cell library at tt, so that its 40 devices stay out
 TILE_INPUT = "7.4f"
@@ -685,10 +686,11 @@ def pulse_jitter(header, netlist, temperature, where):
     much of it moves the centre, and the centre's sensitivity to nbias_inj with that line's noise.
 
     The input pairs count a quarter a node, because their two sides switch as one difference at
-    twice the slope. The first taps of the two mirrored lines start both edges of the pulse and
-    count half each. Taps 2 to 9 time only the pulse's second edge, so they move its centre by
-    half (a quarter in variance); line b stands for both lines. The xor and the buffers switch once
-    for each edge, a half in variance.
+    twice the slope. Each pulse is timed by one line, b on the rising edge and a on the falling
+    edge, so line b stands for both. Taps 1 to 3 come before the pulse's first edge and move both
+    of its edges, the whole centre. Taps 4 to 6 time only the second edge, so they move the centre
+    by half (a quarter in variance). The gate and the buffers switch once for each edge, a half in
+    variance.
     """
     time, signals, first, sensitivity, bias_line = pulse_run(header, netlist, where)
     devices = subcircuit_devices(Path(netlist).read_text(), "pulsegen")

@@ -22,7 +22,7 @@ The whole transistor loop settling from preset at tt (`make loop-full`, run once
 
 The closed loop at 800 and 1000 MHz at tt (`make ratios`, the two-run form with the logic in both runs, drawn ring extracted, on the files of commit 87bea20) locks at both ratios, from 525 and 420 ps, to static phase errors of 3.75 and 0.34 ps, with the logic's lock bit high at the end of run 2.
 
-At the four corner crossings and at ff, 1.89 V, 125 °C every ratio locks on transistors (`make loop-crossings`, all four ratios, drawn ring extracted, on the files of commit d452a01; doc/crossings.rst). There the static phase error reaches 60.6 ps and the reference spur −20.5 dBc, against 50 ps and −35 dBc. At the other supply and temperature ends 1200 and 600 MHz lock, except 1200 MHz at ss, 1.89 V, 125 °C, where the pulses are 131 ps wide and run 1 slips (pending crossings-loop).
+At every supply and temperature end of tt, ss and ff with the passives on the transistors' side every ratio locks on transistors, and the injection lock range at 1.2 GHz is 2.34 to 2.75 % (`make loop-crossings`, all four ratios, and the injection bench, drawn ring extracted, on the files of commit 23c280c; doc/crossings.rst; row lock_range_hot_high holds the narrowest ends, 1.89 V and 125 °C, in the sign-off). There the static phase error reaches 43.1 ps and the reference spur −26.0 dBc, against 50 ps and −35 dBc. At two crossings with the passives against the transistors every ratio locks but 1200 MHz at ss, 1.71 V, 125 °C with low passives, where the loaded band lies 1.7 % off and the lock range is 1.93 % (pending crossings-loop).
 
 The whole CI run of d452a01 took 83 CPU minutes on a clean clone (28 minutes of wall time, signoff with four jobs on 8 cores), within the 150 that it must fit: loop 16.2, injection 12.2, detector 10.7 over its 23 runs, agreement 10.2, model 9.9, fault detector_crossed_divider 8.5, ring 4.5, flow 2.5, vmid 0.9, decks, logic and the other faults 3.2, the drawn ring's own configuration 1.3, tests, layout and extraction the rest (tools/cpu_table.py, sampled from /proc).
 
