@@ -199,7 +199,7 @@ adler-terms:
 	@mkdir -p build/adler-terms
 	@for corner in $(DATASHEET_CORNERS); do \
 	  echo "adler terms at $$corner, about a minute of one core"; \
-	  signoff sim $(DATASHEET) adler_terms --corner $$corner --out build/adler-terms/$$corner || exit 1; \
+	  signoff sim $(DATASHEET) adler_terms --schematic --corner $$corner --out build/adler-terms/$$corner || exit 1; \
 	done
 
 # doc/tuning_curves.png, every eighth band and band 63 over Vctrl 0.4 to 1.4 V at every corner,

@@ -2,7 +2,7 @@
 
 * reference input, dc coupled
 * gp follows ref_in at 0.3 of its swing around 3/4 vdd; gn sits at 3/4 vdd, where the rising- and
-* falling-edge pulse centres come within 0.8 to 2.9 ps of each other at the three corners
+* falling-edge pulse centres come within 0.8 to 1.3 ps of each other at the three corners
 xrinput_series ref_in gp vss sky130_fd_pr__res_high_po w=0.35 l=17.9487 $ input divider, scales the pad swing to 0.55 v
 xrinput_top vdd gp vss sky130_fd_pr__res_high_po w=0.35 l=8.9744 $ input divider, scales the pad swing to 0.55 v
 xrinput_bottom gp vss vss sky130_fd_pr__res_high_po w=0.35 l=53.8462 $ input divider, scales the pad swing to 0.55 v
@@ -34,7 +34,7 @@ xcstarve_n starve_n vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ holds the gates aga
 * line bias
 * the width is the delay from tap 3 to tap 6 of one line: two stages starved from nbias_inj with one plain
 * stage between them. The starved delay goes as vdd over the bias current, which grows from ss_hot to
-* ff_cold, while the plain delay shrinks, so the width holds within 4 % at the three corners; long
+* ff_cold, while the plain delay shrinks, so the width holds at 280 to 309 ps at the three corners; long
 * devices keep the starving current from rising with the supply
 xmline_reference line_p nbias_inj vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 ua at the bias cell's density
 xmline_p line_p line_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, 10 ua/um at l=0.5 like the starving pmos
@@ -59,18 +59,18 @@ xma3p a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xma3n a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain stage, minimum length
 xmb3p b3 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain stage, minimum length
 xmb3n b3 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain stage, minimum length
-xmtie3_ap b3 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tie, as strong as a line stage: pulls the two lines' edges together
-xmtie3_an b3 a3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tie, as strong as a line stage: pulls the two lines' edges together
-xmtie3_bp a3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tie, as strong as a line stage: pulls the two lines' edges together
-xmtie3_bn a3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tie, as strong as a line stage: pulls the two lines' edges together
+xmtie3_ap b3 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tie, half a line stage's strength: pulls the two lines' edges together, and the stage alone sets the level
+xmtie3_an b3 a3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tie, half a line stage's strength: pulls the two lines' edges together, and the stage alone sets the level
+xmtie3_bp a3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tie, half a line stage's strength: pulls the two lines' edges together, and the stage alone sets the level
+xmtie3_bn a3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tie, half a line stage's strength: pulls the two lines' edges together, and the stage alone sets the level
 xma4p a4 a3 a4_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starved stage
 xma4ps a4_pull_up line_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starving pmos, 30 ua; sets the other line's pulse_b edges
 xma4n a4 a3 a4_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage
-xma4ns a4_pull_down line_n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ starving nmos, 32 ua: with the taps' loads it sets the width, 292 ps at tt
+xma4ns a4_pull_down line_n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ starving nmos, 32 ua: with the taps' loads it sets the width, 286 ps at tt
 xmb4p b4 b3 b4_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starved stage
 xmb4ps b4_pull_up line_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starving pmos, 30 ua; sets the other line's pulse_b edges
 xmb4n b4 b3 b4_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage
-xmb4ns b4_pull_down line_n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ starving nmos, 32 ua: with the taps' loads it sets the width, 292 ps at tt
+xmb4ns b4_pull_down line_n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ starving nmos, 32 ua: with the taps' loads it sets the width, 286 ps at tt
 xma5p a5 a4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain stage, minimum length
 xma5n a5 a4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain stage, minimum length
 xmb5p b5 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain stage, minimum length
@@ -78,11 +78,11 @@ xmb5n b5 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xma6p a6 a5 a6_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starved stage
 xma6ps a6_pull_up line_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starving pmos, 30 ua; sets the other line's pulse_b edges
 xma6n a6 a5 a6_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage
-xma6ns a6_pull_down line_n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ starving nmos, 32 ua: with the taps' loads it sets the width, 292 ps at tt
+xma6ns a6_pull_down line_n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ starving nmos, 32 ua: with the taps' loads it sets the width, 286 ps at tt
 xmb6p b6 b5 b6_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starved stage
 xmb6ps b6_pull_up line_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starving pmos, 30 ua; sets the other line's pulse_b edges
 xmb6n b6 b5 b6_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage
-xmb6ns b6_pull_down line_n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ starving nmos, 32 ua: with the taps' loads it sets the width, 292 ps at tt
+xmb6ns b6_pull_down line_n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ starving nmos, 32 ua: with the taps' loads it sets the width, 286 ps at tt
 xma7p a7 a6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain stage, minimum length
 xma7n a7 a6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain stage, minimum length
 xmb7p b7 b6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain stage, minimum length
