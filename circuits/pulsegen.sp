@@ -23,25 +23,22 @@ xmsecond_tail tail2 nd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87
 xrsecond_a vdd on vss sky130_fd_pr__res_high_po w=0.35 l=37 $ load, 1.35 v swing
 xrsecond_b vdd op vss sky130_fd_pr__res_high_po w=0.35 l=37 $ load, 1.35 v swing
 
-* bias of the replica's starved stage
+* bias of the replica's starved pmos
 xmstarve_reference starve_p nbias_inj vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 ua at the bias cell's density
-xmstarve_p starve_p starve_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, short like the starved devices it sets
-xmstarve_mirror starve_n starve_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies the reference to the nmos diode
-xmstarve_n starve_n starve_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode, short like the starved devices it sets
+xmstarve_p starve_p starve_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, short like the starved pmos it sets
 xcstarve_p starve_p vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ holds the gates against the stage's kicks
-xcstarve_n starve_n vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ holds the gates against the stage's kicks
 
 * line bias
 * the width is the delay from tap 3 to tap 6 of one line: two stages starved from nbias_inj with one plain
 * stage between them. The starved delay goes as vdd over the bias current, which grows from ss_hot to
-* ff_cold, while the plain delay shrinks, so the width holds at 280 to 309 ps at the three corners; long
+* ff_cold, while the plain delay shrinks, so the width holds at 289 to 311 ps at the three corners; long
 * devices keep the starving current from rising with the supply
 xmline_reference line_p nbias_inj vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 ua at the bias cell's density
 xmline_p line_p line_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, 10 ua/um at l=0.5 like the starving pmos
 xmline_mirror line_n line_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the reference to the nmos diode
 xmline_n line_n line_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, 20 ua/um at l=0.5 like the starving nmos
 xcline_p line_p vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ holds the gates against the stages' kicks
-xcline_n line_n vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ holds the gates against the stages' kicks
+xcline_n line_n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds the starving gates against the kicks of the stages and the replica, which narrowed the pulse by 9 ps at ff_cold with 4 by 4 um
 
 * two mirror-image lines: b follows ref_in, a is its complement; taps 1 to 7. On the rising edge line b
 * takes the pair's faster output edge, on the falling edge line a, so each pulse is timed by the same
@@ -66,11 +63,11 @@ xmtie3_bn a3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218
 xma4p a4 a3 a4_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starved stage
 xma4ps a4_pull_up line_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starving pmos, 30 ua; sets the other line's pulse_b edges
 xma4n a4 a3 a4_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage
-xma4ns a4_pull_down line_n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ starving nmos, 32 ua: with the taps' loads it sets the width, 286 ps at tt
+xma4ns a4_pull_down line_n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ starving nmos, 32 ua: with the taps' loads it sets the width, 292 ps at tt
 xmb4p b4 b3 b4_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starved stage
 xmb4ps b4_pull_up line_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starving pmos, 30 ua; sets the other line's pulse_b edges
 xmb4n b4 b3 b4_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage
-xmb4ns b4_pull_down line_n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ starving nmos, 32 ua: with the taps' loads it sets the width, 286 ps at tt
+xmb4ns b4_pull_down line_n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ starving nmos, 32 ua: with the taps' loads it sets the width, 292 ps at tt
 xma5p a5 a4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain stage, minimum length
 xma5n a5 a4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain stage, minimum length
 xmb5p b5 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain stage, minimum length
@@ -78,11 +75,11 @@ xmb5n b5 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xma6p a6 a5 a6_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starved stage
 xma6ps a6_pull_up line_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starving pmos, 30 ua; sets the other line's pulse_b edges
 xma6n a6 a5 a6_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage
-xma6ns a6_pull_down line_n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ starving nmos, 32 ua: with the taps' loads it sets the width, 286 ps at tt
+xma6ns a6_pull_down line_n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ starving nmos, 32 ua: with the taps' loads it sets the width, 292 ps at tt
 xmb6p b6 b5 b6_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starved stage
 xmb6ps b6_pull_up line_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starving pmos, 30 ua; sets the other line's pulse_b edges
 xmb6n b6 b5 b6_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage
-xmb6ns b6_pull_down line_n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ starving nmos, 32 ua: with the taps' loads it sets the width, 286 ps at tt
+xmb6ns b6_pull_down line_n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ starving nmos, 32 ua: with the taps' loads it sets the width, 292 ps at tt
 xma7p a7 a6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain stage, minimum length
 xma7n a7 a6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain stage, minimum length
 xmb7p b7 b6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain stage, minimum length
@@ -152,16 +149,16 @@ xmclock_driver_n ref_clk rc_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0
 * reference replica: from tap 5 through copies of the pulse buffers, outbuf and the divider's clock and
 * output path
 * tap 5 leads the pulse centre by a nearly constant time, which a copy of the pulse gate would not
-* follow, so a stage starved from the replica's bias takes its place and its width sets the replica's
+* follow, so a starved stage takes its place and its widths set the replica's
 * total delay
 xmreplica_delay_a_p rx a5 rx_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starved stage, a light load on tap 5
-xmreplica_delay_a_ps rx_pull_up starve_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ width sets the replica delay: ref_pd 650 ps after the pulse centre at tt
+xmreplica_delay_a_ps rx_pull_up starve_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ width sets the replica delay: ref_pd 643 ps after the pulse centre at tt
 xmreplica_delay_a_n rx a5 rx_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage, a light load on tap 5
-xmreplica_delay_a_ns rx_pull_down starve_n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ width sets the replica delay: ref_pd 650 ps after the pulse centre at tt
+xmreplica_delay_a_ns rx_pull_down line_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 30 ua from the line bias, long: a short starver on its own diode put ref_pd 93 ps rms off over mismatch seeds
 xmreplica_delay_b_p ry b5 ry_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as line a
 xmreplica_delay_b_ps ry_pull_up starve_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ as line a
 xmreplica_delay_b_n ry b5 ry_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as line a
-xmreplica_delay_b_ns ry_pull_down starve_n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ as line a
+xmreplica_delay_b_ns ry_pull_down line_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as line a
 xmreplica_buffer_a_p rxm rx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the pulse buffer
 xmreplica_buffer_a_n rxm rx vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the pulse buffer
 xmreplica_buffer_b_p rym ry vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the pulse buffer

@@ -88,7 +88,7 @@ signoff judges every row whose figure the bench prints, and exits 1 when any row
 Run
 ---
 
-The decks (pulsegen, divider and outbuf) were run by ``make crossings`` on 2026-12-21 from 09:28 to 10:25 UTC, on the schematic of the working tree, as two invocations side by side on a machine at a load average of 6 to 8. They hold no ring and do not use vmid, so their figures stand for the present design. The divider deck was run again after the divider's check changed (Divider deck); the outbuf deck's divider presents the same clock inputs as before, and was not rerun. The pulsegen deck's power includes the bias cell, whose vmid generator has changed since and draws 4 µW less at tt.
+The decks (pulsegen, divider and outbuf) were run by ``make crossings`` on 2026-12-21 from 09:28 to 10:25 UTC, on the schematic of the working tree, as two invocations side by side on a machine at a load average of 6 to 8. They hold no ring and do not use vmid, so their figures stand for the present design. The divider deck was run again after the divider's check changed (Divider deck); the outbuf deck's divider presents the same clock inputs as before, and was not rerun. The pulsegen deck's power includes the bias cell, whose vmid generator has changed since and draws 4 µW less at tt. The pulsegen deck was run again at the four crossings on 2026-12-22 at 17:33 UTC after each pulse came to be timed by one line (commit 7d64045, ``signoff sim benches/crossings.toml pulsegen``).
 
 The bias deck and the ring, injection and detector benches were run again on 2026-12-21 from 22:26 to 22:36 UTC with the bias cell's present vmid generator, each bench and crossing as its own invocation of ``make crossings SHORTEST=... CROSSINGS=...``, sixteen side by side on 8 cores beside other runs. Every ring in them is the drawn ring's extraction (``make extraction``), and the other blocks are schematics.
 
@@ -115,10 +115,10 @@ The decks' figures are from the schematic. The ring, injection and detector figu
      - starts (no rows)
      - starts (no rows)
    * - pulse generator
-     - pulse_width 536.1 ps, missed
-     - pulse_width 245.8 ps, missed
-     - pulse_width 395.9 ps, missed
+     - pulse_width 434.3 ps, missed
+     - pulse_width 201.6 ps, missed
      - met
+     - pulse_width 377.9 ps, missed
    * - divider
      - met
      - met
@@ -135,10 +135,10 @@ The decks' figures are from the schematic. The ring, injection and detector figu
      - band_step_1200 4.02 %, missed
      - vmid_coverage 1 and band_step_1200 8.15 %, missed
    * - injector
-     - centred_offset 27.2 ps, missed
-     - lock_range_wide 4.58 % and centred_offset 43.3 ps, missed
-     - met
-     - lock_range_wide 3.52 % and centred_offset 73.2 ps, missed
+     - lock_range_wide 3.45 % and centred_offset 25.1 ps, missed
+     - lock_range_wide 3.31 % and centred_offset 48.1 ps, missed
+     - lock_range 1.92 %, missed
+     - lock_range_wide 3.91 % and centred_offset 64.4 ps, missed
    * - detector and filter
      - not measured
      - met
@@ -199,11 +199,11 @@ Pulsegen deck
      - ff_cold_passives_high
    * - pulse_width
      - 276 to 324 ps
-     - 288.5 to 307.2
-     - 502.2 to 536.1, missed
-     - 245.8 to 258.6, missed
-     - 384.1 to 395.9, missed
-     - 302.5 to 321.9
+     - 279.6 to 309.2
+     - 434.3, missed
+     - 201.6, missed
+     - 277.3 to 277.4
+     - 377.7 to 377.9, missed
 
 Divider deck
 ~~~~~~~~~~~~
@@ -381,25 +381,25 @@ Detector bench
      - ff_cold_passives_high
    * - phase_error_ps (row detector_null_corners)
      - at most 50 ps
-     - 11.6 to 24.3
+     - SIGNOFF_DET
      - not measured
-     - 36.1
-     - 43.6
-     - 89.4, missed
+     - 16.8
+     - 29.0
+     - 79.0, missed
    * - detector_own_null_ps at 0.4, 0.9 and 1.4 V
      -
      -
      -
-     - 10.1, 1.9, 6.6
-     - 14.4, 5.8, 5.1
-     - 8.6, 1.5, 1.7
+     - 10.0, 1.9, 6.6
+     - 14.8, 6.2, 5.4
+     - 9.3, 2.1, 2.3
    * - input_skew_ps
      -
      -
      -
-     - 38.0
-     - 48.6
-     - −80.8
+     - 18.7
+     - 34.4
+     - −69.8
    * - ipd_code3_ua
      - 15 (nominal)
      -
@@ -408,7 +408,7 @@ Detector bench
      - 25.5
      - 10.5
 
-The detector figures are from a run of the detector bench at the four crossings on 2026-12-22 at 02:45 UTC (``signoff sim benches/crossings.toml detector --samples 0``), with the working-point trim that drives rp through two followers, before the divider's check flop. The bench carries the divider in its divided path, and in the sign-off run of d452a01 the flop moved detector_null_corners by at most 0.8 ps (24.30 to 23.49 ps at ff_cold); the crossings were not rerun. The detector bench picks its band with the ring's Vctrl at half the supply, not at vmid. At ss_cold the drawn ring's fastest band runs at 940 MHz there, no band lies within 4 % of 1200 MHz, and the bench stops before it measures. At the other three crossings most of the error is the input skew between the replica and the divided path, and the detector's own null stays within 14.4 ps. With the earlier trim, which could only source current into the equaliser's output, the own null reached −83.8 ps at ss_hot_passives_low and the row read 61.1, 132.4 and 111.1 ps.
+The detector figures are from a run of the detector bench at the four crossings on 2026-12-22 at 17:55 UTC (``signoff sim benches/crossings.toml detector --samples 0``), with each pulse timed by one line (commit 7d64045). The detector bench picks its band with the ring's Vctrl at half the supply, not at vmid. At ss_cold the drawn ring's fastest band runs at 940 MHz there, no band lies within 4 % of 1200 MHz, and the bench stops before it measures. At the other three crossings most of the error is the input skew between the replica and the divided path, and the detector's own null stays within 14.8 ps.
 
 Injection bench
 ~~~~~~~~~~~~~~~
@@ -425,27 +425,58 @@ Injection bench
      - ff_cold_passives_high
    * - lock_range (narrower side)
      - at least 2 %
-     - 2.40 to 2.70
-     - 2.70
-     - 2.94
-     - 2.24
-     - 2.89
+     - 2.27 to 2.77
+     - 2.65
+     - 2.18
+     - 1.92, missed
+     - 3.40
    * - lock_range_wide
      - at most 3.2 %
-     - 2.71 to 3.47, missed at tt and ff_cold
-     - 2.90
-     - 4.58, missed
-     - 2.97
-     - 3.52, missed
+     - 2.64 to 3.78, missed at tt and ff_cold
+     - 3.45, missed
+     - 3.31, missed
+     - 2.16
+     - 3.91, missed
    * - centred_offset
      - at most 25 ps
-     - 27.4 to 51.5, missed
-     - 27.2, missed
-     - 43.3, missed
-     - 13.0
-     - 73.2, missed
+     - 27.0 to 52.1, missed
+     - 25.1, missed
+     - 48.1, missed
+     - 17.0
+     - 64.4, missed
 
-lock_range_wide and centred_offset already stand on the pending list for the sign-off corners. The centred offsets above are the larger of the two outputs (600 MHz at every crossing but ss_hot_passives_low, where 1200 MHz sets it), and at 1200 MHz they are −11.0, +15.3, −13.0 and +32.4 ps.
+The injection figures are from runs on 2026-12-22 with each pulse timed by one line (commit 7d64045): ss_cold and ff_hot_low as the sign-off corners' transistors and passives at the other supply and temperature (``signoff sim signoff/ilcm.toml injection --corner ss_hot --at vdd=1.71,1.89 --at temp=-40,125``, and the same for tt and ff_cold, twelve points; section Lock range at the supply and temperature ends), and the two crossed-passive points by ``signoff sim benches/crossings.toml injection``. lock_range_wide and centred_offset already stand on the pending list for the sign-off corners. The centred offsets above are the larger of the two outputs (600 MHz at every crossing), and at 1200 MHz they are −5.9, +22.6, +2.9 and +11.5 ps.
+
+Lock range at the supply and temperature ends
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The row lock_range_hot_high holds the injection bench at 1.89 V and 125 °C with the transistors and passives of each sign-off corner, where the pulses are narrowest. The twelve ends of supply and temperature with the passives on the transistors' side give, at 1.2 GHz and strength 4 (narrower / wider side, %):
+
+.. list-table::
+   :header-rows: 1
+
+   * - transistors and passives
+     - 1.71 V, −40 °C
+     - 1.89 V, −40 °C
+     - 1.71 V, 125 °C
+     - 1.89 V, 125 °C
+   * - tt
+     - 2.60 / 3.60
+     - 2.74 / 3.95
+     - 2.43 / 2.79
+     - 2.32 / 3.07
+   * - ss, high
+     - 2.65 / 3.44
+     - 2.71 / 3.51
+     - 2.27 / 2.64
+     - 2.25 / 2.38
+   * - ff, low
+     - 2.77 / 3.78
+     - 2.77 / 3.78
+     - 2.18 / 3.31
+     - 2.17 / 3.30
+
+Every end holds at least 2 % on the narrower side. With the old pulse generator the row read 1.73 / 0.74 / 1.89 % (tt, ss, ff at 1.89 V and 125 °C), where the pulses were 102 to 168 ps wide (Design failures, Lock range under 2 % at 1.89 V and 125 °C).
 
 vmid at the supply and temperature ends
 ---------------------------------------
@@ -587,7 +618,7 @@ The tightest ends are the fastest band at ss, 1.71 V and 125 °C (1214.8 MHz, th
 Closed loop at the crossings
 ----------------------------
 
-``make loop-crossings`` runs the loop bench (the two-run form of ``make loop``, 1200 and 600 MHz) side by side at the corners that LOOP_CROSSINGS names: by default the four crossings and ff, 1.89 V, 125 °C with low passives (ff_hot_high in benches/crossings.toml), where the band search once failed. ``LOOP_RUNS=800,1000`` runs the other two ratios, into the folder that LOOP_CROSSINGS_OUT names. With the pulse generator whose pulses are timed by one line (Design failures, Lock range under 2 % at 1.89 V and 125 °C, commit 23c280c), both were run on 2026-12-22 at the nine supply and temperature ends other than the sign-off corners, with the passives on the transistors' side, and at the three other crossings, twelve runs side by side each time: 1200 and 600 MHz from 15:38 to 15:49 UTC (``LOOP_CROSSINGS="ss_cold ff_hot_high ff_hot_low ss_hot_passives_low ff_cold_passives_high ss_cold_high ss_hot_high ff_cold_low tt_cold_low tt_cold_high tt_hot_low tt_hot_high" LOOP_CROSSINGS_OUT=build/lc-1200-600``) and 800 and 1000 MHz from 15:50 to 16:04 UTC (the same with ``LOOP_RUNS=800,1000`` into build/lc-800-1000). They ran on the drawn ring's extraction with the other blocks as schematics, and each run took 3.9 to 8.5 CPU minutes of ngspice, from the bench's own logs. The logic is the shipped RTL with the loop bench's short tracking time. The sign-off corners' 1200 and 600 MHz runs are the sign-off's own (README).
+``make loop-crossings`` runs the loop bench (the two-run form of ``make loop``, 1200 and 600 MHz) side by side at the corners that LOOP_CROSSINGS names: by default the four crossings and ff, 1.89 V, 125 °C with low passives (ff_hot_high in benches/crossings.toml), where the band search once failed. ``LOOP_RUNS=800,1000`` runs the other two ratios, into the folder that LOOP_CROSSINGS_OUT names. With each pulse timed by one line (Design failures, Lock range under 2 % at 1.89 V and 125 °C; commit 7d64045), both were run on 2026-12-22 at the nine supply and temperature ends other than the sign-off corners, with the passives on the transistors' side, and at the three other crossings, twelve runs side by side each time: 1200 and 600 MHz from 17:02 to 17:26 UTC (``LOOP_CROSSINGS="ss_cold ff_hot_high ff_hot_low ss_hot_passives_low ff_cold_passives_high ss_cold_high ss_hot_high ff_cold_low tt_cold_low tt_cold_high tt_hot_low tt_hot_high" LOOP_CROSSINGS_OUT=build/lc-1200-600``) and 800 and 1000 MHz from 17:29 to 17:46 UTC (the same with ``LOOP_RUNS=800,1000`` into build/lc-800-1000). They ran on the drawn ring's extraction with the other blocks as schematics, and each run took 4.9 to 10.1 CPU minutes of ngspice, from the bench's own logs. The logic is the shipped RTL with the loop bench's short tracking time. The sign-off corners' 1200 and 600 MHz runs are the sign-off's own (README).
 
 A ratio locks when run 1 settles, run 2 on transistors keeps the count and the sign, and the logic's lock bit is high at the end of run 2. The spur and the power are measured at 1200 MHz only, and the pulse width is the loop bench's own reading at 1200 MHz.
 
@@ -602,78 +633,78 @@ A ratio locks when run 1 settles, run 2 on transistors keeps the count and the s
      - pulse width at 1200 MHz (276 to 324 ps)
    * - ss_cold (ss, 1.71 V, −40 °C, passives high)
      - yes / yes / yes / yes
-     - 12.2 / 2.8 / 3.4 / 29.4 ps
-     - −28.5 dBc
+     - 9.2 / 0.6 / 5.9 / 34.5 ps
+     - −28.9 dBc
      - 7.0 mW
-     - 436 ps
+     - 433 ps
    * - ss_cold_high (ss, 1.89 V, −40 °C, passives high)
      - yes / yes / yes / yes
-     - 20.6 / 15.1 / 6.8 / 5.0 ps
-     - −26.8 dBc
+     - 19.1 / 14.3 / 4.8 / 6.9 ps
+     - −27.4 dBc
      - 8.6 mW
-     - 396 ps
+     - 391 ps
    * - ss_hot_high (ss, 1.89 V, 125 °C, passives high)
      - yes / yes / yes / yes
-     - 18.8 / 7.5 / 5.1 / 3.1 ps
-     - −33.7 dBc
+     - 28.4 / 18.8 / 18.0 / 8.4 ps
+     - −31.4 dBc
      - 10.7 mW
-     - 288 ps
+     - 279 ps
    * - ff_cold_low (ff, 1.71 V, −40 °C, passives low)
      - yes / yes / yes / yes
-     - 22.3 / 15.4 / 9.4 / 6.2 ps
-     - −27.7 dBc
+     - 18.6 / 12.3 / 6.1 / 18.2 ps
+     - −28.6 dBc
      - 8.9 mW
-     - 302 ps
+     - 299 ps
    * - ff_hot_low (ff, 1.71 V, 125 °C, passives low)
      - yes / yes / yes / yes
-     - 11.1 / 20.5 / 32.3 / 43.1 ps
-     - −33.1 dBc
+     - 10.8 / 17.7 / 28.3 / 36.6 ps
+     - −33.3 dBc
      - 11.3 mW
-     - 206 ps
+     - 203 ps
    * - ff_hot_high (ff, 1.89 V, 125 °C, passives low)
      - yes / yes / yes / yes
-     - 1.7 / 3.9 / 13.6 / 25.4 ps
-     - −33.9 dBc
+     - 4.4 / 1.8 / 5.5 / 15.7 ps
+     - −33.7 dBc
      - 14.2 mW
-     - 194 ps
+     - 191 ps
    * - tt_cold_low (tt, 1.71 V, −40 °C)
      - yes / yes / yes / yes
-     - 25.3 / 18.7 / 12.8 / 5.1 ps
-     - −26.0 dBc
+     - 22.9 / 16.5 / 8.9 / 6.5 ps
+     - −26.4 dBc
      - 7.8 mW
-     - 368 ps
+     - 365 ps
    * - tt_cold_high (tt, 1.89 V, −40 °C)
      - yes / yes / yes / yes
-     - 22.2 / 20.7 / 12.9 / 2.8 ps
-     - −26.1 dBc
+     - 20.8 / 18.5 / 9.1 / 1.1 ps
+     - −26.6 dBc
      - 9.4 mW
-     - 340 ps
+     - 336 ps
    * - tt_hot_low (tt, 1.71 V, 125 °C)
      - yes / yes / yes / yes
-     - 1.0 / 12.5 / 18.0 / 34.2 ps
-     - −36.6 dBc
+     - 4.7 / 7.4 / 12.5 / 22.6 ps
+     - −36.3 dBc
      - 9.8 mW
-     - 255 ps
+     - 251 ps
    * - tt_hot_high (tt, 1.89 V, 125 °C)
      - yes / yes / yes / yes
-     - 7.5 / 3.0 / 0.3 / 10.2 ps
-     - −34.3 dBc
+     - 16.8 / 12.9 / 9.6 / 6.4 ps
+     - −32.7 dBc
      - 12.1 mW
-     - 237 ps
+     - 231 ps
    * - ss_hot_passives_low (ss, 1.71 V, 125 °C, passives low)
      - no / yes / yes / yes
-     - not measured / 42.3 / 42.2 / 43.1 ps
+     - not measured / 36.5 / 39.9 / 53.6 ps
      - not measured
      - not measured
-     - 282 ps
+     - 280 ps
    * - ff_cold_passives_high (ff, 1.89 V, −40 °C, passives high)
      - yes / yes / yes / yes
-     - 51.5 / 40.0 / 42.7 / 31.9 ps
-     - −19.1 dBc
+     - 48.3 / 37.1 / 40.4 / 27.6 ps
+     - −19.5 dBc
      - 8.1 mW
-     - 383 ps
+     - 378 ps
 
-Every ratio locks at every supply and temperature end with the passives on the transistors' side, 1200 MHz at ss, 1.89 V, 125 °C included, and at ff_cold_passives_high. At ss_hot_passives_low, ss transistors at 1.71 V and 125 °C with low passives, 1000, 800 and 600 MHz lock but 1200 MHz does not: the band that the search loads runs 20.4 MHz (1.7 %) below 1200 MHz at vmid, the centring run's pull gives a lock range of 11.9 MHz, and run 1 slipped 20 times in 1.1 µs. The injection bench gives 1.93 % on the upper side there (Design failures, 1200 MHz lost at ss_hot_passives_low). The static error exceeds 50 ps at ff_cold_passives_high (51.5 ps at 1200 MHz), and the spur misses −35 dBc at every point but tt_hot_low (What a miss means). The power limit holds at tt only; ff_hot_high draws 14.2 mW.
+Every ratio locks at every supply and temperature end with the passives on the transistors' side, 1200 MHz at ss, 1.89 V, 125 °C included, with static errors of 36.6 ps at most, and at ff_cold_passives_high. At ss_hot_passives_low, ss transistors at 1.71 V and 125 °C with low passives, 1000, 800 and 600 MHz lock but 1200 MHz does not: the band that the search loads runs 20.4 MHz (1.7 %) below 1200 MHz at vmid, the centring run's pull gives a lock range of 11.8 MHz, and run 1 slipped 21 times in 1.1 µs. The injection bench gives 1.92 % on the narrower side there (Design failures, 1200 MHz lost at ss_hot_passives_low). The static error exceeds 50 ps at 600 MHz there (53.6 ps), and the spur misses −35 dBc at every point but tt_hot_low (What a miss means). The power limit holds at tt only; ff_hot_high draws 14.2 mW.
 
 What a miss means
 -----------------

@@ -141,8 +141,8 @@ First loop
    * - L4
      - The lock range at strength 4 spread from 2.25 % to 4.97 % over the corners, because the pulse width (220 to 420 ps) and the ring's node charge did not track.
      - serious
-     - The pulse delay line is starved from the injector's bias, so the width tracks the ring: 288 to 307 ps at every corner (project row pulse_width). The injector is weighted about 3 to 1 between b_p and outn.
-     - pulsegen deck (row pulse_width); injection bench lock_range_pct (row lock_range) and the wider side (project row lock_range_wide, pending: 3.48 % at ss_hot).
+     - Two stages of the pulse line are starved from the injector's bias, with a plain stage between them, and each pulse is timed by one line, so the width holds at 289 to 311 ps at the three corners (project row pulse_width). The injector is weighted about 3 to 1 between b_p and outn.
+     - pulsegen deck (row pulse_width); injection bench lock_range_pct (rows lock_range and lock_range_hot_high) and the wider side (project row lock_range_wide, pending: 3.78 % at ff_cold).
    * - L5
      - The PMOS loads are referred to vdd while C1, Rz and C3 returned Vctrl to vss, so a supply step moved the free-running ring at 0.96 % per 10 mV.
      - serious
@@ -235,7 +235,7 @@ Plan changes
      - model bench with a fitted code-step transient (row ratio_settling).
 
    * - P8
-     - At 1.89 V and 125 °C the pulses narrowed to 102 to 170 ps and the lock range fell under 2 %.
+     - At 1.89 V and 125 °C the pulses narrowed to 102 to 168 ps and the lock range fell under 2 %.
      - serious
      - Each pulse is timed by one line's taps.
      - injection bench (row lock_range_hot_high).

@@ -271,10 +271,11 @@ of the 1.2 GHz one in s/C and a free-running density 1.7 dB lower, so the 600 MH
 the 1.2 GHz density (7.13 ps) is about 20 % above the 5.89 ps of its own run.
 
 Run by the model bench with the settings that it measures itself, the budget gives the following
-locked jitter (schematic, estimates). The lock ranges behind it are the model's fitted pulls, 2.16,
-3.86 and 2.16 % at 1.2 GHz (tt, ss_hot, ff_cold). They were 2.33, 4.47 and 2.72 % before the
-fit's injection runs took 40 steps a cycle, so less of the ring's noise is now suppressed. The
-figure at 600 MHz, tt, is above 8 ps, where the specification states jitter at 1.2 GHz only.
+locked jitter (drawn ring extracted, the other blocks as schematics, estimates), from the runs of
+``make model-params`` on commit 7d64045's circuits, 2026-12-22. The lock ranges behind it are the
+model's fitted pulls, 1.51, 2.15 and 1.47 % at 1.2 GHz (tt, ss_hot, ff_cold), so less of the ring's
+noise is suppressed than with the typed 2.5 %. The pulse rows of the table above are of the pulse
+generator before each pulse was timed by one line; the rows below are of the present one.
 
 .. list-table::
    :header-rows: 1
@@ -285,13 +286,25 @@ figure at 600 MHz, tt, is above 8 ps, where the specification states jitter at 1
      - ss_hot
      - ff_cold
    * - 600, 800, 1000 MHz (ps)
-     - 8.11, 6.24, 5.05
-     - 3.75, 2.52, 1.85
-     - 7.19, 5.61, 4.59
+     - 6.15, 5.26, 4.70
+     - 2.34, 1.99, 1.79
+     - 6.37, 5.53, 4.95
    * - 1.2 GHz, jitter_ps (ps)
-     - 4.31
-     - 1.46
-     - 3.87
+     - 4.33
+     - 1.67
+     - 4.58
+   * - of which the pulse generator's edges and its bias line (ps)
+     - 0.25, 0.18
+     - 0.47, 0.11
+     - 0.18, 0.23
+   * - pulse centre jitter, each pulse (ps)
+     - 0.53
+     - 0.89
+     - 0.39
+   * - pulse centre against nbias_inj (ps/V)
+     - −645
+     - −319
+     - −931
 
 make phase-noise runs that bench at tt and plots its table into doc/phase_noise_1200.png, which
 comes from the tt run above.

@@ -243,34 +243,34 @@ Figures are from the model fitted at each corner by the model bench in the runs 
      - ff_cold
    * - lock range at 1200 MHz, strength 4
      -
-     - 1.57 %
-     - 2.22 %
-     - 1.44 %
+     - 1.51 %
+     - 2.15 %
+     - 1.47 %
    * - lock range at 600 MHz, strength 4 and 7
      -
-     - 2.14 %, 3.47 %
-     - 3.06 %, 3.50 %
-     - 1.89 %, 3.97 %
+     - 2.03 %, 3.12 %
+     - 2.90 %, 3.35 %
+     - 2.01 %, 3.81 %
    * - falling- over rising-edge pull, 1200 and 600 MHz
      -
-     - 1.38, 1.06
-     - 1.23, 1.37
-     - 1.35, 1.10
+     - 1.28, 1.15
+     - 1.13, 1.23
+     - 1.29, 1.20
    * - bandwidth_mhz, 600 to 1200 MHz
      - 0.5 to 3
-     - 1.40 to 1.91
-     - 0.73 to 1.14
-     - 2.09 to 2.62
+     - 1.52 to 2.02
+     - 0.90 to 1.27
+     - 1.96 to 2.56
    * - phase_margin_deg
      - at least 50
-     - 79.6 to 80.7
-     - 84.2 to 85.6
-     - 75.4 to 76.8
+     - 78.7 to 79.7
+     - 83.5 to 84.6
+     - 76.0 to 77.7
    * - settle_error_ps, 19 changes
      - at most 20
-     - at most 0.03
-     - at most 0.05
-     - at most 0.05
+     - at most 0.01
+     - at most 0.22
+     - at most 0.01
    * - supply_step_locked
      - 1
      - 1
@@ -278,9 +278,9 @@ Figures are from the model fitted at each corner by the model bench in the runs 
      - 0
    * - jitter_ps (estimate)
      - at most 8
-     - 4.23
-     - 1.62
-     - 4.63
+     - 4.33
+     - 1.67
+     - 4.58
    * - error_pct (agreement)
      - at most 20
      - 745
@@ -307,7 +307,7 @@ Figures are from the model fitted at each corner by the model bench in the runs 
      - 1.82
      - 2.92
 
-At ff_cold the model holds lock at every ratio through the 20 mV supply step, but the injection point reaches 219 to 276 ps, more than a quarter ring period, because the fitted pushing there (1.07 % per 10 mV) moves the ring by more than its fitted lock range (1.44 %). The agreement misses at tt and ff_cold, where the transistor loop recovers about 0.46 of the error a pulse against the model's 0.65 to 0.68, and both stand on the pending list.
+At ff_cold the model holds lock at every ratio through the 20 mV supply step, but the injection point reaches 213 to 260 ps, more than a quarter ring period, because the fitted pushing there (1.07 % per 10 mV) moves the ring by more than its fitted lock range (1.47 %). The agreement misses at tt and ff_cold, where the transistor loop recovers about 0.46 of the error a pulse against the model's 0.65 to 0.68, and both stand on the pending list.
 
 Earlier agreement runs on the schematic ring, from the same start from node levels with one trim step, in runs at a load of about 5 on 8 cores, met the row at each corner (6.8, 9.8 and 7.5 %). In those runs the third pulse set error_pct at tt, the second at ff_cold and the fourth at ss_hot. The transistor errors depend on the start, because the loop moves by 8 to 17 ps a pulse when the step comes. A second pair of runs at each corner with the first edge 1 ps later (and at tt Vctrl 0.03 mV higher) gave −75.5, −51.5, −33.4 and −16.6 ps at tt (error_pct 34.3 %) and −73.2, −57.8, −34.6 and −22.6 ps at ff_cold (11.4 %). The fourth pulse at tt was therefore good to no better than about 7 ps.
 

@@ -3,12 +3,12 @@ Reference duty and level
 
 Both edges of the reference make a pulse, so the rising-edge and falling-edge pulses of a period land half a period apart only when the reference is symmetric about the input's threshold. Any error of that spacing moves alternate pulses by half of it in opposite directions and gives a spur at 100 MHz from the carrier.
 
-The spacing error below is the time from the rising-edge pulse centre to the falling-edge pulse centre, less 5 ns. The pulse generator's own part is the difference between the two centres' delays after their reference edges at the pad (centre_mismatch_ps). Both figures come from the pulsegen deck on the schematic, run by ``make pulsegen-sweep`` (``signoff sim`` with ``--at ref_duty`` and ``--at ref_high``). Each parameter is swept with the other at its nominal value, a duty of 50 % and a high level equal to the corner's supply. The reference is fed through 50 ohm with 100 ps edges (0 to 100 %). The runs were made once, with the pulse generator whose width is set by starved and plain stages, and are not part of CI.
+The spacing error below is the time from the rising-edge pulse centre to the falling-edge pulse centre, less 5 ns. The pulse generator's own part is the difference between the two centres' delays after their reference edges at the pad (centre_mismatch_ps). Both figures come from the pulsegen deck on the schematic, run by ``make pulsegen-sweep`` (``signoff sim`` with ``--at ref_duty`` and ``--at ref_high``). Each parameter is swept with the other at its nominal value, a duty of 50 % and a high level equal to the corner's supply. The reference is fed through 50 ohm with 100 ps edges (0 to 100 %). The runs were made on 2026-12-22 with the pulse generator whose pulses are timed by one line (commit 7d64045), and are not part of CI.
 
 Duty
 ----
 
-Spacing error in ps. The pulse generator's own part stays at 2.3 ps (tt), 2.4 ps (ss_hot) and 1.7 ps (ff_cold) over the whole sweep.
+Spacing error in ps. The pulse generator's own part stays at 1.1 ps (tt), −0.8 ps (ss_hot) and 1.3 ps (ff_cold) over the whole sweep.
 
 .. list-table::
    :header-rows: 1
@@ -18,25 +18,25 @@ Spacing error in ps. The pulse generator's own part stays at 2.3 ps (tt), 2.4 ps
      - ss_hot
      - ff_cold
    * - 48 %
-     - −202.2
-     - −202.3
-     - −201.5
+     - −201.0
+     - −199.0
+     - −201.2
    * - 49 %
-     - −102.2
-     - −102.3
-     - −101.5
+     - −101.0
+     - −99.0
+     - −101.2
    * - 50 %
-     - −2.2
-     - −2.3
-     - −1.5
+     - −1.0
+     - 0.9
+     - −1.2
    * - 51 %
-     - 97.8
-     - 97.7
-     - 98.5
+     - 99.0
+     - 100.9
+     - 98.8
    * - 52 %
-     - 197.8
-     - 197.7
-     - 198.5
+     - 199.0
+     - 200.9
+     - 198.8
 
 A duty error moves the spacing by 100 ps for each percent at every corner, so the alternating offset of the pulses is 50 ps for each percent of duty error. The pulse generator adds nothing that depends on the duty.
 
@@ -53,20 +53,20 @@ Spacing error in ps, with the high level of the reference at the pad and the IP 
      - ss_hot
      - ff_cold
    * - 1.6 V
-     - −19.1
-     - −14.3
-     - −22.9
+     - −16.9
+     - −9.9
+     - −21.3
    * - 1.7 V
-     - −9.8
-     - −3.3
-     - −14.2
+     - −8.1
+     - 0.1
+     - −13.1
    * - 1.8 V
-     - −2.2
-     - 5.6
-     - −7.1
-   * - 1.9 V
-     - 4.2
-     - 13.0
      - −1.0
+     - 8.2
+     - −6.3
+   * - 1.9 V
+     - 4.9
+     - 14.9
+     - −0.7
 
-The level error enters through the input divider, which scales the pad swing around three quarters of the IP's supply, so each 100 mV of difference between the reference's high level and the IP's supply acts as a duty error of 0.07 to 0.09 %.
+The level error enters through the input divider, which scales the pad swing around three quarters of the IP's supply, so each 100 mV of difference between the reference's high level and the IP's supply acts as a duty error of 0.06 to 0.08 %.
