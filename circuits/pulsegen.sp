@@ -61,11 +61,11 @@ xmtie3_an b3 a3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218
 xmtie3_bp a3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tie, half a line stage's strength: pulls the two lines' edges together, and the stage alone sets the level
 xmtie3_bn a3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tie, half a line stage's strength: pulls the two lines' edges together, and the stage alone sets the level
 xma4p a4 a3 a4_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starved stage
-xma4ps a4_pull_up line_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starving pmos, 30 ua; sets the other line's pulse_b edges
+xma4ps a4_pull_up line_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starving pmos, 30 ua: starves the tap's rising edge as the nmos starves its falling one
 xma4n a4 a3 a4_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage
 xma4ns a4_pull_down line_n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ starving nmos, 32 ua: with the taps' loads it sets the width, 292 ps at tt
 xmb4p b4 b3 b4_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starved stage
-xmb4ps b4_pull_up line_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starving pmos, 30 ua; sets the other line's pulse_b edges
+xmb4ps b4_pull_up line_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starving pmos, 30 ua: starves the tap's rising edge as the nmos starves its falling one
 xmb4n b4 b3 b4_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage
 xmb4ns b4_pull_down line_n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ starving nmos, 32 ua: with the taps' loads it sets the width, 292 ps at tt
 xma5p a5 a4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain stage, minimum length
@@ -73,11 +73,11 @@ xma5n a5 a4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xmb5p b5 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain stage, minimum length
 xmb5n b5 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain stage, minimum length
 xma6p a6 a5 a6_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starved stage
-xma6ps a6_pull_up line_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starving pmos, 30 ua; sets the other line's pulse_b edges
+xma6ps a6_pull_up line_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starving pmos, 30 ua: starves the tap's rising edge as the nmos starves its falling one
 xma6n a6 a5 a6_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage
 xma6ns a6_pull_down line_n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ starving nmos, 32 ua: with the taps' loads it sets the width, 292 ps at tt
 xmb6p b6 b5 b6_pull_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starved stage
-xmb6ps b6_pull_up line_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starving pmos, 30 ua; sets the other line's pulse_b edges
+xmb6ps b6_pull_up line_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ starving pmos, 30 ua: starves the tap's rising edge as the nmos starves its falling one
 xmb6n b6 b5 b6_pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage
 xmb6ns b6_pull_down line_n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ starving nmos, 32 ua: with the taps' loads it sets the width, 292 ps at tt
 xma7p a7 a6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain stage, minimum length
