@@ -88,7 +88,7 @@ signoff judges every row whose figure the bench prints, and exits 1 when any row
 Run
 ---
 
-The decks (pulsegen, divider and outbuf) were run by ``make crossings`` on 2026-12-21 from 09:28 to 10:25 UTC, on the schematic of the working tree, as two invocations side by side on a machine at a load average of 6 to 8. They hold no ring and do not use vmid, so their figures stand for the present design. The divider deck was run again after the divider's check changed (Divider deck); the outbuf deck's divider presents the same clock inputs as before, and was not rerun. The pulsegen deck's power includes the bias cell, whose vmid generator has changed since and draws 4 µW less at tt. The pulsegen deck was run again at the four crossings on 2026-12-22 at 17:33 UTC after each pulse came to be timed by one line (commit 7d64045, ``signoff sim benches/crossings.toml pulsegen``).
+The decks (pulsegen, divider and outbuf) were run by ``make crossings`` on 2026-12-21 from 09:28 to 10:25 UTC, on the schematic of the working tree, as two invocations side by side on a machine at a load average of 6 to 8. They hold no ring and do not use vmid, so their figures stand for the present design. The divider deck was run again after the divider's check changed (Divider deck); the outbuf deck's divider presents the same clock inputs as before, and was not rerun. The pulsegen deck's power includes the bias cell, whose vmid generator has changed since and draws 4 µW less at tt. The pulsegen deck was run again at the four crossings on 2026-12-22 at 17:33 UTC after each pulse came to be timed by one line (commit 7d64045), and on 2026-12-23 at 12:44 UTC on the final circuit (working tree of commit 2454110, ``make crossings SHORTEST="pulsegen detector"``), whose figures stand in the tables below; the run of 7d64045 gave 434.3, 201.6, 277.4 and 377.9 ps.
 
 The bias deck and the ring, injection and detector benches were run again on 2026-12-21 from 22:26 to 22:36 UTC with the bias cell's present vmid generator, each bench and crossing as its own invocation of ``make crossings SHORTEST=... CROSSINGS=...``, sixteen side by side on 8 cores beside other runs. Every ring in them is the drawn ring's extraction (``make extraction``), and the other blocks are schematics.
 
@@ -115,10 +115,10 @@ The decks' figures are from the schematic. The ring, injection and detector figu
      - starts (no rows)
      - starts (no rows)
    * - pulse generator
-     - pulse_width 434.3 ps, missed
-     - pulse_width 201.6 ps, missed
+     - pulse_width 443.6 ps, missed
+     - pulse_width 204.7 ps, missed
      - met
-     - pulse_width 377.9 ps, missed
+     - pulse_width 393.1 ps, missed
    * - divider
      - met
      - met
@@ -135,15 +135,15 @@ The decks' figures are from the schematic. The ring, injection and detector figu
      - band_step_1200 4.02 %, missed
      - vmid_coverage 1 and band_step_1200 8.15 %, missed
    * - injector
-     - lock_range_wide 3.45 % and centred_offset 25.1 ps, missed
-     - lock_range_wide 3.31 % and centred_offset 48.1 ps, missed
-     - lock_range 1.92 %, missed
-     - lock_range_wide 3.91 % and centred_offset 64.4 ps, missed
+     - lock_range_wide 3.51 %, missed
+     - lock_range_wide 3.38 % and centred_offset 50.5 ps, missed
+     - lock_range 1.91 %, missed
+     - lock_range_wide 3.91 % and centred_offset 59.0 ps, missed
    * - detector and filter
      - not measured
      - met
      - met
-     - detector_null_corners 89.4 ps, missed
+     - detector_null_corners 77.5 ps, missed
 
 Bias deck
 ~~~~~~~~~
@@ -199,11 +199,11 @@ Pulsegen deck
      - ff_cold_passives_high
    * - pulse_width
      - 276 to 324 ps
-     - 279.6 to 309.2
-     - 434.3, missed
-     - 201.6, missed
-     - 277.3 to 277.4
-     - 377.7 to 377.9, missed
+     - 289.0 to 311.6
+     - 443.5 to 443.6, missed
+     - 204.5 to 204.7, missed
+     - 278.2 to 278.4
+     - 392.9 to 393.1, missed
 
 Divider deck
 ~~~~~~~~~~~~
@@ -381,25 +381,25 @@ Detector bench
      - ff_cold_passives_high
    * - phase_error_ps (row detector_null_corners)
      - at most 50 ps
-     - SIGNOFF_DET
+     - 11.8 to 28.9
      - not measured
-     - 16.8
-     - 29.0
-     - 79.0, missed
+     - 27.4
+     - 24.0
+     - 77.5, missed
    * - detector_own_null_ps at 0.4, 0.9 and 1.4 V
      -
      -
      -
-     - 10.0, 1.9, 6.6
-     - 14.8, 6.2, 5.4
-     - 9.3, 2.1, 2.3
+     - 11.2, 3.9, 8.7
+     - 14.4, 5.8, 5.1
+     - 9.5, 2.3, 2.4
    * - input_skew_ps
      -
      -
      -
-     - 18.7
-     - 34.4
-     - −69.8
+     - 31.3
+     - 29.1
+     - −68.0
    * - ipd_code3_ua
      - 15 (nominal)
      -
@@ -408,7 +408,7 @@ Detector bench
      - 25.5
      - 10.5
 
-The detector figures are from a run of the detector bench at the four crossings on 2026-12-22 at 17:55 UTC (``signoff sim benches/crossings.toml detector --samples 0``), with each pulse timed by one line (commit 7d64045). The detector bench picks its band with the ring's Vctrl at half the supply, not at vmid. At ss_cold the drawn ring's fastest band runs at 940 MHz there, no band lies within 4 % of 1200 MHz, and the bench stops before it measures. At the other three crossings most of the error is the input skew between the replica and the divided path, and the detector's own null stays within 14.8 ps.
+The detector figures are from a run of the detector bench at the four crossings on 2026-12-23, started from 12:46 to 12:48 UTC (``make crossings SHORTEST="pulsegen detector"``, which runs ``signoff sim benches/crossings.toml detector --samples 0`` at each), on the working tree of commit 2454110, whose circuits are the final ones; the sign-off column is the sign-off run named in the README. The run of 2026-12-22 on commit 7d64045, before the replica's NMOS starver moved to the line bias, gave 16.8, 29.0 and 79.0 ps. The detector bench picks its band with the ring's Vctrl at half the supply, not at vmid. At ss_cold the drawn ring's fastest band runs at 940 MHz there, no band lies within 4 % of 1200 MHz, and the bench stops before it measures. At the other three crossings most of the error is the input skew between the replica and the divided path, and the detector's own null stays within 14.4 ps.
 
 Injection bench
 ~~~~~~~~~~~~~~~
@@ -425,27 +425,27 @@ Injection bench
      - ff_cold_passives_high
    * - lock_range (narrower side)
      - at least 2 %
-     - 2.27 to 2.77
-     - 2.65
-     - 2.18
-     - 1.92, missed
+     - 2.28 to 2.82
+     - 2.70
+     - 2.42
+     - 1.91, missed
      - 3.40
    * - lock_range_wide
      - at most 3.2 %
-     - 2.64 to 3.78, missed at tt and ff_cold
-     - 3.45, missed
-     - 3.31, missed
-     - 2.16
+     - 2.65 to 3.85, missed at tt and ff_cold
+     - 3.51, missed
+     - 3.38, missed
+     - 2.17
      - 3.91, missed
    * - centred_offset
      - at most 25 ps
-     - 27.0 to 52.1, missed
-     - 25.1, missed
-     - 48.1, missed
-     - 17.0
-     - 64.4, missed
+     - 24.5 to 49.1, missed at tt and ss_hot
+     - 24.3
+     - 50.5, missed
+     - 16.9
+     - 59.0, missed
 
-The injection figures are from runs on 2026-12-22 with each pulse timed by one line (commit 7d64045): ss_cold and ff_hot_low as the sign-off corners' transistors and passives at the other supply and temperature (``signoff sim signoff/ilcm.toml injection --corner ss_hot --at vdd=1.71,1.89 --at temp=-40,125``, and the same for tt and ff_cold, twelve points; section Lock range at the supply and temperature ends), and the two crossed-passive points by ``signoff sim benches/crossings.toml injection``. lock_range_wide and centred_offset already stand on the pending list for the sign-off corners. The centred offsets above are the larger of the two outputs (600 MHz at every crossing), and at 1200 MHz they are −5.9, +22.6, +2.9 and +11.5 ps.
+The injection figures are from runs on 2026-12-23 on the final circuit (the working tree of commit 2454110, whose circuits are the final ones): ss_cold and ff_hot_low as the sign-off corners' transistors and passives at the other supply and temperature (``signoff sim signoff/ilcm.toml injection --corner ss_hot --at vdd=1.71,1.89 --at temp=-40,125``, and the same for tt and ff_cold, twelve points, 12:12 to 12:29 UTC; section Lock range at the supply and temperature ends), and the two crossed-passive points by ``signoff sim benches/crossings.toml injection`` (12:29 to 12:45 UTC). The sign-off column is the sign-off run named in the README. lock_range_wide and centred_offset already stand on the pending list for the sign-off corners. The centred offsets above are the larger of the two outputs (600 MHz at every crossing), and at 1200 MHz they are −7.3, +22.2, +2.7 and +7.4 ps. On commit 7d64045, before the replica's NMOS starver moved to the line bias, the same runs gave 2.65, 2.18, 1.92 and 3.40 % on the narrower side, 3.45, 3.31, 2.16 and 3.91 % on the wider one, and centred offsets of 25.1, 48.1, 17.0 and 64.4 ps.
 
 Lock range at the supply and temperature ends
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -461,22 +461,22 @@ The row lock_range_hot_high holds the injection bench at 1.89 V and 125 °C with
      - 1.71 V, 125 °C
      - 1.89 V, 125 °C
    * - tt
-     - 2.60 / 3.60
-     - 2.74 / 3.95
-     - 2.43 / 2.79
-     - 2.32 / 3.07
+     - 2.66 / 3.46
+     - 2.98 / 4.03
+     - 2.47 / 2.84
+     - 2.36 / 3.11
    * - ss, high
-     - 2.65 / 3.44
-     - 2.71 / 3.51
-     - 2.27 / 2.64
-     - 2.25 / 2.38
+     - 2.70 / 3.51
+     - 2.75 / 3.56
+     - 2.28 / 2.65
+     - 2.27 / 2.41
    * - ff, low
-     - 2.77 / 3.78
-     - 2.77 / 3.78
-     - 2.18 / 3.31
-     - 2.17 / 3.30
+     - 2.83 / 3.85
+     - 2.82 / 3.85
+     - 2.42 / 3.38
+     - 2.23 / 3.37
 
-Every end holds at least 2 % on the narrower side. With the old pulse generator the row read 1.73 / 0.74 / 1.89 % (tt, ss, ff at 1.89 V and 125 °C), where the pulses were 102 to 168 ps wide (Design failures, Lock range under 2 % at 1.89 V and 125 °C).
+Every end holds at least 2 % on the narrower side (2.23 to 2.98 %; 2.17 to 2.77 % on commit 7d64045). With the old pulse generator the row read 1.73 / 0.74 / 1.89 % (tt, ss, ff at 1.89 V and 125 °C), where the pulses were 102 to 168 ps wide (Design failures, Lock range under 2 % at 1.89 V and 125 °C).
 
 vmid at the supply and temperature ends
 ---------------------------------------
@@ -618,7 +618,7 @@ The tightest ends are the fastest band at ss, 1.71 V and 125 °C (1214.8 MHz, th
 Closed loop at the crossings
 ----------------------------
 
-``make loop-crossings`` runs the loop bench (the two-run form of ``make loop``, 1200 and 600 MHz) side by side at the corners that LOOP_CROSSINGS names: by default the four crossings and ff, 1.89 V, 125 °C with low passives (ff_hot_high in benches/crossings.toml), where the band search once failed. ``LOOP_RUNS=800,1000`` runs the other two ratios, into the folder that LOOP_CROSSINGS_OUT names. With each pulse timed by one line (Design failures, Lock range under 2 % at 1.89 V and 125 °C; commit 7d64045), both were run on 2026-12-22 at the nine supply and temperature ends other than the sign-off corners, with the passives on the transistors' side, and at the three other crossings, twelve runs side by side each time: 1200 and 600 MHz from 17:02 to 17:26 UTC (``LOOP_CROSSINGS="ss_cold ff_hot_high ff_hot_low ss_hot_passives_low ff_cold_passives_high ss_cold_high ss_hot_high ff_cold_low tt_cold_low tt_cold_high tt_hot_low tt_hot_high" LOOP_CROSSINGS_OUT=build/lc-1200-600``) and 800 and 1000 MHz from 17:29 to 17:46 UTC (the same with ``LOOP_RUNS=800,1000`` into build/lc-800-1000). They ran on the drawn ring's extraction with the other blocks as schematics, and each run took 4.9 to 10.1 CPU minutes of ngspice, from the bench's own logs. The logic is the shipped RTL with the loop bench's short tracking time. The sign-off corners' 1200 and 600 MHz runs are the sign-off's own (README).
+``make loop-crossings`` runs the loop bench (the two-run form of ``make loop``, 1200 and 600 MHz) side by side at the corners that LOOP_CROSSINGS names: by default the four crossings and ff, 1.89 V, 125 °C with low passives (ff_hot_high in benches/crossings.toml), where the band search once failed. ``LOOP_RUNS=800,1000`` runs the other two ratios, into the folder that LOOP_CROSSINGS_OUT names. On the final circuit (the working tree of commit 2454110, whose circuits are the final ones) both were run on 2026-12-23 at the nine supply and temperature ends other than the sign-off corners, with the passives on the transistors' side, and at the three other crossings, twelve runs side by side each time: 1200 and 600 MHz from 12:42 to 12:53 UTC (``LOOP_CROSSINGS="ss_cold ff_hot_high ff_hot_low ss_hot_passives_low ff_cold_passives_high ss_cold_high ss_hot_high ff_cold_low tt_cold_low tt_cold_high tt_hot_low tt_hot_high" LOOP_CROSSINGS_OUT=build/lc-1200-600``) and 800 and 1000 MHz from 12:58 to 13:09 UTC (the same with ``LOOP_RUNS=800,1000`` into build/lc-800-1000). They ran on the drawn ring's extraction with the other blocks as schematics, and each run took 4.1 to 8.0 CPU minutes of ngspice, from the bench's own logs. The logic is the shipped RTL with the loop bench's short tracking time. The sign-off corners' 1200 and 600 MHz runs are the sign-off's own (README).
 
 A ratio locks when run 1 settles, run 2 on transistors keeps the count and the sign, and the logic's lock bit is high at the end of run 2. The spur and the power are measured at 1200 MHz only, and the pulse width is the loop bench's own reading at 1200 MHz.
 
@@ -633,82 +633,82 @@ A ratio locks when run 1 settles, run 2 on transistors keeps the count and the s
      - pulse width at 1200 MHz (276 to 324 ps)
    * - ss_cold (ss, 1.71 V, −40 °C, passives high)
      - yes / yes / yes / yes
-     - 9.2 / 0.6 / 5.9 / 34.5 ps
-     - −28.9 dBc
+     - 11.7 / 3.2 / 0.9 / 26.5 ps
+     - −28.1 dBc
      - 7.0 mW
-     - 433 ps
+     - 443 ps
    * - ss_cold_high (ss, 1.89 V, −40 °C, passives high)
      - yes / yes / yes / yes
-     - 19.1 / 14.3 / 4.8 / 6.9 ps
-     - −27.4 dBc
+     - 28.1 / 21.3 / 14.6 / 4.7 ps
+     - −24.9 dBc
      - 8.6 mW
-     - 391 ps
+     - 401 ps
    * - ss_hot_high (ss, 1.89 V, 125 °C, passives high)
      - yes / yes / yes / yes
-     - 28.4 / 18.8 / 18.0 / 8.4 ps
-     - −31.4 dBc
+     - 32.6 / 22.5 / 22.4 / 13.7 ps
+     - −30.1 dBc
      - 10.7 mW
-     - 279 ps
+     - 282 ps
    * - ff_cold_low (ff, 1.71 V, −40 °C, passives low)
      - yes / yes / yes / yes
-     - 18.6 / 12.3 / 6.1 / 18.2 ps
-     - −28.6 dBc
+     - 4.3 / 12.0 / 23.4 / 52.1 ps
+     - −31.9 dBc
      - 8.9 mW
-     - 299 ps
+     - 308 ps
    * - ff_hot_low (ff, 1.71 V, 125 °C, passives low)
      - yes / yes / yes / yes
-     - 10.8 / 17.7 / 28.3 / 36.6 ps
-     - −33.3 dBc
+     - 24.1 / 29.3 / 39.9 / 50.6 ps
+     - −31.1 dBc
      - 11.3 mW
-     - 203 ps
+     - 206 ps
    * - ff_hot_high (ff, 1.89 V, 125 °C, passives low)
      - yes / yes / yes / yes
-     - 4.4 / 1.8 / 5.5 / 15.7 ps
-     - −33.7 dBc
-     - 14.2 mW
-     - 191 ps
+     - 3.2 / 7.2 / 13.8 / 22.2 ps
+     - −33.9 dBc
+     - 14.1 mW
+     - 194 ps
    * - tt_cold_low (tt, 1.71 V, −40 °C)
      - yes / yes / yes / yes
-     - 22.9 / 16.5 / 8.9 / 6.5 ps
-     - −26.4 dBc
-     - 7.8 mW
-     - 365 ps
+     - 10.4 / 3.6 / 4.5 / 28.0 ps
+     - −29.3 dBc
+     - 7.7 mW
+     - 375 ps
    * - tt_cold_high (tt, 1.89 V, −40 °C)
      - yes / yes / yes / yes
-     - 20.8 / 18.5 / 9.1 / 1.1 ps
-     - −26.6 dBc
+     - 19.1 / 17.1 / 10.4 / 1.2 ps
+     - −26.7 dBc
      - 9.4 mW
-     - 336 ps
+     - 346 ps
    * - tt_hot_low (tt, 1.71 V, 125 °C)
      - yes / yes / yes / yes
-     - 4.7 / 7.4 / 12.5 / 22.6 ps
-     - −36.3 dBc
-     - 9.8 mW
-     - 251 ps
+     - 0.5 / 12.1 / 16.6 / 30.1 ps
+     - −36.5 dBc
+     - 9.7 mW
+     - 254 ps
    * - tt_hot_high (tt, 1.89 V, 125 °C)
      - yes / yes / yes / yes
-     - 16.8 / 12.9 / 9.6 / 6.4 ps
+     - 16.0 / 11.6 / 8.6 / 6.4 ps
      - −32.7 dBc
-     - 12.1 mW
-     - 231 ps
+     - 12.0 mW
+     - 234 ps
    * - ss_hot_passives_low (ss, 1.71 V, 125 °C, passives low)
      - no / yes / yes / yes
-     - not measured / 36.5 / 39.9 / 53.6 ps
+     - not measured / 31.3 / 32.3 / 42.1 ps
      - not measured
      - not measured
-     - 280 ps
+     - 281 ps
    * - ff_cold_passives_high (ff, 1.89 V, −40 °C, passives high)
-     - yes / yes / yes / yes
-     - 48.3 / 37.1 / 40.4 / 27.6 ps
-     - −19.5 dBc
-     - 8.1 mW
-     - 378 ps
+     - no / yes / yes / yes
+     - not measured / 38.0 / 36.7 / 28.2 ps
+     - not measured
+     - not measured
+     - 394 ps
 
-Every ratio locks at every supply and temperature end with the passives on the transistors' side, 1200 MHz at ss, 1.89 V, 125 °C included, with static errors of 36.6 ps at most, and at ff_cold_passives_high. At ss_hot_passives_low, ss transistors at 1.71 V and 125 °C with low passives, 1000, 800 and 600 MHz lock but 1200 MHz does not: the band that the search loads runs 20.4 MHz (1.7 %) below 1200 MHz at vmid, the centring run's pull gives a lock range of 11.8 MHz, and run 1 slipped 21 times in 1.1 µs. The injection bench gives 1.92 % on the narrower side there (Design failures, 1200 MHz lost at ss_hot_passives_low). The static error exceeds 50 ps at 600 MHz there (53.6 ps), and the spur misses −35 dBc at every point but tt_hot_low (What a miss means). The power limit holds at tt only; ff_hot_high draws 14.2 mW.
+Every ratio locks at every supply and temperature end with the passives on the transistors' side, 1200 MHz at ss, 1.89 V, 125 °C included, but the static error at 600 MHz exceeds 50 ps at ff, 1.71 V at both temperatures (52.1 ps at −40 °C and 50.6 ps at 125 °C). There the injection bench's centred point at 600 MHz lies 63.1 and 50.5 ps from the output stage's crossing, errors of the same size, so they appear to share the open cause of the row centred_offset (Design failures, Static error over 50 ps at 600 MHz at ff and 1.71 V). At ss_hot_passives_low, ss transistors at 1.71 V and 125 °C with low passives, 1000, 800 and 600 MHz lock but 1200 MHz does not: the band that the search loads runs 20.4 MHz (1.7 %) below 1200 MHz at vmid, the centring run's pull gives a lock range of 11.8 MHz, and run 1 slipped 17 times in the first microsecond after release. The injection bench gives 1.91 % on the narrower side there (Design failures, 1200 MHz lost at ss_hot_passives_low). At ff_cold_passives_high, ff transistors at 1.89 V and −40 °C with high passives, 1200 MHz run 1 settles 74.0 ps from the centred point, where the detector bench's null lies 77.5 ps off (input skew −68.0 ps), and run 2 then moves in one direction with the wrong sign, so the bench counts it not locked although the logic's lock bit stays high; on commit 7d64045 it locked there with 48.3 ps (Design failures, 1200 MHz lost at ff_cold_passives_high). The spur misses −35 dBc at every point but tt_hot_low (What a miss means). The power limit holds at tt only; ff_hot_high draws 14.1 mW. On commit 7d64045, before the replica's NMOS starver moved to the line bias, the same twelve runs locked every ratio at every point but 1200 MHz at ss_hot_passives_low, with static errors of at most 36.6 ps at the ends, 53.6 ps at 600 MHz at ss_hot_passives_low and 48.3 ps at 1200 MHz at ff_cold_passives_high, and spurs of −19.5 to −36.3 dBc.
 
 What a miss means
 -----------------
 
 A row missed at a crossing means that the block misses the specification's limit, or the project's own limit, at an operating point that the specification allows. It is a design failure of that block, recorded with its cause in Design failures, section Corner crossings, and stays open until the block is mended. The mended case then becomes a row at that crossing. A run that is not measured says nothing about the block, only that its bench cannot measure there, and is listed in the same way until the bench is mended.
 
-Most misses of this run trace back to the bias and the pulse generator. The pulse line's starved stages, the injector, the detector DAC and the ring tails are all set by the constant-gm bias, whose current spreads from 13.2 to 33.9 µA at the crossings, and their sizes were balanced at the sign-off corners. The pulse generator feeds both the injection bench and the detector bench, so its widths (536 ps at ss_cold, 246 ps at ff_hot_low and 396 ps at ss_hot_passives_low against 276 to 324 ps) reach their figures too. The width does not simply follow the bias current. A low current widens it at ss_cold (13.4 µA) and a high one narrows it at ff_hot_low (31.7 µA), but at ss_hot_passives_low a high current (33.9 µA) widens it. With the transistors of that corner, the pulsegen deck gives 382 to 394 ps with low resistors and 297 to 312 ps with high ones, whatever the capacitors (plain ngspice, the kit's combined models, resistor and capacitor corners swapped), so the resistors set the width there.
+In the first run of ``make crossings`` (2026-12-21, with the pulse generator before each pulse was timed by one line) most misses traced back to the bias and the pulse generator. The pulse line's starved stages, the injector, the detector DAC and the ring tails are all set by the constant-gm bias, whose current spreads from 13.2 to 33.9 µA at the crossings, and their sizes were balanced at the sign-off corners. The pulse generator feeds both the injection bench and the detector bench, so its widths (536 ps at ss_cold, 246 ps at ff_hot_low and 396 ps at ss_hot_passives_low against 276 to 324 ps) reach their figures too. The width does not simply follow the bias current. A low current widens it at ss_cold (13.4 µA) and a high one narrows it at ff_hot_low (31.7 µA), but at ss_hot_passives_low a high current (33.9 µA) widens it. With the transistors of that corner, the pulsegen deck gives 382 to 394 ps with low resistors and 297 to 312 ps with high ones, whatever the capacitors (plain ngspice, the kit's combined models, resistor and capacitor corners swapped), so the resistors set the width there. With the final pulse generator the widths are 443.6 ps at ss_cold, 204.7 ps at ff_hot_low, 278.4 ps at ss_hot_passives_low (met) and 393.1 ps at ff_cold_passives_high (Pulsegen deck): the two starved stages that time each pulse go as the supply over the bias current, and the bias current's spread still sets the misses (pending crossings-pulse-width).

@@ -132,17 +132,17 @@ First loop
      - The detector's null was measured from the pulse centre, not from the centred injection point, which lies 12 to 22 ps from it.
      - serious
      - The detector bench finds the centred point of the real ring under injection at its own corner and seed, and measures the null from it.
-     - detector bench at every corner (project row detector_null_corners) and on 20 seeds (row static_phase_error_mismatch): 5.40, 2.92 and 4.83 ps at tt, ss_hot and ff_cold, 5.54 to 44.73 ps over the seeds. Measured from the real centred point, the first replica path showed its lag (46 to 63 ps), which the replica was then changed to follow.
+     - detector bench at every corner (project row detector_null_corners) and on 20 seeds (row static_phase_error_mismatch): 12.86, 28.91 and 11.82 ps at tt, ss_hot and ff_cold, 4.19 to 40.69 ps over the seeds at tt (sign-off run of 2454110, drawn ring extracted). Measured from the real centred point, the first replica path showed its lag (46 to 63 ps), which the replica was then changed to follow.
    * - L3
      - At ss_hot no band reached 1200 MHz at vmid, and at ff_cold the slowest band was 631 MHz at vmid, so the band search at vmid could not find a preset.
      - serious
-     - A faster pair (L = 0.15 um), 600 uA tails and a lighter bank put every output within reach at vmid: the fastest band runs at 1827 MHz at tt and 1475 MHz at ss_hot at vmid and the slowest at 549 MHz at ff_cold.
-     - ring bench, outputs not reached at vmid (project row vmid_coverage) at every corner. The band step near 1.2 GHz (4.78, 5.60 and 3.75 % at tt, ss_hot and ff_cold) is over the 3 % budget (project row band_step_1200, pending): 63 equal steps cannot cover the range that vmid needs at every corner, and a seventh bank bit changes the band port.
+     - A faster pair (L = 0.15 um), 600 uA tails and a lighter bank put every output within reach at vmid: the fastest band runs at 1827 MHz at tt and 1475 MHz at ss_hot at vmid and the slowest at 549 MHz at ff_cold (schematic ring).
+     - ring bench, outputs not reached at vmid (project row vmid_coverage) at every corner. The band step near 1.2 GHz (6.44, 5.72 and 7.54 % at tt, ss_hot and ff_cold on the drawn ring, sign-off run of 2454110) is over the 3 % budget (project row band_step_1200, pending): 63 equal steps cannot cover the range that vmid needs at every corner, and a seventh bank bit changes the band port.
    * - L4
      - The lock range at strength 4 spread from 2.25 % to 4.97 % over the corners, because the pulse width (220 to 420 ps) and the ring's node charge did not track.
      - serious
      - Two stages of the pulse line are starved from the injector's bias, with a plain stage between them, and each pulse is timed by one line, so the width holds at 289 to 311 ps at the three corners (project row pulse_width). The injector is weighted about 3 to 1 between b_p and outn.
-     - pulsegen deck (row pulse_width); injection bench lock_range_pct (rows lock_range and lock_range_hot_high) and the wider side (project row lock_range_wide, pending: 3.78 % at ff_cold).
+     - pulsegen deck (row pulse_width); injection bench lock_range_pct (rows lock_range and lock_range_hot_high) and the wider side (project row lock_range_wide, pending: 3.85 % at ff_cold in the sign-off run of 2454110).
    * - L5
      - The PMOS loads are referred to vdd while C1, Rz and C3 returned Vctrl to vss, so a supply step moved the free-running ring at 0.96 % per 10 mV.
      - serious

@@ -707,7 +707,13 @@ Lock range under 2 % at 1.89 V and 125 °C
 
    Each pulse is now timed by one line: pulse = b3 b6 + a3 a6, an XOR of tap 3 and its delayed copy at tap 6 built as an AOI22 on the two complementary lines, followed by three inverters. Line b times the rising-edge pulse and line a the falling-edge one, and each takes the input pair's faster edge, so both pulses see the same transitions and the skew does not enter the width. pulse_b is low from tap 2 to tap 7. Taps 4 and 6 are starved by 30 µA PMOS and 32 µA NMOS devices of 0.5 µm length from a bias of their own, with a plain stage between them, and a tie of two inverters between a3 and b3 pulls the lines' edges together. Four forms were not kept. The same AOI22 with its PMOS network in one order put the rising- and falling-edge centres 26 to 31 ps apart, because the two lines met the gate in different stack positions; each gate now holds its series network twice, in both orders. Four consecutive starved stages tracked worse than alternating ones (330 ps at ff_cold against 452 ps at ss_hot), because a starved stage driven by a starved stage is limited by its input's ramp. With the tie at tap 2, pulse_b led the pulse by only about 50 ps and the lock range at 1.2 GHz fell to 2.08 / 1.84 / 2.34 % at the three corners and to 1.88 / 1.63 / 1.59 % at 1.89 V and 125 °C, because the injector's common node then had no time to fall before the pulse and added less charge at its leading edge; at tap 3 pulse_b leads by 97 to 204 ps over the supply and temperature ends (87 to 265 ps with the old generator at the three corners). Ending pulse_b two stages later, at tap 9, left the injection bench's trials and edge estimates at ss_hot_passives_low and ff_cold within 0.05 % (runs stopped before their last trials), so it was not kept. A tie as strong as a line stage let a3 and b3 hold either state against the stages at DC: in the sign-off run of commit 1365369 the detector bench's injection deck at mismatch seed 7 (tt) found no operating point by source stepping, started from a transient operating point without the ring's kick, and stopped, because its ring crossed 453 ps from the free-running run's. Seed 14 failed the same way with a tie PMOS of 0.6 µm. Tie devices of twice the length leave the stages twice the tie's strength, and the deck then finds its operating point at all 20 seeds. In the same run's 20 mismatch seeds at tt the detector's null reached 116 ps against 80 (row static_phase_error_mismatch): ref_pd lay 623 to 922 ps after the pulse centre (sigma 93 ps, pulsegen deck), because the replica's starving NMOS of 0.8 µm at 0.15 µm length took its current from a minimum diode of its own. It now takes 30 µA from the line bias at 0.5 µm length (sigma 14.6 ps), and line_n's hold capacitor grew from 4 by 4 to 10 by 10 µm, because the replica's kicks on it had narrowed the pulse by 9 ps at ff_cold.
 
-   The pulsegen deck now gives 291.9 / 311.4 / 289.0 ps at tt, ss_hot and ff_cold, 192 to 444 ps over the twelve supply and temperature ends and the two crossed-passive points, rising- and falling-edge centres 0.8 to 1.3 ps apart at the three corners (7.4 ps at most at the ends), and widths of 262 to 334 ps over 20 mismatch seeds at tt (sigma 19.4 ps, against 49 ps before). On commit 7d64045, before the replica and line_n changes, where the widths were 286.0 / 309.0 / 279.6 ps, the injection bench gives a lock range at 1.2 GHz of 2.17 to 2.77 % on the narrower side at all twelve supply and temperature ends (the transistors and passives of tt, ss_hot and ff_cold at 1.71 and 1.89 V, −40 and 125 °C), and every ratio locks at all of them in make loop-crossings (Closed loop at the crossings). This closes the note above.
+   The pulsegen deck now gives 291.9 / 311.4 / 289.0 ps at tt, ss_hot and ff_cold, 192 to 444 ps over the twelve supply and temperature ends and the two crossed-passive points, rising- and falling-edge centres 0.8 to 1.3 ps apart at the three corners (7.4 ps at most at the ends), and widths of 262 to 334 ps over 20 mismatch seeds at tt (sigma 19.4 ps, against 49 ps before). On commit 7d64045, before the replica and line_n changes, where the widths were 286.0 / 309.0 / 279.6 ps, the injection bench gives a lock range at 1.2 GHz of 2.17 to 2.77 % on the narrower side at all twelve supply and temperature ends (the transistors and passives of tt, ss_hot and ff_cold at 1.71 and 1.89 V, −40 and 125 °C), and every ratio locks at all of them in make loop-crossings (Closed loop at the crossings). On the final circuit, after those changes, the narrower side is 2.23 to 2.98 % at the twelve ends and every ratio still locks at each of them (injection bench and make loop-crossings, 2026-12-23). This closes the note above.
 
 1200 MHz lost at ss_hot_passives_low
-   With the pulse generator of the note above, 1200 MHz no longer locks at ss transistors, 1.71 V and 125 °C with low passives (make loop-crossings). The pulses there are 277 ps wide against 384 to 396 ps before, because the low resistors raise the bias current that starves the line, and the injection bench's narrower side is 1.92 % against 2.24 % before. The band that the search loads runs 20.4 MHz (1.7 %) below 1200 MHz at vmid, and run 1 slipped 21 times in 1.1 µs while the tracking loop moved Vctrl. 1000, 800 and 600 MHz lock there. The preset lies 1.7 % off because the band step near 1.2 GHz is 4 to 8 % (pending band_step_1200), where the plan allows 3 %. The point lies outside the specification's corners, whose passives go with the transistors. This is open.
+   With the pulse generator of the note above, 1200 MHz no longer locks at ss transistors, 1.71 V and 125 °C with low passives (make loop-crossings). The pulses there are 277 ps wide against 384 to 396 ps before, because the low resistors raise the bias current that starves the line, and the injection bench's narrower side is 1.92 % against 2.24 % before (1.91 % on the final circuit). The band that the search loads runs 20.4 MHz (1.7 %) below 1200 MHz at vmid, and run 1 slipped 21 times in 1.1 µs while the tracking loop moved Vctrl. 1000, 800 and 600 MHz lock there. The preset lies 1.7 % off because the band step near 1.2 GHz is 4 to 8 % (pending band_step_1200), where the plan allows 3 %. The point lies outside the specification's corners, whose passives go with the transistors. This is open.
+
+Static error over 50 ps at 600 MHz at ff and 1.71 V
+   On the final circuit make loop-crossings gives a static phase error at 600 MHz of 52.1 ps at ff, 1.71 V, −40 °C (ff_cold_low) and 50.6 ps at ff, 1.71 V, 125 °C (ff_hot_low) against 50 ps, with low passives, where commit 7d64045 gave 18.2 and 36.6 ps. The other three ratios stay within 39.9 ps there. The injection bench's centred point at 600 MHz lies 63.1 and 50.5 ps from the output stage's crossing at those two points (centred_600_ps), errors of the same size, so the miss appears to share the open cause of the row centred_offset (Loop bench, 600 MHz lost on the drawn ring). Why the replica's NMOS starver on the line bias moved the 600 MHz rest point at ff, 1.71 V by 15 to 34 ps was not analysed. This is open.
+
+1200 MHz lost at ff_cold_passives_high
+   On the final circuit 1200 MHz at ff transistors, 1.89 V, −40 °C with high passives settles in run 1 of make loop-crossings 74.0 ps from the centred point, and in run 2 the offset moves in one direction with the wrong sign, so the bench counts it not locked, although the logic's lock bit stays high. Commit 7d64045 locked there with 48.3 ps. The detector bench's null there lies 77.5 ps off, of which the input skew between the replica and the divided path is −68.0 ps (79.0 ps and −69.8 ps on 7d64045). The replica path does not follow the divided path when the passives lie against the transistors (pending crossings-detector). The point lies outside the specification's corners, whose passives go with the transistors. This is open.

@@ -272,8 +272,8 @@ the 1.2 GHz density (7.13 ps) is about 20 % above the 5.89 ps of its own run.
 
 Run by the model bench with the settings that it measures itself, the budget gives the following
 locked jitter (drawn ring extracted, the other blocks as schematics, estimates), from the runs of
-``make model-params`` on commit 7d64045's circuits, 2026-12-22. The lock ranges behind it are the
-model's fitted pulls, 1.51, 2.15 and 1.47 % at 1.2 GHz (tt, ss_hot, ff_cold), so less of the ring's
+``make model-params`` on the final circuit (the working tree of commit 2454110), 2026-12-23. The lock ranges behind it are the
+model's fitted pulls, 1.56, 2.16 and 1.59 % at 1.2 GHz (tt, ss_hot, ff_cold), so less of the ring's
 noise is suppressed than with the typed 2.5 %. The pulse rows of the table above are of the pulse
 generator before each pulse was timed by one line; the rows below are of the present one.
 
@@ -286,25 +286,25 @@ generator before each pulse was timed by one line; the rows below are of the pre
      - ss_hot
      - ff_cold
    * - 600, 800, 1000 MHz (ps)
-     - 6.15, 5.26, 4.70
-     - 2.34, 1.99, 1.79
-     - 6.37, 5.53, 4.95
+     - 6.17, 5.23, 4.63
+     - 2.34, 1.99, 1.78
+     - 6.56, 5.52, 4.82
    * - 1.2 GHz, jitter_ps (ps)
-     - 4.33
+     - 4.24
      - 1.67
-     - 4.58
+     - 4.37
    * - of which the pulse generator's edges and its bias line (ps)
-     - 0.25, 0.18
-     - 0.47, 0.11
-     - 0.18, 0.23
+     - 0.25, 0.19
+     - 0.47, 0.12
+     - 0.19, 0.24
    * - pulse centre jitter, each pulse (ps)
      - 0.53
      - 0.89
      - 0.39
    * - pulse centre against nbias_inj (ps/V)
-     - −645
-     - −319
-     - −931
+     - −679
+     - −334
+     - −989
 
 make phase-noise runs that bench at tt and plots its table into doc/phase_noise_1200.png, which
 comes from the tt run above.

@@ -231,7 +231,7 @@ Frequency step
 Results
 -------
 
-Figures are from the model fitted at each corner by the model bench in the runs that gave the committed parameter sets (``make model-params``, drawn ring extracted, the other blocks as schematics), and from one agreement run at each corner on the same files (``signoff sim signoff/ilcm.toml agreement``). Jitter is an estimate. The lock ranges are those of the fitted mean pull, a f_ref / (π f), and stand for the injection bench's only through Adler's equation.
+Figures are from the model fitted at each corner by the model bench in the runs that gave the committed parameter sets (``make model-params`` on 2026-12-23 on the final circuit, the working tree of commit 2454110, drawn ring extracted, the other blocks as schematics), and from the agreement bench in the sign-off run named in the README, on the same circuit files. The model bench's figures in that sign-off run are the same. Jitter is an estimate. The lock ranges are those of the fitted mean pull, a f_ref / (π f), and stand for the injection bench's only through Adler's equation.
 
 .. list-table::
    :header-rows: 1
@@ -243,71 +243,76 @@ Figures are from the model fitted at each corner by the model bench in the runs 
      - ff_cold
    * - lock range at 1200 MHz, strength 4
      -
-     - 1.51 %
-     - 2.15 %
-     - 1.47 %
+     - 1.56 %
+     - 2.16 %
+     - 1.59 %
    * - lock range at 600 MHz, strength 4 and 7
      -
-     - 2.03 %, 3.12 %
-     - 2.90 %, 3.35 %
-     - 2.01 %, 3.81 %
+     - 2.01 %, 3.18 %
+     - 2.91 %, 3.38 %
+     - 1.91 %, 3.95 %
    * - falling- over rising-edge pull, 1200 and 600 MHz
      -
-     - 1.28, 1.15
-     - 1.13, 1.23
-     - 1.29, 1.20
+     - 1.30, 1.20
+     - 1.13, 1.25
+     - 1.31, 0.78
    * - bandwidth_mhz, 600 to 1200 MHz
      - 0.5 to 3
-     - 1.52 to 2.02
-     - 0.90 to 1.27
-     - 1.96 to 2.56
+     - 1.54 to 1.95
+     - 0.90 to 1.26
+     - 2.07 to 2.38
    * - phase_margin_deg
      - at least 50
-     - 78.7 to 79.7
-     - 83.5 to 84.6
-     - 76.0 to 77.7
+     - 79.0 to 79.9
+     - 83.5 to 84.5
+     - 75.7 to 78.2
    * - settle_error_ps, 19 changes
      - at most 20
      - at most 0.01
-     - at most 0.22
-     - at most 0.01
+     - at most 0.23
+     - at most 0.02
    * - supply_step_locked
      - 1
      - 1
      - 1
-     - 0
+     - 1
+   * - peak offset through the supply step, 1200 to 600 MHz (ps)
+     -
+     - 137 to 194
+     - 24 to 35
+     - 198 to 273
    * - jitter_ps (estimate)
      - at most 8
-     - 4.33
+     - 4.24
      - 1.67
-     - 4.58
+     - 4.37
    * - error_pct (agreement)
      - at most 20
-     - 745
-     - 34.4
-     - 480
+     - 276
+     - 64.8
+     - 190
    * - errors at the first four pulses after the step, model (ps)
      -
-     - −68.1, −44.7, −29.4, −18.0
-     - −62.0, −31.7, −19.0, −9.1
-     - −71.8, −49.1, −33.6, −21.1
+     - −71.2, −46.9, −32.2, −19.8
+     - −61.9, −33.5, −20.0, −10.1
+     - −67.8, −50.3, −32.5, −22.2
    * - the same, transistors (ps)
      -
-     - −56.7, −26.0, −13.2, −2.1
-     - −64.2, −29.9, −14.5, −6.8
-     - −61.1, −29.8, −12.5, −3.6
+     - −55.5, −20.9, −11.5, −5.3
+     - −58.7, −30.0, −12.1, −8.6
+     - −58.5, −27.7, −22.8, −7.6
    * - fitted recovery a pulse, model and transistors
      -
-     - 0.651, 0.454
-     - 0.526, 0.469
-     - 0.676, 0.468
+     - 0.660, 0.401
+     - 0.550, 0.496
+     - 0.705, 0.516
    * - CPU of the agreement bench's finished runs, minutes
      - 3.5
-     - 2.25
-     - 1.82
-     - 2.92
+     - 2.86
+     - 2.51
+     - 3.35
 
-At ff_cold the model holds lock at every ratio through the 20 mV supply step, but the injection point reaches 213 to 260 ps, more than a quarter ring period, because the fitted pushing there (1.07 % per 10 mV) moves the ring by more than its fitted lock range (1.47 %). The agreement misses at tt and ff_cold, where the transistor loop recovers about 0.46 of the error a pulse against the model's 0.65 to 0.68, and both stand on the pending list.
+At ff_cold the model holds lock at every ratio through the 20 mV supply step, but the injection point reaches 198 to 273 ps, about a third of a ring period at 1200 MHz, because the fitted pushing there (1.07 % per 10 mV) moves the ring by more than its fitted lock range (1.59 %). The agreement misses at every corner, where the transistor loop recovers 0.40 to 0.52 of the error a pulse against the model's 0.55 to 0.70, and stands on the pending list (model_agreement).
 
 Earlier agreement runs on the schematic ring, from the same start from node levels with one trim step, in runs at a load of about 5 on 8 cores, met the row at each corner (6.8, 9.8 and 7.5 %). In those runs the third pulse set error_pct at tt, the second at ff_cold and the fourth at ss_hot. The transistor errors depend on the start, because the loop moves by 8 to 17 ps a pulse when the step comes. A second pair of runs at each corner with the first edge 1 ps later (and at tt Vctrl 0.03 mV higher) gave −75.5, −51.5, −33.4 and −16.6 ps at tt (error_pct 34.3 %) and −73.2, −57.8, −34.6 and −22.6 ps at ff_cold (11.4 %). The fourth pulse at tt was therefore good to no better than about 7 ps.
 

@@ -110,5 +110,90 @@ class Inputs(unittest.TestCase):
             self.assertEqual(sheet.read_text(), f"intro\n{results.RST_BEGIN}\nnew\n{results.RST_END}\nafter\n")
 
 
+SPICE = "* the stage\nxm1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ sets the delay\n"
+PYTHON = '"""Bench."""\n\n# the delay\ndef delay(x):\n    """In ps."""\n    return 2 * x\n'
+VERILOG = "// the counter\nmodule c(input a, output b); // ports\nassign b = a;\nendmodule\n"
+
+
+class Digest(unittest.TestCase):
+    def digest_of(self, files):
+        with tempfile.TemporaryDirectory() as folder:
+            for name, text in files.items():
+                path = Path(folder) / name
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text(text)
+            return results.design_digest(folder, ("circuits", "benches", "rtl"))
+
+    def files(self, **changes):
+        files = {"circuits/stage.sp": SPICE, "benches/delay.py": PYTHON, "rtl/c.sv": VERILOG}
+        files.update(changes)
+        return files
+
+    def test_comments_leave_it(self):
+        plain = self.digest_of(self.files())
+        self.assertRegex(plain, "^[0-9a-f]{16}$")
+        commented = self.files(**{
+            "circuits/stage.sp": "* a stage of the line\n\n" + SPICE.replace("sets the delay", "half the delay"),
+            "benches/delay.py": PYTHON.replace('"""In ps."""', '"""In picoseconds."""') + "# the end\n",
+            "rtl/c.sv": VERILOG.replace("// ports", "// its ports"),
+        })
+        self.assertEqual(self.digest_of(commented), plain)
+
+    def test_a_size_or_a_statement_changes_it(self):
+        plain = self.digest_of(self.files())
+        self.assertNotEqual(self.digest_of(self.files(**{"circuits/stage.sp": SPICE.replace("w=1 ", "w=2 ")})), plain)
+        self.assertNotEqual(self.digest_of(self.files(**{"benches/delay.py": PYTHON.replace("2 * x", "x * 2")})), plain)
+        self.assertNotEqual(self.digest_of(self.files(**{"rtl/c.sv": VERILOG.replace("= a", "= ~a")})), plain)
+        moved = self.files()
+        moved["circuits/other.sp"] = moved.pop("circuits/stage.sp")
+        self.assertNotEqual(self.digest_of(moved), plain)
+
+    def test_missing_or_garbled_design_fails(self):
+        with self.assertRaises(results.ResultsError):
+            self.digest_of({"circuits/stage.sp": SPICE, "rtl/c.sv": VERILOG})
+        with self.assertRaises(results.ResultsError):
+            self.digest_of(self.files(**{"benches/delay.py": "def delay(x:\n"}))
+
+    def test_check_of_a_document(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for name, text in self.files().items():
+                path = Path(folder) / name
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text(text)
+            present = results.design_digest(folder, ("circuits", "benches", "rtl"))
+            readme = Path(folder) / "README.md"
+            names = ("circuits", "benches", "rtl")
+            readme.write_text(f"{results.BEGIN}\nRun: a run; design digest {present} (tools/results.py).\n{results.END}\n")
+            results.check(readme, folder, names)
+            readme.write_text(f"{results.BEGIN}\nRun: a run; design digest {'0' * 16} (tools/results.py).\n{results.END}\n")
+            with self.assertRaisesRegex(results.ResultsError, "run the sign-off again"):
+                results.check(readme, folder, names)
+            readme.write_text(f"{results.BEGIN}\nRun: a run.\n{results.END}\n")
+            with self.assertRaisesRegex(results.ResultsError, "no design digest"):
+                results.check(readme, folder, names)
+            readme.write_text("no table\n")
+            with self.assertRaisesRegex(results.ResultsError, "markers"):
+                results.check(readme, folder, names)
+
+    def test_project_of_a_run_folder(self):
+        with tempfile.TemporaryDirectory() as folder:
+            root = Path(folder).resolve()
+            (root / "signoff").mkdir()
+            (root / "signoff" / "ilcm.toml").write_text("")
+            spec = root / "build" / "signoff" / "ilcm" / "spec"
+            spec.mkdir(parents=True)
+            self.assertEqual(results.project_of(spec), root)
+            (root / "signoff" / "ilcm.toml").unlink()
+            with self.assertRaisesRegex(results.ResultsError, "no project"):
+                results.project_of(spec)
+
+
+class Documents(unittest.TestCase):
+    def test_tables_were_taken_on_the_present_files(self):
+        for document in (ROOT / "README.md", ROOT / "doc" / "datasheet.rst"):
+            with self.subTest(document=document.name):
+                results.check(document, ROOT)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -2,6 +2,7 @@
 """The README's table of results, from the files that a sign-off run leaves in its spec folder.
 
     python3 tools/results.py SPEC_FOLDER RUN README.md [doc/datasheet.rst]
+    python3 tools/results.py --check README.md [doc/datasheet.rst]
 
 values.csv gives every printed figure by row and corner (mismatch samples go under their corner),
 and table.md gives each row's limit and its status as signoff judged it; nothing is judged here.
@@ -9,9 +10,18 @@ table.md lists the rows of the locked limits and then the configuration's own, i
 their `about` text, which is checked against each [[spec]]. The table replaces the lines between
 the two markers in the README, and the same rows as a list-table between the two comment
 markers of an .rst document.
+
+Each table's Run line ends with the digest of the files that a sign-off run reads (DESIGN), taken
+from the tree that the run was made in (the project that holds SPEC_FOLDER), with comments and
+docstrings left out. --check compares the digest of each document's table with that of the present
+tree, so that a table taken on other circuits, layout, logic, model, benches or limits fails the
+tests until a sign-off run of the present files writes it again.
 """
 
+import ast
 import csv
+import hashlib
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -25,8 +35,92 @@ MODEL_BENCHES = ("model", "agreement", "logic", "logic_crossings")
 CONFIGURATION = ("signoff/ilcm.limits.toml", "signoff/ilcm.toml")
 
 
+# what a sign-off run of signoff/ilcm.toml reads: folders, and files of their own
+DESIGN = ("circuits", "layout", "rtl", "model", "benches", "flow", "signoff/ilcm.toml", "signoff/ilcm.limits.toml",
+          "tools/merge_parallel.py", "tests/cases/model_ss_cold.params", "tests/cases/model_ff_hot.params")
+SUFFIXES = (".sp", ".py", ".sv", ".tcl", ".toml", ".mk", ".sdc")
+DIGEST = re.compile(r"design digest ([0-9a-f]{16})")
+
+
 class ResultsError(Exception):
     pass
+
+
+def without_comments(path, text):
+    """The text of one design file as a sign-off run reads it: Python as its syntax tree without
+    docstrings, other files without whole-line comments, SPICE inline `$ ` comments and SystemVerilog
+    `// ` comments, and without blank lines or trailing space."""
+    if path.suffix == ".py":
+        try:
+            tree = ast.parse(text)
+        except SyntaxError as error:
+            raise ResultsError(f"{path}: {error}") from None
+        for node in ast.walk(tree):
+            body = getattr(node, "body", None)
+            if isinstance(body, list) and body and isinstance(body[0], ast.Expr) \
+                    and isinstance(body[0].value, ast.Constant) and isinstance(body[0].value.value, str):
+                node.body = body[1:] or [ast.Pass()]
+        return ast.dump(tree)
+    lead = {".sp": "*", ".sv": "//"}.get(path.suffix, "#")
+    lines = []
+    for line in text.splitlines():
+        if path.suffix == ".sp":
+            line = line.split(" $ ", 1)[0]
+        elif path.suffix == ".sv":
+            line = line.split(" // ", 1)[0]
+        line = line.rstrip()
+        if line and not line.lstrip().startswith(lead):
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def design_digest(root, names=DESIGN):
+    """Digest of the DESIGN files under root, by path and text without comments."""
+    root = Path(root)
+    files = []
+    for name in names:
+        path = root / name
+        if path.is_file():
+            files.append(path)
+        elif path.is_dir():
+            files += [file for file in path.rglob("*") if file.is_file() and file.suffix in SUFFIXES]
+        else:
+            raise ResultsError(f"{path}: not found, so the design's digest can't be taken")
+    digest = hashlib.sha256()
+    for path in sorted(files):
+        try:
+            text = path.read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise ResultsError(f"{path}: {error}") from None
+        digest.update(f"{path.relative_to(root).as_posix()}\n{without_comments(path, text)}\n".encode())
+    return digest.hexdigest()[:16]
+
+
+def project_of(folder):
+    """The project that holds a sign-off run's folder."""
+    for parent in Path(folder).resolve().parents:
+        if (parent / "signoff" / "ilcm.toml").is_file():
+            return parent
+    raise ResultsError(f"{folder}: no project (signoff/ilcm.toml) holds it")
+
+
+def check(document, root, names=DESIGN):
+    """The design digest that a document's table names must be the present tree's."""
+    try:
+        text = Path(document).read_text()
+    except OSError as error:
+        raise ResultsError(f"{document}: {error.strerror}") from None
+    begin, end = (BEGIN, END) if BEGIN in text else (RST_BEGIN, RST_END)
+    if begin not in text or end not in text:
+        raise ResultsError(f"{document}: the results markers are missing")
+    found = DIGEST.findall(text.split(begin, 1)[1].split(end, 1)[0])
+    if not found:
+        raise ResultsError(f"{document}: the results table names no design digest")
+    present = design_digest(root, names)
+    if found[0] != present:
+        raise ResultsError(f"{document}: the results table was taken on design files of digest {found[0]}, and the"
+                           f" present files' digest is {present}: run the sign-off again and write the table with"
+                           " tools/results.py")
 
 
 POINTS = {}
@@ -151,6 +245,7 @@ def replace(readme, lines, begin=BEGIN, end=END):
 
 def main(folder, run, readme, datasheet=None):
     folder = Path(folder)
+    run = f"{run}; design digest {design_digest(project_of(folder))} (tools/results.py)"
     values, netlists = read_values(folder / "values.csv")
     table = read_table(folder / "table.md")
     rows = rows_of(values, netlists, table, specs(CONFIGURATION))
@@ -160,9 +255,14 @@ def main(folder, run, readme, datasheet=None):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (4, 5):
-        sys.exit("usage: results.py SPEC_FOLDER RUN README.md [DATASHEET.rst]")
+    if len(sys.argv) not in (3, 4) if sys.argv[1:2] == ["--check"] else len(sys.argv) not in (4, 5):
+        sys.exit("usage: results.py SPEC_FOLDER RUN README.md [DATASHEET.rst]\n       results.py --check README.md"
+                 " [DATASHEET.rst]")
     try:
-        main(*sys.argv[1:])
+        if sys.argv[1] == "--check":
+            for document in sys.argv[2:]:
+                check(document, Path(__file__).resolve().parents[1])
+        else:
+            main(*sys.argv[1:])
     except ResultsError as error:
         sys.exit(f"results: {error}")

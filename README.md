@@ -16,52 +16,52 @@ Every analog block is a hand-written ngspice subcircuit on the SKY130 kit in cir
 
 ## Results
 
-The figures below come from the run named above the table. Every bench that holds the ring simulates the drawn ring's extraction, the other blocks are schematics with estimated wire loads, and the model rows come from the model fitted to them at the same corner (signoff's status calls a bench with any schematic block "on the schematic"). The closed loop runs in the specification's two-run form at every corner: run 1 settles the loop from preset codes and voltages with a phase-domain oscillator and divider fitted to transistor block runs at that corner (pulse generator replaced by its fitted timing, detector, filter and bias on transistors), and run 2 runs ten reference periods of the whole analog top on transistors, started in lock from run 1's state. The logic's RTL runs in both runs through d_cosim and drives the preset release, the detector enable and code, and in run 2 every control with the divider's restart, and its lock bit is the row loop_logic_lock. locked needs run 1 settled and run 2 counting right with a correction of the right sign, start_error_ps comes from run 1, and phase_error_ps, spur_dbc and power_mw come from run 2 (doc/loop_full.rst). Jitter figures are estimates from ring .noise and the impulse sensitivity function (doc/jitter.rst). The terms of the static phase error at tt are broken down in doc/static_error.rst. Every row that is missed, and every part not built yet, stands on signoff/pending with its figure and reason.
+The figures below come from the run named above the table. Its Run line ends with the digest of the files that the sign-off reads (circuits, layout, logic, model, benches, flow, the sign-off configuration and the two crossing parameter sets, comments left out; tools/results.py), and `make test` fails when the present files' digest differs, so that a table taken on other files cannot stand; a change to any of them is followed by a sign-off run and `python3 tools/results.py build/signoff/ilcm/spec RUN README.md doc/datasheet.rst`. Every bench that holds the ring simulates the drawn ring's extraction, the other blocks are schematics with estimated wire loads, and the model rows come from the model fitted to them at the same corner (signoff's status calls a bench with any schematic block "on the schematic"). The closed loop runs in the specification's two-run form at every corner: run 1 settles the loop from preset codes and voltages with a phase-domain oscillator and divider fitted to transistor block runs at that corner (pulse generator replaced by its fitted timing, detector, filter and bias on transistors), and run 2 runs ten reference periods of the whole analog top on transistors, started in lock from run 1's state. The logic's RTL runs in both runs through d_cosim and drives the preset release, the detector enable and code, and in run 2 every control with the divider's restart, and its lock bit is the row loop_logic_lock. locked needs run 1 settled and run 2 counting right with a correction of the right sign, start_error_ps comes from run 1, and phase_error_ps, spur_dbc and power_mw come from run 2 (doc/loop_full.rst). Jitter figures are estimates from ring .noise and the impulse sensitivity function (doc/jitter.rst). The terms of the static phase error at tt are broken down in doc/static_error.rst. Every row that is missed, and every part not built yet, stands on signoff/pending with its figure and reason.
 
 The whole transistor loop settling from preset at tt (`make loop-full`, run once on the schematic ring before the ring was drawn and re-centred, without the logic in the run) locks at both ratios: at 1200 MHz from 333 ps on the adverse side, with one cycle slipped while it pulled in, to a static phase error of 1.05 ps, a spur of −34.5 dBc and 7.50 mW; at 600 MHz from 698 ps to 0.35 ps, with no slip (doc/loop_full.rst).
 
 The closed loop at 800 and 1000 MHz at tt (`make ratios`, the two-run form with the logic in both runs, drawn ring extracted, on the files of commit 87bea20) locks at both ratios, from 525 and 420 ps, to static phase errors of 3.75 and 0.34 ps, with the logic's lock bit high at the end of run 2.
 
-At every supply and temperature end of tt, ss and ff with the passives on the transistors' side every ratio locks on transistors, and the injection lock range at 1.2 GHz is 2.17 to 2.77 % on the narrower side (`make loop-crossings`, all four ratios, and the injection bench, drawn ring extracted, on the files of commit 7d64045; doc/crossings.rst; the row lock_range_hot_high holds the narrowest ends, 1.89 V and 125 °C, in the sign-off). There the static phase error reaches 36.6 ps and the reference spur −26.4 dBc, against 50 ps and −35 dBc. At the two crossings with the passives against the transistors every ratio locks but 1200 MHz at ss, 1.71 V, 125 °C with low passives, where the loaded band lies 1.7 % off and the lock range is 1.92 % (pending crossings-loop).
+At every supply and temperature end of tt, ss and ff with the passives on the transistors' side every ratio locks on transistors, and the injection lock range at 1.2 GHz is 2.23 to 2.98 % on the narrower side (`make loop-crossings`, all four ratios, and the injection bench, drawn ring extracted, on the final circuit, 2026-12-23; doc/crossings.rst; the row lock_range_hot_high holds the narrowest ends, 1.89 V and 125 °C, in the sign-off). There the static phase error reaches 52.1 ps at 600 MHz at ff, 1.71 V, −40 °C and 50.6 ps at ff, 1.71 V, 125 °C against 50 ps (at most 39.9 ps at the other ratios and ends), and the reference spur −24.9 dBc against −35 dBc (pending crossings-loop). At the two crossings with the passives against the transistors 1000, 800 and 600 MHz lock, but 1200 MHz does not: at ss, 1.71 V, 125 °C with low passives the loaded band lies 1.7 % off and the lock range is 1.91 %, and at ff, 1.89 V, −40 °C with high passives the loop rests 74 ps from the centred point (pending crossings-loop).
 
-The whole CI run of 7d64045 took 98 CPU minutes on a clean clone (42 minutes of wall time, signoff with four jobs on 8 cores beside other runs), within the 150 that it must fit: injection 20.3 (three runs more for the row lock_range_hot_high), loop 19.8, detector 13.2 over its 23 runs, model 10.8, fault detector_crossed_divider 9.4, agreement 9.0, ring 4.2, flow 2.8, vmid 1.2, decks, logic and the other faults 3.0, the drawn ring's own configuration 1.3, tests, layout and extraction the rest (tools/cpu_table.py, sampled from /proc).
+The whole CI run of 2454110 took 79 CPU minutes on a clean clone (27 minutes of wall time, signoff with four jobs on 8 cores, with two or three injection runs outside CI beside it for most of that time), within the 150 that it must fit: injection 17.6 (three runs more for the row lock_range_hot_high), loop 13.6, detector 9.1 over its 23 runs, model 9.0, agreement 8.5, fault detector_crossed_divider 7.7, ring 3.9, flow 2.4, vmid 0.9, decks, logic and the other faults 2.7, the drawn ring's own configuration 1.2, tests, layout and extraction the rest (tools/cpu_table.py, sampled from /proc).
 
 <!-- results: generated by tools/results.py from a sign-off run's spec/values.csv and spec/table.md -->
-Run: the sign-off run of .ci/run on a clean clone of commit 7d64045, 2026-12-22 (signoff run -j 4 signoff/ilcm.toml, drawn ring extracted; the replica's NMOS starver and the line_n capacitor changed after it). Each cell gives the figures printed at that corner (a range, with their count, where a row has several); the status is signoff's own.
+Run: the sign-off run of the files that this table is committed with, 2026-12-23 (signoff run -j 4 signoff/ilcm.toml on the working tree, drawn ring extracted; its figures equal, row for row, those of the clean-clone CI run of commit 2454110, whose files differ only in the two crossing parameter sets); design digest 1985aa27e5e02dae (tools/results.py). Each cell gives the figures printed at that corner (a range, with their count, where a row has several); the status is signoff's own.
 
 | row | limit | tt | ss_hot | ff_cold | source | status |
 |---|---|---|---|---|---|---|
 | band_coverage | at most 0 | 0 | 0 | 0 | schematic | met on the schematic |
 | band_overlap | at least 20 % | 87.83 to 99.85 (61) | 90.03 to 99.15 (60) | 87.23 to 100 (60) | schematic | met on the schematic |
-| lock_range | at least 2 % | 2.656 | 2.273 | 2.768 | schematic | met on the schematic |
+| lock_range | at least 2 % | 2.7 | 2.28 | 2.824 | schematic | met on the schematic |
 | lock_typical | at least 1 | 1 |  |  | schematic | met on the schematic |
 | lock | at least 1 | 1 | 1 | 1 | schematic | met on the schematic |
 | lock_start_error | at least 200 ps | 350 to 700 | 350 to 700 | 350 to 700 | schematic | met on the schematic |
-| static_phase_error | at most 50 ps | 9.964 to 13.47 | 10.13 to 21.11 | 11.78 to 15.24 | schematic | met on the schematic |
-| reference_spur | at most -35 dBc | -33.01 | -35.78 | -30.56 | schematic | missed on the schematic |
-| power | at most 12 mW | 9.649 |  |  | schematic | met on the schematic |
-| power_stretch | at most 8 mW | 9.649 |  |  | schematic | missed on the schematic (stretch) |
-| static_phase_error_mismatch | at most 80 ps | 5 to 116.2 (20) |  |  | schematic | missed on the schematic |
-| jitter | at most 8 ps | 4.333 | 1.673 | 4.583 | model | met on the schematic |
-| jitter_stretch | at most 5 ps | 4.333 | 1.673 | 4.583 | model | met on the schematic (stretch) |
-| tracking_bandwidth | at least 0.5, at most 3 MHz | 1.523 to 2.019 (4) | 0.898 to 1.266 (4) | 1.963 to 2.564 (4) | model | met on the schematic |
-| phase_margin | at least 50 deg | 78.71 to 79.68 (4) | 83.46 to 84.64 (4) | 76.01 to 77.73 (4) | model | met on the schematic |
-| ratio_settling | at most 20 ps | 0.0023 to 0.0081 (10) | 0.0059 to 0.2167 (16) | 0.0028 to 0.0109 (9) | model | met on the schematic |
-| model_agreement | at most 20 % |  |  |  | model | not measured |
+| static_phase_error | at most 50 ps | 5.37 to 15.38 | 14.19 to 14.56 | 5.312 to 19.96 | schematic | met on the schematic |
+| reference_spur | at most -35 dBc | -33.6 | -34.08 | -31.59 | schematic | missed on the schematic |
+| power | at most 12 mW | 9.613 |  |  | schematic | met on the schematic |
+| power_stretch | at most 8 mW | 9.613 |  |  | schematic | missed on the schematic (stretch) |
+| static_phase_error_mismatch | at most 80 ps | 4.19 to 40.69 (20) |  |  | schematic | met on the schematic |
+| jitter | at most 8 ps | 4.235 | 1.665 | 4.371 | model | met on the schematic |
+| jitter_stretch | at most 5 ps | 4.235 | 1.665 | 4.371 | model | met on the schematic (stretch) |
+| tracking_bandwidth | at least 0.5, at most 3 MHz | 1.537 to 1.952 (4) | 0.8953 to 1.257 (4) | 2.068 to 2.377 (4) | model | met on the schematic |
+| phase_margin | at least 50 deg | 79.03 to 79.9 (4) | 83.52 to 84.53 (4) | 75.65 to 78.18 (4) | model | met on the schematic |
+| ratio_settling | at most 20 ps | 0.0026 to 0.0094 (11) | 0.006 to 0.2247 (16) | 0.0011 to 0.0134 (8) | model | met on the schematic |
+| model_agreement | at most 20 % | 276 | 64.83 | 189.6 | model | missed on the schematic |
 | logic_bench | at most 0 | 0 |  |  | model | met |
 | logic_reset | at most 0 | 0 |  |  | model | met |
 | flow_violations | at most 0 | 0 |  |  | configured | met |
 | flow_setup_slack | at least 0 ns | 0.0662 |  |  | configured | met |
 | flow_hold_slack | at least 0 ns | 0.0995 |  |  | configured | met |
-| centred_offset | at most 25 ps | 52.13 | 47.45 | 26.97 | schematic | missed on the schematic |
+| centred_offset | at most 25 ps | 49.14 | 47.08 | 24.5 | schematic | missed on the schematic |
 | vmid_coverage | at most 0 | 0 | 0 | 0 | schematic | met on the schematic |
 | vmid_coverage_slow_cold | at most 0 |  | 0 at temp=-40 |  | schematic | met on the schematic |
 | vmid_coverage_fast_hot | at most 0 |  |  | 0 at temp=125 | schematic | met on the schematic |
 | band_step_1200 | at most 3 % | 6.442 | 5.724 | 7.543 | schematic | missed on the schematic |
 | supply_pushing | at most 1 % per 10 mV | 0.2311 | 0.7022 | 0.1797 | schematic | met on the schematic |
-| lock_range_wide | at most 3.2 % | 3.254 | 2.637 | 3.783 | schematic | missed on the schematic |
-| lock_range_hot_high | at least 2 % | 2.324 at temp=125 vdd=1.89 | 2.246 at temp=125 vdd=1.89 | 2.171 at temp=125 vdd=1.89 | schematic | met on the schematic |
-| pulse_width | at least 276, at most 324 ps | 286 to 286.1 | 309 to 309.2 | 279.6 to 279.7 | schematic | met on the schematic |
+| lock_range_wide | at most 3.2 % | 3.305 | 2.653 | 3.847 | schematic | missed on the schematic |
+| lock_range_hot_high | at least 2 % | 2.358 at temp=125 vdd=1.89 | 2.27 at temp=125 vdd=1.89 | 2.23 at temp=125 vdd=1.89 | schematic | met on the schematic |
+| pulse_width | at least 276, at most 324 ps | 291.9 to 292.1 | 311.4 to 311.6 | 289 to 289.1 | schematic | met on the schematic |
 | divider_count_n6 | at most 0.1 periods | 0.004642 | 0.009972 | 0.01969 | schematic | met on the schematic |
 | divider_count_n3 | at most 0.1 periods | 0.001264 | 0.006314 | 0.01534 | schematic | met on the schematic |
 | divider_restart_late_n6 | at least -100, at most 100 ps | -8.07 | 0.52 | 0.17 | schematic | met on the schematic |
@@ -75,8 +75,8 @@ Run: the sign-off run of .ci/run on a clean clone of commit 7d64045, 2026-12-22 
 | outbuf_duty | at least 47, at most 53 % | 49.27 | 49.1 | 50.04 | schematic | met on the schematic |
 | outbuf_skew | at least -5, at most 5 ps | 1.36 | 2.15 | 1.39 | schematic | met on the schematic |
 | outbuf_power | at most 1.2 mW | 1.108 |  |  | schematic | met on the schematic |
-| detector_null_corners | at most 50 ps | 18.32 | 23.49 | 20.2 | schematic | met on the schematic |
-| supply_step_lock | at least 1 | 1 | 1 | 0 | model | missed on the schematic |
+| detector_null_corners | at most 50 ps | 12.86 | 28.91 | 11.82 | schematic | met on the schematic |
+| supply_step_lock | at least 1 | 1 | 1 | 1 | model | met on the schematic |
 | logic_bench_crossings | at most 0 | 0 |  |  | model | met |
 | loop_logic_lock | at least 1 | 1 | 1 | 1 | schematic | met on the schematic |
 <!-- end of results -->
@@ -121,7 +121,7 @@ On a new machine:
 | `make model-params` | the model's parameter sets in tests/cases/, from the model bench at each corner and at the two crossings of the vmid rows | tests/cases/model_*.params |
 | `make loop-crossings` | the closed loop at 1200 and 600 MHz (800 and 1000 MHz with LOOP_RUNS=800,1000) at the corner crossings and at ff, 1.89 V, 125 °C, five runs side by side (5 to 10 CPU minutes of ngspice each) | doc/crossings.rst |
 | `make vmid-crossings` | the vmid bench at both supply ends and both temperature ends of every process corner, passives with and against the transistors | doc/crossings.rst |
-| `make plots`, `make phase-noise` | doc/lock_1200.png and doc/phase_noise_1200.png | doc/ |
+| `make plots`, `make phase-noise` | doc/lock_1200.png and doc/phase_noise_1200.png | doc/ (both now drawn by their tools from runs of the final circuit: lock_1200.png by tools/lock_plot.py from the tt 1200 MHz settling run of the sign-off run named under Results, phase_noise_1200.png by tools/phase_noise_plot.py from the tt run of `make model-params`, 2026-12-23) |
 | `make layout-plot` | doc/ring_layout.png from the built GDS | doc/ |
 | `make tuning-plot` | every eighth band's tuning curve at every corner, doc/tuning_curves.png | doc/ |
 | `make adler-terms` | the terms of the article's lock-range equation at every corner | doc/adler_terms.rst |
