@@ -312,7 +312,7 @@ Figures are from the model fitted at each corner by the model bench in the runs 
      - 2.51
      - 3.35
 
-At ff_cold the model holds lock at every ratio through the 20 mV supply step, but the injection point reaches 198 to 273 ps, about a third of a ring period at 1200 MHz, because the fitted pushing there (1.07 % per 10 mV) moves the ring by more than its fitted lock range (1.59 %). The agreement misses at every corner, where the transistor loop recovers 0.40 to 0.52 of the error a pulse against the model's 0.55 to 0.70, and stands on the pending list (model_agreement).
+At ff_cold the model holds lock at every ratio through the 20 mV supply step, but the injection point reaches 198 to 208 ps at 1200 MHz, about a quarter of a ring period, and up to 273 ps at 600 MHz, because the fitted pushing there (1.07 % per 10 mV) moves the ring by more than its fitted lock range (1.59 %). The agreement misses at every corner, where the transistor loop recovers 0.40 to 0.52 of the error a pulse against the model's 0.55 to 0.70, and stands on the pending list (model_agreement).
 
 Earlier agreement runs on the schematic ring, from the same start from node levels with one trim step, in runs at a load of about 5 on 8 cores, met the row at each corner (6.8, 9.8 and 7.5 %). In those runs the third pulse set error_pct at tt, the second at ff_cold and the fourth at ss_hot. The transistor errors depend on the start, because the loop moves by 8 to 17 ps a pulse when the step comes. A second pair of runs at each corner with the first edge 1 ps later (and at tt Vctrl 0.03 mV higher) gave −75.5, −51.5, −33.4 and −16.6 ps at tt (error_pct 34.3 %) and −73.2, −57.8, −34.6 and −22.6 ps at ff_cold (11.4 %). The fourth pulse at tt was therefore good to no better than about 7 ps.
 
